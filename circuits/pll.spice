@@ -1,0 +1,44 @@
+* ------------------------------------------------------------------------------
+* pll.spice    Pitvane top level
+* ------------------------------------------------------------------------------
+
+.include pfd.spice
+.include chargepump.spice
+.include filter.spice
+.include preset.spice
+.include vco.spice
+.include d2s.spice
+.include mmd.spice
+
+.subckt pll REF CLK FB P0 P1 P2 P3 EXT B0 B1 PRESET HOLD VDD VSS
+
+* phase detector
+XPFD REF FB HOLD UP UPB DN DNB VDD VSS pfd
+
+* Frequency rises as VCTRL falls, so the PFD's UP drives the pumps' sinking side.
+XPUMPI DN DNB UP UPB VCTRL VBN VDD VSS chargepump
+XPUMPP DN DNB UP UPB VBP   VBN VDD VSS chargepump
+
+* filter and preset
+XFILTER VCTRL VBP VDD filter
+XPRESET PRESET VCTRL VBP VDD VSS preset
+
+* oscillator, buffer, divider
+XVCO VCTRL VBP VBN B0 B1 OUTP OUTN VDD VSS vco
+XBUF OUTP OUTN CLK VDD VSS d2s
+XDIV CLK P0 P1 P2 P3 EXT FB VDD VSS mmd
+
+* wire loads between blocks
+XWUP   UP    VSS cparasitic c=3f
+XWUPB  UPB   VSS cparasitic c=3f
+XWDN   DN    VSS cparasitic c=3f
+XWDNB  DNB   VSS cparasitic c=3f
+XWCTRL VCTRL VSS cparasitic c=15f
+XWVBP  VBP   VSS cparasitic c=15f
+XWVBN  VBN   VSS cparasitic c=15f
+XWOUTP OUTP  VSS cparasitic c=4f
+XWOUTN OUTN  VSS cparasitic c=4f
+XWCLK  CLK   VSS cparasitic c=6f
+XWFB   FB    VSS cparasitic c=4f
+
+.ends pll

@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# measure.py    edge times, phase error, cycle ratio and spur
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, one (time, value) pair a vector, as {name: (t, v)}."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not a number")
+    return {name: (table[:, 2 * k], table[:, 2 * k + 1]) for k, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in one direction, interpolated linearly between samples."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("a waveform needs at least two samples of time and value")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a waveform holds a value that is not a number")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards in a waveform")
+    above = v > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    share = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def edges_between(edges, start, stop):
+    edges = np.asarray(edges, float)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def frequency(edges):
+    """Mean frequency of an edge train from its first to its last edge."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2:
+        raise MeasureError("a frequency needs two edges or more")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ------------------------------------------------------------------------------
+# Phase error and ratio
+# ------------------------------------------------------------------------------
+
+def phase_errors(ref, fb):
+    """FB edge less the REF edge nearest to it, for each REF edge that has an FB edge within half a period.
+
+    Positive when FB lags REF.
+    """
+    ref, fb = np.asarray(ref, float), np.asarray(fb, float)
+    if ref.size < 2 or fb.size < 1:
+        raise MeasureError("phase error needs two reference edges and one divided edge or more")
+    half = np.median(np.diff(ref)) / 2
+    found = []
+    for edge in ref:
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        if abs(nearest - edge) < half:
+            found.append(nearest - edge)
+    if len(found) < ref.size:
+        raise MeasureError(f"{ref.size - len(found)} of {ref.size} reference edges have no divided edge within half a period")
+    return np.array(found)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite value to take the worst of")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def cycle_ratio(clk, ref):
+    """Output cycles per reference cycle between the first and last reference edge, by interpolated edge count."""
+    clk, ref = np.asarray(clk, float), np.asarray(ref, float)
+    if ref.size < 2:
+        raise MeasureError("a ratio needs two reference edges or more")
+    inside = edges_between(clk, ref[0], ref[-1])
+    if inside.size < 2:
+        raise MeasureError("no output edges between the reference edges")
+    period = np.median(np.diff(inside))
+    # Whole cycles between the first and last output edge, plus the fractions at each end.
+    count = inside.size - 1 + (inside[0] - ref[0]) / period + (ref[-1] - inside[-1]) / period
+    return count / (ref.size - 1)
+
+
+# ------------------------------------------------------------------------------
+# Spur
+# ------------------------------------------------------------------------------
+
+def spur_dbc(clk, tone):
+    """Sideband of the output at +-tone, in dBc, from the timing error of its rising edges.
+
+    The time error x(t) of each edge against a straight-line fit carries the phase modulation. A tone of
+    amplitude A seconds gives beta = 2*pi*f0*A radians and sidebands of 20*log10(beta/2).
+    """
+    clk = np.asarray(clk, float)
+    if clk.size < 8:
+        raise MeasureError("a spur needs eight output edges or more")
+    span = clk[-1] - clk[0]
+    if span * tone < 2:
+        raise MeasureError("a spur needs two tone periods or more of output edges")
+    index = np.arange(clk.size)
+    slope, offset = np.polyfit(index, clk, 1)
+    error = clk - (slope * index + offset)
+
+    # Whole tone periods only, so the single bin sees no leakage
+    keep = clk <= clk[0] + math.floor(span * tone) / tone
+    times, error = clk[keep], error[keep]
+    weights = np.exp(-2j * np.pi * tone * times)
+    amplitude = 2 * abs(np.sum(error * weights)) / times.size
+    beta = 2 * np.pi * amplitude / slope
+    return 20 * math.log10(max(beta / 2, 1e-15))
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def mean_power(t, current, volts, start, stop):
+    """Mean power drawn from a supply over a window; current is the ngspice source current (negative when it delivers)."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2 or not np.all(np.isfinite(current[keep])):
+        raise MeasureError("no supply current in the window")
+    energy = np.trapezoid(-current[keep], t[keep]) * volts
+    return energy / (t[keep][-1] - t[keep][0])

@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    known answers for the measurement code
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from pitvane import measure
+from pitvane.measure import MeasureError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def square(frequency, stop, delay=0.0, step=2e-12):
+    t = np.arange(0, stop, step)
+    return t, 0.6 + 0.6 * np.tanh(8 * np.sin(2 * np.pi * frequency * (t - delay)))
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def test_rising_and_falling_edges_differ_by_half_a_period():
+    t, v = square(1e9, 10e-9, delay=0.1e-9)
+    rising = measure.crossings(t, v, 0.6, rising=True)
+    falling = measure.crossings(t, v, 0.6, rising=False)
+    assert rising[0] == pytest.approx(0.1e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.6e-9, abs=1e-13)
+
+
+def test_frequency_of_a_known_clock():
+    t, v = square(1e9, 20e-9)
+    assert measure.frequency(measure.crossings(t, v, 0.6)) == pytest.approx(1e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("t, v", [([0.0], [1.0]), ([0, 1, 2], [0, math.nan, 1]), ([0, 2, 1], [0, 1, 0]), ([0, 1], [0, 1, 2])])
+def test_garbled_waveforms_fail(t, v):
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_one_edge_has_no_frequency():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9])
+
+
+# ------------------------------------------------------------------------------
+# Phase error, worst and ratio
+# ------------------------------------------------------------------------------
+
+REF = np.arange(10) * 20e-9 + 5e-9
+
+
+def test_phase_error_is_positive_when_feedback_lags():
+    assert measure.phase_errors(REF, REF + 30e-12) == pytest.approx(np.full(10, 30e-12), abs=1e-16)
+    assert measure.phase_errors(REF, REF - 45e-12) == pytest.approx(np.full(10, -45e-12), abs=1e-16)
+
+
+def test_missing_feedback_edges_fail():
+    with pytest.raises(MeasureError):
+        measure.phase_errors(REF, REF[:5] + 10e-12)
+
+
+@pytest.mark.parametrize("values, expected", [([-50, 20], -50), ([20, -50], -50), ([50, -20], 50), ([-20, 50], 50)])
+def test_worst_keeps_sign_in_either_order(values, expected):
+    assert measure.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+@pytest.mark.parametrize("clock, expected", [(1.0e9, 20.0), (0.9995e9, 19.99), (0.5e9, 10.0)])
+def test_cycle_ratio(clock, expected):
+    clk = np.arange(0, 410e-9, 1 / clock) + 0.13e-9
+    ref = np.arange(21) * 20e-9 + 1e-9
+    assert measure.cycle_ratio(clk, ref) == pytest.approx(expected, abs=2e-4)
+
+
+# ------------------------------------------------------------------------------
+# Spur and power
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("amplitude, expected", [(1e-12, -50.06), (0.1e-12, -70.06)])
+def test_spur_of_a_known_modulation(amplitude, expected):
+    index = np.arange(2000)
+    clk = index * 1e-9 + amplitude * np.sin(2 * np.pi * 50e6 * index * 1e-9 + 0.3)
+    assert measure.spur_dbc(clk, 50e6) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_needs_whole_tone_periods():
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.arange(10) * 1e-9, 50e6)
+
+
+def test_mean_power_of_a_steady_current():
+    t = np.linspace(0, 100e-9, 101)
+    assert measure.mean_power(t, np.full(101, -2e-3), 1.2, 10e-9, 90e-9) == pytest.approx(2.4e-3)
+    with pytest.raises(MeasureError):
+        measure.mean_power(t, np.full(101, -2e-3), 1.2, 200e-9, 300e-9)
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def test_wrdata_file_is_read_by_pairs():
+    found = measure.read_wrdata(CASES / "wrdata_two.txt", ["ref", "fb"])
+    assert found["fb"][1][2] == pytest.approx(1.2)
+    assert found["ref"][0][1] == pytest.approx(1e-10)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short.txt", "missing.txt"])
+def test_bad_wrdata_files_fail(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name, ["ref", "fb"])
