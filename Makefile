@@ -44,13 +44,13 @@ behavioural:
 	$(PYTHON) -m pitvane.behavioural build/behavioural/loop_behavioural.txt
 
 # ------------------------------------------------------------------------------
-# Plots
+# Plots (generated; doc/*.png are committed with these targets)
 # ------------------------------------------------------------------------------
 
 plots: doc/tuning_tt.png doc/lock_tt.png
 
-doc/tuning_tt.png: circuits/vco.spice circuits/vco_stage.spice circuits/biasgen.spice
-	signoff sim signoff/pitvane.toml osc --corner tt --out build/tuning
+doc/tuning_tt.png: setup
+	signoff sim signoff/pitvane.toml tuning --corner tt --out build/tuning
 	$(PYTHON) scripts/plot_tuning.py build/tuning $@
 
 doc/lock_tt.png: lock

@@ -27,7 +27,9 @@ RELEASE   = 150e-9      # PRESET falls; HOLD falls just after the next FB edge
 START_ERR = 2e-9        # FB lags REF by this much at the first edge after HOLD falls
 SETTLE    = 2.6e-6      # after HOLD falls: pull-in from the preset band, then the slow zero
 MEASURED  = 20          # reference cycles measured after settling
-MAX_STEP  = 20e-12      # 50 steps a cycle at 1 GHz
+# 25 steps a cycle at 1 GHz. The loop is judged on edges at 50 MHz, and 50
+# steps a cycle would take the run past an hour at each corner.
+MAX_STEP  = 40e-12
 
 
 # A symmetric ring rests at its balance point in a noiseless simulation, and
@@ -124,11 +126,11 @@ wrdata {waves} v(ref) v(fb) v(clk) v(xpll.vctrl) i(vdd)
 """
 
 
-def band_deck(environ, vdd, band, waves):
-    """The oscillator, buffer and divider with VCTRL held at mid-window, as the band search sees them."""
-    control = mid_window(vdd)
+def band_deck(environ, vdd, band, waves, control=None, step=MAX_STEP):
+    """The oscillator, buffer and divider with VCTRL held, by default at mid-window as the band search sees them."""
+    control = mid_window(vdd) if control is None else control
     bits, ext = divider_bits(DIVIDE)
-    return f"""* Pitvane band {band} at mid-window
+    return f"""* Pitvane band {band} at VCTRL = {control:g} V
 {header(environ)}
 
 VDD vdd 0 {vdd:g}
@@ -150,7 +152,7 @@ Cclk clk 0 50f
 {KICK.format(ring="", vdd=vdd, low=vdd - 0.3)}
 .ic v(vdd)={vdd:g} v(vctrl)={control:g}
 
-.tran 5p 70n 0 {MAX_STEP:g} uic
+.tran 5p 70n 0 {step:g} uic
 .save v(clk)
 
 .control
@@ -177,16 +179,17 @@ def simulate(deck, folder, name, environ):
 # Steps
 # ------------------------------------------------------------------------------
 
+def band_frequency(environ, folder, vdd, band, control=None, name=None, step=MAX_STEP):
+    name = name or f"band{band}"
+    waves = folder / f"{name}.txt"
+    simulate(band_deck(environ, vdd, band, waves.name, control, step), folder, name, environ)
+    t, clk = measure.read_wrdata(waves, ["clk"])["clk"]
+    return measure.frequency(measure.edges_between(measure.crossings(t, clk, vdd / 2), 40e-9, 70e-9))
+
+
 def pick_band(environ, folder, vdd):
     """The band whose mid-window frequency lies nearest the target, as the band search picks it."""
-    found = {}
-    for band in range(4):
-        waves = folder / f"band{band}.txt"
-        simulate(band_deck(environ, vdd, band, waves.name), folder, f"band{band}", environ)
-        data = measure.read_wrdata(waves, ["clk"])
-        t, clk = data["clk"]
-        edges = measure.edges_between(measure.crossings(t, clk, vdd / 2), 40e-9, 70e-9)
-        found[band] = measure.frequency(edges)
+    found = {band: band_frequency(environ, folder, vdd, band) for band in range(4)}
     return min(found, key=lambda band: abs(found[band] - TARGET_HZ)), found
 
 
@@ -196,7 +199,7 @@ def start_times(environ, folder, vdd, band):
     The run is deterministic, so FB keeps these edges in the locking run up to HOLD's release.
     """
     waves = folder / "preset.txt"
-    simulate(loop_deck(environ, vdd, band, 1.0, 1.0, RELEASE + 50e-9, waves.name), folder, "preset", environ)
+    simulate(loop_deck(environ, vdd, band, 1.0, 1.0, RELEASE + 100e-9, waves.name), folder, "preset", environ)
     data = measure.read_wrdata(waves, ["ref", "fb", "clk", "vctrl", "supply"])
     t, fb = data["fb"]
     after = measure.edges_between(measure.crossings(t, fb, vdd / 2), RELEASE + 1e-9, np.inf)
