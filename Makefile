@@ -35,7 +35,7 @@ signoff:
 
 lock: setup
 	signoff sim signoff/pitvane.toml loop --corner tt --out build/lock
-	$(PYTHON) scripts/plot_lock.py build/lock doc/lock_tt.png
+	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/lock doc/lock_tt.png
 
 behavioural:
 	mkdir -p build/behavioural

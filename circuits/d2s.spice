@@ -13,7 +13,7 @@ XM1    D1     INP    TAIL   VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 XM2    D2     INN    TAIL   VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 
 * The tail is a resistor because the ring's high level is always VDD. It sets
-* about 200 uA with no bias branch.
+* about 100 uA with no bias branch.
 XR1    TAIL   VSS    VSS    rppd          w=1u    l=11u
 
 * diode loads, low swing for speed
@@ -24,7 +24,7 @@ XP2    D2     D2     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
 * Mirror outputs
 * ==============================================================================
 
-* OA follows INN, 2x mirror for 400 uA slew current
+* OA follows INN, 2x mirror for 200 uA of slew current
 XP3    OA     D2     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=4
 XP4    GA     D1     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=4
 XN3    GA     GA     VSS    VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
@@ -48,7 +48,8 @@ XP8    B1     OB     VDD    VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * The direct pull-up path is one mirror faster than the pull-down path. The
 * cross-coupled pair, at 0.6 of the first inverters, moves each edge of A1 to
-* the mean of its own edge and the opposite edge of B1 to cancel that skew.
+* the mean of its own edge and the opposite edge of B1, which removes most of
+* that skew.
 XN9    B1     A1     VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XP9    B1     A1     VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XN10   A1     B1     VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1

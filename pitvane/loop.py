@@ -233,7 +233,7 @@ def figures(data, vdd, stop, ref_delay):
         "ratio": measure.cycle_ratio(clk_edges, window),
         "power_mw": measure.mean_power(*data["supply"], vdd, start, end) * 1e3,
         "spur_dbc": measure.spur_dbc(measure.edges_between(clk_edges, start, end), REF_HZ),
-        "first_error_ns": measure.phase_errors(ref_edges[:2], fb_edges)[0] * 1e9,
+        "first_error_ns": (fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))] - ref_edges[0]) * 1e9,
     }
 
 
