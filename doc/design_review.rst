@@ -69,8 +69,8 @@ The table lists each finding with the fix taken into the plan.
      - PRESET and HOLD are 1 at the logic's reset, so the preset pulls VCTRL
        to mid-window from power-up.
      - row oscillator_start, start case of the oscillator bench with filter,
-       pumps and preset attached
-     - yes
+       pumps and preset attached on a 1 us ramp
+     - yes (no DC sweep)
    * - 6
      - At a damping of 1 a frequency step overshoots by 13.5 % of the step, so
        a hop from 750 to 1000 MHz peaks near 1.03 GHz.
@@ -111,7 +111,7 @@ The table lists each finding with the fix taken into the plan.
      - C1 = 80 pF and a 3 MHz crossover give 20 to 40 uA. The bench loads the
        pumps with the real filter, the preset off and the bias input.
      - row static_phase_error (PFD-and-pump bench, with mismatch)
-     - yes
+     - yes, row unmet
 
 3. Cases of the second reading
 ==============================

@@ -41,22 +41,64 @@ injects into the VBP replica, whose 1/gm is the filter resistor.
 
 ## 2. Results
 
-The table gives every figure that the project has measured so far, with the
-run that made it. Figures marked "schematic" come from transistor netlists with
-estimated wire loads (no layout exists yet). The full list of rows not yet met
-or not yet built is `signoff/pending`, which CI prints.
+The table gives the figures measured so far. Every one comes from the
+schematic, that is transistor netlists with the kit's junction areas and
+estimated wire loads, since no block is drawn yet. The oscillator and
+PFD-and-pump figures were printed by `signoff run signoff/pitvane.toml` on a
+clean clone of this landing. The loop figures come from `signoff sim
+signoff/pitvane.toml loop` at tt and slow with a 20 ps time step, on the blocks
+as they stood before the last change of the ring's finger counts and of the VBP
+replica (tail 6.4 to 8 um), so the CI run of this landing, with its 40 ps step,
+is the one that holds the rows. The fast corner of the loop had not finished
+within 70 minutes at the 20 ps step. The full list of rows not yet met or not
+yet built is `signoff/pending`, which CI prints.
 
-| Figure | Value | Limit | Source | Run |
+| Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase error, last 20 reference cycles, N = 20 | see 2.1 | 100 ps | schematic | `make lock` |
-| Output cycles per reference cycle | see 2.1 | 19.99 to 20.01 | schematic | `make lock` |
+| Phase error, last 20 reference cycles, N = 20 (ps) | 23.1 | 25.6 | not run | 100 |
+| Output cycles per reference cycle | 20.000 | 20.000 | not run | 19.99 to 20.01 |
+| Power at 1.0 GHz (mW) | 3.89 | | | 14 |
+| Reference spur at 1.0 GHz (dBc, stretch) | -70.4 | | | -35 |
+| Lowest frequency, slowest band (MHz) | 29.9 | 44.4 | 40.1 | 500 or less |
+| Highest frequency, fastest band (MHz) | 1840 | 1210 | 2932 | 1000 or more |
+| Least overlap of adjacent bands (%) | 2307 | 932 | 2934 | 10 or more |
+| Supply sensitivity, worst of 500 MHz and 1.0 GHz (%/%) | 0.100 | 0.100 | 0.103 | 0.15 |
+| Oscillator start, worst of 1 us ramp and forced-off bias (ns) | 90 | 130 | 45 | 1000 |
+| Divider at the ring's fastest | counts | counts | no clock | counts |
+| Static phase error, worst of 10 mismatch samples (ps) | 126 | 93 | 23 | 60 |
+
+The bands tune far more than the plan's 1.5:1 inside the control window,
+because the ring's current falls steeply towards the top of the window. That
+meets the range and overlap rows with wide margin but leaves a gain of about
+5 GHz/V near 1 GHz, and the slowest band reaches 1.0 GHz at tt. The divider
+miss at the fast corner and the phase error spread under mismatch are open,
+with their reasons in `signoff/pending` and `doc/failures/`.
 
 ### 2.1 Typical lock at N = 20
 
-The lock transient below was made by `make lock`, which runs the loop bench at
-the typical corner through `signoff sim`.
+The loop bench presets VCTRL to mid-window with PRESET and HOLD high, picks the
+band whose mid-window frequency lies nearest 1.0 GHz (band 3, 786 MHz at tt),
+releases HOLD just after an FB edge and starts REF so that FB lags it by 2 ns.
+The loop then pulls in from 21 % below the target, settles, and the last 20
+reference cycles are measured. The plot below was made by
+`scripts/plot_lock.py` from the waveform of the tt run in the table (20 ps
+step).
 
 ![Lock transient at the typical corner](doc/lock_tt.png)
+
+The whole loop command took 59 minutes at tt with a 20 ps maximum time step,
+50 steps a cycle at 1 GHz, on a machine shared with other simulations. It now
+runs with a 40 ps step, 25 steps a cycle, and its `minutes` key is 70. That is
+over the 30 minutes aimed at for one corner. Each run writes its own run time
+to `loop_notes.txt` in its run folder.
+
+The tuning curves below were made by `make doc/tuning_tt.png`, which runs the
+tuning bench at tt with the oscillator, buffer and divider and VCTRL held. The
+plot was made before the last change of the ring's finger counts, and band 3
+at VCTRL = 0.35 V reads about 1980 MHz in it against 1840 MHz in the
+oscillator bench of this landing.
+
+![Tuning curves at the typical corner](doc/tuning_tt.png)
 
 ## 3. Getting started
 
@@ -92,3 +134,16 @@ The table lists where each part of the design lives.
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | the design review table, failure notes and plots |
+
+## 5. Rules for the logic
+
+The logic is not built yet. Two rules from the review of the plan bind it, and
+both stand on the pending list until they are built and shown in the model.
+
+- The tile clock passes a glitch-free gate after the buffer. The gate closes at
+  the start of any band search and opens only at lock, so no clock of a search
+  (up to 2 GHz at N = 10) reaches the tile.
+- When REF_FLAG is set, the gate closes and PRESET is asserted together with
+  HOLD, so VCTRL stays driven at mid-window and FB keeps running for the
+  watchdog. When the reference returns, the loop relocks from the preset before
+  the gate opens.
