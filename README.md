@@ -67,6 +67,16 @@ yet built is `signoff/pending`, which CI prints.
 | Divider at the ring's fastest | counts | counts | no clock | counts |
 | Static phase error, worst of 10 mismatch samples (ps) | 126 | 93 | 23 | 60 |
 
+Runs of the oscillator alone by hand at tt, outside the benches, gave these
+figures. With the estimated wire loads the ring runs at 0.976 (band 3) and
+0.991 (band 0) of its bare schematic frequency. At VCTRL = 0.575 V the
+frequency drifts with temperature as the next table gives.
+
+| Band | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| 3 | 614 MHz | 699 MHz | 894 MHz |
+| 0 | 313 MHz | 362 MHz | 484 MHz |
+
 The bands tune far more than the plan's 1.5:1 inside the control window,
 because the ring's current falls steeply towards the top of the window. That
 meets the range and overlap rows with wide margin but leaves a gain of about
