@@ -84,6 +84,13 @@ meets the range and overlap rows with wide margin but leaves a gain of about
 miss at the fast corner and the phase error spread under mismatch are open,
 with their reasons in `signoff/pending` and `doc/failures/`.
 
+The behavioural loop in `model/loop_behavioural.sp` carries the oscillator's
+tt gain (4.9 GHz/V, 762 MHz at mid-window in band 3), a 20 uA pump and the
+real filter. Run by `make behavioural`, it locks at N = 20 from the preset with
+a 2 ns phase error and gives 10.2 ps of phase error over the last 20 reference
+cycles and 20.0001 output cycles per reference cycle (model). It is the seed
+of the model that is to be fitted at each corner.
+
 ### 2.1 Typical lock at N = 20
 
 The loop bench presets VCTRL to mid-window with PRESET and HOLD high, picks the
