@@ -45,20 +45,17 @@ The table gives the figures measured so far. Every one comes from the
 schematic, that is transistor netlists with the kit's junction areas and
 estimated wire loads, since no block is drawn yet. The oscillator and
 PFD-and-pump figures were printed by `signoff run signoff/pitvane.toml` on a
-clean clone of this landing. The loop figures come from `signoff sim
-signoff/pitvane.toml loop` at tt and slow with a 20 ps time step, on the blocks
-as they stood before the last change of the ring's finger counts and of the VBP
-replica (tail 6.4 to 8 um), so the CI run of this landing, with its 40 ps step,
-is the one that holds the rows. The fast corner of the loop had not finished
-within 70 minutes at the 20 ps step. The full list of rows not yet met or not
+clean clone of this landing. The loop figures come from
+the loop bench of the same run, at a 40 ps step. Its fast corner had not
+finished when this table was written. The full list of rows not yet met or not
 yet built is `signoff/pending`, which CI prints.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase error, last 20 reference cycles, N = 20 (ps) | 23.1 | 25.6 | not run | 100 |
-| Output cycles per reference cycle | 20.000 | 20.000 | not run | 19.99 to 20.01 |
-| Power at 1.0 GHz (mW) | 3.89 | | | 14 |
-| Reference spur at 1.0 GHz (dBc, stretch) | -70.4 | | | -35 |
+| Phase error, last 20 reference cycles, N = 20 (ps) | 19.1 | 29.7 | running | 100 |
+| Output cycles per reference cycle | 19.9999 | 20.0008 | running | 19.99 to 20.01 |
+| Power at 1.0 GHz (mW) | 4.18 | | | 14 |
+| Reference spur at 1.0 GHz (dBc, stretch) | -68.7 | | | -35 |
 | Lowest frequency, slowest band (MHz) | 29.9 | 44.4 | 40.1 | 500 or less |
 | Highest frequency, fastest band (MHz) | 1840 | 1210 | 2932 | 1000 or more |
 | Least overlap of adjacent bands (%) | 2307 | 932 | 2934 | 10 or more |
@@ -98,14 +95,16 @@ band whose mid-window frequency lies nearest 1.0 GHz (band 3, 786 MHz at tt),
 releases HOLD just after an FB edge and starts REF so that FB lags it by 2 ns.
 The loop then pulls in from 21 % below the target, settles, and the last 20
 reference cycles are measured. The plot below was made by
-`scripts/plot_lock.py` from the waveform of the tt run in the table (20 ps
-step).
+`scripts/plot_lock.py` from the waveform of an earlier tt run at a 20 ps step,
+on the blocks before the last change of the ring's finger counts and of the
+VBP replica, which gave 23.1 ps and 3.89 mW.
 
 ![Lock transient at the typical corner](doc/lock_tt.png)
 
 The whole loop command took 59 minutes at tt with a 20 ps maximum time step,
 50 steps a cycle at 1 GHz, on a machine shared with other simulations. It now
-runs with a 40 ps step, 25 steps a cycle, and its `minutes` key is 70. That is
+runs with a 40 ps step, 25 steps a cycle, and took 38.6 minutes at tt and 32.3
+at slow in the CI run, so its `minutes` key is 70. That is
 over the 30 minutes aimed at for one corner. Each run writes its own run time
 to `loop_notes.txt` in its run folder.
 
