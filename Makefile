@@ -4,18 +4,26 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build test unit signoff lock behavioural plots clean
+.PHONY: all setup build test unit signoff lock lock-corners behavioural logic plots clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-# Nothing is compiled yet; the Python is checked for syntax
-build:
+VERILOG_A := $(wildcard model/*.va)
+OSDI      := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
+
+# The Verilog-A models are compiled here, and the Python is checked for syntax
+build: $(OSDI)
 	$(PYTHON) -m compileall -q pitvane tests scripts
+
+build/model/%.osdi: model/%.va model/pitvane_fit.vams
+	mkdir -p build/model
+	openvaf $< -o $@
 
 test: setup unit signoff
 
@@ -30,18 +38,35 @@ signoff:
 	done
 
 # ------------------------------------------------------------------------------
-# Main job: the typical transistor lock at N = 20
+# Whole transistor lock at N = 20 from the preset, outside CI (about an hour)
 # ------------------------------------------------------------------------------
 
 lock: setup
-	signoff sim signoff/pitvane.toml loop --corner tt --out build/lock
-	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/lock doc/lock_tt.png
+	signoff sim signoff/pitvane.toml lock --corner $(CORNER) --out build/lock_$(CORNER)
+	PYTHONPATH=. $(PYTHON) scripts/plot_lock.py build/lock_$(CORNER) build/lock_$(CORNER).png
 
-behavioural:
-	mkdir -p build/behavioural
-	cp model/loop_behavioural.sp build/behavioural/
-	cd build/behavioural && ngspice -b loop_behavioural.sp > loop_behavioural.log
-	$(PYTHON) -m pitvane.behavioural build/behavioural/loop_behavioural.txt
+lock-corners:
+	$(MAKE) -j3 lock-tt lock-slow lock-fast
+
+lock-%:
+	$(MAKE) lock CORNER=$*
+
+# The fitted model at the typical corner, with its fit.json and figures
+behavioural: build
+	signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt
+
+# ------------------------------------------------------------------------------
+# Logic bench and its tuning table (tb/tuning_tt.svh is generated and committed)
+# ------------------------------------------------------------------------------
+
+logic:
+	signoff sim signoff/pitvane.toml logic --corner tt --out build/logic
+
+# The table needs only the fit, which the model bench writes before its own
+# runs, so a failure of those runs is left to that bench's rows.
+tb/tuning_tt.svh: tb/make_tuning_table.py $(wildcard circuits/*.spice pitvane/*.py)
+	-signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt
+	$(PYTHON) tb/make_tuning_table.py build/model_tt/spec/model/tt/fit.json $@
 
 # ------------------------------------------------------------------------------
 # Plots (generated; doc/*.png are committed with these targets)
@@ -53,7 +78,9 @@ doc/tuning_tt.png: setup
 	signoff sim signoff/pitvane.toml tuning --corner tt --out build/tuning
 	$(PYTHON) scripts/plot_tuning.py build/tuning $@
 
-doc/lock_tt.png: lock
+doc/lock_tt.png:
+	$(MAKE) lock CORNER=tt
+	cp build/lock_tt.png $@
 
 clean:
 	rm -rf build

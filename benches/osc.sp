@@ -1,6 +1,6 @@
 Pitvane oscillator bench
 * ------------------------------------------------------------------------------
-* osc.sp    Oscillator range, supply sensitivity, start and divider
+* osc.sp    Oscillator range, lock points, supply, start and divider
 * ------------------------------------------------------------------------------
 
 .include ../circuits/vco.spice
@@ -9,6 +9,8 @@ Pitvane oscillator bench
 .include ../circuits/filter.spice
 .include ../circuits/preset.spice
 .include ../circuits/chargepump.spice
+.include ../circuits/clkgate.spice
+.include sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
 * Bench settings
@@ -31,7 +33,11 @@ Pitvane oscillator bench
 .param lvp3    = 0
 .param lvext   = 1
 .param withdiv = 0
+.param full    = 1
 .param ikick   = 100u
+.param fboost  = 0
+.param vboost  = 0.5
+.param slow    = 0
 
 .model benchswitch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
@@ -58,15 +64,20 @@ VCTRLS vdd vctrlsrc {vdrop}
 VCTRLC ctrlon 0 {fctrl}
 SCTRL  vctrlsrc vctrl ctrlon 0 benchswitch
 
-* VBN at VSS and VBP at VDD until tforce, then released.
+* VBN at VSS and VBP at VDD until tforce, then released. The divider's
+* margin case instead holds VBN above its clamped value, so the ring runs
+* faster than the clamp allows.
 VFORCE forceon 0 pwl(0 {fforce} {tforce} {fforce} {tforce+0.1n} 0)
 SVBN   vbn 0   forceon 0 benchswitch
 SVBP   vbp vdd forceon 0 benchswitch
+VBOOST vbnhigh 0 {vboost}
+VBOOSTC boston 0 {fboost}
+SBOOST vbn vbnhigh boston 0 benchswitch
 
 * The ring rests at its balanced operating point and would take tens of ns
-* to start from numerical noise. A 20 fC differential kick at 1 ns starts it
+* to start from numerical noise. A 20 fC differential kick at 0.3 ns starts it
 * at once. The start cases run without it.
-IKICK  outp outn pulse(0 {ikick} 1n 50p 50p 200p)
+IKICK  outp outn pulse(0 {ikick} 0.3n 50p 50p 200p)
 
 * ------------------------------------------------------------------------------
 * Digital inputs
@@ -100,24 +111,50 @@ RDNB  dnbs  dnb    1k
 * Loop blocks around the oscillator
 * ------------------------------------------------------------------------------
 
+* The slow ramp holds the bias generator alone with its loads, three stages
+* whose inputs are tied so that they draw current without oscillating. The
+* ring would take hours to simulate over 1 ms.
+.if (slow == 1)
+XBIAS   vctrl vbp vbn vdd 0 biasgen
+XLOAD1  vdd vdd s1p s1n vbp vbn b0 b1 vdd 0 vco_stage
+XLOAD2  vdd vdd s2p s2n vbp vbn b0 b1 vdd 0 vco_stage
+XLOAD3  vdd vdd s3p s3n vbp vbn b0 b1 vdd 0 vco_stage
+RRING1  outp vdd 1k
+RRING2  outn vdd 1k
+.else
 XVCO    vctrl vbp vbn b0 b1 outp outn vdd 0 vco
+.endif
 XBUF    outp outn clk vdd 0 d2s
+
+* The filter, preset and pumps make each step three times as long, so only
+* the start cases, which leave VCTRL to the filter, carry them. Every other
+* run holds VCTRL and carries Cp and the pumps' gate load on VBN instead.
+.if (full == 1)
 XFILTER vctrl vbp vdd filter
 XPRESET preset vctrl vbp vdd 0 preset
 XPUMPI  dn dnb up upb vctrl vbn vdd 0 chargepump
 XPUMPP  dn dnb up upb vbp   vbn vdd 0 chargepump
-
-* The divider triples the run time, so it is placed only for the divider
-* case. Every other run loads CLK with the input of its first cell instead.
-.if (withdiv == 1)
-XDIV    clk p0 p1 p2 p3 ext fb vddiv 0 mmd
 .else
-CDIVIN  clk 0 15f
-RFBIDLE fb  0 1meg
+XCPONLY vbp vdd cap_cmim w=36.5u l=36.5u
+CPUMPS  vbn 0 40f
 .endif
 
-* buffer load and PFD input
-CCLK  clk 0 50f
+* The divider and the tile clock gate triple the run time, so they are
+* placed only for the divider case. Every other run loads CLK with their
+* inputs and TCLK with the tile.
+EEN   ens   0 vddiv 0 1
+REN   ens   en     1k
+.if (withdiv == 1)
+XDIV    clk p0 p1 p2 p3 ext fb vddiv 0 mmd
+XGATE   clk en tclk vddiv 0 clkgate
+.else
+CDIVIN  clk 0 20f
+RFBIDLE fb  0 1meg
+RTCLK   tclk 0 1meg
+.endif
+
+* tile load and PFD input
+CTCLK tclk 0 50f
 CFB   fb  0 5f
 
 * wire loads between blocks
@@ -128,6 +165,7 @@ XWOUTP outp  0 cparasitic c=4f
 XWOUTN outn  0 cparasitic c=4f
 XWCLK  clk   0 cparasitic c=6f
 XWFB   fb    0 cparasitic c=4f
+XWTCLK tclk  0 cparasitic c=4f
 
 .control
 set num_threads=1
@@ -137,17 +175,18 @@ option method=trap
 setplot const
 let supplypwl = @vsup[pwl]
 let vdd0 = supplypwl[3]
-let vtop = vdd0 - 0.40
+let vtop = vdd0 - 0.50
 let vbot = 0.35
+let vmid = (vbot + vtop) / 2
+let wstep = (vtop - vbot) / 4
 let pi4 = 3.14159265 / 4
-let ftop = vector(4)
-let fbot = vector(4)
+let fr = vector(60)
+let vgrid = vector(5)
+let mid = vector(12)
+let lockv = vector(11)
+let lockb = vector(11)
 let overlap = 1e6
 let worst = 0
-let target = 0
-let fprobe = vector(2)
-let vprobe = vector(2)
-let vpick = 0
 let fnom = 0
 let sup = 0
 let sdown = 0
@@ -155,64 +194,98 @@ let ssine = 0
 let fwin = vector(4)
 let startone = 0
 let starttwo = 0
+let startslow = 0
 let tfrom = 0
 let tto = 0
 let freq = 0
-let ftopband = 0
+let fest = 0
+let vpick = 0
+let slot = 0
+let sstep = 20p
+foreach k 0 1 2 3 4
+  let vgrid[$k] = vbot + $k * wstep
+end
 
 * ------------------------------------------------------------------------------
-* Band edges
+* Tuning points
 * ------------------------------------------------------------------------------
 
-* Each band at VCTRL = 0.35 V (top) and at VDD - 0.40 V (bottom). The bottom
-* runs at a few tens of MHz, so its transient is long with a coarse step.
-foreach band 0 1 2 3
-  if $band = 0
-    alterparam lvb0=0
-    alterparam lvb1=0
-  end
-  if $band = 1
-    alterparam lvb0=1
-    alterparam lvb1=0
-  end
-  if $band = 2
-    alterparam lvb0=0
-    alterparam lvb1=1
-  end
-  if $band = 3
-    alterparam lvb0=1
-    alterparam lvb1=1
-  end
-  foreach side 0 1
-    if $side = 0
-      let vd = vdd0 - vbot
+* Five points across the window in each band, at the corner's temperature and
+* at -40 C and 125 C for the temperature hold. Each run is sized from the
+* frequency expected from the points already run, so that it holds 50 steps
+* a cycle and about eight cycles. These runs need no filter.
+alterparam full=0
+foreach tidx 0 1 2
+  foreach band 0 1 2 3
+    if $band = 0
+      alterparam lvb0=0
+      alterparam lvb1=0
+    end
+    if $band = 1
+      alterparam lvb0=1
+      alterparam lvb1=0
+    end
+    if $band = 2
+      alterparam lvb0=0
+      alterparam lvb1=1
+    end
+    if $band = 3
+      alterparam lvb0=1
+      alterparam lvb1=1
+    end
+    foreach k 0 1 2 3 4
+      let slot = $tidx * 20 + $band * 5 + $k
+      if $tidx gt 0
+        let fest = fr[$band * 5 + $k] * 1e6
+      else
+        if $band gt 0
+          let fest = fr[slot - 5] * 1.25e6
+        else
+          if $k = 0
+            let fest = 2e9
+          end
+        end
+      end
+      if fest lt 5e7
+        let fest = 5e7
+      end
+      let vd = vdd0 - vgrid[$k]
       alterparam vdrop=$&vd
       reset
-      tran 10p 25n
-      let tfrom = 10n
-    else
-      alterparam vdrop=0.40
-      reset
-      tran 100p 300n
-      let tfrom = 100n
-    end
-    let diff = v(outp) - v(outn)
-    let npt = length(diff)
-    let before = diff[0,npt-2]
-    let after = diff[1,npt-1]
-    let tafter = time[1,npt-1]
-    let tbefore = time[0,npt-2]
-    let edges = (before lt 0) & (after ge 0) & (tafter gt tfrom)
-    let count = mean(edges) * length(edges)
-    let freq = 0
-    if count gt 2.5
-      meas tran tfirst when diff=0 rise=1 td=$&tfrom
-      meas tran tlast when diff=0 rise=last
-      let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
+      if $tidx = 1
+        option temp=-40
+      end
+      if $tidx = 2
+        option temp=125
+      end
+      let tstep = 0.02 / fest
+      let tfrom = 1n + 2 / fest
+      let tstop = tfrom + 9 / fest
+      if $tidx = 0
+        if $band = 0
+          let tstop = tfrom + 22 / fest
+        end
+      end
+      tran $&tstep $&tstop
+      let diff = v(outp) - v(outn)
+      let npt = length(diff)
+      let before = diff[0,npt-2]
+      let after = diff[1,npt-1]
+      let tafter = time[1,npt-1]
+      let tbefore = time[0,npt-2]
+      let edges = (before lt 0) & (after ge 0) & (tafter gt tfrom)
       let count = mean(edges) * length(edges)
-      let freq = (count - 1) / (tlast - tfirst) / 1e6
+      let freq = 0
+      if count gt 2.5
+        meas tran tfirst when diff=0 rise=1 td=$&tfrom
+        meas tran tlast when diff=0 rise=last
+        let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
+        let count = mean(edges) * length(edges)
+        let freq = (count - 1) / (tlast - tfirst)
+        let fest = freq
+      end
+      let fr[$&slot] = freq / 1e6
     end
-    set f_{$band}_{$side} = "$&freq"
   end
 end
 
@@ -220,116 +293,162 @@ end
 * Range and overlap
 * ------------------------------------------------------------------------------
 
-let ftop[0] = $f_0_0
-let ftop[1] = $f_1_0
-let ftop[2] = $f_2_0
-let ftop[3] = $f_3_0
-let fbot[0] = $f_0_1
-let fbot[1] = $f_1_1
-let fbot[2] = $f_2_1
-let fbot[3] = $f_3_1
-
 * A band whose bottom does not oscillate leaves no finite overlap, so its
 * pair is skipped and the bottom prints as 0.
 foreach k 0 1 2
-  let up = $k + 1
-  if fbot[up] gt 0
-    let share = (ftop[$k] - fbot[up]) / fbot[up] * 100
+  let top = $k * 5
+  let bottom = ($k + 1) * 5 + 4
+  if fr[bottom] gt 0
+    let share = (fr[top] - fr[bottom]) / fr[bottom] * 100
     if share lt overlap
       let overlap = share
     end
   end
 end
-
-echo "band0_top_mhz = $f_0_0"
-echo "band1_top_mhz = $f_1_0"
-echo "band2_top_mhz = $f_2_0"
-echo "band3_top_mhz = $f_3_0"
-echo "band0_bottom_mhz = $f_0_1"
-echo "band1_bottom_mhz = $f_1_1"
-echo "band2_bottom_mhz = $f_2_1"
-echo "band3_bottom_mhz = $f_3_1"
-echo "fmin_mhz = $f_0_1"
-echo "fmax_mhz = $f_3_0"
+foreach band 0 1 2 3
+  let top = $band * 5
+  let centre = top + 2
+  let bottom = top + 4
+  let ftop = fr[top]
+  let fcentre = fr[centre]
+  let fbottom = fr[bottom]
+  echo "band{$band}_top_mhz = $&ftop"
+  echo "band{$band}_mid_mhz = $&fcentre"
+  echo "band{$band}_bottom_mhz = $&fbottom"
+  let fcold = fr[centre + 20]
+  let fhot = fr[centre + 40]
+  echo "band{$band}_mid_cold_mhz = $&fcold"
+  echo "band{$band}_mid_hot_mhz = $&fhot"
+end
+let fmin = fr[4]
+let fmax = fr[15]
+echo "fmin_mhz = $&fmin"
+echo "fmax_mhz = $&fmax"
 echo "overlap_pct = $&overlap"
+
+* ------------------------------------------------------------------------------
+* Lock points
+* ------------------------------------------------------------------------------
+
+* For each temperature set (0 corner, 1 at -40 C, 2 at 125 C) the band search
+* picks the band whose mid-window frequency lies nearest N x 50 MHz. The lock
+* point is found in a band of a set by linear interpolation of ln f between
+* the tuning points. A target beyond a band's ends locks at that window edge.
+* The hold runs take the band picked at one temperature end and lock it at
+* the other (pass 1 picks at -40 C, pass 2 at 125 C).
+let lockmargin = 1
+let holdmargin = 1
+let holdn = 0
+let holdpass = 0
+let holdband = 0
+let holdv = 0
+foreach pass 0 1 2
+  foreach n 10 11 12 13 14 15 16 17 18 19 20
+    let target = $n * 50
+    if $pass = 0
+      let pickset = 0
+      let lockset = 0
+    end
+    if $pass = 1
+      let pickset = 1
+      let lockset = 2
+    end
+    if $pass = 2
+      let pickset = 2
+      let lockset = 1
+    end
+    let pick = 0
+    let best = 1e9
+    foreach band 0 1 2 3
+      let slot = pickset * 20 + $band * 5 + 2
+      if abs(fr[slot] - target) lt best
+        let best = abs(fr[slot] - target)
+        let pick = $band
+      end
+    end
+    let base = lockset * 20 + pick * 5
+    let vlock = vbot
+    if fr[base + 4] ge target
+      let vlock = vtop
+    end
+    foreach k 0 1 2 3
+      let fhigh = fr[base + $k]
+      let flow = fr[base + $k + 1]
+      if flow lt 1
+        let flow = 1
+      end
+      if fhigh ge target
+        if flow lt target
+          let vlock = vgrid[$k] + (ln(fhigh) - ln(target)) / (ln(fhigh) - ln(flow)) * wstep
+        end
+      end
+    end
+    let margin = vlock - vbot
+    if vtop - vlock lt margin
+      let margin = vtop - vlock
+    end
+    if $pass = 0
+      let slot = $n - 10
+      let lockv[$&slot] = vlock
+      let lockb[$&slot] = pick
+      echo "lock_vctrl_n$n = $&vlock"
+      echo "lock_band_n$n = $&pick"
+      if margin lt lockmargin
+        let lockmargin = margin
+      end
+    else
+      if margin lt holdmargin
+        let holdmargin = margin
+        let holdn = $n
+        let holdpass = $pass
+        let holdband = pick
+        let holdv = vlock
+      end
+    end
+  end
+end
+let lockmargin = lockmargin * 1000
+let holdmargin = holdmargin * 1000
+echo "lock_margin_mv = $&lockmargin"
+echo "hold_margin_mv = $&holdmargin"
+echo "hold_worst_n = $&holdn"
+echo "hold_worst_pass = $&holdpass"
+echo "hold_worst_band = $&holdband"
+echo "hold_worst_vctrl = $&holdv"
 
 * ------------------------------------------------------------------------------
 * Supply sensitivity
 * ------------------------------------------------------------------------------
 
-* 1.0 GHz is taken in band 3 and 500 MHz in band 0. A probe at 0.55 V and
-* the band top give a first control voltage by interpolation of log f, and a
-* second probe there refines it by the secant through both probes. The supply
-* is then held at nominal, stepped by +5 % and -5 %, and modulated by a 5 %
-* sine at 10 MHz, read from four half-period windows in quadrature.
+* At the lock points of N = 20 and N = 10, in the bands picked there, with
+* 50 steps a cycle, the supply is held at nominal, stepped by +5 % and -5 %,
+* and modulated by a 5 % sine at 10 MHz, read from four half-period windows
+* in quadrature. Cp alone stands for the filter, because the source holds
+* VCTRL.
 foreach point 1000 500
   if $point = 1000
+    let slot = 10
+  else
+    let slot = 0
+  end
+  let pick = lockb[slot]
+  let vpick = lockv[slot]
+  alterparam lvb0=0
+  alterparam lvb1=0
+  if pick eq 1
+    alterparam lvb0=1
+  end
+  if pick eq 2
+    alterparam lvb1=1
+  end
+  if pick eq 3
     alterparam lvb0=1
     alterparam lvb1=1
-    let ftopband = ftop[3]
-  else
-    alterparam lvb0=0
-    alterparam lvb1=0
-    let ftopband = ftop[0]
-  end
-  let target = $point
-
-  alterparam ksup=1
-  alterparam asine=0
-  let vprobe = vector(2)
-  let fprobe = vector(2)
-  let vprobe[0] = 0.55
-  let vpick = 0.55
-  foreach j 0 1
-    let vd = vdd0 - vprobe[$j]
-    alterparam vdrop=$&vd
-    reset
-    tran 20p 25n
-    let diff = v(outp) - v(outn)
-    let npt = length(diff)
-    let before = diff[0,npt-2]
-    let after = diff[1,npt-1]
-    let tafter = time[1,npt-1]
-    let tbefore = time[0,npt-2]
-    let edges = (before lt 0) & (after ge 0) & (tafter gt 10n)
-    let count = mean(edges) * length(edges)
-    let fprobe[$j] = 0
-    if count gt 2.5
-      meas tran tfirst when diff=0 rise=1 td=10n
-      meas tran tlast when diff=0 rise=last
-      let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
-      let count = mean(edges) * length(edges)
-      let fprobe[$j] = (count - 1) / (tlast - tfirst) / 1e6
-    end
-    if $j = 0
-      if fprobe[0] gt 0
-        if ftopband gt fprobe[0]
-          let vpick = vbot + (ln(ftopband) - ln(target)) * (0.55 - vbot) / (ln(ftopband) - ln(fprobe[0]))
-        end
-      end
-      if vpick lt vbot
-        let vpick = vbot
-      end
-      if vpick gt vtop
-        let vpick = vtop
-      end
-      let vprobe[1] = vpick
-    else
-      if fprobe[1] gt 0
-        if abs(vprobe[1] - vprobe[0]) gt 0.005
-          let vpick = vprobe[1] + (ln(fprobe[1]) - ln(target)) * (vprobe[0] - vprobe[1]) / (ln(fprobe[1]) - ln(fprobe[0]))
-        end
-      end
-      if vpick lt vbot
-        let vpick = vbot
-      end
-      if vpick gt vtop
-        let vpick = vtop
-      end
-    end
   end
   let vd = vdd0 - vpick
   alterparam vdrop=$&vd
+  let sstep = 20e-12 * 1000 / $point
+  alterparam asine=0
 
   foreach step 0 1 2
     if $step = 0
@@ -342,7 +461,7 @@ foreach point 1000 500
       alterparam ksup=0.95
     end
     reset
-    tran 20p 30n
+    tran $&sstep 30n
     let diff = v(outp) - v(outn)
     let npt = length(diff)
     let before = diff[0,npt-2]
@@ -373,7 +492,7 @@ foreach point 1000 500
   let amp = 0.05 * vdd0
   alterparam asine=$&amp
   reset
-  tran 20p 135n
+  tran $&sstep 135n
   let diff = v(outp) - v(outn)
   let npt = length(diff)
   let before = diff[0,npt-2]
@@ -426,6 +545,7 @@ echo "supply_sens = $&worst"
 
 * VDD ramps in 1 us with VCTRL left to the filter, the idle pumps and the
 * preset, whose input follows VDD. The slowest band is the last to start.
+alterparam full=1
 alterparam lvb0=0
 alterparam lvb1=0
 alterparam fctrl=0
@@ -435,7 +555,7 @@ alterparam ikick=0
 alterparam vinit=0
 alterparam tramp=1u
 reset
-tran 50p 1.3u
+tran 100p 1.3u
 
 * Settled frequency from the last 100 ns, then 20 ns windows from the end of
 * the ramp. Start is the end of the last window outside 10 %.
@@ -492,7 +612,7 @@ alterparam fforce=1
 let vd = vdd0 - (vbot + vtop) / 2
 alterparam vdrop=$&vd
 reset
-tran 20p 250n
+tran 50p 250n
 let level = v(clk) - vdd0 / 2
 let npt = length(level)
 let before = level[0,npt-2]
@@ -532,9 +652,44 @@ if fsettled gt 0
   end
 end
 echo "start_release_ns = $&starttwo"
+
+* The bias generator alone, with the ring's stages as static loads, the
+* filter, the idle pumps and the preset, on a 1 ms ramp of VDD, where a
+* zero-current state would hold with VBN near VSS. Its start is the time
+* after the ramp at which VBN last lies outside 10 % of its final value.
+alterparam vinit=0
+alterparam tramp=1m
+alterparam fpreset=1
+alterparam fctrl=0
+alterparam fforce=0
+alterparam slow=1
+reset
+tran 1u 1.003m 0 1u
+let itail = v(vbn)
+let npt = length(itail)
+let ifinal = itail[npt-1]
+let startslow = 2000
+if ifinal gt 0.15
+  let startslow = 0
+  let late = (time gt 1m) & (abs(itail / ifinal - 1) gt 0.1)
+  if mean(late) gt 0
+    let startslow = (max(late * time) - 1m) / 1n
+  end
+end
+echo "start_slow_vbn = $&ifinal"
+echo "start_slow_ns = $&startslow"
+alterparam slow=0
+alterparam tramp=1n
+alterparam vinit=1
+alterparam fpreset=0
+alterparam fctrl=1
+
 let startworst = startone
 if starttwo gt startworst
   let startworst = starttwo
+end
+if startslow gt startworst
+  let startworst = startslow
 end
 echo "start_ns = $&startworst"
 
@@ -542,60 +697,135 @@ echo "start_ns = $&startworst"
 * Divider at the fastest ring
 * ------------------------------------------------------------------------------
 
-* Band 3 with VCTRL at 0 V and N = 10 (EXT high, P1 high). Every whole FB period
-* after 10 ns must hold exactly ten CLK periods.
+* Band 3 with VCTRL at 0 V, where the clamp holds the ring, and N = 10 (EXT
+* high, P1 high). Every whole FB period after 10 ns must hold exactly ten CLK
+* periods, and TCLK must repeat every CLK edge. Each run takes 50 steps a
+* cycle and about seven FB periods at the frequency expected. The margin case
+* then holds VBN above its clamped value, found by a secant of two ring runs,
+* so that the ring runs at least 10 % faster, and counts again. The secant
+* aims at 12 %, because the frequency bends over as VBN rises.
 alterparam fforce=0
 alterparam ikick=100u
-alterparam withdiv=1
+alterparam full=0
 alterparam lvb0=1
 alterparam lvb1=1
 alterparam vdrop=$&vdd0
-reset
-tran 5p 40n
-let level = v(clk) - vdd0 / 2
-let npt = length(level)
-let before = level[0,npt-2]
-let after = level[1,npt-1]
-let tafter = time[1,npt-1]
-let tbefore = time[0,npt-2]
-let fblevel = v(fb) - vdd0 / 2
-let fbbefore = fblevel[0,npt-2]
-let fbafter = fblevel[1,npt-1]
-let fbedges = (fbbefore lt 0) & (fbafter ge 0) & (tafter gt 10n)
-let fbcount = mean(fbedges) * length(fbedges)
-let dividerok = 0
-let periods = 0
-let fclk = 0
-let edges = (before lt 0) & (after ge 0) & (tafter gt 10n)
-let count = mean(edges) * length(edges)
-if count gt 2.5
-  meas tran tfirst when level=0 rise=1 td=10n
-  meas tran tlast when level=0 rise=last
-  let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
+setplot const
+let vbnclamp = 0
+let fclamp = 0
+let dividerok = 1
+let vprobe = vector(2)
+let fprobe = vector(2)
+let vb = 0
+foreach case 0 1
+  if $case = 1
+    let vprobe[0] = vbnclamp + 0.03
+    let vprobe[1] = vbnclamp + 0.06
+    alterparam withdiv=0
+    alterparam fboost=1
+    foreach j 0 1
+      let vb = vprobe[$j]
+      alterparam vboost=$&vb
+      reset
+      tran 5p 15n
+      let diff = v(outp) - v(outn)
+      meas tran tfirst when diff=0 rise=2 td=3n
+      meas tran tlast when diff=0 rise=12 td=3n
+      let fprobe[$j] = 10 / (tlast - tfirst) / 1e6
+    end
+    let vb = vprobe[1]
+    if fprobe[1] gt fprobe[0]
+      let vb = vprobe[0] + (1.12 * fclamp - fprobe[0]) * (vprobe[1] - vprobe[0]) / (fprobe[1] - fprobe[0])
+    end
+    if vb gt vdd0
+      let vb = vdd0
+    end
+    alterparam vboost=$&vb
+  end
+  alterparam withdiv=1
+  reset
+  let fclk = fr[15] * 1.2e6
+  if $case = 1
+    let fclk = 1.12 * fclamp * 1e6
+  end
+  let tstep = 0.02 / fclk
+  let tstop = 10n + 70 / fclk
+  tran $&tstep $&tstop
+  let level = v(clk) - vdd0 / 2
+  let npt = length(level)
+  let before = level[0,npt-2]
+  let after = level[1,npt-1]
+  let tafter = time[1,npt-1]
+  let tbefore = time[0,npt-2]
+  let gated = v(tclk) - vdd0 / 2
+  let gbefore = gated[0,npt-2]
+  let gafter = gated[1,npt-1]
+  let fblevel = v(fb) - vdd0 / 2
+  let fbbefore = fblevel[0,npt-2]
+  let fbafter = fblevel[1,npt-1]
+  let fbedges = (fbbefore lt 0) & (fbafter ge 0) & (tafter gt 10n)
+  let fbcount = mean(fbedges) * length(fbedges)
+  let caseok = 0
+  let periods = 0
+  let fclk = 0
+  let edges = (before lt 0) & (after ge 0) & (tafter gt 10n)
   let count = mean(edges) * length(edges)
-  let fclk = (count - 1) / (tlast - tfirst) / 1e6
-end
-if fbcount gt 2.5
-  let dividerok = 1
-  let k = 1
-  while k lt fbcount - 1.5
-    let kn = k + 1
-    meas tran tfbk when fblevel=0 rise=$&k td=10n
-    meas tran tfbn when fblevel=0 rise=$&kn td=10n
-    let edges = (before lt 0) & (after ge 0) & (tafter gt tfbk) & (tafter le tfbn)
+  if count gt 2.5
+    meas tran tfirst when level=0 rise=1 td=10n
+    meas tran tlast when level=0 rise=last
+    let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
     let count = mean(edges) * length(edges)
-    if abs(count - 10) gt 0.5
+    let fclk = (count - 1) / (tlast - tfirst) / 1e6
+  end
+  if fbcount gt 2.5
+    let caseok = 1
+    let k = 1
+    while k lt fbcount - 1.5
+      let kn = k + 1
+      meas tran tfbk when fblevel=0 rise=$&k td=10n
+      meas tran tfbn when fblevel=0 rise=$&kn td=10n
+      let edges = (before lt 0) & (after ge 0) & (tafter gt tfbk) & (tafter le tfbn)
+      let count = mean(edges) * length(edges)
+      let gedges = (gbefore lt 0) & (gafter ge 0) & (tafter gt tfbk) & (tafter le tfbn)
+      let gcount = mean(gedges) * length(gedges)
+      if abs(count - 10) gt 0.5
+        let caseok = 0
+      end
+      if abs(gcount - 10) gt 0.5
+        let caseok = 0
+      end
+      let periods = periods + 1
+      let k = k + 1
+    end
+  end
+  if periods lt 2
+    let caseok = 0
+  end
+  if caseok lt 1
+    let dividerok = 0
+  end
+  if $case = 0
+    let fclamp = fclk
+    let vbnclamp = mean(v(vbn))
+    echo "divider_clk_mhz = $&fclk"
+    echo "divider_vbn = $&vbnclamp"
+    echo "divider_periods = $&periods"
+    echo "divider_top_ok = $&caseok"
+  else
+    let boost = 0
+    if fclamp gt 0
+      let boost = (fclk / fclamp - 1) * 100
+    end
+    if boost lt 10
+      let caseok = 0
       let dividerok = 0
     end
-    let periods = periods + 1
-    let k = k + 1
+    echo "divider_margin_clk_mhz = $&fclk"
+    echo "divider_margin_pct = $&boost"
+    echo "divider_margin_ok = $&caseok"
   end
 end
-if periods lt 2
-  let dividerok = 0
-end
-echo "divider_clk_mhz = $&fclk"
-echo "divider_periods = $&periods"
+alterparam fboost=0
 echo "divider_ok = $&dividerok"
 .endc
 

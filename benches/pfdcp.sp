@@ -10,25 +10,53 @@ PFD and charge pumps with the loop filter, preset and bias input
 .include ../circuits/biasgen.spice
 .include sg13g2_stdcell.spice
 
-.param offset = 0
-.param vstart = 0.58
+.param vstart = 0.525
 .csparam supply = {vdd}
 
 VDD     vdd     0   {vdd}
-VHOLD   hold    0   0
 VPRESET preset  0   0
+
+* HOLD keeps the detector in reset through the operating point, because its
+* latches can otherwise settle with one pump on.
+VHOLD   hold    0   pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 * ------------------------------------------------------------------------------
 * Clocks
 * ------------------------------------------------------------------------------
 
-* Both 50 MHz clocks pass two kit inverters, and FB lags REF by offset.
-VREF    refin   0   pulse(0 {vdd} 5n         100p 100p 9.9n 20n)
-VFB     fbin    0   pulse(0 {vdd} {5n+offset} 100p 100p 9.9n 20n)
+* Both 50 MHz clocks pass two kit inverters. FB leads REF by 40 ps in the first
+* cycle and lags it by 40 ps in the second, so one run gives both offsets.
+VREF    refin   0   pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+VFB     fbin    0   pwl(0 0 9.96n 0 10.06n {vdd} 19.96n {vdd} 20.06n 0
++                       30.04n 0 30.14n {vdd} 40.04n {vdd} 40.14n 0)
 XREFA   refa    refin  vdd 0 sg13g2_inv_1
 XREFB   ref     refa   vdd 0 sg13g2_inv_2
 XFBA    fba     fbin   vdd 0 sg13g2_inv_1
 XFBB    fb      fba    vdd 0 sg13g2_inv_2
+
+* The step control does not shorten its steps around the pump pulses (trtol
+* changes nothing), so with a 50 ps maximum step the charge a cycle was off
+* by up to 100 ps of pump current. These sources put a time point every 20 ps
+* from just before each rising edge until the pumps are off, which lands
+* within 0.5 ps of a run at a 5 ps maximum step.
+VSTEPA  stepa   0   pwl(0 0 9.90n 0 9.92n 1 9.94n 0 9.96n 1 9.98n 0 10.00n 1
++                       10.02n 0 10.04n 1 10.06n 0 10.08n 1 10.10n 0 10.12n 1
++                       10.14n 0 10.16n 1 10.18n 0 10.20n 1 10.22n 0 10.24n 1
++                       10.26n 0 10.28n 1 10.30n 0 10.32n 1 10.34n 0 10.36n 1
++                       10.38n 0 10.40n 1 10.42n 0 10.44n 1 10.46n 0 10.48n 1
++                       10.50n 0 10.52n 1 10.54n 0 10.56n 1 10.58n 0 10.60n 1
++                       10.62n 0 10.64n 1 10.66n 0 10.68n 1 10.70n 0 10.72n 1
++                       10.74n 0 10.76n 1 10.78n 0 10.80n 1)
+VSTEPB  stepb   0   pwl(0 0 29.90n 0 29.92n 1 29.94n 0 29.96n 1 29.98n 0
++                       30.00n 1 30.02n 0 30.04n 1 30.06n 0 30.08n 1 30.10n 0
++                       30.12n 1 30.14n 0 30.16n 1 30.18n 0 30.20n 1 30.22n 0
++                       30.24n 1 30.26n 0 30.28n 1 30.30n 0 30.32n 1 30.34n 0
++                       30.36n 1 30.38n 0 30.40n 1 30.42n 0 30.44n 1 30.46n 0
++                       30.48n 1 30.50n 0 30.52n 1 30.54n 0 30.56n 1 30.58n 0
++                       30.60n 1 30.62n 0 30.64n 1 30.66n 0 30.68n 1 30.70n 0
++                       30.72n 1 30.74n 0 30.76n 1 30.78n 0 30.80n 1)
+RSTEPA  stepa   0   1k
+RSTEPB  stepb   0   1k
 
 * ------------------------------------------------------------------------------
 * Detector, pumps and filter as wired in the PLL
@@ -74,12 +102,14 @@ XRLOAD6 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 * ------------------------------------------------------------------------------
 
 * Its bias generator sees the swept output as VCTRL, so the pump current
-* follows the window as it does on C1.
+* follows the window as it does on C1. The idle half has both switches open,
+* because a half steered to DUMP for good pulls DUMP to a rail and the sweep
+* then fails to converge.
 VSWEEP  sweep   0   0.6
 VUPM    upm     0   {vdd}
 VUPBM   upbm    0   0
 VDNM    dnm     0   0
-VDNBM   dnbm    0   {vdd}
+VDNBM   dnbm    0   0
 XPUMPM  upm upbm dnm dnbm sweep vbnm vdd 0 chargepump
 XBIASM  sweep vbpm vbnm vdd 0 biasgen
 
@@ -91,13 +121,11 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 
 let low  = 0.35
-let high = supply - 0.40
+let high = supply - 0.50
 dc VSWEEP $&low $&high 0.01
 let iup = i(vsweep)
-alter VUPM dc = 0
 alter VUPBM dc = $&supply
 alter VDNM dc = $&supply
-alter VDNBM dc = 0
 dc VSWEEP $&low $&high 0.01
 let idn = -i(vsweep)
 let spread = 200 * abs(dc1.iup - idn) / (dc1.iup + idn)
@@ -105,37 +133,29 @@ let mismatch = vecmax(spread)
 set mismatch = $&mismatch
 
 * ------------------------------------------------------------------------------
-* Static phase error at three points of the window
+* Static phase error across the lock span
 * ------------------------------------------------------------------------------
 
-* Each point runs two offsets. VCTRL is sampled between pulses one cycle apart
-* after three cycles of settling, and the offset of zero drift is interpolated.
-* The top point sits 0.1 V inside the window, where the pump still carries
-* about 6 uA. Above it the ring runs far below 500 MHz and the pump current
-* falls to 1 uA or less.
-let middle = (low + high) / 2
-let top = high - 0.10
-set points = ( $&low $&middle $&top )
+* VCTRL is sampled in the quiet middle of each cycle (1, 21 and 41 ns) and the
+* offset of zero drift is interpolated between the two cycles.
+let first = 0.40
+let step  = (supply - 0.55 - first) / 4
+let points = first + step * vector(5)
+set points = ( $&points )
 set worst = 0
 foreach point $points
   alterparam vstart = $point
-  alterparam offset = -40e-12
   reset
-  tran 50p 95n
+  tran 50p 42n 0 500p
   linearize v(vctrl)
-  let early = (v(vctrl)[1900] - v(vctrl)[1500]) * 1e6
-  set early = $&early
-  alterparam offset = 40e-12
-  reset
-  tran 50p 95n
-  linearize v(vctrl)
-  let late = (v(vctrl)[1900] - v(vctrl)[1500]) * 1e6
-  let zero = -40 - 80 * ($early) / (late - ($early))
+  let lead = (v(vctrl)[420] - v(vctrl)[20]) * 1e6
+  let lag  = (v(vctrl)[820] - v(vctrl)[420]) * 1e6
+  let zero = -40 + 80 * lead / (lead - lag)
   let error = abs(zero)
-  if late >= $early
+  if lag >= lead
     let error = 1000
   end
-  echo "VCTRL $point V: drift $early and $&late uV a cycle at -40 and 40 ps, zero drift at $&zero ps"
+  echo "VCTRL $point V: drift $&lead and $&lag uV a cycle at -40 and 40 ps, zero drift at $&zero ps"
   if error > $worst
     set worst = $&error
   end

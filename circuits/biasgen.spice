@@ -35,6 +35,34 @@ XMBI  VBP   VDD   BTAIL VSS sg13_lv_nmos w=2u   l=0.2u  ng=1
 XMBD  VBP   VBP   VDD   VDD sg13_lv_pmos w=2.5u l=0.26u ng=1
 
 * ------------------------------------------------------------------------------
+* Clamp on VBN
+* ------------------------------------------------------------------------------
+
+* A second copy of the VBP replica with its load gate at VCLAMP instead of a
+* diode. KCLAMP stays near VDD while its tail sinks less than the load carries
+* at VCTRL = VCLAMP. Beyond that, KCLAMP falls, XMKG lifts KG off its pull-down
+* and XMKN sinks VBN, which holds the ring near its frequency at 0.30 V.
+XMKT  KTAIL  VBN    VSS   VSS sg13_lv_nmos w=8u   l=0.5u  ng=1
+XMKI  KCLAMP VDD    KTAIL VSS sg13_lv_nmos w=2u   l=0.2u  ng=1
+XMKP  KCLAMP VCLAMP VDD   VDD sg13_lv_pmos w=2.5u l=0.26u ng=1
+
+* KCLAMP is the clamp loop's dominant pole. Without this capacitor VBN and KG
+* relax against each other with a 12 ns period once the clamp holds. Tied to
+* VDD, it also keeps the clamp off while the supply ramps.
+XCKC  KCLAMP VDD    cap_cmim w=26u l=26u
+
+* KG rests at VSS inside the window, so XMKN leaks nothing into VBN there. A
+* PMOS stealing at the mirror instead leaked enough to move the ring by 4 %
+* under a supply sine.
+XMKG  KG     KCLAMP VDD   VDD sg13_lv_pmos w=2u   l=0.26u ng=1
+XRKG  KG     VSS    VSS rppd w=0.5u l=100u
+XMKN  VBN    KG     VSS   VSS sg13_lv_nmos w=8u   l=0.13u ng=2 ; outdrives XMAC with its gate at 0 V
+
+* VCLAMP is 0.225 of VDD, 5 uA through rppd
+XRK1  VDD    VCLAMP VSS rppd w=0.5u l=358u
+XRK2  VCLAMP VSS    VSS rppd w=0.5u l=104u
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
@@ -44,5 +72,9 @@ XCWR  REP   VSS cparasitic c=2f
 XCWM  MIRR  VSS cparasitic c=1f
 XCWRT RTAIL VSS cparasitic c=1f
 XCWBT BTAIL VSS cparasitic c=1f
+XCWK  KCLAMP VSS cparasitic c=1f
+XCWKT KTAIL VSS cparasitic c=1f
+XCWVK VCLAMP VSS cparasitic c=2f
+XCWKG KG    VSS cparasitic c=1f
 
 .ends biasgen

@@ -8,9 +8,13 @@
 * Input and PMOS reference
 * ------------------------------------------------------------------------------
 
-* XMI copies one delay-stage tail (128u/0.5u) at x = 0.035 with the same L.
-* Its width must follow the tail if the ring is resized.
-XMI   PD    NBIAS VSS   VSS sg13_lv_nmos w=4.48u l=0.5u  ng=1 ; 28 uA at the 0.8 mA tail of 1 GHz
+* XMI copies one delay-stage tail (128u/0.5u) with the same L, and its width
+* alone sets x = I_CP / I_D. It must follow the tail if the ring is resized.
+* The model's fit gave a crossover of 4.1 to 4.7 MHz at x = 0.047, because the
+* ring's gain is about 1.45 times the square-law estimate, so x was cut to
+* bring the crossover near 3 MHz.
+.param wi = 4.4u
+XMI   PD    NBIAS VSS   VSS sg13_lv_nmos w={wi}  l=0.5u  ng=1 ; x = 0.033
 XMPR  XR    PD    VDD   VDD sg13_lv_pmos w=32u   l=1u    ng=8 ; saturated at 0.15 V up to 100 uA
 XMPCR YR    VCP   XR    VDD sg13_lv_pmos w=32u   l=1u    ng=8 ; wide-swing cascode
 XMPSR PD    VSS   YR    VDD sg13_lv_pmos w=4u    l=0.13u ng=1 ; replica of an on switch
@@ -20,14 +24,14 @@ XMPSR PD    VSS   YR    VDD sg13_lv_pmos w=4u    l=0.13u ng=1 ; replica of an on
 * ------------------------------------------------------------------------------
 
 * Stacked diodes with the cascodes' own L, so the bias tracks their threshold.
-XMVB  VCP   NBIAS VSS   VSS sg13_lv_nmos w=1.12u l=0.5u  ng=1 ; quarter of the input current
+XMVB  VCP   NBIAS VSS   VSS sg13_lv_nmos w={wi/4} l=0.5u ng=1 ; quarter of the input current
 XMVP1 VCP   VCP   VP1   VDD sg13_lv_pmos w=2u    l=1u    ng=1
 XMVP2 VP1   VCP   VP2   VDD sg13_lv_pmos w=2u    l=1u    ng=1
 XMVP3 VP2   VCP   VDD   VDD sg13_lv_pmos w=8u    l=1u    ng=1 ; 0.1 to 0.3 V across XMP1
 XMVN  VCN   PD    VDD   VDD sg13_lv_pmos w=8u    l=1u    ng=2 ; quarter of the input current
-XMVC1 VCN   VCN   VN1   VSS sg13_lv_nmos w=4u    l=2u    ng=1
-XMVC2 VN1   VCN   VN2   VSS sg13_lv_nmos w=4u    l=2u    ng=1
-XMVC3 VN2   VCN   VSS   VSS sg13_lv_nmos w=4u    l=2u    ng=1 ; 0.1 to 0.25 V across XMN1
+XMVC1 VCN   VCN   VN1   VSS sg13_lv_nmos w=10u   l=2u    ng=1
+XMVC2 VN1   VCN   VN2   VSS sg13_lv_nmos w=10u   l=2u    ng=1
+XMVC3 VN2   VCN   VSS   VSS sg13_lv_nmos w=10u   l=2u    ng=1 ; 0.08 to 0.17 V across XMN1
 
 XCVN  VCN   VSS   cap_cmim w=26u l=26u ; 1 pF
 XCVP  VCP   VDD   cap_cmim w=26u l=26u ; 1 pF
@@ -42,11 +46,11 @@ XCVP  VCP   VDD   cap_cmim w=26u l=26u ; 1 pF
 XMPB  XB    PD    VDD   VDD sg13_lv_pmos w=16u   l=1u    ng=4 ; half of XMPR
 XMPCB YB    VCP   XB    VDD sg13_lv_pmos w=16u   l=1u    ng=4
 XMPSB RN    VSS   YB    VDD sg13_lv_pmos w=2u    l=0.13u ng=1
-XMNSR RN    VDD   YNR   VSS sg13_lv_nmos w=1u    l=0.13u ng=1 ; replica of an on switch
-XMNCR YNR   VCN   XNR   VSS sg13_lv_nmos w=16u   l=2u    ng=2 ; half of XMNC
-XMND  XNR   ND    VSS   VSS sg13_lv_nmos w=16u   l=1u    ng=4 ; half of XMN1
+XMNSR RN    VDD   YNR   VSS sg13_lv_nmos w=1.5u  l=0.13u ng=1 ; replica of an on switch
+XMNCR YNR   VCN   XNR   VSS sg13_lv_nmos w=40u   l=1u    ng=5 ; half of XMNC
+XMND  XNR   ND    VSS   VSS sg13_lv_nmos w=40u   l=1u    ng=5 ; half of XMN1
 XMNF  VDD   RN    ND    VSS sg13_lv_nmos w=1u    l=0.5u  ng=1
-XMNFB ND    ND    VSS   VSS sg13_lv_nmos w=4u    l=1u    ng=1 ; follower load, one eighth of the output
+XMNFB ND    ND    VSS   VSS sg13_lv_nmos w=10u   l=1u    ng=1 ; follower load, one eighth of the output
 
 XCRN  RN    VSS   cap_cmim w=18u l=18u ; 0.5 pF
 
@@ -62,10 +66,10 @@ XMPC  YP    VCP   XP    VDD sg13_lv_pmos w=32u   l=1u    ng=8
 XMPUO OUT   UPB   YP    VDD sg13_lv_pmos w=4u    l=0.13u ng=1 ; 50 mV drop at 100 uA
 XMPUD DUMP  UP    YP    VDD sg13_lv_pmos w=4u    l=0.13u ng=1
 
-XMN1  XN    ND    VSS   VSS sg13_lv_nmos w=32u   l=1u    ng=8 ; 0.1 V saturation at 100 uA
-XMNC  YN    VCN   XN    VSS sg13_lv_nmos w=32u   l=2u    ng=4 ; long L against drain-induced shift of XN
-XMNDO OUT   DN    YN    VSS sg13_lv_nmos w=2u    l=0.13u ng=1 ; 30 mV drop at 100 uA
-XMNDD DUMP  DNB   YN    VSS sg13_lv_nmos w=2u    l=0.13u ng=1
+XMN1  XN    ND    VSS   VSS sg13_lv_nmos w=80u   l=1u    ng=10 ; 80 um2 against random mismatch
+XMNC  YN    VCN   XN    VSS sg13_lv_nmos w=80u   l=1u    ng=10 ; wide for headroom at OUT = 0.35 V
+XMNDO OUT   DN    YN    VSS sg13_lv_nmos w=3u    l=0.13u ng=1 ; 30 mV drop at 70 uA
+XMNDD DUMP  DNB   YN    VSS sg13_lv_nmos w=3u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * DUMP follower
@@ -79,7 +83,7 @@ XMNDD DUMP  DNB   YN    VSS sg13_lv_nmos w=2u    l=0.13u ng=1
 * together and slews away during a long one-sided pump.
 XMBNA BNA   OUT   BNT   VSS sg13_lv_nmos w=16u   l=2u    ng=2 ; large for a 1 mV random offset
 XMBNB DUMP  DUMP  BNT   VSS sg13_lv_nmos w=16u   l=2u    ng=2
-XMBNT BNT   ND    VSS   VSS sg13_lv_nmos w=16u   l=1u    ng=4 ; half of XMN1
+XMBNT BNT   ND    VSS   VSS sg13_lv_nmos w=40u   l=1u    ng=5 ; half of XMN1
 XMBPL BNA   BNA   VDD   VDD sg13_lv_pmos w=16u   l=4u    ng=2 ; long L for a low systematic offset
 XMBPM DUMP  BNA   VDD   VDD sg13_lv_pmos w=16u   l=4u    ng=2
 

@@ -5,16 +5,18 @@
 .subckt d2s INP INN OUT VDD VSS
 
 * ==============================================================================
-* Input pair
+* Input pair and bias
 * ==============================================================================
 
-* Lmin and 2 um, about 4 fF on each ring output
+* Lmin and 2 um, 3 to 4 fF on each ring output
 XM1    D1     INP    TAIL   VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 XM2    D2     INN    TAIL   VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 
-* The tail is a resistor because the ring's high level is always VDD. It sets
-* about 100 uA with no bias branch.
-XR1    TAIL   VSS    VSS    rppd          w=1u    l=11u
+* The tail is a mirror, not a resistor, because the ring's high level falls
+* to about 1.0 V at the top of the fastest band. 24 uA bias, 210 uA tail.
+XR1    NB     VDD    VSS    rppd          w=0.5u  l=54u
+XMB    NB     NB     VSS    VSS    sg13_lv_nmos  w=1u    l=0.26u  ng=1
+XMT    TAIL   NB     VSS    VSS    sg13_lv_nmos  w=12u   l=0.26u  ng=6
 
 * diode loads, low swing for speed
 XP1    D1     D1     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
@@ -24,15 +26,16 @@ XP2    D2     D2     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
 * Mirror outputs
 * ==============================================================================
 
-* OA follows INN, 2x mirror for 200 uA of slew current
-XP3    OA     D2     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=4
-XP4    GA     D1     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=4
+* OA follows INN. Unit mirrors keep the diode nodes light, which sets the
+* top frequency.
+XP3    OA     D2     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
+XP4    GA     D1     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
 XN3    GA     GA     VSS    VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 XN4    OA     GA     VSS    VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 
 * OB follows INP, same sizes
-XP5    OB     D1     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=4
-XP6    GB     D2     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=4
+XP5    OB     D1     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
+XP6    GB     D2     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
 XN5    GB     GB     VSS    VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 XN6    OB     GB     VSS    VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
 
@@ -65,7 +68,7 @@ XP11   A2     A1     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
 XN12   B2     B1     VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XP12   B2     B1     VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
 
-* sized for 50 fF and the divider input at 3 GHz
+* sized for 50 fF and the divider input at the top of the fastest band
 XN13   OUT    A2     VSS    VSS    sg13_lv_nmos  w=3u    l=0.13u  ng=3
 XP13   OUT    A2     VDD    VDD    sg13_lv_pmos  w=6u    l=0.13u  ng=6
 
@@ -74,16 +77,17 @@ XP13   OUT    A2     VDD    VDD    sg13_lv_pmos  w=6u    l=0.13u  ng=6
 * ==============================================================================
 
 XCW1   TAIL   VSS    cparasitic  c=1f
-XCW2   D1     VSS    cparasitic  c=1f
-XCW3   D2     VSS    cparasitic  c=1f
-XCW4   GA     VSS    cparasitic  c=0.5f
-XCW5   GB     VSS    cparasitic  c=0.5f
-XCW6   OA     VSS    cparasitic  c=1f
-XCW7   OB     VSS    cparasitic  c=1f
-XCW8   A1     VSS    cparasitic  c=1f
-XCW9   B1     VSS    cparasitic  c=1f
-XCW10  A2     VSS    cparasitic  c=1f
-XCW11  B2     VSS    cparasitic  c=1f
-XCW12  OUT    VSS    cparasitic  c=3f
+XCW2   NB     VSS    cparasitic  c=1f
+XCW3   D1     VSS    cparasitic  c=1f
+XCW4   D2     VSS    cparasitic  c=1f
+XCW5   GA     VSS    cparasitic  c=0.5f
+XCW6   GB     VSS    cparasitic  c=0.5f
+XCW7   OA     VSS    cparasitic  c=1f
+XCW8   OB     VSS    cparasitic  c=1f
+XCW9   A1     VSS    cparasitic  c=1f
+XCW10  B1     VSS    cparasitic  c=1f
+XCW11  A2     VSS    cparasitic  c=1f
+XCW12  B2     VSS    cparasitic  c=1f
+XCW13  OUT    VSS    cparasitic  c=3f
 
 .ends d2s

@@ -11,16 +11,17 @@ XMIN  PRESETB PRESET  VSS   VSS sg13_lv_nmos w=2u    l=0.13u ng=1
 * Dividers
 * ------------------------------------------------------------------------------
 
-* Each divider sets 0.486 VDD (0.58 V at 1.2 V) and draws 1 mA only while
-* PRESET is high. Off, TAPN rests at VDD and TAPP at VSS, which keeps each
+* Each divider sets 0.438 VDD, mid-window at 1.2 V (0.525 V) and within 6 mV
+* of (VDD - 0.15 V)/2 at either supply end, and draws 1 mA only while PRESET
+* is high. Off, TAPN rests at VDD and TAPP at VSS, which keeps each
 * pass switch below its source by VCTRL or VDD - VCTRL and so far from
 * subthreshold conduction.
 XRNT  VDD     TAPN    VSS   rppd w=4u l=9.5u  ; 630 ohm
-XRNB  TAPN    BOTN    VSS   rppd w=4u l=8.65u ; trimmed for the switch below
+XRNB  TAPN    BOTN    VSS   rppd w=4u l=6.87u ; trimmed for the switch below
 XMNB  BOTN    PRESET  VSS   VSS sg13_lv_nmos w=20u   l=0.13u ng=4 ; 30 ohm on
 
 XMPT  TOPP    PRESETB VDD   VDD sg13_lv_pmos w=40u   l=0.13u ng=8 ; 35 ohm on
-XRPT  TOPP    TAPP    VSS   rppd w=4u l=9.65u ; trimmed for the switch above
+XRPT  TOPP    TAPP    VSS   rppd w=4u l=11.54u ; trimmed for the switch above
 XRPB  TAPP    VSS     VSS   rppd w=4u l=9.5u
 
 * ------------------------------------------------------------------------------

@@ -29,16 +29,18 @@ XMLBP OUTP VBP  VDD VDD sg13_lv_pmos w=20u  l=0.26u ng=8
 * moves no charge through it. A low band bit turns its switch on. The switch
 * resistance must stay far below the capacitor's reactance, because it falls
 * as VDD rises and a larger share of the capacitor then loads the output.
-XCFN  OUTN VDD cap_cmim w=7.5u l=7.2u ; fixed load, sets the top of band 3
-XCFP  OUTP VDD cap_cmim w=7.5u l=7.2u
-XC0N  OUTN C0N cap_cmim w=6.7u l=6.7u
-XC0P  OUTP C0P cap_cmim w=6.7u l=6.7u
-XC1N  OUTN C1N cap_cmim w=9.5u l=9.4u
-XC1P  OUTP C1P cap_cmim w=9.5u l=9.4u
-XS0N  C0N  B0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6 ; Ron C near 1 % of the period at 500 MHz
-XS0P  C0P  B0 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=6
-XS1N  C1N  B1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
-XS1P  C1P  B1 VDD VDD sg13_lv_pmos w=24u l=0.13u ng=12
+* Band 0 sits lower than an even spacing would put it, so that the fast
+* corner at 125 C still reaches 500 MHz 50 mV inside the window.
+XCFN  OUTN VDD cap_cmim w=5.0u l=5.05u ; 38 fF on about 150 fF of devices and wires
+XCFP  OUTP VDD cap_cmim w=5.0u l=5.05u
+XC0N  OUTN C0N cap_cmim w=7.9u l=7.9u ; half of band 3's load
+XC0P  OUTP C0P cap_cmim w=7.9u l=7.9u
+XC1N  OUTN C1N cap_cmim w=11.9u l=11.95u ; 1.14 of band 3's load
+XC1P  OUTP C1P cap_cmim w=11.9u l=11.95u
+XS0N  C0N  B0 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=9 ; Ron C near 1 % of the period at 500 MHz
+XS0P  C0P  B0 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=9
+XS1N  C1N  B1 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=18
+XS1P  C1P  B1 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=18
 
 * ------------------------------------------------------------------------------
 * Wire loads

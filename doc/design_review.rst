@@ -1,6 +1,6 @@
-===============================
+=================================
 Pitvane design review of the plan
-===============================
+=================================
 
 1. Method
 =========
@@ -36,7 +36,7 @@ The table lists each finding with the fix taken into the plan.
      - C1/Cp = 40 and damping of 1.1 to 1.35 at every corner, N and band,
        judged by the model's .ac at both ends of the damping spread.
      - rows peaking_n10 and peaking_n20 (model)
-     - no
+     - yes
    * - 2
      - At a 1.5 MHz crossover the widest hop inside one band (N = 17 to 20)
        settles to 500 ppm in 2.1 to 2.8 us, over the 2 us row.
@@ -44,7 +44,7 @@ The table lists each finding with the fix taken into the plan.
      - Crossover of 3.0 MHz within 10 % (x·y near 0.75), 3 dB bandwidth of 4.0
        to 4.5 MHz.
      - row hop_in_band on the widest in-band hop, both ways (model)
-     - no
+     - yes, missed at slow
    * - 3
      - When REF stops, DN stays on, the ring slows and stops, and the monitor,
        REF_FLAG and the register block, all clocked by REF, freeze.
@@ -52,7 +52,7 @@ The table lists each finding with the fix taken into the plan.
      - A watchdog clocked by FB sets REF_FLAG after 8 FB cycles and asserts
        HOLD. The register block runs on PCLK with synchronised status.
      - row monitor_reference_flag (model), logic bench case with REF stopped
-     - no
+     - logic bench; model row not yet
    * - 4
      - A 16-cycle search window resolves 6.25 %, so the search can leave the
        target 2 % from a window edge, and a later temperature change pushes
@@ -61,7 +61,7 @@ The table lists each finding with the fix taken into the plan.
      - 256-cycle windows, the band whose mid-window frequency is nearest the
        target, a band table reused for hops, a new search on loss of lock.
      - logic bench case on a band boundary, row cold_start (model)
-     - no
+     - yes
    * - 5
      - C1 and Cp hold VCTRL and VBP at VDD during a 1 us ramp, the replica
        servo holds zero current and the pumps deliver nothing.
@@ -78,7 +78,7 @@ The table lists each finding with the fix taken into the plan.
      - The model reports the peak of every hop as a stretch row. Wide upward
        hops step N one count at a time if that row is missed.
      - stretch row hop_overshoot (model)
-     - no
+     - yes, missed
    * - 7
      - With C1 = 30 pF the filter resistor came to 14 to 16 kOhm and its noise
        to 4 to 8 ps, over its 4 ps share.
@@ -103,7 +103,7 @@ The table lists each finding with the fix taken into the plan.
      - One transistor run a corner: preset, lock, 20 measured cycles, then the
        reference step. The command is timed and its minutes key set.
      - rows lock_typical, lock_corners and model_agreement (loop bench)
-     - lock only
+     - yes, two-run form
    * - 10
      - With a 2.3 uA pump the 60 ps row allowed only 6.9 nA of leakage on
        VCTRL, and the bench held only the PFD and pumps.
@@ -111,7 +111,7 @@ The table lists each finding with the fix taken into the plan.
      - C1 = 80 pF and a 3 MHz crossover give 20 to 40 uA. The bench loads the
        pumps with the real filter, the preset off and the bias input.
      - row static_phase_error (PFD-and-pump bench, with mismatch)
-     - yes, row unmet
+     - yes
 
 3. Cases of the second reading
 ==============================
@@ -136,7 +136,7 @@ The table lists the cases that held for the plan, with what was done.
      - A glitch-free gate on the tile clock is closed from the start of any
        search until lock, so no search clock reaches the tile.
      - a model case that counts tile clock edges during a search
-     - no
+     - gate and logic; model case not yet
    * - 12
      - A band chosen at -40 C near its top loses its target as the tile warms
        to 125 C, because the ring slows by more than the 5 % left.
@@ -144,7 +144,7 @@ The table lists the cases that held for the plan, with what was done.
      - Span and overlap are sized so that a band chosen at either
        temperature end holds its target inside the window at the other.
      - drift measurement of the oscillator bench, gated
-     - no
+     - yes
    * - 13
      - After REF stops, DN runs for about 300 ns before the watchdog trips,
        HOLD then freezes the ring about 27 % low, and leakage walks VCTRL to a
@@ -154,7 +154,7 @@ The table lists the cases that held for the plan, with what was done.
        HOLD, so VCTRL stays driven. The loop relocks from the preset before
        the gate opens.
      - row monitor_reference_flag with the clock gate case (model)
-     - no
+     - logic bench; model row not yet
    * - 14
      - A DC sweep finds one bias solution per supply value, and a 1 us ramp
        pushes enough current through parasitic capacitance to start the
@@ -163,4 +163,77 @@ The table lists the cases that held for the plan, with what was done.
      - A transient at full supply from VBN at VSS and VBP at VDD, released,
        must oscillate. A 1 ms ramp is added.
      - row oscillator_start (oscillator bench)
-     - forced start only
+     - yes (no DC sweep)
+
+4. Findings of the revised plan
+===============================
+
+After the first transistor cut the plan was revised (two-run lock in CI, a
+re-centred frequency plan, a clamp on the ring's top, a tile clock gate, a
+preset on reference loss) and read again by one reviewer who had no part in
+it, with the requirements, the plan and the first cut's figures. The table
+lists each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 15
+     - A transistor run started from the settling run's fitted VCTRL is not
+       in lock. At 5 GHz/V a 1 % fit error is 2 mV, which gives about 420 ps
+       of phase error by the sixth reference cycle, a ratio of 20.037, and a
+       model error near 37 %.
+     - high
+     - With HOLD high, VCTRL is trimmed on the transistor ring, buffer and
+       divider by a secant search of short runs until FB is within 0.05 % of
+       the reference. REF starts on a measured FB edge and HOLD falls there.
+     - rows lock_corners, lock_corners_ratio and model_agreement (loop
+       bench), with the trim's last error printed as trim_error_ppm
+     - yes
+   * - 16
+     - Thirty mismatch samples of a pfdcp deck that searches lock points with
+       the ring, and a settling run that starts the logic's search from reset,
+       put CI past the 240 core-minutes of two cores in 120 minutes.
+     - high
+     - The oscillator bench gates the lock points once a corner. The pfdcp
+       deck holds no ring and measures five points across the lock span. The
+       logic loads its band table from a parameter when no search is needed.
+     - row static_phase_error (samples at tt, slow and fast), row lock_span,
+       CPU time recorded in the README
+     - yes
+   * - 17
+     - PRESET, HOLD and TCLK_EN are registers clocked by REF, so after REF
+       stops they never change. DN stays on, VCTRL leaves the window within
+       0.5 to 0.9 us and the tile keeps a clock that slides towards zero.
+     - medium
+     - REF_FLAG asserts PRESET and HOLD and clears TCLK_EN asynchronously.
+       They are released through the REF domain once REF toggles again.
+     - logic bench cases with REF stopped high and stopped low, row
+       monitor_reference_flag (model)
+     - logic bench; model row not yet
+   * - 18
+     - Re-centring lifts the fastest band, so at the fast corner and VCTRL at
+       0 V the ring would run at 4.5 to 6 GHz, beyond a buffer sized for the
+       first cut's 4.35 GHz.
+     - medium
+     - A clamp on VBN that tracks the replica and engages below the window's
+       bottom limits the ring current. Buffer, first divider cell and clock
+       gate count the clamped top at fast with 10 % margin.
+     - row divider_top at every corner, with the clock gate on CLK
+     - yes
+   * - 19
+     - If TCLK_EN fell on a band-change hop, the tile would wait for four
+       64-cycle windows after the preset, 5.5 to 6.8 us, while a row read on
+       CLK would pass at 2.3 us.
+     - medium
+     - A hop from the band table is no search and leaves TCLK_EN high. The
+       hop rows are measured on TCLK.
+     - rows hop_in_band and hop_band_change on TCLK (model), logic bench case
+       of a hop with a band change
+     - yes

@@ -2,6 +2,7 @@
 # loop.py    transistor loop at N = 20, locked from the preset
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -20,17 +21,26 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 # Run plan
 # ------------------------------------------------------------------------------
 
-DIVIDE    = 20
-REF_HZ    = 50e6
-TARGET_HZ = DIVIDE * REF_HZ
-RELEASE   = 150e-9      # PRESET falls; HOLD falls just after the next FB edge
-START_ERR = 2e-9        # FB lags REF by this much at the first edge after HOLD falls
-SETTLE    = 2.6e-6      # after HOLD falls: pull-in from the preset band, then the slow zero
-MEASURED  = 20          # reference cycles measured after settling
+DIVIDE     = 20
+REF_HZ     = 50e6
+TARGET_HZ  = DIVIDE * REF_HZ
 # 25 steps a cycle at 1 GHz. The loop is judged on edges at 50 MHz, and 50
-# steps a cycle would take the run past an hour at each corner.
-MAX_STEP  = 40e-12
+# steps a cycle would double the transistor run.
+MAX_STEP   = 40e-12
 
+SETTLE     = 100e-9     # bias generator and ring settle with HOLD high
+TRIM_SPAN  = 65e-9      # FB periods counted over this span after SETTLE
+TRIM_LIMIT = 5e-4       # FB within 0.05 % of the reference
+TRIM_RUNS  = 6
+LOCKED     = 10         # reference cycles in lock before the step
+STEP       = 1e-9       # reference phase step, REF later
+AFTER      = 26         # reference cycles after the step
+
+# Source edge at half swing to REF at the PFD input, through two kit
+# inverters; each run measures its own and the trim runs correct for it.
+DRIVER_DELAY = 60e-12
+
+WAVES = ["ref", "fb", "clk", "tclk", "vctrl", "supply"]
 
 # A symmetric ring rests at its balance point in a noiseless simulation, and
 # ngspice finds no operating point for the loop, so each run starts from these
@@ -43,7 +53,7 @@ class LoopError(RuntimeError):
 
 
 def mid_window(vdd):
-    return (0.35 + vdd - 0.40) / 2
+    return (vdd - 0.15) / 2
 
 
 def divider_bits(n):
@@ -81,46 +91,86 @@ def driver(name, source, node, supply):
             f"X{name}2 {node} {name}_b {supply} 0 sg13g2_inv_2\n")
 
 
-def control_sources(vdd, band, n, hold_release):
-    bits, ext = divider_bits(n)
-    levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext, "b0": band & 1, "b1": band >> 1}
+def level_sources(vdd, levels):
+    """Static control inputs, each through a kit inverter pair."""
     lines = [f"V{name} {name}_in 0 {vdd * level:g}" for name, level in levels.items()]
     lines += [driver(name, f"{name}_in", name, "vdrive") for name in levels]
-
-    # PRESET and HOLD stand high until their release
-    for name, release in (("preset", RELEASE), ("hold", hold_release)):
-        lines.append(f"V{name} {name}_in 0 PWL(0 {vdd:g} {release:.12g} {vdd:g} {release + 100e-12:.12g} 0)")
-    lines += [driver(name, f"{name}_in", name, "vdrive") for name in ("preset", "hold")]
     return "\n".join(lines)
 
 
-def loop_deck(environ, vdd, band, hold_release, ref_delay, stop, waves):
-    period = 1 / REF_HZ
-    return f"""* Pitvane transistor loop at N = {DIVIDE}
+def step_source(name, vdd, fall):
+    """High until fall, then low; held high when fall is None and low when it is not after 0."""
+    if fall is None or fall <= 0:
+        level = vdd if fall is None else 0
+        return f"V{name} {name}_in 0 {level:g}\n" + driver(name, f"{name}_in", name, "vdrive")
+    return (f"V{name} {name}_in 0 PWL(0 {vdd:g} {fall:.12g} {vdd:g} {fall + 100e-12:.12g} 0)\n"
+            + driver(name, f"{name}_in", name, "vdrive"))
+
+
+def clock_source(name, vdd, edges):
+    """A 50 % clock whose rising edges cross half swing at the given times, 50 ps edges; low when there are none."""
+    if len(edges) == 0:
+        return f"V{name} {name}_in 0 0\n" + driver(name, f"{name}_in", name, "vdrive")
+    half, slope = 0.5 / REF_HZ, 25e-12
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - slope:.12g} 0", f"{edge + slope:.12g} {vdd:g}",
+                   f"{edge + half - slope:.12g} {vdd:g}", f"{edge + half + slope:.12g} 0"]
+    body = "\n+ ".join(" ".join(points[k:k + 4]) for k in range(0, len(points), 4))
+    return f"V{name} {name}_in 0 PWL(\n+ {body})\n" + driver(name, f"{name}_in", name, "vdrive")
+
+
+def filter_start(control, prefix="xpll."):
+    """Initial voltage on each filter capacitor's inner plate node as well as on VCTRL and VBP.
+
+    The kit's MIM capacitor has a series resistor to an inner node, which uic
+    would start at 0 V, pulling VCTRL to ground through 55 mohm.
+    """
+    text = (ROOT / "circuits" / "filter.spice").read_text()
+    nodes = [f"v({prefix}vctrl)={control:g}", f"v({prefix}vbp)={control:g}"]
+    for name, plus in re.findall(r"(?im)^(x\w+)\s+(\w+)\s+\w+\s+cap_cmim\b", text):
+        if plus.lower() in ("vctrl", "vbp"):
+            nodes.append(f"v({prefix}xfilter.{name.lower()}.1)={control:g}")
+    if len(nodes) < 4:
+        raise LoopError("no capacitor of the filter was found for its initial voltage")
+    return "\n".join(".ic " + " ".join(nodes[k:k + 4]) for k in range(0, len(nodes), 4))
+
+
+def pll_deck(environ, vdd, band, n, stop, waves, control=None, ref_edges=(), hold_fall=None, preset_fall=0.0):
+    """The transistor loop. With control set, VCTRL and VBP start there with HOLD high and PRESET low;
+    otherwise PRESET holds VCTRL at mid-window until preset_fall."""
+    bits, ext = divider_bits(n)
+    levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext,
+              "b0": band & 1, "b1": band >> 1, "tclk_en": 1}
+    start = filter_start(control) if control is not None else ""
+    return f"""* Pitvane transistor loop at N = {n}
 {header(environ)}
 {pll_text()}
 
 VDD vdd 0 {vdd:g}
 Vdrive vdrive 0 {vdd:g}
 
-Vref ref_in 0 PULSE(0 {vdd:g} {ref_delay:g} 50p 50p {period / 2 - 50e-12:g} {period:g})
-{driver("ref", "ref_in", "ref", "vdrive")}
-{control_sources(vdd, band, DIVIDE, hold_release)}
+{clock_source("ref", vdd, ref_edges)}
+{level_sources(vdd, levels)}
+{step_source("hold", vdd, hold_fall)}
+{step_source("preset", vdd, preset_fall if control is None else 0)}
 
-XPLL ref clk fb p0 p1 p2 p3 ext b0 b1 preset hold vdd 0 pll
-Cclk clk 0 50f
+XPLL ref clk tclk fb p0 p1 p2 p3 ext b0 b1 preset hold tclk_en vdd 0 pll
+Ctile tclk 0 50f
 Cfb fb 0 5f
 
 {KICK.format(ring="xpll.", vdd=vdd, low=vdd - 0.3)}
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}
+{start}
 
-.tran 5p {stop:g} 0 {MAX_STEP:g} uic
-.save v(ref) v(fb) v(clk) v(xpll.vctrl) i(vdd)
+.tran 5p {stop:.12g} 0 {MAX_STEP:g} uic
+.save v(ref) v(fb) v(clk) v(tclk) v(xpll.vctrl) i(vdd) v(ref_in)
 
 .control
 set num_threads=1
 run
-wrdata {waves} v(ref) v(fb) v(clk) v(xpll.vctrl) i(vdd)
+wrdata {waves} v(ref) v(fb) v(clk) v(tclk) v(xpll.vctrl) i(vdd)
+wrdata {waves}.src v(ref_in)
 .endc
 .end
 """
@@ -193,73 +243,187 @@ def pick_band(environ, folder, vdd):
     return min(found, key=lambda band: abs(found[band] - TARGET_HZ)), found
 
 
-def start_times(environ, folder, vdd, band):
-    """HOLD's release just after an FB edge, and REF's start so that its first edge leads the next FB edge by START_ERR.
+def driver_delay(waves, vdd):
+    """Mean delay from REF's source to REF at the PFD, at half swing, over every source edge."""
+    t, source = measure.read_wrdata(Path(str(waves) + ".src"), ["source"])["source"]
+    sent = measure.crossings(t, source, vdd / 2)
+    arrived = measure.crossings(*measure.read_wrdata(waves, WAVES)["ref"], vdd / 2)
+    if sent.size == 0 or arrived.size == 0:
+        raise LoopError("REF did not reach the detector")
 
-    The run is deterministic, so FB keeps these edges in the locking run up to HOLD's release.
+    # The first arrival after each source edge; the drivers start from uic
+    # and may cross once before any source edge.
+    index = np.searchsorted(arrived, sent)
+    if np.any(index >= arrived.size):
+        raise LoopError("a REF edge did not reach the detector")
+    delays = arrived[index] - sent
+    if np.any(delays > 1e-9):
+        raise LoopError(f"REF reached the detector {delays.max() * 1e9:.2f} ns after its source")
+    return float(np.mean(delays))
+
+
+# ------------------------------------------------------------------------------
+# Transistor run, started in lock
+# ------------------------------------------------------------------------------
+
+def trim_run(environ, folder, vdd, band, control, index):
+    """FB and CLK with HOLD high and VCTRL held by C1, REF idling so its driver delay is known."""
+    name = f"trim{index}"
+    waves = folder / f"{name}.txt"
+    stop = SETTLE + TRIM_SPAN
+    idle = 20e-9 + np.arange(int((stop - 20e-9) * REF_HZ)) / REF_HZ
+    deck = pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control, ref_edges=idle)
+    simulate(deck, folder, name, environ)
+    # Whole FB periods, because the divider's load pulls the ring within each one
+    fb = measure.crossings(*measure.read_wrdata(waves, WAVES)["fb"], vdd / 2)
+    return DIVIDE * measure.frequency(measure.edges_between(fb, SETTLE, stop)), fb, driver_delay(waves, vdd)
+
+
+def trim(environ, folder, vdd, band, guess):
+    """VCTRL for FB within TRIM_LIMIT of the reference, by a secant on log frequency.
+
+    Frequency falls as VCTRL rises. Returns the control voltage, the FB edges and
+    driver delay of its run, the last error and the number of runs.
     """
-    waves = folder / "preset.txt"
-    simulate(loop_deck(environ, vdd, band, 1.0, 1.0, RELEASE + 100e-9, waves.name), folder, "preset", environ)
-    data = measure.read_wrdata(waves, ["ref", "fb", "clk", "vctrl", "supply"])
-    t, fb = data["fb"]
-    after = measure.edges_between(measure.crossings(t, fb, vdd / 2), RELEASE + 1e-9, np.inf)
-    if after.size < 2:
-        raise LoopError("FB has fewer than two edges after the preset")
+    tried = []
+    control = guess
+    for index in range(TRIM_RUNS):
+        found, fb, delay = trim_run(environ, folder, vdd, band, control, index)
+        error = found / TARGET_HZ - 1
+        tried.append((control, math.log(found)))
+        if abs(error) < TRIM_LIMIT:
+            return control, fb, delay, error, index + 1
+        if len(tried) == 1:
+            control += 0.01 if error > 0 else -0.01
+            continue
+        (v0, f0), (v1, f1) = tried[-2], tried[-1]
+        if f1 == f0:
+            raise LoopError(f"the trim saw one frequency at {v0:g} and {v1:g} V")
+        control = v1 + (math.log(TARGET_HZ) - f1) * (v1 - v0) / (f1 - f0)
+        control = min(max(control, 0.2), vdd - 0.3)
+    raise LoopError(f"the trim left FB {error * 100:.3f} % off after {TRIM_RUNS} runs")
 
-    # Half the source edge and the two inverters come before REF reaches the PFD
-    return after[0] + 1e-9, after[1] - START_ERR - 25e-12 - 60e-12
+
+def reference_edges(first):
+    """REF's rising edges at the PFD: LOCKED + 1 in lock, then the step, then AFTER more."""
+    count = np.arange(LOCKED + 1 + AFTER)
+    return first + count / REF_HZ + STEP * (count > LOCKED)
 
 
-def lock(environ, folder, vdd, band, hold_release, ref_delay):
-    stop = RELEASE + SETTLE + (MEASURED + 1) / REF_HZ
-    waves = folder / "loop.txt"
-    simulate(loop_deck(environ, vdd, band, hold_release, ref_delay, stop, waves.name), folder, "loop", environ)
-    return measure.read_wrdata(waves, ["ref", "fb", "clk", "vctrl", "supply"]), stop
+def transistor_run(environ, folder, vdd, band, control, fb, delay):
+    """REF starts on an FB edge after SETTLE, HOLD falls 5 ns before it."""
+    first = fb[fb > SETTLE][0]
+    edges = reference_edges(first)
+    stop = edges[-1] + 0.5 / REF_HZ
+    waves = folder / "transistor.txt"
+    deck = pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
+                    ref_edges=edges - delay, hold_fall=first - 5e-9)
+    simulate(deck, folder, "transistor", environ)
+    return measure.read_wrdata(waves, WAVES), first
 
 
-def figures(data, vdd, stop, ref_delay):
-    t, ref = data["ref"]
-    ref_edges = measure.edges_between(measure.crossings(t, ref, vdd / 2), ref_delay, np.inf)
+def window_figures(data, vdd, window):
+    """Phase error, ratio, power and spur over the reference edges of a window."""
     fb_edges = measure.crossings(*data["fb"], vdd / 2)
     clk_edges = measure.crossings(*data["clk"], vdd / 2)
-
-    window = ref_edges[ref_edges > stop - (MEASURED + 0.5) / REF_HZ][:MEASURED]
-    if window.size < MEASURED:
-        raise LoopError(f"only {window.size} reference edges in the measured window")
-    errors = measure.phase_errors(window, fb_edges)
     start, end = window[0], window[-1]
     return {
-        "phase_error_ps": abs(measure.worst(errors)) * 1e12,
+        "phase_error_ps": abs(measure.worst(measure.phase_errors(window, fb_edges))) * 1e12,
         "ratio": measure.cycle_ratio(clk_edges, window),
         "power_mw": measure.mean_power(*data["supply"], vdd, start, end) * 1e3,
         "spur_dbc": measure.spur_dbc(measure.edges_between(clk_edges, start, end), REF_HZ),
-        "first_error_ns": (fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))] - ref_edges[0]) * 1e9,
     }
 
 
+def step_errors(data, vdd, first):
+    """REF edges of the run and FB less REF at each, positive when FB lags."""
+    ref = measure.edges_between(measure.crossings(*data["ref"], vdd / 2), first - 1e-9, np.inf)
+    if ref.size < LOCKED + 1 + AFTER:
+        raise LoopError(f"only {ref.size} reference edges in the transistor run")
+    ref = ref[:LOCKED + 1 + AFTER]
+    return ref, measure.phase_errors(ref, measure.crossings(*data["fb"], vdd / 2))
+
+
+def correction_sign(data, ref):
+    """1 when VCTRL rises over the first reference cycle after the step, as a late REF demands."""
+    t, vctrl = data["vctrl"]
+    before = np.interp(ref[LOCKED + 1] - 1e-9, t, vctrl)
+    after = np.interp(ref[LOCKED + 2] - 1e-9, t, vctrl)
+    return 1 if after > before else 0
+
+
+def step_disagreement(transistor, fitted):
+    """Largest difference of two step responses, as % of the step.
+
+    Each holds the phase error at the stepped reference edge and after it, already taken from its
+    own error before the step. The shorter run sets how many edges are compared.
+    """
+    transistor, fitted = np.asarray(transistor, float), np.asarray(fitted, float)
+    count = min(transistor.size, fitted.size)
+    if count < AFTER - 5:
+        raise LoopError(f"only {count} reference edges after the step to compare")
+    if not (np.all(np.isfinite(transistor[:count])) and np.all(np.isfinite(fitted[:count]))):
+        raise LoopError("a step response holds a value that is not a number")
+    return float(np.max(np.abs(transistor[:count] - fitted[:count])) / STEP * 100)
+
+
+def control_for(found, band):
+    """VCTRL at which the fitted band runs at the target, through the fit's VBP against VCTRL."""
+    from pitvane import model_fit
+
+    vbp = model_fit.lock_point(found, band, TARGET_HZ)
+    tuning = found["tuning"]
+    order = np.argsort(tuning["vbp"])
+    return float(np.interp(vbp, np.asarray(tuning["vbp"])[order], np.asarray(tuning["vctrl"])[order]))
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
 def main():
+    from pitvane import model, model_fit, settle
+
     environ = dict(os.environ)
     folder = Path(environ["SIGNOFF_DIR"])
     vdd = float(environ["SIGNOFF_VDD"])
     began = time.monotonic()
+    notes = []
 
-    band, bands = pick_band(environ, folder, vdd)
-    hold_release, ref_delay = start_times(environ, folder, vdd, band)
-    data, stop = lock(environ, folder, vdd, band, hold_release, ref_delay)
-    found = figures(data, vdd, stop, ref_delay)
+    # Fit at this corner; the band is the one the table gives N = 20
+    found = model.fit(environ, folder)
+    band = int(model_fit.nearest_band(found, DIVIDE)[0])
+    notes.append(f"fit {(time.monotonic() - began) / 60:.1f} minutes, band {band}")
 
-    # Only the figures go to standard output; the rest is for the log
-    notes = [f"band {k}: {f / 1e6:.1f} MHz at mid-window" for k, f in bands.items()]
-    notes += [f"preset band {band}", f"first phase error {found.pop('first_error_ns'):.3f} ns",
+    # Settling run from the preset
+    figures = settle.settling_run(environ, folder, found)
+    notes.append(f"settling run done at {(time.monotonic() - began) / 60:.1f} minutes")
+
+    # Transistor run, started in lock, and the model's run of the same step
+    control, fb, delay, error, runs = trim(environ, folder, vdd, band, control_for(found, band))
+    data, first = transistor_run(environ, folder, vdd, band, control, fb, delay)
+    ref, errors = step_errors(data, vdd, first)
+    figures.update(window_figures(data, vdd, ref[:LOCKED + 1]))
+    figures["trim_error_ppm"] = error * 1e6
+    figures["correction_sign"] = correction_sign(data, ref)
+
+    _, fitted = model.step_response(found, folder, band, DIVIDE, STEP)
+    figures["model_error_pct"] = step_disagreement(errors[LOCKED + 1:] - errors[LOCKED], fitted)
+
+    notes += [f"VCTRL {control:.4f} V after {runs} trim runs, REF driver {delay * 1e12:.1f} ps",
+              "transistor FB less REF (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors),
+              "model FB less REF after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in fitted),
               f"run time {(time.monotonic() - began) / 60:.1f} minutes"]
     (folder / "loop_notes.txt").write_text("\n".join(notes) + "\n")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
+    # The bench's modules raise their own errors, all of these kinds
     try:
         main()
-    except (LoopError, measure.MeasureError, KeyError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

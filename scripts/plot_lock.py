@@ -11,14 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from pitvane import measure
+from pitvane import loop, measure
 
 
 def main(run, out):
     found = sorted(Path(run).rglob("loop.txt"))
     if not found:
         sys.exit(f"plot_lock: no loop.txt under {run}")
-    data = measure.read_wrdata(found[0], ["ref", "fb", "clk", "vctrl", "supply"])
+    data = measure.read_wrdata(found[0], loop.WAVES)
     vdd = max(data["ref"][1])
     ref = measure.crossings(*data["ref"], vdd / 2)
     ref = ref[ref > 1e-9]

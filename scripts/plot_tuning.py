@@ -21,8 +21,9 @@ def main(run, out):
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     for band in range(4):
         rows = table[table["band"] == band]
-        axis.plot(rows["vctrl_v"], rows["frequency_mhz"], "o-", ms=3, label=f"band {band}")
-    axis.axvspan(0.35, 0.80, color="0.9", zorder=0, label="control window")
+        axis.plot(rows["vctrl_v"], rows["frequency_mhz"], "-", lw=1.5, label=f"band {band}")
+    axis.axvspan(0.35, 0.70, color="0.9", zorder=0, label="control window")
+    axis.axvline(0.525, color="0.5", lw=0.6, ls=":")
     for target in (500, 1000):
         axis.axhline(target, color="0.5", lw=0.6, ls="--")
     axis.set_xlabel("VCTRL (V)")

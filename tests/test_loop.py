@@ -7,6 +7,8 @@ import pytest
 
 from pitvane import loop, measure
 
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
 
 @pytest.mark.parametrize("n, bits, ext", [(20, [0, 0, 1, 0], 0), (16, [0, 0, 0, 0], 0), (10, [0, 1, 0, 0], 1), (15, [1, 1, 1, 0], 1)])
 def test_divider_bits(n, bits, ext):
@@ -17,6 +19,14 @@ def test_divider_has_no_setting_below_eight():
     with pytest.raises(loop.LoopError):
         loop.divider_bits(7)
 
+
+def test_mid_window_at_nominal_supply():
+    assert loop.mid_window(1.2) == pytest.approx(0.525)
+
+
+# ------------------------------------------------------------------------------
+# Window figures
+# ------------------------------------------------------------------------------
 
 def clock(t, frequency, delay, vdd):
     return vdd * (np.sin(2 * np.pi * frequency * (t - delay)) > 0) * 1.0
@@ -37,24 +47,119 @@ def locked(skew, clk_hz=1e9, stop=600e-9):
         "vctrl": (t, np.full(t.size, 0.5)),
         "supply": (t, np.full(t.size, -2.5e-3)),
     }
-    return data, vdd, stop
+    return data, vdd
+
+
+def window(data, vdd, count=11):
+    return measure.crossings(*data["ref"], vdd / 2)[2:2 + count]
 
 
 @pytest.mark.parametrize("skew", [30e-12, -45e-12])
-def test_loop_figures_of_a_locked_run(skew):
-    data, vdd, stop = locked(skew)
-    found = loop.figures(data, vdd, stop, 0.5e-9)
+def test_window_figures_of_a_locked_run(skew):
+    data, vdd = locked(skew)
+    found = loop.window_figures(data, vdd, window(data, vdd))
     assert found["phase_error_ps"] == pytest.approx(abs(skew) * 1e12, abs=1.0)
     assert found["ratio"] == pytest.approx(20.0, abs=2e-3)
     assert found["power_mw"] == pytest.approx(3.0, rel=1e-6)
 
 
-def test_loop_figures_see_a_wrong_count():
-    data, vdd, stop = locked(0.0, clk_hz=0.95e9)
-    assert loop.figures(data, vdd, stop, 0.5e-9)["ratio"] == pytest.approx(19.0, abs=2e-3)
+def test_window_figures_see_a_wrong_count():
+    data, vdd = locked(0.0, clk_hz=0.95e9)
+    assert loop.window_figures(data, vdd, window(data, vdd))["ratio"] == pytest.approx(19.0, abs=2e-3)
 
 
-def test_loop_figures_fail_on_a_short_run():
-    data, vdd, _ = locked(0.0, stop=200e-9)
-    with pytest.raises((loop.LoopError, measure.MeasureError)):
-        loop.figures(data, vdd, 600e-9, 0.5e-9)
+def test_window_figures_fail_without_divided_edges():
+    data, vdd = locked(0.0)
+    t, _ = data["fb"]
+    data["fb"] = (t, np.zeros(t.size))
+    with pytest.raises(measure.MeasureError):
+        loop.window_figures(data, vdd, window(data, vdd))
+
+
+# ------------------------------------------------------------------------------
+# Reference step
+# ------------------------------------------------------------------------------
+
+def test_reference_edges_step_after_the_locked_cycles():
+    edges = loop.reference_edges(100e-9)
+    steps = np.diff(edges)
+    assert edges.size == loop.LOCKED + 1 + loop.AFTER
+    assert steps[loop.LOCKED - 1] == pytest.approx(20e-9)
+    assert steps[loop.LOCKED] == pytest.approx(20e-9 + loop.STEP)
+    assert steps[loop.LOCKED + 1] == pytest.approx(20e-9)
+
+
+def decay(scale, count=loop.AFTER):
+    """Phase error after a step: -scale ns at the stepped edge, decaying with 200 ns."""
+    return -scale * 1e-9 * np.exp(-np.arange(count) * 20e-9 / 200e-9)
+
+
+def test_step_disagreement_of_equal_responses_is_zero():
+    assert loop.step_disagreement(decay(1.0), decay(1.0)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.8), (0.8, 1.0)])
+def test_step_disagreement_is_the_largest_difference_either_way(first, second):
+    assert loop.step_disagreement(decay(first), decay(second)) == pytest.approx(20.0, rel=1e-6)
+
+
+def test_step_disagreement_compares_the_shorter_run():
+    longer = np.concatenate([decay(1.0), np.full(10, 5e-9)])
+    assert loop.step_disagreement(longer, decay(1.0)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_disagreement_needs_enough_edges():
+    with pytest.raises(loop.LoopError):
+        loop.step_disagreement(decay(1.0, 10), decay(1.0, 10))
+
+
+def test_step_disagreement_fails_on_a_gap():
+    broken = decay(1.0)
+    broken[3] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.step_disagreement(broken, decay(1.0))
+
+
+def test_correction_sign_follows_vctrl():
+    ref = loop.reference_edges(100e-9)
+    t = np.linspace(0, ref[-1], 2000)
+    rising = {"vctrl": (t, 0.5 + 1e-3 * (t > ref[loop.LOCKED + 1]))}
+    falling = {"vctrl": (t, 0.5 - 1e-3 * (t > ref[loop.LOCKED + 1]))}
+    assert loop.correction_sign(rising, ref) == 1
+    assert loop.correction_sign(falling, ref) == 0
+
+
+# ------------------------------------------------------------------------------
+# REF driver and filter start
+# ------------------------------------------------------------------------------
+
+def write_waves(path, t, ref, source):
+    columns = [t, ref] + [t, np.zeros(t.size)] * (len(loop.WAVES) - 1)
+    np.savetxt(path, np.column_stack(columns))
+    np.savetxt(str(path) + ".src", np.column_stack([t, source]))
+
+
+def test_driver_delay_of_a_known_shift(tmp_path):
+    t = np.arange(0, 100e-9, 2e-12)
+    source = smooth(clock(t, 50e6, 5e-9, 1.2))
+    ref = smooth(clock(t, 50e6, 5e-9 + 55e-12, 1.2))
+    write_waves(tmp_path / "run.txt", t, ref, source)
+    assert loop.driver_delay(tmp_path / "run.txt", 1.2) == pytest.approx(55e-12, abs=1e-12)
+
+
+def test_driver_delay_fails_when_ref_never_arrives(tmp_path):
+    t = np.arange(0, 100e-9, 2e-12)
+    write_waves(tmp_path / "run.txt", t, np.zeros(t.size), smooth(clock(t, 50e6, 5e-9, 1.2)))
+    with pytest.raises(loop.LoopError):
+        loop.driver_delay(tmp_path / "run.txt", 1.2)
+
+
+def test_driver_delay_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        loop.driver_delay(tmp_path / "none.txt", 1.2)
+
+
+def test_filter_start_sets_every_capacitor_of_the_filter():
+    lines = loop.filter_start(0.5)
+    assert "v(xpll.vctrl)=0.5" in lines
+    assert lines.count(".1)=0.5") == 41

@@ -1,0 +1,10 @@
+// ------------------------------------------------------------------------------
+// pitvane_fit.vams    fitted curve shared by the Verilog-A models
+// ------------------------------------------------------------------------------
+
+// A quintic in the normalised input x inside the fitted range (xc is x
+// clamped to -1..1) and its tangent outside it, so a curve extended past the
+// table keeps its value and slope at the ends.
+`define FITTED(a0, a1, a2, a3, a4, a5, x, xc) \
+    (a0 + xc * (a1 + xc * (a2 + xc * (a3 + xc * (a4 + xc * a5)))) \
+     + (a1 + xc * (2 * a2 + xc * (3 * a3 + xc * (4 * a4 + xc * 5 * a5)))) * (x - xc))

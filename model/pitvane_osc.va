@@ -1,0 +1,74 @@
+// ------------------------------------------------------------------------------
+// pitvane_osc.va    fitted ring oscillator and behavioural divider
+// ------------------------------------------------------------------------------
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+`include "pitvane_fit.vams"
+
+module pitvane_osc(vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
+    inout vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
+    electrical vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
+
+    // ln(f) of each band against the normalised VBP
+    parameter real vcentre = 0.55;
+    parameter real vspan   = 0.35 from (0:inf);
+    parameter real vdd0    = 1.2  from (0:inf);
+    parameter real sens    = 0.0;
+    parameter real c00 = 20.0, c01 = 0.0, c02 = 0.0, c03 = 0.0, c04 = 0.0, c05 = 0.0;
+    parameter real c10 = 20.0, c11 = 0.0, c12 = 0.0, c13 = 0.0, c14 = 0.0, c15 = 0.0;
+    parameter real c20 = 20.0, c21 = 0.0, c22 = 0.0, c23 = 0.0, c24 = 0.0, c25 = 0.0;
+    parameter real c30 = 20.0, c31 = 0.0, c32 = 0.0, c33 = 0.0, c34 = 0.0, c35 = 0.0;
+
+    // phase references and the FB edge
+    parameter real fnom  = 1e9  from (0:inf);
+    parameter real fref  = 50e6 from (0:inf);
+    parameter real sharp = 140  from (0:inf);
+    parameter real edgestep = 0.5e-12 from (0:inf);
+
+    // Phases are counted in cycles, 1 V a cycle, less the reference ramps
+    // fnom*t and fref*t, so the integrators hold small numbers. The 1 pF
+    // scale keeps their currents near those of a circuit node.
+    parameter real scale = 1e-12 from (0:inf);
+
+    real supply, u, uc, logf, f, n, half, divided, before;
+    integer band;
+
+    analog begin
+        supply = V(vdd, vss);
+        half = supply / 2;
+
+        // divider ratio from the P and EXT codes
+        n = (V(p0, vss) > half ? 1 : 0) + (V(p1, vss) > half ? 2 : 0) + (V(p2, vss) > half ? 4 : 0);
+        if (V(ext, vss) > half)
+            n = n + 8;
+        else
+            n = n + 16 + (V(p3, vss) > half ? 8 : 0);
+
+        // frequency from the band table, VDD - VBP held against supply moves
+        band = (V(b0, vss) > half ? 1 : 0) + (V(b1, vss) > half ? 2 : 0);
+        u = (V(vbp, vss) - (supply - vdd0) - vcentre) / vspan;
+        uc = min(max(u, -1.0), 1.0);
+        case (band)
+            0: logf = `FITTED(c00, c01, c02, c03, c04, c05, u, uc);
+            1: logf = `FITTED(c10, c11, c12, c13, c14, c15, u, uc);
+            2: logf = `FITTED(c20, c21, c22, c23, c24, c25, u, uc);
+            default: logf = `FITTED(c30, c31, c32, c33, c34, c35, u, uc);
+        endcase
+        f = exp(logf) * (1 + sens * (supply - vdd0) / vdd0);
+
+        I(ph)  <+ scale * (ddt(V(ph)) - (f - fnom));
+        I(dph) <+ scale * (ddt(V(dph)) - (f / n - fref));
+
+        // FB rises where the divided phase passes a whole cycle
+        divided = fref * $abstime + V(dph);
+        V(fb, vss) <+ half * (1 + tanh(sharp * sin(`M_TWO_PI * divided)));
+
+        // A logic input sees an edge only at a time point, so the steps close
+        // in on each rising edge of FB, to avoid up to one step of false
+        // phase error at the detector.
+        before = (1 - (divided - floor(divided))) / max(f / n, 1.0);
+        $bound_step(max(edgestep, before / 4));
+    end
+endmodule

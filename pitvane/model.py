@@ -1,0 +1,592 @@
+# ------------------------------------------------------------------------------
+# model.py    behavioural loop, fitted per corner, and its figures
+# ------------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from pitvane import loop, measure, model_fit, model_measure
+from pitvane.model_fit import REF_HZ, FitError
+
+ROOT   = Path(__file__).resolve().parent.parent
+OSDI   = ROOT / "build" / "model"
+MODELS = ("pitvane_osc", "pitvane_filter", "pitvane_pump", "pitvane_preset")
+
+REF_PERIOD = 1 / REF_HZ
+FIRST_REF  = 5e-9       # first reference edge; FB then starts low, a quarter cycle from its edge
+FB_EDGE    = 50e-12     # 10 to 90 % edge of the behavioural FB
+STEP_RUN   = 1.2e-6     # after the reference step
+STEP_EARLY = 10         # reference cycles in lock before the step
+MAX_STEP   = 10e-12     # runs from lock, 100 steps a cycle at 1 GHz
+SUPPLY_HZ  = 10e6
+SUPPLY_AMP = 10e-3
+TOLERANCE  = 500e-6
+
+# Delay of each XSPICE gate; the detector's reset pulse is the fitted one
+GATE_DELAY  = 20e-12
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class NoLock(ModelError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Model cards
+# ------------------------------------------------------------------------------
+
+def osdi_control():
+    """pre_osdi lines for a deck's control block; the Verilog-A is compiled by make build."""
+    missing = [name for name in MODELS if not (OSDI / f"{name}.osdi").is_file()]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not compiled in {OSDI}; run make build")
+    return "\n".join(f"pre_osdi {OSDI / name}.osdi" for name in MODELS)
+
+
+def card(name, kind, values):
+    fields = [f"{key}={value:.10g}" for key, value in values.items()]
+    rows = [" ".join(fields[k:k + 6]) for k in range(0, len(fields), 6)]
+    return f".model {name} {kind}\n" + "\n".join(f"+ {row}" for row in rows)
+
+
+def cards(found, fnom):
+    """Model cards of the fitted oscillator, filter, pumps and preset; fnom is the oscillator's phase reference."""
+    sharp = 2.2 / (2 * np.pi * REF_HZ * FB_EDGE)
+    return "\n".join([
+        card("posc", "pitvane_osc", {**found["osc"], "fnom": fnom, "sharp": sharp}),
+        card("pfilter", "pitvane_filter", found["filter"]),
+        card("ppump", "pitvane_pump", found["pump"]),
+        card("ppreset", "pitvane_preset", found["preset"]),
+    ])
+
+
+def code_sources(vdd, band, n):
+    bits, ext = loop.divider_bits(n)
+    levels = {"b0": band & 1, "b1": band >> 1, "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext}
+    return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items())
+
+
+# ------------------------------------------------------------------------------
+# Linear loop
+# ------------------------------------------------------------------------------
+
+def linear_deck(found, n, band, vbp, waves, supply=False):
+    """The same Verilog-A in the phase domain: the pumps see the reference and divided phases in cycles.
+
+    The small signal is a reference phase of one cycle, or with supply a sine of SUPPLY_AMP on VDD at
+    SUPPLY_HZ alone, which reaches the loop through every model's supply dependence.
+    """
+    vdd = found["vdd"]
+    drive = (f"VDD vdd 0 dc {vdd:g} ac {SUPPLY_AMP:g}\nVref refph 0 dc 0" if supply
+             else f"VDD vdd 0 dc {vdd:g}\nVref refph 0 dc 0 ac 1")
+    sweep = f"ac dec 10 {SUPPLY_HZ / 10:g} {SUPPLY_HZ * 10:g}" if supply else "ac dec 50 10k 200meg"
+    output = "vr(ph) vi(ph)" if supply else "vr(dph) vi(dph)"
+    return f"""* Pitvane linear loop, N = {n}, band {band}
+{drive}
+{code_sources(vdd, band, n)}
+
+Nint  refph dph vctrl vctrl vdd ppump
+Nprop refph dph vbp   vctrl vdd ppump
+Nfilt vctrl vbp vdd pfilter
+Nosc  vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc
+Cring vbp vdd {found["loads"]["vbp"]:.4g}
+
+* The phases have no DC solution of their own; these tie them down.
+Rph  ph  0 1e12
+Rdph dph 0 1e12
+
+{cards(found, n * REF_HZ)}
+
+.nodeset v(vctrl)={vbp:g} v(vbp)={vbp:g}
+
+.control
+{osdi_control()}
+set num_threads=1
+{sweep}
+wrdata {waves} {output}
+.endc
+.end
+"""
+
+
+def run(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "Error" in text or "error:" in text or "Timestep too small" in text:
+        raise ModelError(f"ngspice failed in {path}; see {log}")
+    return text
+
+
+def lock_parameters(found, n, band):
+    """VBP, gain, pump current and R where the fitted band locks at N."""
+    vbp = model_fit.lock_point(found, band, n * REF_HZ)
+    dc = found["dc"]
+    control = vbp    # the model's VBP rests on VCTRL
+    return {
+        "vbp": vbp,
+        "kv": model_fit.gain(found, band, vbp),
+        "icp": float(np.interp(control, dc["vctrl"], (dc["pump_up"] + dc["pump_down"]) / 2)),
+        "r": float(np.interp(control, dc["vctrl"], dc["r_ohm"])),
+    }
+
+
+def damping(point, n, c1):
+    """Second-order damping of the loop at a lock point: (R C1 / 2) sqrt(Icp |Kv| / (N C1))."""
+    return point["r"] * c1 / 2 * np.sqrt(point["icp"] * abs(point["kv"]) / (n * c1))
+
+
+def linear_figures(found, folder, n, band):
+    point = lock_parameters(found, n, band)
+    waves = f"ac_n{n}_b{band}.txt"
+    run(linear_deck(found, n, band, point["vbp"], waves), folder, f"ac_n{n}_b{band}")
+    frequency, data = model_fit.read_table(Path(folder) / waves, ["re", "im"])
+    closed = data["re"] + 1j * data["im"]
+    return {
+        "bandwidth_mhz": model_measure.bandwidth(frequency, closed) / 1e6,
+        "peaking_db": model_measure.peaking_db(closed),
+        "crossover_mhz": model_measure.crossover(frequency, closed) / 1e6,
+        "damping": damping(point, n, found["filter"]["c1"]),
+    }
+
+
+CROSSOVER_MHZ = 3.0      # centre of the loop targets, to pick the worst band
+DAMPING       = 1.225
+
+
+def worst_of(bands):
+    """Worst figures of several bands: largest bandwidth and peaking, crossover and damping farthest from the plan."""
+    if not bands:
+        raise ModelError("no band to take the worst of")
+    return {
+        "bandwidth_mhz": max(item["bandwidth_mhz"] for item in bands),
+        "peaking_db": max(item["peaking_db"] for item in bands),
+        "crossover_mhz": max((item["crossover_mhz"] for item in bands), key=lambda value: abs(value - CROSSOVER_MHZ)),
+        "damping": max((item["damping"] for item in bands), key=lambda value: abs(value - DAMPING)),
+    }
+
+
+def linear_rows(found, folder):
+    """Worst figures of every band that the search can pick at N = 10 and 20."""
+    figures = {}
+    for n in (10, 20):
+        worst = worst_of([linear_figures(found, folder, n, band) for band in model_fit.nearest_band(found, n)])
+        figures.update({f"bandwidth_n{n}_mhz": worst["bandwidth_mhz"], f"peaking_n{n}_db": worst["peaking_db"],
+                        f"crossover_n{n}_mhz": worst["crossover_mhz"], f"damping_n{n}": worst["damping"]})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Transient loop
+# ------------------------------------------------------------------------------
+
+def pwl_clock(rises, vdd, stop, period=REF_PERIOD, edge=50e-12):
+    """A PWL clock of 50 % duty whose rising edges cross VDD/2 at the given times."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        for at, level in ((rise - edge / 2, 0), (rise + edge / 2, vdd), (rise + period / 2 - edge / 2, vdd),
+                          (rise + period / 2 + edge / 2, 0)):
+            if at > points[-1][0]:
+                points.append((at, level))
+    if stop > points[-1][0]:
+        points.append((stop, points[-1][1]))
+    return " ".join(f"{at:.12g} {level:g}" for at, level in points)
+
+
+def pwl_levels(changes, vdd, initial=0):
+    """A PWL logic level that takes each (time, level) of changes with a 50 ps edge."""
+    points, level = [(0.0, vdd * initial)], initial
+    for at, new in changes:
+        points += [(at, vdd * level), (at + 50e-12, vdd * new)]
+        level = new
+    return " ".join(f"{at:.12g} {value:g}" for at, value in points)
+
+
+def digital_models(found):
+    """XSPICE cards; the reset pulse of UP and DN is as wide as the transistor PFD's."""
+    vdd = found["vdd"]
+    reset = found["pfd"]["reset"] - 2 * GATE_DELAY
+    return f"""
+.model sense  adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)
+.model high   d_pullup(load=0)
+.model low    d_pulldown(load=0)
+.model flop   d_dff(clk_delay={GATE_DELAY:g} set_delay={GATE_DELAY:g} reset_delay={GATE_DELAY:g}
++ rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})
+.model meet   d_and(rise_delay={reset:g} fall_delay={GATE_DELAY:g})
+.model either d_or(rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})
+.model level  dac_bridge(out_low=0 out_high=1 t_rise=20e-12 t_fall=20e-12)
+"""
+
+
+def detector():
+    """NAND tri-state PFD as two flip-flops and a delayed reset; HOLD keeps both in reset."""
+    return """
+Aone  one high
+Azero zero low
+Aup   one refd zero clear up upb flop
+Adn   one fbd  zero clear dn dnb flop
+Aboth [up dn] both meet
+Aclr  [both holdd] clear either
+Apump [up dn] [upa dna] level
+"""
+
+
+def analog_core(found):
+    return "\n".join(["Nint  upa dna vctrl vctrl vdd ppump", "Nprop upa dna vbp   vctrl vdd ppump",
+                      "Nfilt vctrl vbp vdd pfilter", "Npre  preset vctrl vdd 0 ppreset",
+                      "Nosc  vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc",
+                      f"Cring vbp vdd {found['loads']['vbp']:.4g}"])
+
+
+def fixed_deck(found, n, band, vbp, ref_rises, stop, waves):
+    """The loop from lock with fixed codes and no preset, given N, the band and the REF edges."""
+    vdd = found["vdd"]
+    return f"""* Pitvane behavioural loop from lock, N = {n}, band {band}
+VDD vdd 0 {vdd:g}
+{code_sources(vdd, band, n)}
+Vpreset preset 0 0
+Vref ref 0 PWL({pwl_clock(ref_rises, vdd, stop)})
+
+Asense [ref fb] [refd fbd] sense
+Ahold holdd low
+{detector()}
+{analog_core(found)}
+
+{cards(found, n * REF_HZ)}
+{digital_models(found)}
+
+* In lock VCTRL and VBP rest at the lock point and FB rises with REF
+.ic v(vdd)={vdd:g} v(vctrl)={vbp:.6g} v(vbp)={vbp:.6g} v(ph)=0 v(dph)={-REF_HZ * ref_rises[0]:.9g}
+
+.control
+{osdi_control()}
+set num_threads=1
+tran 1p {stop:.6g} 0 {MAX_STEP:g} uic
+wrdata {waves} v(ref) v(fb) v(ph) v(vctrl)
+.endc
+.end
+"""
+
+
+def step_response(found, folder, band, n=20, step=1e-9, length=STEP_RUN):
+    """Phase error of the model at each reference edge after a reference phase step, from lock.
+
+    The loop runs in lock at N in the given band for ten reference cycles, then every later
+    reference edge comes step seconds late. Returns (times, errors): each reference edge after the
+    step and FB's nearest edge less it, in seconds, for about length seconds (1.2 us by default).
+    """
+    vbp = model_fit.lock_point(found, band, n * REF_HZ)
+    rises = FIRST_REF + REF_PERIOD * np.arange(STEP_EARLY + int(np.ceil(length / REF_PERIOD)) + 1)
+    stepped = rises + np.where(np.arange(rises.size) >= STEP_EARLY, step, 0.0)
+    stop = stepped[-1] + REF_PERIOD / 4
+    waves = "step.txt"
+    run(fixed_deck(found, n, band, vbp, stepped, stop, waves), folder, "step")
+    data = measure.read_wrdata(Path(folder) / waves, ["ref", "fb", "ph", "vctrl"])
+    vdd = found["vdd"]
+    ref = measure.crossings(*data["ref"], vdd / 2)
+    fb = measure.crossings(*data["fb"], vdd / 2)
+    after = ref[ref > stepped[STEP_EARLY] - REF_PERIOD / 4]
+    return after, measure.phase_errors(after, fb)
+
+
+def supply_jitter(found, folder, band, n=20):
+    """Peak-to-peak output jitter from the supply sine, by .ac of the linear loop at lock.
+
+    The output's phase modulation of amplitude A cycles is a time error of 2 A / f peak to peak.
+    """
+    vbp = model_fit.lock_point(found, band, n * REF_HZ)
+    waves = f"supply_n{n}_b{band}.txt"
+    run(linear_deck(found, n, band, vbp, waves, supply=True), folder, f"supply_n{n}_b{band}")
+    frequency, data = model_fit.read_table(Path(folder) / waves, ["re", "im"])
+    at = int(np.argmin(np.abs(frequency - SUPPLY_HZ)))
+    if abs(frequency[at] / SUPPLY_HZ - 1) > 1e-6:
+        raise ModelError(f"the supply analysis has no point at {SUPPLY_HZ:g} Hz")
+    return float(2 * abs(data["re"][at] + 1j * data["im"][at]) / (n * REF_HZ))
+
+
+# ------------------------------------------------------------------------------
+# Loop with the logic
+# ------------------------------------------------------------------------------
+
+PCLK_PERIOD = 10e-9
+RESET_LOW   = 100e-9
+LOCK_WAIT   = 8e-6      # preset, closing and four in-window counts of 64 cycles
+HOP_SWITCH  = 6.5e-6    # the row's 6 us and some cycles, so a miss still reads as a figure
+HOP_BAND    = 3e-6
+SEARCH_WAIT = 32e-6     # four 256-cycle counts, then the lock
+# FB's edges bound the step themselves, and the detector's events are
+# breakpoints, so the step is left to the integrators' own error control
+LOGIC_STEP  = 100e-12
+
+LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
+                 "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
+
+
+def band_table(found):
+    """BAND_TABLE for the logic: bits [2k+1:2k] hold the band the search picks for N = 10 + k."""
+    table = 0
+    for k, n in enumerate(range(10, 21)):
+        table |= int(model_fit.nearest_band(found, n)[0]) << (2 * k)
+    return table
+
+
+def compile_logic(found, folder, table_valid):
+    """design.vvp in folder, the logic wrapped for d_cosim with the band table of this fit."""
+    sources = [ROOT / "model" / "pitvane_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing or len(sources) < 2:
+        raise ModelError(f"the logic sources are missing: {', '.join(missing) or 'rtl/*.sv'}")
+    command = ["iverilog", "-g2012", "-s", "pitvane_cosim", "-o", "design.vvp",
+               "-P", f"pitvane_cosim.BAND_TABLE=22'd{band_table(found)}",
+               "-P", f"pitvane_cosim.TABLE_VALID={int(table_valid)}", *map(str, sources)]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{done.stderr}")
+
+
+def logic_deck(found, writes, stop, waves):
+    """The loop from reset with the logic through d_cosim; writes is a list of (time, N) CTRL writes."""
+    vdd = found["vdd"]
+    rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)
+    n_levels = {bit: [] for bit in range(5)}
+    write_levels = []
+    for at, n in writes:
+        for bit in range(5):
+            n_levels[bit].append((at - 50e-9, (n >> bit) & 1))
+        write_levels += [(at, 1), (at + 100e-9, 0)]
+    inputs = "resetn_d refd fbd pclk_d write_d recal_d n4_d n3_d n2_d n1_d n0_d"
+    lines = [
+        f"* Pitvane behavioural loop with the logic",
+        f"VDD vdd 0 {vdd:g}",
+        f"Vref ref 0 PWL({pwl_clock(rises, vdd, stop)})",
+        f"Vresetn resetn 0 PWL({pwl_levels([(RESET_LOW, 1)], vdd)})",
+        f"Vpclk pclk 0 PULSE(0 {vdd:g} {PCLK_PERIOD / 4:g} 50p 50p {PCLK_PERIOD / 2 - 50e-12:g} {PCLK_PERIOD:g})",
+        f"Vwrite write 0 PWL({pwl_levels(write_levels, vdd)})",
+        "Vrecal recal 0 0",
+        *[f"Vn{bit} n{bit} 0 PWL({pwl_levels(n_levels[bit], vdd)})" for bit in range(5)],
+        f"Asense [resetn ref fb pclk write recal n4 n3 n2 n1 n0] [{inputs}] sense",
+        "Alogic [" + inputs + "] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic",
+        "Ahold hold_d holdd buffer",
+        "Acodes [p3_d p2_d p1_d p0_d ext_d b1_d b0_d preset_d tclk_en_d lock_d cal_fail_d]"
+        " [p3 p2 p1 p0 ext b1 b0 preset tclk_en lock cal_fail] rail",
+        detector(),
+        analog_core(found),
+        cards(found, 20 * REF_HZ),
+        digital_models(found),
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"design.vvp\"] delay={GATE_DELAY:g}",
+        f".model buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model rail dac_bridge(out_low=0 out_high={vdd:g} t_rise=50e-12 t_fall=50e-12)",
+        "",
+        "* PRESET holds VCTRL at mid-window from reset, and FB starts low",
+        f".ic v(vdd)={vdd:g} v(vctrl)={found['preset']['ratio'] * vdd:.6g} v(vbp)={found['preset']['ratio'] * vdd:.6g}"
+        f" v(ph)=0 v(dph)={-REF_HZ * FIRST_REF:.9g}",
+        "",
+        ".control",
+        osdi_control(),
+        "set num_threads=1",
+        f"tran 1n {stop:.6g} 0 {LOGIC_STEP:g} uic",
+        "linearize v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
+        f"wrdata {waves} v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), rises
+
+
+def logic_run(found, folder, writes, stop, name, table_valid=True):
+    place = Path(folder) / name
+    place.mkdir(exist_ok=True)
+    compile_logic(found, place, table_valid)
+    deck, rises = logic_deck(found, writes, stop, "waves.txt")
+    run(deck, place, name)
+    data = measure.read_wrdata(place / "waves.txt", ["ph", "tclk_en", "lock", "vctrl", "b0", "b1", "preset", "cal_fail"])
+    t, phase = data["ph"]
+    rises = rises[(rises >= t[0]) & (rises <= t[-1])]
+    ends, frequency = model_measure.cycle_frequencies(t, phase, 20 * REF_HZ, rises)
+    vdd = found["vdd"]
+
+    # the gate's enable over the whole cycle
+    starts = rises[:-1]
+    enabled = np.array([np.all(data["tclk_en"][1][(t >= begin) & (t <= end)] > vdd / 2) for begin, end in zip(starts, ends)])
+    return {"ends": ends, "frequency": frequency, "enabled": enabled, "t": t, "lock": data["lock"][1] > vdd / 2,
+            "cal_fail": data["cal_fail"][1] > vdd / 2}
+
+
+def widest_in_band(found):
+    """The two N of one band in the band table that lie farthest apart, lowest first."""
+    bands = {n: int(model_fit.nearest_band(found, n)[0]) for n in range(10, 21)}
+    pairs = [(low, high) for low in bands for high in bands if low < high and bands[low] == bands[high]]
+    if not pairs:
+        raise ModelError("no band holds two N in the band table")
+    return max(pairs, key=lambda pair: pair[1] / pair[0])
+
+
+def hop_rows(found, folder):
+    """Hops from lock at N = 20 with the band table loaded: 10 and back, then the widest in-band hop both ways.
+
+    Returns the worst figures, the in-band pair and a note for each hop that never settled.
+    """
+    low, high = widest_in_band(found)
+    writes = [(200e-9, 20)]
+    at = 200e-9 + LOCK_WAIT
+    plan = [(10, HOP_SWITCH, "switch"), (20, HOP_SWITCH, "switch")]
+    if high != 20:
+        plan.append((high, HOP_BAND, None))
+    plan += [(low, HOP_BAND, "band"), (high, HOP_BAND, "band")]
+    hops = []
+    previous = 20
+    for n, length, kind in plan:
+        writes.append((at, n))
+        hops.append((at, at + length, n, previous, kind))
+        at, previous = at + length, n
+    result = logic_run(found, folder, writes, at, "hops")
+
+    figures = {"hop_band_us": 0.0, "hop_switch_us": 0.0, "hop_overshoot_pct": 0.0}
+    unsettled = []
+    for start, stop, n, before, kind in hops:
+        inside = (result["ends"] > start) & (result["ends"] <= stop)
+        ends, frequency, enabled = result["ends"][inside], result["frequency"][inside], result["enabled"][inside]
+        overshoot = model_measure.overshoot_pct(ends, frequency, enabled, max(n, before) * REF_HZ, start, stop)
+        figures["hop_overshoot_pct"] = max(figures["hop_overshoot_pct"], overshoot)
+        if kind:
+            # A hop still unsettled at the end of its window, which is longer than the row allows,
+            # reads as the window: a bound that fails the row rather than no figure at all
+            try:
+                settle = model_measure.settling_time(ends, frequency, enabled, n * REF_HZ, start, TOLERANCE)
+            except model_measure.NotSettled as error:
+                settle = stop - start
+                unsettled.append(f"N = {before} to {n}: {error} by {settle * 1e6:g} us")
+            key = "hop_band_us" if kind == "band" else "hop_switch_us"
+            figures[key] = max(figures[key], settle * 1e6)
+    return figures, (low, high), unsettled
+
+
+def hops(found, folder, notes):
+    figures, pair, unsettled = hop_rows(found, folder)
+    notes.append(f"widest in-band hop N = {pair[0]} and {pair[1]}, bands "
+                 + " ".join(str(model_fit.nearest_band(found, n)[0]) for n in range(10, 21)) + " for N = 10 to 20")
+    notes += unsettled
+    return figures
+
+
+def start_row(found, folder):
+    """Reset release to LOCK with the band search, at N = 20."""
+    result = logic_run(found, folder, [(200e-9, 20)], SEARCH_WAIT, "start", table_valid=False)
+    locked = result["t"][result["lock"]]
+    if locked.size == 0:
+        failed = " and CAL_FAIL set" if result["cal_fail"].any() else ""
+        raise NoLock(f"no LOCK within {SEARCH_WAIT * 1e6:g} us of reset with the band search{failed}")
+    return (locked[0] - RESET_LOW) * 1e6
+
+
+# ------------------------------------------------------------------------------
+# Oscillator for the settling run
+# ------------------------------------------------------------------------------
+
+def osc_model_text(found, instance, divided=-0.25):
+    """The fitted oscillator and divider as subcircuit osc_model, for a deck beside transistor blocks.
+
+    Returns (netlist, control). netlist holds the subcircuit
+        osc_model VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
+    with its model card, and an .ic line that starts the phases of the instance named instance
+    (for example "xosc"). The divided phase, counted less 50 MHz * t, starts at divided cycles, and FB
+    rises whenever it passes a whole number (by default FB starts low and first rises at 5 ns). The
+    subcircuit loads VBP and VBN with the ring's gate capacitance as fitted, reads its frequency from
+    VBP, VDD and the band bits, divides by N from P0..P3 and EXT, and drives FB rail to rail with
+    edges of about 50 ps. control holds the pre_osdi lines that the deck's .control block must
+    carry before its analysis. The phases have no DC solution, so the deck must run with uic or
+    keep the .ic line.
+    """
+    loads = found["loads"]
+    netlist = f"""
+.subckt osc_model VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
+Nosc VBP VDD VSS B0 B1 P0 P1 P2 P3 EXT ph dph FB posc_sub
+Cvbp VBP VDD {loads["vbp"]:.4g}
+Cvbn VBN VSS {loads["vbn"]:.4g}
+.ends osc_model
+
+{card("posc_sub", "pitvane_osc", {**found["osc"], "fnom": 20 * REF_HZ, "sharp": 2.2 / (2 * np.pi * REF_HZ * FB_EDGE)})}
+
+.ic v({instance}.ph)=0 v({instance}.dph)={divided:.9g}
+"""
+    return netlist, osdi_control()
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def fit(environ, folder):
+    """Every model parameter at the corner of environ, fitted from short runs of the block netlists.
+
+    The returned dict is what the other functions of this module take as found; fit.json is written
+    into folder beside the runs.
+    """
+    found = model_fit.fit(environ, folder)
+    model_fit.write_json(found, Path(folder) / "fit.json")
+    return found
+
+
+def main():
+    environ = dict(os.environ)
+    folder = Path(environ["SIGNOFF_DIR"])
+    began = time.monotonic()
+    notes, failed = [], []
+
+    found = fit(environ, folder)
+    notes.append(f"fit {time.monotonic() - began:.0f} s; bands at mid-window "
+                 + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found)) + " MHz, at the preset "
+                 + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found, model_fit.search_point(found)))
+                 + f" MHz ({model_fit.search_point(found):.3f} V)")
+    figures = {"x": found["x"], "y": found["y"]}
+    band = model_fit.nearest_band(found, 20)[0]
+
+    # Each group is run even when one before it fails, and the command then fails
+    groups = [
+        ("linear loop", lambda: linear_rows(found, folder)),
+        ("supply", lambda: {"supply_jitter_ps": supply_jitter(found, folder, band) * 1e12}),
+        ("hops", lambda: hops(found, folder, notes)),
+    ]
+    for name, group in groups:
+        try:
+            figures.update(group())
+        except (ModelError, FitError, measure.MeasureError) as error:
+            failed.append(f"{name}: {error}")
+        notes.append(f"{name} done at {time.monotonic() - began:.0f} s")
+
+    # A start that never locks is a result of the stretch row, not a failed run,
+    # so it leaves start_us unprinted and the row reads as not measured
+    try:
+        figures["start_us"] = start_row(found, folder)
+    except NoLock as error:
+        notes.append(f"start: {error}")
+        print(f"model: {error}", file=sys.stderr)
+    except (ModelError, measure.MeasureError) as error:
+        failed.append(f"start: {error}")
+
+    notes += failed
+    (folder / "model_notes.txt").write_text("\n".join(notes) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    if failed:
+        raise ModelError("; ".join(failed))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, FitError, measure.MeasureError, loop.LoopError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,393 @@
+// ------------------------------------------------------------------------------
+// pitvane_sequencer.sv    start-up, band search, lock detection and hops
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module pitvane_sequencer #(
+    parameter logic [21:0] BAND_TABLE      = '0,
+    parameter bit          TABLE_VALID     = 1'b0,
+    parameter int          PRESET_CYCLES   = 16,     // 0.32 us of preset before each count and release
+    parameter int          SEARCH_CYCLES   = 256,
+    parameter int          LOCK_TOL        = 1,      // counts from 64 for lock
+    parameter int          FREQ_TOL        = 2,      // counts from 64 before lock is lost
+    parameter int          LOCK_WINDOWS    = 4,
+    parameter int          TIMEOUT_WINDOWS = 16,
+    // The bands span 2:1 or more across the lock span, about +-40 % of their
+    // mid-window frequency at the slow corner, so a target 35 % from the nearest
+    // band's mid-window count still locks inside the span.
+    parameter int          CAL_LIMIT_PCT   = 35      // farthest the nearest band may lie from the target
+) (
+    input  logic        clk,            // REF
+    input  logic        rst_n,
+    input  logic        ref_lost,       // held from REF_FLAG until REF has run two cycles
+
+    // requests from the register block
+    input  logic        request,
+    input  logic [4:0]  request_n,
+    input  logic        request_recal,
+
+    // monitor
+    input  logic [11:0] fb_count,
+    input  logic        window_ready,
+    input  logic [11:0] window_count,
+
+    // analog controls
+    output logic [3:0]  p,
+    output logic        ext,
+    output logic [1:0]  band,
+    output logic        preset,
+    output logic        hold,
+    output logic        tclk_en,
+
+    // status
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail,
+    output logic        busy,
+    output logic [21:0] table_bands,
+    output logic        table_valid
+);
+
+    // ---------------------------------------------------------------------------
+    // States
+    // ---------------------------------------------------------------------------
+
+    typedef enum logic [3:0] {
+        IDLE,
+        SEARCH_SETTLE,
+        SEARCH_COUNT,
+        FILL,
+        PRESETTING,
+        RELEASE,
+        WAIT_LOCK,
+        LOCKED,
+        FAIL,
+        REF_LOST
+    } state_t;
+
+    state_t state;
+
+    logic [4:0]  target;           // N being acquired or held
+    logic [4:0]  divide;           // N on the divider
+    logic [1:0]  next_band;
+    logic [8:0]  timer;
+    logic [1:0]  search_band;
+    logic [11:0] search_start;
+    logic [16:0] product [4];      // count times N of each band, mid-window
+    logic [3:0]  fill_index;
+    logic [1:0]  fill_band;
+    logic [16:0] best_distance;
+    logic [1:0]  best_band;
+    logic [10:0] fail_bits;
+    logic        after_search;
+    logic        skip_window;
+    logic [2:0]  good_windows;
+    logic [4:0]  waited_windows;
+    logic        started;
+    logic        pending, pending_recal;
+    logic [4:0]  pending_n;
+
+    // ---------------------------------------------------------------------------
+    // Divider code
+    // ---------------------------------------------------------------------------
+
+    always_comb begin
+        if (divide >= 5'd16) begin
+            ext = 1'b0;
+            p   = 4'(divide - 5'd16);
+        end else begin
+            ext = 1'b1;
+            p   = {1'b0, 3'(divide - 5'd8)};
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Band table look-up and search arithmetic
+    // ---------------------------------------------------------------------------
+
+    function automatic logic [1:0] table_band(input logic [21:0] bands, input logic [4:0] n);
+        logic [3:0] index;
+        index = 4'(n - 5'd10);
+        return bands[2*index +: 2];
+    endfunction
+
+    function automatic logic table_fail(input logic [10:0] bits, input logic [4:0] n);
+        return bits[4'(n - 5'd10)];
+    endfunction
+
+    logic [16:0] fill_target, fill_distance;
+    logic [11:0] search_total;
+
+    assign search_total  = fb_count - search_start;
+    assign fill_target   = (17'(fill_index) + 17'd10) << 8;
+    assign fill_distance = (product[fill_band] > fill_target) ? product[fill_band] - fill_target
+                                                              : fill_target - product[fill_band];
+
+    logic [24:0] fail_left, fail_right;
+    logic        fill_fails;
+    logic [16:0] fill_best;
+
+    assign fill_best  = (fill_band == 2'd0 || fill_distance < best_distance) ? fill_distance : best_distance;
+    assign fail_left  = 25'(fill_best) * 25'd100;
+    assign fail_right = 25'(fill_target) * 25'(CAL_LIMIT_PCT);
+    assign fill_fails = (fail_left > fail_right);
+
+    // ---------------------------------------------------------------------------
+    // Sequencer
+    // ---------------------------------------------------------------------------
+
+    logic in_lock_window, in_freq_window;
+
+    assign in_lock_window = (window_count <= 12'(64 + LOCK_TOL)) && (window_count >= 12'(64 - LOCK_TOL));
+    assign in_freq_window = (window_count <= 12'(64 + FREQ_TOL)) && (window_count >= 12'(64 - FREQ_TOL));
+    assign busy           = !(state == IDLE || state == LOCKED || state == FAIL);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            target         <= 5'd20;
+            divide         <= 5'd20;
+            band           <= 2'd0;
+            next_band      <= 2'd0;
+            preset         <= 1'b1;
+            hold           <= 1'b1;
+            tclk_en        <= 1'b0;
+            lock           <= 1'b0;
+            lol            <= 1'b0;
+            cal_fail       <= 1'b0;
+            timer          <= '0;
+            search_band    <= '0;
+            search_start   <= '0;
+            for (int k = 0; k < 4; k++)
+                product[k] <= '0;
+            fill_index     <= '0;
+            fill_band      <= '0;
+            best_distance  <= '0;
+            best_band      <= '0;
+            fail_bits      <= '0;
+            table_bands    <= BAND_TABLE;
+            table_valid    <= TABLE_VALID;
+            after_search   <= 1'b0;
+            skip_window    <= 1'b0;
+            good_windows   <= '0;
+            waited_windows <= '0;
+            started        <= 1'b0;
+            pending        <= 1'b0;
+            pending_recal  <= 1'b0;
+            pending_n      <= 5'd20;
+        end else begin
+
+            // a request is held until the reference is back
+            if (request) begin
+                pending       <= 1'b1;
+                pending_n     <= request_n;
+                pending_recal <= request_recal;
+            end
+
+            if (ref_lost) begin
+                state   <= REF_LOST;
+                preset  <= 1'b1;
+                hold    <= 1'b1;
+                tclk_en <= 1'b0;
+                lock    <= 1'b0;
+
+            end else if (pending && !request && state != REF_LOST) begin
+                pending  <= 1'b0;
+                started  <= 1'b1;
+                target   <= pending_n;
+                lol      <= 1'b0;
+                cal_fail <= 1'b0;
+                lock     <= 1'b0;
+
+                if (state == LOCKED && !pending_recal && pending_n == target) begin
+                    // a write of the held N only clears LOL
+                    lock <= 1'b1;
+                end else if (pending_recal || !table_valid) begin
+                    start_search(pending_n);
+                end else if (table_fail(fail_bits, pending_n)) begin
+                    enter_fail();
+                end else if (tclk_en && (state == LOCKED || state == WAIT_LOCK)
+                             && table_band(table_bands, pending_n) == band) begin
+                    // in-band hop: the divider alone changes, the loop stays closed
+                    divide <= pending_n;
+                    wait_for_lock(1'b0);
+                end else begin
+                    // band change, start from the table or relock; TCLK_EN is kept
+                    start_preset(table_band(table_bands, pending_n));
+                end
+
+            end else begin
+                case (state)
+
+                    IDLE: ;
+
+                    REF_LOST: begin
+                        if (!started)
+                            state <= IDLE;
+                        else if (cal_fail)
+                            enter_fail();
+                        else if (table_valid)
+                            start_preset(table_band(table_bands, target));
+                        else
+                            start_search(target);
+                    end
+
+                    SEARCH_SETTLE: begin
+                        timer <= timer + 1'b1;
+                        if (timer == 9'(PRESET_CYCLES - 1)) begin
+                            timer        <= '0;
+                            search_start <= fb_count;
+                            state        <= SEARCH_COUNT;
+                        end
+                    end
+
+                    SEARCH_COUNT: begin
+                        timer <= timer + 1'b1;
+                        if (timer == 9'(SEARCH_CYCLES - 1)) begin
+                            timer                <= '0;
+                            product[search_band] <= 17'(search_total) * 17'(divide);
+                            if (search_band == 2'd3) begin
+                                fill_index <= '0;
+                                fill_band  <= '0;
+                                state      <= FILL;
+                            end else begin
+                                search_band <= search_band + 1'b1;
+                                band        <= search_band + 1'b1;
+                                state       <= SEARCH_SETTLE;
+                            end
+                        end
+                    end
+
+                    // one band of one N a cycle; ties keep the slower band
+                    FILL: begin
+                        best_distance <= fill_best;
+                        if (fill_band == 2'd0 || fill_distance < best_distance)
+                            best_band <= fill_band;
+                        fill_band <= fill_band + 1'b1;
+                        if (fill_band == 2'd3) begin
+                            table_bands[2*fill_index +: 2] <= (fill_distance < best_distance) ? fill_band : best_band;
+                            fail_bits[fill_index]          <= fill_fails;
+                            fill_index                     <= fill_index + 1'b1;
+                            if (fill_index == 4'd10) begin
+                                table_valid <= 1'b1;
+                                state       <= PRESETTING;
+                                timer       <= '0;
+                            end
+                        end
+                    end
+
+                    PRESETTING: begin
+                        // the band search ends here with its table just filled
+                        if (after_search && timer == '0) begin
+                            if (fail_bits[4'(target - 5'd10)]) begin
+                                enter_fail();
+                            end else begin
+                                next_band <= table_band(table_bands, target);
+                                timer     <= timer + 1'b1;
+                            end
+                        end else begin
+                            timer <= timer + 1'b1;
+                            if (timer == 9'(PRESET_CYCLES - 1)) begin
+                                band   <= next_band;
+                                divide <= target;
+                                preset <= 1'b0;
+                                state  <= RELEASE;
+                            end
+                        end
+                    end
+
+                    RELEASE: begin
+                        hold <= 1'b0;
+                        wait_for_lock(after_search);
+                    end
+
+                    WAIT_LOCK: begin
+                        if (window_ready) begin
+                            if (skip_window) begin
+                                skip_window <= 1'b0;
+                            end else begin
+                                if (waited_windows != 5'(TIMEOUT_WINDOWS - 1))
+                                    waited_windows <= waited_windows + 1'b1;
+                                if (in_lock_window) begin
+                                    good_windows <= good_windows + 1'b1;
+                                    if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
+                                        lock    <= 1'b1;
+                                        tclk_en <= 1'b1;
+                                        state   <= LOCKED;
+                                    end
+                                end else begin
+                                    good_windows <= '0;
+                                end
+                                if (!in_lock_window && waited_windows == 5'(TIMEOUT_WINDOWS - 1)) begin
+                                    if (after_search)
+                                        enter_fail();
+                                    else
+                                        start_search(target);
+                                end
+                            end
+                        end
+                    end
+
+                    LOCKED: begin
+                        if (window_ready && !in_freq_window) begin
+                            lol <= 1'b1;
+                            start_search(target);
+                        end
+                    end
+
+                    FAIL: ;
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Steps shared by several states
+    // ---------------------------------------------------------------------------
+
+    task automatic start_search(input logic [4:0] n);
+        state        <= SEARCH_SETTLE;
+        target       <= n;
+        divide       <= n;
+        tclk_en      <= 1'b0;
+        lock         <= 1'b0;
+        preset       <= 1'b1;
+        hold         <= 1'b1;
+        table_valid  <= 1'b0;
+        search_band  <= 2'd0;
+        band         <= 2'd0;
+        timer        <= '0;
+        after_search <= 1'b1;
+    endtask
+
+    task automatic start_preset(input logic [1:0] new_band);
+        state        <= PRESETTING;
+        next_band    <= new_band;
+        preset       <= 1'b1;
+        hold         <= 1'b1;
+        timer        <= '0;
+        after_search <= 1'b0;
+    endtask
+
+    task automatic wait_for_lock(input logic searched);
+        state          <= WAIT_LOCK;
+        lock           <= 1'b0;
+        skip_window    <= 1'b1;
+        good_windows   <= '0;
+        waited_windows <= '0;
+        after_search   <= searched;
+    endtask
+
+    task automatic enter_fail();
+        state    <= FAIL;
+        cal_fail <= 1'b1;
+        preset   <= 1'b1;
+        hold     <= 1'b1;
+        tclk_en  <= 1'b0;
+        lock     <= 1'b0;
+    endtask
+
+endmodule

@@ -1,0 +1,258 @@
+# ------------------------------------------------------------------------------
+# test_model.py    model figures on curves and edges with known answers
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pitvane import model, model_fit, model_measure
+from pitvane.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def second_order(frequency, zeta, natural, zero=True):
+    """Closed loop of a type-2 loop (with its zero) or a plain second-order low-pass."""
+    s = 2j * np.pi * np.asarray(frequency)
+    w = 2 * np.pi * natural
+    top = 2 * zeta * w * s + w ** 2 if zero else w ** 2
+    return top / (s ** 2 + 2 * zeta * w * s + w ** 2)
+
+
+FREQUENCY = np.geomspace(1e4, 1e9, 4001)
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth, peaking and crossover
+# ------------------------------------------------------------------------------
+
+def test_peaking_of_a_low_pass():
+    zeta = 0.3
+    expected = 20 * math.log10(1 / (2 * zeta * math.sqrt(1 - zeta ** 2)))     # 4.85 dB
+    assert model_measure.peaking_db(second_order(FREQUENCY, zeta, 1e6, zero=False)) == pytest.approx(expected, abs=0.01)
+
+
+def test_bandwidth_of_a_type_two_loop():
+    zeta, natural = 1.0, 2e6
+    b = 1 + 2 * zeta ** 2
+    expected = natural * math.sqrt(b + math.sqrt(b ** 2 + 1))                  # 2.49 x natural
+    assert model_measure.bandwidth(FREQUENCY, second_order(FREQUENCY, zeta, natural)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_crossover_of_a_type_two_loop():
+    zeta, natural = 1.2, 1e6
+    expected = natural * math.sqrt(2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1))
+    assert model_measure.crossover(FREQUENCY, second_order(FREQUENCY, zeta, natural)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_an_overdamped_loop_has_no_peaking():
+    assert model_measure.peaking_db(second_order(FREQUENCY, 5.0, 1e8, zero=False)) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_a_curve_that_never_falls_fails():
+    with pytest.raises(MeasureError):
+        model_measure.bandwidth(FREQUENCY[:100], second_order(FREQUENCY[:100], 1.0, 1e8))
+
+
+def test_a_curve_that_does_not_start_at_unity_fails():
+    with pytest.raises(MeasureError):
+        model_measure.bandwidth(FREQUENCY, 0.5 * second_order(FREQUENCY, 1.0, 1e6))
+
+
+def test_a_curve_with_a_gap_fails():
+    closed = second_order(FREQUENCY, 1.0, 1e6)
+    closed[10] = np.nan
+    with pytest.raises(MeasureError):
+        model_measure.bandwidth(FREQUENCY, closed)
+
+
+def test_a_garbled_curve_file_fails():
+    with pytest.raises(MeasureError):
+        model_fit.read_table(CASES / "model_ac_garbled.txt", ["re", "im"])
+
+
+def test_a_missing_curve_file_fails():
+    with pytest.raises(MeasureError):
+        model_fit.read_table(CASES / "no_such_curve.txt", ["re", "im"])
+
+
+# ------------------------------------------------------------------------------
+# Worst of the bands
+# ------------------------------------------------------------------------------
+
+FAST = {"bandwidth_mhz": 4.8, "peaking_db": 0.9, "crossover_mhz": 3.4, "damping": 1.1}
+SLOW = {"bandwidth_mhz": 4.2, "peaking_db": 1.3, "crossover_mhz": 2.9, "damping": 1.5}
+
+
+@pytest.mark.parametrize("bands", [[FAST, SLOW], [SLOW, FAST]])
+def test_worst_of_two_bands_in_either_order(bands):
+    worst = model.worst_of(bands)
+    assert worst == {"bandwidth_mhz": 4.8, "peaking_db": 1.3, "crossover_mhz": 3.4, "damping": 1.5}
+
+
+def test_worst_of_no_band_fails():
+    with pytest.raises(model.ModelError):
+        model.worst_of([])
+
+
+# ------------------------------------------------------------------------------
+# Settling and overshoot
+# ------------------------------------------------------------------------------
+
+def hop(start=1e-6, target=1e9, step=0.2, tau=0.3e-6, cycles=200):
+    """Cycle frequencies that approach target from step below it with time constant tau after start."""
+    ends = start + 20e-9 * np.arange(1, cycles + 1)
+    frequency = target * (1 - step * np.exp(-(ends - start) / tau))
+    return ends, frequency
+
+
+def test_settling_of_an_exponential():
+    ends, frequency = hop()
+    expected = 0.3e-6 * math.log(0.2 / 500e-6)                                 # 1.80 us
+    found = model_measure.settling_time(ends, frequency, np.ones(ends.size, bool), 1e9, 1e-6, 500e-6)
+    assert found == pytest.approx(expected, abs=20e-9)
+
+
+def test_a_gated_cycle_counts_as_unsettled():
+    ends, frequency = hop()
+    enabled = np.ones(ends.size, bool)
+    enabled[150] = False
+    found = model_measure.settling_time(ends, frequency, enabled, 1e9, 1e-6, 500e-6)
+    assert found == pytest.approx(ends[150] - 1e-6)
+
+
+def test_settling_from_above_matches_from_below():
+    ends, below = hop()
+    above = 2e9 - below
+    enabled = np.ones(ends.size, bool)
+    assert model_measure.settling_time(ends, above, enabled, 1e9, 1e-6, 500e-6) == pytest.approx(
+        model_measure.settling_time(ends, below, enabled, 1e9, 1e-6, 500e-6))
+
+
+def test_a_hop_that_never_settles_fails():
+    ends, frequency = hop(tau=3e-6)
+    with pytest.raises(MeasureError):
+        model_measure.settling_time(ends, frequency, np.ones(ends.size, bool), 1e9, 1e-6, 500e-6)
+
+
+def test_overshoot_above_the_higher_target():
+    ends = 1e-6 + 20e-9 * np.arange(1, 101)
+    frequency = np.full(ends.size, 1e9)
+    frequency[30] = 1.03e9
+    enabled = np.ones(ends.size, bool)
+    assert model_measure.overshoot_pct(ends, frequency, enabled, 1e9, 1e-6, 4e-6) == pytest.approx(3.0)
+    enabled[30] = False
+    assert model_measure.overshoot_pct(ends, frequency, enabled, 1e9, 1e-6, 4e-6) == pytest.approx(0.0)
+
+
+def test_cycle_frequencies_of_a_phase_ramp():
+    t = np.linspace(0, 1e-6, 1001)
+    phase = 2e6 * t                                                            # 2 MHz above fnom
+    ends, frequency = model_measure.cycle_frequencies(t, phase, 1e9, np.array([100e-9, 120e-9, 140e-9]))
+    assert np.allclose(ends, [120e-9, 140e-9])
+    assert np.allclose(frequency, 1.002e9)
+
+
+def test_a_reference_edge_past_the_waveform_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        model_measure.cycle_frequencies(t, np.zeros(11), 1e9, np.array([0.5e-6, 1.5e-6]))
+
+
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+def modulated(amplitude, fnom=1e9, tone=10e6, stop=1e-6):
+    """Excess phase, in cycles, that moves the edges by amplitude seconds at tone."""
+    t = np.linspace(0, stop, 200001)
+    return t, -fnom * amplitude * np.sin(2 * np.pi * tone * t)
+
+
+def test_peak_to_peak_of_a_sine_is_twice_its_amplitude():
+    t, phase = modulated(5e-12)
+    numbers, edges = model_measure.edge_times(t, phase, 1e9, 0, 1e-6)
+    assert model_measure.peak_to_peak(edges) == pytest.approx(10e-12, rel=0.02)
+
+
+def test_added_jitter_leaves_out_what_both_runs_share():
+    t, shared = modulated(20e-12, tone=3e6)
+    _, tone = modulated(4e-12)
+    quiet = model_measure.edge_times(t, shared, 1e9, 0, 1e-6)
+    disturbed = model_measure.edge_times(t, shared + tone, 1e9, 0, 1e-6)
+    assert model_measure.added_jitter(quiet, disturbed) == pytest.approx(8e-12, rel=0.03)
+
+
+def test_jitter_of_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        model_measure.peak_to_peak(np.arange(5) * 1e-9)
+
+
+def test_a_phase_that_runs_backwards_fails():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        model_measure.edge_times(t, -2e9 * t, 1e9, 0, 1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def test_log_polynomial_recovers_an_exponential():
+    x = np.linspace(0.2, 0.8, 9)
+    coefficients, error = model_fit.log_polynomial(x, 3e8 * np.exp(-2 * (x - 0.5) / 0.3), 0.5, 0.3, 3)
+    assert np.allclose(coefficients, [math.log(3e8), -2, 0, 0], atol=1e-9)
+    assert error < 1e-9
+
+
+def test_fit_is_extended_by_its_tangent():
+    coefficients = [0.0, 1.0, 0.5]                      # ln y = u + u^2 / 2, slope 2 at u = 1
+    assert model_fit.evaluate(coefficients, 0.0, 1.0, 3.0) == pytest.approx(math.exp(1.5 + 2 * 2))
+
+
+def test_a_fit_with_too_few_points_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.log_polynomial([0.1, 0.2, 0.3], [1.0, np.nan, 2.0], 0.2, 0.1, 2)
+
+
+def plan(mids):
+    """A fit with bands that run at mids (Hz) at mid-window and fall by e every 0.3 V of VBP."""
+    found = {"vdd": 1.2, "mid": 0.525, "tuning": {"vctrl": np.array([0.2, 0.9]), "vbp": np.array([0.2, 0.9])},
+             "osc": {"vcentre": 0.525, "vspan": 0.3}}
+    for band, mid in enumerate(mids):
+        found["osc"].update({f"c{band}0": math.log(mid), f"c{band}1": -1.0,
+                             **{f"c{band}{k}": 0.0 for k in range(2, 6)}})
+    return found
+
+
+@pytest.mark.parametrize("mids, band", [([520e6, 650e6, 810e6, 1010e6], 3), ([1010e6, 810e6, 650e6, 520e6], 0)])
+def test_search_picks_the_nearest_band_in_either_order(mids, band):
+    assert model_fit.nearest_band(plan(mids), 20) == [band]
+
+
+def test_search_can_pick_either_band_within_one_count():
+    assert sorted(model_fit.nearest_band(plan([400e6, 999e6, 1001e6, 1400e6]), 20)) == [1, 2]
+
+
+def test_lock_point_and_gain_of_a_known_curve():
+    found = plan([520e6, 650e6, 810e6, 1010e6])
+    vbp = model_fit.lock_point(found, 3, 1e9)
+    assert vbp == pytest.approx(0.525 + 0.3 * math.log(1.01), abs=1e-6)
+    assert model_fit.gain(found, 3, vbp) == pytest.approx(-1e9 / 0.3, rel=1e-4)
+
+
+def test_a_band_that_cannot_reach_its_target_fails():
+    found = plan([520e6, 650e6, 810e6, 1010e6])
+    found["osc"]["c01"] = -1e-3                         # nearly flat band 0
+    with pytest.raises(model_fit.FitError):
+        model_fit.lock_point(found, 0, 1e9)
+
+
+def test_band_table_packs_two_bits_for_each_n():
+    table = model.band_table(plan([520e6, 650e6, 810e6, 1010e6]))
+    bands = [(table >> (2 * k)) & 3 for k in range(11)]
+    assert bands[0] == 0 and bands[10] == 3                 # N = 10 at 500 MHz, N = 20 at 1.0 GHz
+    assert bands == sorted(bands)

@@ -8,11 +8,14 @@ bias generator with a half-buffer replica derives VBP and VBN from the control
 voltage, the filter resistor is the diode-load resistance of the VBP replica fed
 by a second charge pump, and Cp on VBP makes the loop third order. Every analog
 block is transistors on sg13_lv devices, cap_cmim and rppd, written by hand as
-SPICE subcircuits.
+SPICE subcircuits. The control logic is synthesisable SystemVerilog, and a
+behavioural model of the loop, fitted to the transistor blocks at each corner,
+runs in ngspice with the logic through d_cosim.
 
 ## 1. Block diagram
 
-The diagram shows the analog core as `circuits/pll.spice` connects it.
+The diagram shows the analog core as `circuits/pll.spice` connects it, with the
+logic around it.
 
 ```
             HOLD                          PRESET
@@ -26,118 +29,96 @@ The diagram shows the analog core as `circuits/pll.spice` connects it.
      |                 ^ VBN         v    v    v
      |                 |          +---------------+     +-----+
      |                 +----------| bias generator|     |  C1 | 80 pF to VDD
-     |                            +---------------+     |  Cp |  2 pF to VDD
-     |                          VBP |       | VBN       +-----+
+     |                            | with VBN clamp|     |  Cp |  2 pF to VDD
+     |                            +---------------+     +-----+
+     |                          VBP |       | VBN
      |                              v       v
      |      +-----+ CLK   +-----+  +----------------+
      +------| MMD |<------| d2s |<-| ring, 3 stages |<-- B0 B1
             +-----+   |   +-----+  +----------------+
-          P0..P3 EXT  +--> tile clock
+          P0..P3 EXT  |   +------+
+                      +-->| gate |--> TCLK, tile clock
+                          +------+
+                             ^ TCLK_EN
+
+  logic (rtl/): sequencer, band search, lock detector, monitor, watchdog,
+  APB3 registers; drives P0..P3, EXT, B0, B1, PRESET, HOLD, TCLK_EN
 ```
 
 Frequency rises as VCTRL falls, so the PFD's UP output drives the sinking side
 of both pumps. The integrating pump charges C1 on VCTRL. The proportional pump
-injects into the VBP replica, whose 1/gm is the filter resistor.
+injects into the VBP replica, whose 1/gm is the filter resistor. The clamp on
+VBN engages below the control window (near VCTRL = 0.30 V) and limits the
+ring's top, so the buffer, divider and clock gate always count. The tile takes
+TCLK, never CLK.
 
-## 2. Results
+## 2. Logic
 
-The table gives the figures measured so far. Every one comes from the
-schematic, that is transistor netlists with the kit's junction areas and
-estimated wire loads, since no block is drawn yet. The oscillator and
-PFD-and-pump figures were printed by `signoff run signoff/pitvane.toml` on a
-clean clone of this landing. The loop figures come from
-the loop bench of the same run, at a 40 ps step. Its fast corner had not
-finished when this table was written. The full list of rows not yet met or not
-yet built is `signoff/pending`, which CI prints.
+The logic has three clocks: REF, FB (up to about 200 MHz during a search) and
+the SoC's PCLK for the register block. PRESET and HOLD are 1 at reset, so VCTRL
+sits at mid-window from power-up. The sequencer waits for a CTRL write with
+START, runs the band search (four 256-cycle counts of FB at mid-window, which
+fill a band table for every N), releases the preset and waits for four
+in-window 64-cycle counts for LOCK. TCLK_EN falls at the start of any search
+and rises only at LOCK. A hop taken from the band table is no search and
+leaves TCLK_EN high. A watchdog clocked by FB sets REF_FLAG after 8 FB cycles
+without a reference toggle, and REF_FLAG then clears TCLK_EN and asserts
+PRESET with HOLD asynchronously, because no REF edge will come to clock them.
+The loop relocks from the preset when REF returns.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Phase error, last 20 reference cycles, N = 20 (ps) | 19.1 | 29.7 | running | 100 |
-| Output cycles per reference cycle | 19.9999 | 20.0008 | running | 19.99 to 20.01 |
-| Power at 1.0 GHz (mW) | 4.18 | | | 14 |
-| Reference spur at 1.0 GHz (dBc, stretch) | -68.7 | | | -35 |
-| Lowest frequency, slowest band (MHz) | 29.9 | 44.4 | 40.1 | 500 or less |
-| Highest frequency, fastest band (MHz) | 1840 | 1210 | 2932 | 1000 or more |
-| Least overlap of adjacent bands (%) | 2307 | 932 | 2934 | 10 or more |
-| Supply sensitivity, worst of 500 MHz and 1.0 GHz (%/%) | 0.100 | 0.100 | 0.103 | 0.15 |
-| Oscillator start, worst of 1 us ramp and forced-off bias (ns) | 90 | 130 | 45 | 1000 |
-| Divider at the ring's fastest | counts | counts | no clock | counts |
-| Static phase error, worst of 10 mismatch samples (ps) | 126 | 93 | 23 | 60 |
+The ports are these.
 
-Runs of the oscillator alone by hand at tt, outside the benches, gave these
-figures. With the estimated wire loads the ring runs at 0.976 (band 3) and
-0.991 (band 0) of its bare schematic frequency. At VCTRL = 0.575 V the
-frequency drifts with temperature as the next table gives.
-
-| Band | -40 C | 27 C | 125 C |
+| Port | Direction | Domain | Meaning |
 |---|---|---|---|
-| 3 | 614 MHz | 699 MHz | 894 MHz |
-| 0 | 313 MHz | 362 MHz | 484 MHz |
+| RESETN | in | async | reset, PRESET and HOLD high while low |
+| REF, FB | in | own | reference and divided clock |
+| PCLK, PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[31:0] | in | PCLK | APB3 target |
+| PRDATA[31:0], PREADY, PSLVERR | out | PCLK | APB3 target |
+| P[3:0], EXT, B[1:0] | out | REF | divider and band codes |
+| PRESET, HOLD, TCLK_EN | out | REF, and async from REF_FLAG | preset, PFD hold, tile clock gate enable |
+| LOCK | out | REF | lock, also in STATUS |
 
-The bands tune far more than the plan's 1.5:1 inside the control window,
-because the ring's current falls steeply towards the top of the window. That
-meets the range and overlap rows with wide margin but leaves a gain of about
-5 GHz/V near 1 GHz, and the slowest band reaches 1.0 GHz at tt. The divider
-miss at the fast corner and the phase error spread under mismatch are open,
-with their reasons in `signoff/pending` and `doc/failures/`.
+The registers are these. PADDR is the register number.
 
-The behavioural loop in `model/loop_behavioural.sp` carries the oscillator's
-tt gain (4.9 GHz/V, 762 MHz at mid-window in band 3), a 20 uA pump and the
-real filter. Run by `make behavioural`, it locks at N = 20 from the preset with
-a 2 ns phase error and gives 10.2 ps of phase error over the last 20 reference
-cycles and 20.0001 output cycles per reference cycle (model). It is the seed
-of the model that is to be fitted at each corner.
+| Address | Name | Bits |
+|---|---|---|
+| 0x0 | CTRL | [4:0] N (10 to 20), [8] START, [9] RECAL; START and RECAL read 0 |
+| 0x1 | STATUS | [0] LOCK, [1] LOL (sticky to the next START or RECAL), [2] CAL_FAIL, [3] FREQ_FLAG, [4] REF_FLAG, [5] BUSY, [9:8] BAND |
+| 0x2 | COUNT | [11:0] FB edges in the last 64-cycle window |
+| 0x3 | BANDS | [2k+1:2k] band for N = 10 + k, [31] table valid; read only |
 
-### 2.1 Typical lock at N = 20
+PREADY is always 1. PSLVERR is raised for an unmapped register, a write to a
+read-only one, N outside 10 to 20, and a START or RECAL while the last request
+is still crossing into the REF domain. CAL_FAIL is raised when the nearest
+band's mid-window count lies more than 35 % from the target, because the bands
+span about ±40 % of their mid-window frequency across the lock span at the
+slow corner.
 
-The loop bench presets VCTRL to mid-window with PRESET and HOLD high, picks the
-band whose mid-window frequency lies nearest 1.0 GHz (band 3, 786 MHz at tt),
-releases HOLD just after an FB edge and starts REF so that FB lags it by 2 ns.
-The loop then pulls in from 21 % below the target, settles, and the last 20
-reference cycles are measured. The plot below was made by
-`scripts/plot_lock.py` from the waveform of an earlier tt run at a 20 ps step,
-on the blocks before the last change of the ring's finger counts and of the
-VBP replica, which gave 23.1 ps and 3.89 mW.
+RESULTS_SECTION
 
-![Lock transient at the typical corner](doc/lock_tt.png)
+## 5. Getting started
 
-The whole loop command took 59 minutes at tt with a 20 ps maximum time step,
-50 steps a cycle at 1 GHz, on a machine shared with other simulations. It now
-runs with a 40 ps step, 25 steps a cycle, and took 38.6 minutes at tt and 32.3
-at slow in the CI run, so its `minutes` key is 70. That is
-over the 30 minutes aimed at for one corner. Each run writes its own run time
-to `loop_notes.txt` in its run folder.
+The project needs ngspice with its d_cosim bridge, Icarus Verilog, OpenVAF,
+the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and the
+sign-off command `signoff`, which is installed on the project's machines and is
+not part of this repository. Only a run whose last line is SIGNOFF PASS is
+signed off. Until every row of the specification is met, CI ends with SIGNOFF
+OPEN and prints the open items from `signoff/pending`.
 
-The tuning curves below were made by `make doc/tuning_tt.png`, which runs the
-tuning bench at tt with the oscillator, buffer and divider and VCTRL held. The
-plot was made before the last change of the ring's finger counts, and band 3
-at VCTRL = 0.35 V reads about 1980 MHz in it against 1840 MHz in the
-oscillator bench of this landing.
-
-![Tuning curves at the typical corner](doc/tuning_tt.png)
-
-## 3. Getting started
-
-The project needs ngspice, the IHP SG13G2 kit under `PDK_ROOT` (default
-`/opt/pdk`), Python 3 and the sign-off command `signoff`, which is installed on
-the project's machines and is not part of this repository. Only a run whose last
-line is SIGNOFF PASS is signed off. Until every row of the specification is
-met, CI ends with SIGNOFF OPEN and prints the open items.
-
-Two commands do all the set-up on a fresh machine. The first runs the main job,
-the typical transistor lock at N = 20, and writes its figures and the lock
-transient plot:
-
-    make lock
-
-The second installs what the tests use and passes them, as CI does:
+One command installs what the tests use, builds the Verilog-A models and
+passes the tests, as CI does:
 
     bash .ci/run
 
 `make test` alone runs the measurement tests and `signoff run` on every
-configuration in `signoff/`.
+configuration in `signoff/`. One bench at one corner runs with
+`signoff sim signoff/pitvane.toml BENCH --corner tt`. The longer runs are make
+targets: `make lock CORNER=tt` (the whole transistor lock from the preset),
+`make lock-corners`, `make behavioural` (the model at tt), `make logic`,
+`make doc/tuning_tt.png` and `make tb/tuning_tt.svh` (the logic bench's tuning
+table, generated from the model's tt fit and committed).
 
-## 4. Tree
+## 6. Tree
 
 The table lists where each part of the design lives.
 
@@ -145,21 +126,10 @@ The table lists where each part of the design lives.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `pll.spice`, the top level |
 | `benches/` | ngspice decks of the oscillator and of the PFD with its pumps |
-| `pitvane/` | the loop bench command and the measurement code |
-| `model/` | the behavioural loop |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `rtl/` | the logic, one module a file |
+| `tb/` | the logic bench, its behavioural loop and generated tuning table |
+| `model/` | Verilog-A oscillator, filter, pumps and preset, and the d_cosim wrapper |
+| `pitvane/` | the model, loop and lock bench commands and their measurement code |
+| `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `tests/` | tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table, failure notes and plots |
-
-## 5. Rules for the logic
-
-The logic is not built yet. Two rules from the review of the plan bind it, and
-both stand on the pending list until they are built and shown in the model.
-
-- The tile clock passes a glitch-free gate after the buffer. The gate closes at
-  the start of any band search and opens only at lock, so no clock of a search
-  (up to 2 GHz at N = 10) reaches the tile.
-- When REF_FLAG is set, the gate closes and PRESET is asserted together with
-  HOLD, so VCTRL stays driven at mid-window and FB keeps running for the
-  watchdog. When the reference returns, the loop relocks from the preset before
-  the gate opens.

@@ -1,16 +1,27 @@
-# Static phase error spread under mismatch (open)
+# Static phase error spread under mismatch
 
-The PFD-and-pump bench meets 60 ps at every corner without mismatch (18.7 ps
-tt, 25.6 ps slow, 7.3 ps fast), but 4 of the 10 mismatch samples at tt exceed
-it, up to 106 ps, and 1 of 2 samples at fast reaches 111 ps. Every failing
-sample is at the bench's top point, VDD - 0.50 V, where the pump carries about
-6 uA, so a random charge of 0.3 to 0.5 fC a cycle sets the result. At the
-middle of the window the samples stay within 41 ps.
+The first cut met 60 ps without mismatch, but 4 of 10 tt samples read up to
+126 ps at VCTRL = VDD - 0.50 V. Much of that was the bench's step error
+(see the note on the maximum time step). With the bench corrected, the lock
+span moved to 0.40 V to VDD - 0.55 V and x raised to 0.047, the slow corner
+still read up to 88 ps, with 3 of 10 samples over 60 ps. Each sample erred
+by nearly the same time at every point of the span, so the error was mostly
+a timing skew and not a charge.
 
-Tried: taking mismatch out of the pump, or out of the PFD, removes about half
-of the spread each. Switches of 2 um by 1 um narrowed tt to a sigma of 19 ps
-but raised slow to 46 ps without mismatch, so the 4 um by 2 um switches stay.
+Cause: with mismatch switched off block by block in the worst slow sample,
+the error at VCTRL = 0.525 V fell from 81 ps to 23 ps without mismatch in
+the detector and to 58 ps without mismatch in the pump mirrors. Random skew
+between the REF and FB halves of the minimum-size detector, and between its
+UP and UPB drivers, was the largest part. The bias generator and the preset
+added less than 1 ps at tt.
 
-Not fixed. The lock points of 500 MHz and 1.0 GHz at tt sit near 0.52 V. The
-bench does not yet find the lock points at each corner, which needs the
-oscillator in the bench. The row stays on the pending list.
+Fix: every detector device except the last driver stage is three times as
+wide, and the NMOS mirror of the pump has 80 um2 of gate (from 32). The
+worst of 10 samples is now 30.0 ps at tt, 36.8 ps at slow and 22.9 ps at
+fast. With x = 0.035 and 0.06 the worst samples (tt 8, slow 5 and 8) stay
+within 38 ps.
+
+Tried and dropped: a PMOS mirror at L = 2 um, whose DC sweep no longer
+converged at a mismatch sample, and a 120 um NMOS cascode with 4 um
+switches, which gave the cascode its headroom at slow but raised slow
+sample 8 from 37 ps to 52 ps through the larger switched node.

@@ -1,0 +1,18 @@
+# Static phase error read from the maximum time step
+
+The first PFD-and-pump bench reported 126 ps of static phase error for one
+tt mismatch sample at VCTRL = 0.70 V. The same sample read 33 ps when the
+transient was run with a 5 ps maximum step, and a 20 ps step gave the
+opposite sign of drift to a 50 ps step.
+
+Cause: the step control did not shorten the steps around the pump pulses
+(a tighter trtol changed nothing), so each pulse was resolved only to the
+50 ps maximum step. At a few uA of pump current the resulting charge error
+of about 0.3 fC a cycle looked like 100 ps of phase.
+
+Fix: two sources in the bench put a time point every 20 ps from just before
+each rising edge until both pumps are off, and the steps between edges may
+grow to 500 ps. The result lies within 0.5 ps of a run at a 5 ps maximum
+step. FB leads REF by 40 ps in the first cycle and lags it by 40 ps in the
+second, so one 42 ns transient gives both offsets, and a run of five points
+takes 30 to 45 s of one core.
