@@ -8,7 +8,7 @@ Pitvane oscillator bench
 .include ../circuits/mmd.spice
 .include ../circuits/filter.spice
 .include ../circuits/preset.spice
-.include ../circuits/chargepump.spice
+.include ../circuits/pumps.spice
 .include ../circuits/clkgate.spice
 .include sg13g2_stdcell.spice
 
@@ -132,11 +132,10 @@ XBUF    outp outn clk vdd 0 d2s
 .if (full == 1)
 XFILTER vctrl vbp vdd filter
 XPRESET preset vctrl vbp vdd 0 preset
-XPUMPI  dn dnb up upb vctrl vbn vdd 0 chargepump
-XPUMPP  dn dnb up upb vbp   vbn vdd 0 chargepump
+XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
 .else
-XCPONLY vbp vdd cap_cmim w=36.5u l=36.5u
-CPUMPS  vbn 0 40f
+XCPONLY vbp vdd cap_cmim w=32.6u l=32.6u
+CPUMPS  vbn 0 80f
 .endif
 
 * The divider and the tile clock gate triple the run time, so they are

@@ -4,7 +4,7 @@ PFD and charge pumps with the loop filter, preset and bias input
 * ------------------------------------------------------------------------------
 
 .include ../circuits/pfd.spice
-.include ../circuits/chargepump.spice
+.include ../circuits/pumps.spice
 .include ../circuits/filter.spice
 .include ../circuits/preset.spice
 .include ../circuits/biasgen.spice
@@ -64,8 +64,7 @@ RSTEPB  stepb   0   1k
 
 * Frequency rises as VCTRL falls, so the detector's UP drives the sinking side.
 XPFD    ref fb hold up upb dn dnb vdd 0 pfd
-XPUMPI  dn dnb up upb vctrl vbn vdd 0 chargepump
-XPUMPP  dn dnb up upb vbp   vbn vdd 0 chargepump
+XPUMPS  up upb dn dnb vctrl vbp vbn 0 vdd 0 pumps
 XFILTER vctrl vbp vdd filter
 XPRESET preset vctrl vbp vdd 0 preset
 XBIAS   vctrl vbp vbn vdd 0 biasgen

@@ -26,22 +26,25 @@ XMRD  REP   REP   VDD   VDD sg13_lv_pmos w=10u  l=0.26u ng=4
 XMRB  REP   VCTRL VDD   VDD sg13_lv_pmos w=10u  l=0.26u ng=4
 
 * ------------------------------------------------------------------------------
-* VBP replica, one sixteenth of a stage
+* VBP replica, one 18th of a stage
 * ------------------------------------------------------------------------------
 
-* Its diode resistance is the loop filter resistor R.
-XMBT  BTAIL VBN   VSS   VSS sg13_lv_nmos w=8u   l=0.5u  ng=1
-XMBI  VBP   VDD   BTAIL VSS sg13_lv_nmos w=2u   l=0.2u  ng=1
-XMBD  VBP   VBP   VDD   VDD sg13_lv_pmos w=2.5u l=0.26u ng=1
+* Its diode resistance is the loop filter resistor R. A smaller replica would
+* raise R further, but its narrow devices lift VBP some 40 mV above VCTRL, so
+* two proportional pumps supply the rest of the proportional gain.
+XMBT  BTAIL VBN   VSS   VSS sg13_lv_nmos w=7u    l=0.5u  ng=1
+XMBI  VBP   VDD   BTAIL VSS sg13_lv_nmos w=1.74u l=0.2u  ng=1
+XMBD  VBP   VBP   VDD   VDD sg13_lv_pmos w=2.17u l=0.26u ng=1
 
 * ------------------------------------------------------------------------------
 * Clamp on VBN
 * ------------------------------------------------------------------------------
 
-* A second copy of the VBP replica with its load gate at VCLAMP instead of a
-* diode. KCLAMP stays near VDD while its tail sinks less than the load carries
-* at VCTRL = VCLAMP. Beyond that, KCLAMP falls, XMKG lifts KG off its pull-down
-* and XMKN sinks VBN, which holds the ring near its frequency at 0.30 V.
+* A half-buffer replica of a sixteenth of a stage with its load gate at
+* VCLAMP instead of a diode. KCLAMP stays near VDD while its tail sinks less
+* than the load carries at VCTRL = VCLAMP. Beyond that, KCLAMP falls, XMKG
+* lifts KG off its pull-down and XMKN sinks VBN, which holds the ring near
+* its frequency at 0.30 V.
 XMKT  KTAIL  VBN    VSS   VSS sg13_lv_nmos w=8u   l=0.5u  ng=1
 XMKI  KCLAMP VDD    KTAIL VSS sg13_lv_nmos w=2u   l=0.2u  ng=1
 XMKP  KCLAMP VCLAMP VDD   VDD sg13_lv_pmos w=2.5u l=0.26u ng=1

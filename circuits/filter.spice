@@ -4,14 +4,16 @@
 
 .subckt filter VCTRL VBP VDD
 
-* Every capacitor is the same 36.5 um square unit (2.00 pF), so C1/Cp is 40
-* by construction. The 41 units hold 54,600 um2 of MIM. PLUS is the top
-* plate, so the bottom plate and its substrate parasitic sit on VDD.
+* PLUS is the top plate, so the bottom plate and its substrate parasitic sit
+* on VDD. C1 is 64 units of one 36.5 um square (2.00 pF), 85,300 um2 of MIM.
 
 * ------------------------------------------------------------------------------
-* C1, 80 pF
+* C1, 128 pF
 * ------------------------------------------------------------------------------
 
+* The fast corner locks 1.0 GHz in band 1, whose larger load leaves its
+* damping about 0.6 of the slow corner's. C1 is 1.6 times the plan's, which
+* holds that damping near 1.0 without raising the crossover.
 XC1U1   VCTRL VDD cap_cmim w=36.5u l=36.5u
 XC1U2   VCTRL VDD cap_cmim w=36.5u l=36.5u
 XC1U3   VCTRL VDD cap_cmim w=36.5u l=36.5u
@@ -52,11 +54,36 @@ XC1U37  VCTRL VDD cap_cmim w=36.5u l=36.5u
 XC1U38  VCTRL VDD cap_cmim w=36.5u l=36.5u
 XC1U39  VCTRL VDD cap_cmim w=36.5u l=36.5u
 XC1U40  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U41  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U42  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U43  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U44  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U45  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U46  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U47  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U48  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U49  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U50  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U51  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U52  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U53  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U54  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U55  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U56  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U57  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U58  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U59  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U60  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U61  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U62  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U63  VCTRL VDD cap_cmim w=36.5u l=36.5u
+XC1U64  VCTRL VDD cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
-* Cp, 2 pF
+* Cp, 1.6 pF
 * ------------------------------------------------------------------------------
 
-XCPU1   VBP   VDD cap_cmim w=36.5u l=36.5u
+* The third pole stays near six times the crossover with the larger resistor
+XCPU1   VBP   VDD cap_cmim w=32.6u l=32.6u
 
 .ends filter

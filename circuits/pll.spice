@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .include pfd.spice
-.include chargepump.spice
+.include pumps.spice
 .include filter.spice
 .include preset.spice
 .include vco.spice
@@ -16,9 +16,8 @@
 * phase detector
 XPFD REF FB HOLD UP UPB DN DNB VDD VSS pfd
 
-* Frequency rises as VCTRL falls, so the PFD's UP drives the pumps' sinking side.
-XPUMPI DN DNB UP UPB VCTRL VBN VDD VSS chargepump
-XPUMPP DN DNB UP UPB VBP   VBN VDD VSS chargepump
+* charge pumps
+XPUMPS UP UPB DN DNB VCTRL VBP VBN B1 VDD VSS pumps
 
 * filter and preset
 XFILTER VCTRL VBP VDD filter

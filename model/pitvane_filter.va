@@ -23,7 +23,10 @@ module pitvane_filter(vctrl, vbp, vdd);
     parameter real lspan   = 1.0 from (0:inf);
     parameter real r0 = 8.0, r1 = 0.0, r2 = 0.0, r3 = 0.0, r4 = 0.0, r5 = 0.0;
 
-    real u, uc, w, wc, r;
+    // VBP less VCTRL at DC
+    parameter real o0 = 0.0, o1 = 0.0, o2 = 0.0;
+
+    real u, uc, w, wc, r, offset;
 
     analog begin
         // the bias follows VDD - VCTRL
@@ -32,10 +35,11 @@ module pitvane_filter(vctrl, vbp, vdd);
         w = (`FITTED(d0, d1, d2, d3, d4, d5, u, uc) - lcentre) / lspan;
         wc = min(max(w, -1.0), 1.0);
         r = exp(`FITTED(r0, r1, r2, r3, r4, r5, w, wc));
+        offset = o0 + uc * (o1 + uc * o2);
 
         I(vctrl, vdd) <+ c1 * ddt(V(vctrl, vdd));
         I(vbp, vdd)   <+ cp * ddt(V(vbp, vdd));
         // The replica diode returns the proportional current to VDD, never into C1
-        I(vbp, vdd)   <+ V(vbp, vctrl) / r;
+        I(vbp, vdd)   <+ (V(vbp, vctrl) - offset) / r;
     end
 endmodule

@@ -8,3 +8,7 @@
 `define FITTED(a0, a1, a2, a3, a4, a5, x, xc) \
     (a0 + xc * (a1 + xc * (a2 + xc * (a3 + xc * (a4 + xc * a5)))) \
      + (a1 + xc * (2 * a2 + xc * (3 * a3 + xc * (4 * a4 + xc * 5 * a5)))) * (x - xc))
+
+// Its slope against x, constant outside the fitted range
+`define SLOPE(a0, a1, a2, a3, a4, a5, xc) \
+    (a1 + xc * (2 * a2 + xc * (3 * a3 + xc * (4 * a4 + xc * 5 * a5))))

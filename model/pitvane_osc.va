@@ -7,11 +7,11 @@
 
 `include "pitvane_fit.vams"
 
-module pitvane_osc(vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
-    inout vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
-    electrical vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
+module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
+    inout vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
+    electrical vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
 
-    // ln(f) of each band against the normalised VBP
+    // ln(f) of each band at DC against the normalised VCTRL
     parameter real vcentre = 0.55;
     parameter real vspan   = 0.35 from (0:inf);
     parameter real vdd0    = 1.2  from (0:inf);
@@ -20,6 +20,14 @@ module pitvane_osc(vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
     parameter real c10 = 20.0, c11 = 0.0, c12 = 0.0, c13 = 0.0, c14 = 0.0, c15 = 0.0;
     parameter real c20 = 20.0, c21 = 0.0, c22 = 0.0, c23 = 0.0, c24 = 0.0, c25 = 0.0;
     parameter real c30 = 20.0, c31 = 0.0, c32 = 0.0, c33 = 0.0, c34 = 0.0, c35 = 0.0;
+
+    // Gain to VBP with VBN held as a share of the gain to VCTRL, each band,
+    // and VBP less VCTRL at DC
+    parameter real g00 = 0.0, g01 = 0.0, g02 = 0.0;
+    parameter real g10 = 0.0, g11 = 0.0, g12 = 0.0;
+    parameter real g20 = 0.0, g21 = 0.0, g22 = 0.0;
+    parameter real g30 = 0.0, g31 = 0.0, g32 = 0.0;
+    parameter real o0 = 0.0, o1 = 0.0, o2 = 0.0;
 
     // phase references and the FB edge
     parameter real fnom  = 1e9  from (0:inf);
@@ -32,7 +40,7 @@ module pitvane_osc(vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
     // scale keeps their currents near those of a circuit node.
     parameter real scale = 1e-12 from (0:inf);
 
-    real supply, u, uc, logf, f, n, half, divided, before;
+    real supply, u, uc, kick, logf, slope, share, f, n, half, divided, before;
     integer band;
 
     analog begin
@@ -46,16 +54,36 @@ module pitvane_osc(vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
         else
             n = n + 16 + (V(p3, vss) > half ? 8 : 0);
 
-        // frequency from the band table, VDD - VBP held against supply moves
+        // The tail current follows VCTRL through the bias generator's servo,
+        // while the proportional pump moves VBP alone, which the ring sees
+        // through its loads only.
         band = (V(b0, vss) > half ? 1 : 0) + (V(b1, vss) > half ? 2 : 0);
-        u = (V(vbp, vss) - (supply - vdd0) - vcentre) / vspan;
+        u = (V(vctrl, vss) - (supply - vdd0) - vcentre) / vspan;
         uc = min(max(u, -1.0), 1.0);
+        kick = V(vbp, vctrl) - (o0 + uc * (o1 + uc * o2));
         case (band)
-            0: logf = `FITTED(c00, c01, c02, c03, c04, c05, u, uc);
-            1: logf = `FITTED(c10, c11, c12, c13, c14, c15, u, uc);
-            2: logf = `FITTED(c20, c21, c22, c23, c24, c25, u, uc);
-            default: logf = `FITTED(c30, c31, c32, c33, c34, c35, u, uc);
+            0: begin
+                logf  = `FITTED(c00, c01, c02, c03, c04, c05, u, uc);
+                slope = `SLOPE(c00, c01, c02, c03, c04, c05, uc) / vspan;
+                share = g00 + uc * (g01 + uc * g02);
+            end
+            1: begin
+                logf  = `FITTED(c10, c11, c12, c13, c14, c15, u, uc);
+                slope = `SLOPE(c10, c11, c12, c13, c14, c15, uc) / vspan;
+                share = g10 + uc * (g11 + uc * g12);
+            end
+            2: begin
+                logf  = `FITTED(c20, c21, c22, c23, c24, c25, u, uc);
+                slope = `SLOPE(c20, c21, c22, c23, c24, c25, uc) / vspan;
+                share = g20 + uc * (g21 + uc * g22);
+            end
+            default: begin
+                logf  = `FITTED(c30, c31, c32, c33, c34, c35, u, uc);
+                slope = `SLOPE(c30, c31, c32, c33, c34, c35, uc) / vspan;
+                share = g30 + uc * (g31 + uc * g32);
+            end
         endcase
+        logf = logf + share * slope * kick;
         f = exp(logf) * (1 + sens * (supply - vdd0) / vdd0);
 
         I(ph)  <+ scale * (ddt(V(ph)) - (f - fnom));

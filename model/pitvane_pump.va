@@ -7,10 +7,13 @@
 
 // UP turns on the sinking half and DN the sourcing half, because frequency
 // rises as the control voltage falls. Both inputs are 0 to 1 V levels, or
-// phases in cycles in the linear loop.
-module pitvane_pump(up, dn, out, vctrl, vdd);
-    inout up, dn, out, vctrl, vdd;
-    electrical up, dn, out, vctrl, vdd;
+// phases in cycles in the linear loop. EN above VDD/2 turns the pump on, or
+// below it with low set.
+module pitvane_pump(up, dn, out, vctrl, vdd, en);
+    inout up, dn, out, vctrl, vdd, en;
+    electrical up, dn, out, vctrl, vdd, en;
+
+    parameter integer low = 0 from [0:1];
 
     // ln of each half's current against the normalised control
     parameter real vcentre = 0.55;
@@ -19,7 +22,7 @@ module pitvane_pump(up, dn, out, vctrl, vdd);
     parameter real s0 = -10.0, s1 = 0.0, s2 = 0.0, s3 = 0.0, s4 = 0.0, s5 = 0.0;
     parameter real k0 = -10.0, k1 = 0.0, k2 = 0.0, k3 = 0.0, k4 = 0.0, k5 = 0.0;
 
-    real u, uc, source, sink;
+    real u, uc, source, sink, on;
 
     analog begin
         u = (V(vctrl) - (V(vdd) - vdd0) - vcentre) / vspan;
@@ -27,6 +30,9 @@ module pitvane_pump(up, dn, out, vctrl, vdd);
         source = exp(`FITTED(s0, s1, s2, s3, s4, s5, u, uc));
         sink   = exp(`FITTED(k0, k1, k2, k3, k4, k5, u, uc));
 
-        I(out) <+ sink * V(up) - source * V(dn);
+        on = V(en) > V(vdd) / 2 ? 1 : 0;
+        if (low)
+            on = 1 - on;
+        I(out) <+ on * (sink * V(up) - source * V(dn));
     end
 endmodule

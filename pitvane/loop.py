@@ -28,7 +28,7 @@ TARGET_HZ  = DIVIDE * REF_HZ
 # steps a cycle would double the transistor run.
 MAX_STEP   = 40e-12
 
-SETTLE     = 100e-9     # bias generator and ring settle with HOLD high
+SETTLE     = 40e-9      # bias generator and ring settle with HOLD high
 TRIM_SPAN  = 65e-9      # FB periods counted over this span after SETTLE
 TRIM_LIMIT = 5e-4       # FB within 0.05 % of the reference
 TRIM_RUNS  = 6
@@ -42,9 +42,10 @@ DRIVER_DELAY = 60e-12
 
 WAVES = ["ref", "fb", "clk", "tclk", "vctrl", "supply"]
 
-# A symmetric ring rests at its balance point in a noiseless simulation, and
-# ngspice finds no operating point for the loop, so each run starts from these
-# node voltages with the ring's outputs apart (uic).
+# A symmetric ring rests at its balance point in a noiseless simulation, so
+# each run starts with the ring's outputs apart. A run from the preset starts
+# from these voltages alone (uic), and a run with VCTRL set solves its
+# operating point with them held.
 KICK = ".ic v({ring}outp)={vdd:g} v({ring}outn)={low:g}"
 
 
@@ -137,8 +138,9 @@ def filter_start(control, prefix="xpll."):
 
 
 def pll_deck(environ, vdd, band, n, stop, waves, control=None, ref_edges=(), hold_fall=None, preset_fall=0.0):
-    """The transistor loop. With control set, VCTRL and VBP start there with HOLD high and PRESET low;
-    otherwise PRESET holds VCTRL at mid-window until preset_fall."""
+    """The transistor loop. With control set, VCTRL and VBP start there with HOLD high and PRESET low,
+    from an operating point with the ring's outputs held apart, which settles in about 30 ns against
+    more than 100 ns from uic; otherwise PRESET holds VCTRL at mid-window until preset_fall, from uic."""
     bits, ext = divider_bits(n)
     levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext,
               "b0": band & 1, "b1": band >> 1, "tclk_en": 1}
@@ -163,7 +165,7 @@ Cfb fb 0 5f
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}
 {start}
 
-.tran 5p {stop:.12g} 0 {MAX_STEP:g} uic
+.tran 5p {stop:.12g} 0 {MAX_STEP:g}{"" if control is not None else " uic"}
 .save v(ref) v(fb) v(clk) v(tclk) v(xpll.vctrl) i(vdd) v(ref_in)
 
 .control
@@ -279,12 +281,15 @@ def trim_run(environ, folder, vdd, band, control, index):
     return DIVIDE * measure.frequency(measure.edges_between(fb, SETTLE, stop)), fb, driver_delay(waves, vdd)
 
 
-def trim(environ, folder, vdd, band, guess):
-    """VCTRL for FB within TRIM_LIMIT of the reference, by a secant on log frequency.
+def trim(environ, folder, vdd, band, guess, slope):
+    """VCTRL for FB within TRIM_LIMIT of the reference, by Newton's step on log frequency, then secants.
 
-    Frequency falls as VCTRL rises. Returns the control voltage, the FB edges and
-    driver delay of its run, the last error and the number of runs.
+    slope is the fit's d ln(f) / dVCTRL at guess (negative, as frequency falls while VCTRL rises).
+    Returns the control voltage, the FB edges and driver delay of its run, the last error and the
+    number of runs.
     """
+    if not slope < 0:
+        raise LoopError(f"a tuning slope of {slope:g} /V cannot guide the trim")
     tried = []
     control = guess
     for index in range(TRIM_RUNS):
@@ -294,12 +299,12 @@ def trim(environ, folder, vdd, band, guess):
         if abs(error) < TRIM_LIMIT:
             return control, fb, delay, error, index + 1
         if len(tried) == 1:
-            control += 0.01 if error > 0 else -0.01
-            continue
-        (v0, f0), (v1, f1) = tried[-2], tried[-1]
-        if f1 == f0:
-            raise LoopError(f"the trim saw one frequency at {v0:g} and {v1:g} V")
-        control = v1 + (math.log(TARGET_HZ) - f1) * (v1 - v0) / (f1 - f0)
+            control += (math.log(TARGET_HZ) - math.log(found)) / slope
+        else:
+            (v0, f0), (v1, f1) = tried[-2], tried[-1]
+            if f1 == f0:
+                raise LoopError(f"the trim saw one frequency at {v0:g} and {v1:g} V")
+            control = v1 + (math.log(TARGET_HZ) - f1) * (v1 - v0) / (f1 - f0)
         control = min(max(control, 0.2), vdd - 0.3)
     raise LoopError(f"the trim left FB {error * 100:.3f} % off after {TRIM_RUNS} runs")
 
@@ -368,13 +373,10 @@ def step_disagreement(transistor, fitted):
 
 
 def control_for(found, band):
-    """VCTRL at which the fitted band runs at the target, through the fit's VBP against VCTRL."""
+    """VCTRL at which the fitted band runs at the target."""
     from pitvane import model_fit
 
-    vbp = model_fit.lock_point(found, band, TARGET_HZ)
-    tuning = found["tuning"]
-    order = np.argsort(tuning["vbp"])
-    return float(np.interp(vbp, np.asarray(tuning["vbp"])[order], np.asarray(tuning["vctrl"])[order]))
+    return model_fit.lock_point(found, band, TARGET_HZ)
 
 
 # ------------------------------------------------------------------------------
@@ -390,8 +392,8 @@ def main():
     began = time.monotonic()
     notes = []
 
-    # Fit at this corner; the band is the one the table gives N = 20
-    found = model.fit(environ, folder)
+    # Fit at this corner; the band is the one the table gives N = 20, and the supply is held
+    found = model.fit(environ, folder, only=DIVIDE, supply=False)
     band = int(model_fit.nearest_band(found, DIVIDE)[0])
     notes.append(f"fit {(time.monotonic() - began) / 60:.1f} minutes, band {band}")
 
@@ -400,7 +402,9 @@ def main():
     notes.append(f"settling run done at {(time.monotonic() - began) / 60:.1f} minutes")
 
     # Transistor run, started in lock, and the model's run of the same step
-    control, fb, delay, error, runs = trim(environ, folder, vdd, band, control_for(found, band))
+    guess = control_for(found, band)
+    slope = model_fit.gain(found, band, guess) / TARGET_HZ
+    control, fb, delay, error, runs = trim(environ, folder, vdd, band, guess, slope)
     data, first = transistor_run(environ, folder, vdd, band, control, fb, delay)
     ref, errors = step_errors(data, vdd, first)
     figures.update(window_figures(data, vdd, ref[:LOCKED + 1]))

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -64,8 +65,29 @@ def cards(found, fnom):
         card("posc", "pitvane_osc", {**found["osc"], "fnom": fnom, "sharp": sharp}),
         card("pfilter", "pitvane_filter", found["filter"]),
         card("ppump", "pitvane_pump", found["pump"]),
+        card("ppumplow", "pitvane_pump", {**found["pump"], "low": 1}),
         card("ppreset", "pitvane_preset", found["preset"]),
     ])
+
+
+def proportional_gated():
+    """For each pump that drives VBP in circuits/pumps.spice, whether its inputs pass the band gate (DN3 for DN)."""
+    text = (ROOT / "circuits" / "pumps.spice").read_text()
+    found = re.findall(r"(?im)^x\w+\s+(\S+)\s+(?:\S+\s+){3}vbp\s+vbn\s+\S+\s+\S+\s+chargepump\s*$", text)
+    if not found or any(node.lower() not in ("dn", "dn3") for node in found):
+        raise ModelError(f"the pumps on VBP in circuits/pumps.spice take {found or 'no'} inputs")
+    return [node.lower() == "dn3" for node in found]
+
+
+def proportional_count(band):
+    """Pumps that drive VBP in a band; the gated pump runs while B1 is low, in bands 0 and 1."""
+    return sum(not gated or band < 2 for gated in proportional_gated())
+
+
+def proportional_pumps(inputs):
+    """Model lines of the pumps on VBP; the gated pump is on while B1 is low."""
+    return "\n".join(f"Nprop{k} {inputs} vbp vctrl vdd " + ("b1 ppumplow" if gated else "vdd ppump")
+                     for k, gated in enumerate(proportional_gated(), 1))
 
 
 def code_sources(vdd, band, n):
@@ -78,7 +100,7 @@ def code_sources(vdd, band, n):
 # Linear loop
 # ------------------------------------------------------------------------------
 
-def linear_deck(found, n, band, vbp, waves, supply=False):
+def linear_deck(found, n, band, control, waves, supply=False):
     """The same Verilog-A in the phase domain: the pumps see the reference and divided phases in cycles.
 
     The small signal is a reference phase of one cycle, or with supply a sine of SUPPLY_AMP on VDD at
@@ -93,10 +115,10 @@ def linear_deck(found, n, band, vbp, waves, supply=False):
 {drive}
 {code_sources(vdd, band, n)}
 
-Nint  refph dph vctrl vctrl vdd ppump
-Nprop refph dph vbp   vctrl vdd ppump
+Nint  refph dph vctrl vctrl vdd vdd ppump
+{proportional_pumps("refph dph")}
 Nfilt vctrl vbp vdd pfilter
-Nosc  vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc
+Nosc  vctrl vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc
 Cring vbp vdd {found["loads"]["vbp"]:.4g}
 
 * The phases have no DC solution of their own; these tie them down.
@@ -105,7 +127,7 @@ Rdph dph 0 1e12
 
 {cards(found, n * REF_HZ)}
 
-.nodeset v(vctrl)={vbp:g} v(vbp)={vbp:g}
+.nodeset v(vctrl)={control:g} v(vbp)={control + model_fit.vbp_offset(found, control):g}
 
 .control
 {osdi_control()}
@@ -130,27 +152,33 @@ def run(deck, folder, name):
 
 
 def lock_parameters(found, n, band):
-    """VBP, gain, pump current and R where the fitted band locks at N."""
-    vbp = model_fit.lock_point(found, band, n * REF_HZ)
+    """VCTRL, gains to VCTRL and to VBP alone, pump current and R where the fitted band locks at N."""
+    control = model_fit.lock_point(found, band, n * REF_HZ)
     dc = found["dc"]
-    control = vbp    # the model's VBP rests on VCTRL
     return {
-        "vbp": vbp,
-        "kv": model_fit.gain(found, band, vbp),
+        "control": control,
+        "kv": model_fit.gain(found, band, control),
+        "kp": model_fit.prop_gain(found, band, control),
         "icp": float(np.interp(control, dc["vctrl"], (dc["pump_up"] + dc["pump_down"]) / 2)),
         "r": float(np.interp(control, dc["vctrl"], dc["r_ohm"])),
+        "pumps": proportional_count(band),
     }
 
 
 def damping(point, n, c1):
-    """Second-order damping of the loop at a lock point: (R C1 / 2) sqrt(Icp |Kv| / (N C1))."""
-    return point["r"] * c1 / 2 * np.sqrt(point["icp"] * abs(point["kv"]) / (n * c1))
+    """Second-order damping of the loop at a lock point: (R' C1 / 2) sqrt(Icp |Kv| / (N C1)).
+
+    R' = m R Kp / Kv is the resistor that one pump and a single control voltage would need, because m
+    pumps drive VBP, which moves alone, and the ring answers VBP with its gain Kp, not with Kv.
+    """
+    resistor = point["pumps"] * point["r"] * point["kp"] / point["kv"]
+    return resistor * c1 / 2 * np.sqrt(point["icp"] * abs(point["kv"]) / (n * c1))
 
 
 def linear_figures(found, folder, n, band):
     point = lock_parameters(found, n, band)
     waves = f"ac_n{n}_b{band}.txt"
-    run(linear_deck(found, n, band, point["vbp"], waves), folder, f"ac_n{n}_b{band}")
+    run(linear_deck(found, n, band, point["control"], waves), folder, f"ac_n{n}_b{band}")
     frequency, data = model_fit.read_table(Path(folder) / waves, ["re", "im"])
     closed = data["re"] + 1j * data["im"]
     return {
@@ -243,13 +271,13 @@ Apump [up dn] [upa dna] level
 
 
 def analog_core(found):
-    return "\n".join(["Nint  upa dna vctrl vctrl vdd ppump", "Nprop upa dna vbp   vctrl vdd ppump",
+    return "\n".join(["Nint  upa dna vctrl vctrl vdd vdd ppump", proportional_pumps("upa dna"),
                       "Nfilt vctrl vbp vdd pfilter", "Npre  preset vctrl vdd 0 ppreset",
-                      "Nosc  vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc",
+                      "Nosc  vctrl vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc",
                       f"Cring vbp vdd {found['loads']['vbp']:.4g}"])
 
 
-def fixed_deck(found, n, band, vbp, ref_rises, stop, waves):
+def fixed_deck(found, n, band, control, ref_rises, stop, waves):
     """The loop from lock with fixed codes and no preset, given N, the band and the REF edges."""
     vdd = found["vdd"]
     return f"""* Pitvane behavioural loop from lock, N = {n}, band {band}
@@ -267,7 +295,7 @@ Ahold holdd low
 {digital_models(found)}
 
 * In lock VCTRL and VBP rest at the lock point and FB rises with REF
-.ic v(vdd)={vdd:g} v(vctrl)={vbp:.6g} v(vbp)={vbp:.6g} v(ph)=0 v(dph)={-REF_HZ * ref_rises[0]:.9g}
+.ic v(vdd)={vdd:g} v(vctrl)={control:.6g} v(vbp)={control + model_fit.vbp_offset(found, control):.6g} v(ph)=0 v(dph)={-REF_HZ * ref_rises[0]:.9g}
 
 .control
 {osdi_control()}
@@ -286,12 +314,12 @@ def step_response(found, folder, band, n=20, step=1e-9, length=STEP_RUN):
     reference edge comes step seconds late. Returns (times, errors): each reference edge after the
     step and FB's nearest edge less it, in seconds, for about length seconds (1.2 us by default).
     """
-    vbp = model_fit.lock_point(found, band, n * REF_HZ)
+    control = model_fit.lock_point(found, band, n * REF_HZ)
     rises = FIRST_REF + REF_PERIOD * np.arange(STEP_EARLY + int(np.ceil(length / REF_PERIOD)) + 1)
     stepped = rises + np.where(np.arange(rises.size) >= STEP_EARLY, step, 0.0)
     stop = stepped[-1] + REF_PERIOD / 4
     waves = "step.txt"
-    run(fixed_deck(found, n, band, vbp, stepped, stop, waves), folder, "step")
+    run(fixed_deck(found, n, band, control, stepped, stop, waves), folder, "step")
     data = measure.read_wrdata(Path(folder) / waves, ["ref", "fb", "ph", "vctrl"])
     vdd = found["vdd"]
     ref = measure.crossings(*data["ref"], vdd / 2)
@@ -305,9 +333,9 @@ def supply_jitter(found, folder, band, n=20):
 
     The output's phase modulation of amplitude A cycles is a time error of 2 A / f peak to peak.
     """
-    vbp = model_fit.lock_point(found, band, n * REF_HZ)
+    control = model_fit.lock_point(found, band, n * REF_HZ)
     waves = f"supply_n{n}_b{band}.txt"
-    run(linear_deck(found, n, band, vbp, waves, supply=True), folder, f"supply_n{n}_b{band}")
+    run(linear_deck(found, n, band, control, waves, supply=True), folder, f"supply_n{n}_b{band}")
     frequency, data = model_fit.read_table(Path(folder) / waves, ["re", "im"])
     at = int(np.argmin(np.abs(frequency - SUPPLY_HZ)))
     if abs(frequency[at] / SUPPLY_HZ - 1) > 1e-6:
@@ -366,6 +394,7 @@ def logic_deck(found, writes, stop, waves):
             n_levels[bit].append((at - 50e-9, (n >> bit) & 1))
         write_levels += [(at, 1), (at + 100e-9, 0)]
     inputs = "resetn_d refd fbd pclk_d write_d recal_d n4_d n3_d n2_d n1_d n0_d"
+    preset = found["preset"]["ratio"] * vdd
     lines = [
         f"* Pitvane behavioural loop with the logic",
         f"VDD vdd 0 {vdd:g}",
@@ -389,12 +418,14 @@ def logic_deck(found, writes, stop, waves):
         f".model rail dac_bridge(out_low=0 out_high={vdd:g} t_rise=50e-12 t_fall=50e-12)",
         "",
         "* PRESET holds VCTRL at mid-window from reset, and FB starts low",
-        f".ic v(vdd)={vdd:g} v(vctrl)={found['preset']['ratio'] * vdd:.6g} v(vbp)={found['preset']['ratio'] * vdd:.6g}"
+        f".ic v(vdd)={vdd:g} v(vctrl)={preset:.6g} v(vbp)={preset + model_fit.vbp_offset(found, preset):.6g}"
         f" v(ph)=0 v(dph)={-REF_HZ * FIRST_REF:.9g}",
         "",
         ".control",
         osdi_control(),
         "set num_threads=1",
+        "* Trapezoidal steps collapsed in one hop run with d_cosim behind the analog time",
+        "option method=gear",
         f"tran 1n {stop:.6g} 0 {LOGIC_STEP:g} uic",
         "linearize v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
         f"wrdata {waves} v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
@@ -499,20 +530,20 @@ def osc_model_text(found, instance, divided=-0.25):
     """The fitted oscillator and divider as subcircuit osc_model, for a deck beside transistor blocks.
 
     Returns (netlist, control). netlist holds the subcircuit
-        osc_model VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
+        osc_model VCTRL VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
     with its model card, and an .ic line that starts the phases of the instance named instance
     (for example "xosc"). The divided phase, counted less 50 MHz * t, starts at divided cycles, and FB
     rises whenever it passes a whole number (by default FB starts low and first rises at 5 ns). The
     subcircuit loads VBP and VBN with the ring's gate capacitance as fitted, reads its frequency from
-    VBP, VDD and the band bits, divides by N from P0..P3 and EXT, and drives FB rail to rail with
+    VCTRL, VBP, VDD and the band bits, divides by N from P0..P3 and EXT, and drives FB rail to rail with
     edges of about 50 ps. control holds the pre_osdi lines that the deck's .control block must
     carry before its analysis. The phases have no DC solution, so the deck must run with uic or
     keep the .ic line.
     """
     loads = found["loads"]
     netlist = f"""
-.subckt osc_model VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
-Nosc VBP VDD VSS B0 B1 P0 P1 P2 P3 EXT ph dph FB posc_sub
+.subckt osc_model VCTRL VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
+Nosc VCTRL VBP VDD VSS B0 B1 P0 P1 P2 P3 EXT ph dph FB posc_sub
 Cvbp VBP VDD {loads["vbp"]:.4g}
 Cvbn VBN VSS {loads["vbn"]:.4g}
 .ends osc_model
@@ -528,13 +559,13 @@ Cvbn VBN VSS {loads["vbn"]:.4g}
 # Bench
 # ------------------------------------------------------------------------------
 
-def fit(environ, folder):
+def fit(environ, folder, only=None, supply=True):
     """Every model parameter at the corner of environ, fitted from short runs of the block netlists.
 
     The returned dict is what the other functions of this module take as found; fit.json is written
-    into folder beside the runs.
+    into folder beside the runs. only and supply are model_fit.fit's.
     """
-    found = model_fit.fit(environ, folder)
+    found = model_fit.fit(environ, folder, only, supply)
     model_fit.write_json(found, Path(folder) / "fit.json")
     return found
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,8 +15,11 @@ from pitvane import measure
 REF_HZ      = 50e6
 BANDS       = 4
 DEGREE      = 4         # of log frequency against VBP, per band
-TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz
-TUNE_LONG   = 80e-9     # longest tuning run, at the slow end of a band
+TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz, and never finer
+TUNE_CYCLES = 80        # steps a cycle of the guess, which lies below the frequency
+TUNE_LONG   = 300e-9    # longest tuning run, at the slow end of a band
+PROP_STEP   = 10e-3     # VBP either side of its DC value, with VBN held
+PROP_POINTS = 3         # across the control window, for the gain to VBP
 SUPPLY_STOP = 24e-9
 INJECT      = 200e-9    # test current for the replica and stage resistances
 
@@ -144,14 +148,34 @@ def ring_lines(name, band, control, supply="vdd", high="hi"):
             f"XW{name}p p{name} 0 cparasitic c=4f", f"XW{name}n n{name} 0 cparasitic c=4f"]
 
 
-def tuning_deck(environ, vdd, band, control, stop):
+def run_length(guess, long=False):
+    """Stop time and largest step of a ring run: sixteen periods of guess at TUNE_CYCLES steps each, or the longest run."""
+    if long:
+        return TUNE_LONG, max(TUNE_STEP, TUNE_LONG / (16 * TUNE_CYCLES))
+    stop = min(TUNE_LONG, 2e-9 + 16 / guess)
+    return stop, max(TUNE_STEP, min(1 / (TUNE_CYCLES * guess), stop / (16 * TUNE_CYCLES)))
+
+
+def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP):
     lines = [f"* Pitvane model fit, band {band} at VCTRL = {control:g} V", header(environ),
              f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
     lines += ring_lines("r", band, "vctrl")
 
     # The ring starts from its outputs apart, because it rests at balance otherwise
     lines += [f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}", ".control", "set num_threads=1",
-              f"tran 5p {stop:.4g} 0 {TUNE_STEP:g}", "wrdata tune.txt v(pr)-v(nr)", ".endc", ".end", ""]
+              f"tran 5p {stop:.4g} 0 {step:.4g}", "wrdata tune.txt v(pr)-v(nr)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def prop_deck(environ, vdd, band, control, vbp, stop, step):
+    """Two rings of one band with VBN set by VCTRL and VBP forced PROP_STEP above and below vbp, its DC value."""
+    lines = [f"* Pitvane model fit, gain of band {band} to VBP at VCTRL = {control:g} V", header(environ),
+             f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
+    for name, sign in (("u", 1), ("d", -1)):
+        lines += ring_lines(name, band, "vctrl")
+        lines += [f"V{name} vbp{name} 0 {vbp + sign * PROP_STEP:.6g}", f".ic v(p{name})={vdd:g} v(n{name})={vdd - 0.3:g}"]
+    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4g} 0 {step:.4g}",
+              "wrdata prop.txt v(pu)-v(nu) v(pd)-v(nd)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -171,22 +195,39 @@ def ring_frequency(t, wave):
 def tune_band(environ, folder, vdd, band, grid):
     """Frequency at each control voltage, from the fast end up.
 
-    Each run lasts sixteen periods of a guess from the point before, since the slow end of a band runs
-    ten times slower than its fast end. A run that shows no steady ring is repeated once at the
-    longest length.
+    Each run lasts sixteen periods of a guess from the point before, at TUNE_CYCLES steps a period, since the
+    slow end of a band runs ten times slower than its fast end. A run that shows no steady ring is
+    repeated once at the longest length.
     """
     place = Path(folder) / f"tune{band}"
     place.mkdir(exist_ok=True)
     found, guess = [], 1e9
     for control in grid:
-        for stop in (min(TUNE_LONG, 2e-9 + 16 / guess), TUNE_LONG):
-            simulate(tuning_deck(environ, vdd, band, control, stop), place, f"fit_tune_{control:g}", environ)
+        for long in (False, True):
+            stop, step = run_length(guess, long)
+            simulate(tuning_deck(environ, vdd, band, control, stop, step), place, f"fit_tune_{control:g}", environ)
             frequency = ring_frequency(*measure.read_wrdata(place / "tune.txt", ["ring"])["ring"])
-            if np.isfinite(frequency) or stop >= TUNE_LONG:
+            if np.isfinite(frequency):
                 break
         found.append(frequency)
         if np.isfinite(frequency):
             guess = 0.6 * frequency
+    return found
+
+
+def prop_band(environ, folder, vdd, band, controls, levels, guesses):
+    """d ln(f) / dVBP of one band with VBN held, at each control voltage and DC level of VBP, from the frequency expected there."""
+    place = Path(folder) / f"prop{band}"
+    place.mkdir(exist_ok=True)
+    found = []
+    for control, vbp, guess in zip(controls, levels, guesses):
+        stop, step = run_length(0.8 * guess)
+        simulate(prop_deck(environ, vdd, band, control, vbp, stop, step), place, f"fit_prop_{control:g}", environ)
+        data = measure.read_wrdata(place / "prop.txt", ["up", "down"])
+        up, down = (ring_frequency(*data[name]) for name in ("up", "down"))
+        if not (np.isfinite(up) and np.isfinite(down)):
+            raise FitError(f"a ring of band {band} stopped with VBP forced at VCTRL = {control:g} V")
+        found.append((math.log(up) - math.log(down)) / (2 * PROP_STEP))
     return found
 
 
@@ -198,6 +239,32 @@ def fit_tuning(environ, folder, vdd):
         runs = {band: pool.submit(tune_band, environ, folder, vdd, band, grid) for band in (0, 3, 1, 2)}
         results = {band: run.result() for band, run in runs.items()}
     return {"vctrl": grid, "hz": np.array([results[band] for band in range(BANDS)])}
+
+
+def prop_grid(vdd):
+    """Points across the lock span, 50 mV inside the window, where every lock point lies.
+
+    At the top of the window the fast corner's ring runs faster, not slower, with VBP 30 mV
+    above its DC value.
+    """
+    low, high = window(vdd)
+    return np.round(np.linspace(low + 0.05, high - 0.05, PROP_POINTS), 4)
+
+
+def fit_prop(environ, folder, vdd, tuning, dc, bands=range(BANDS)):
+    """Gain of each band given to VBP with VBN held, d ln(f) / dVBP, at PROP_POINTS across the window.
+
+    The rows of bands not given hold nan.
+    """
+    grid = prop_grid(vdd)
+    levels = np.interp(grid, dc["vctrl"], dc["vbp"])
+    logs = np.log(np.where(np.isfinite(tuning["hz"]), tuning["hz"], 1e6))
+    guesses = [np.exp(np.interp(grid, tuning["vctrl"], row)) for row in logs]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {band: pool.submit(prop_band, environ, folder, vdd, band, grid, levels, guesses[band])
+                for band in (0, 3, 1, 2) if band in bands}
+        results = {band: run.result() for band, run in runs.items()}
+    return {"vctrl": grid, "gain": np.array([results.get(band, [np.nan] * grid.size) for band in range(BANDS)])}
 
 
 # ------------------------------------------------------------------------------
@@ -256,7 +323,7 @@ def pfd_deck(environ, vdd):
              f"VREF ref 0 {pulse}", f"VFB fb 0 {pulse}", "VHOLD hold 0 0",
              "XPFD ref fb hold up upb dn dnb vdd 0 pfd"]
     lines += [f"XW{name} {name} 0 cparasitic c=20f" for name in ("up", "upb", "dn", "dnb")]
-    lines += [".control", "set num_threads=1", "tran 1p 50n 0 5p", "wrdata pfd.txt v(up) v(dn)", ".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", "tran 1p 50n 0 10p", "wrdata pfd.txt v(up) v(dn)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -298,7 +365,7 @@ def fit_filter(environ, folder, vdd, control, vbp):
     for name, node in (("c1", "VCT"), ("cp", "VBP")):
         text = simulate(filter_deck(environ, vdd, control, vbp, node), folder, f"fit_filter_{name}", environ)
         found[name] = printed_cap(text, name)
-    if not (40e-12 < found["c1"] < 160e-12 and 1e-12 < found["cp"] < 4e-12):
+    if not (40e-12 < found["c1"] < 200e-12 and 0.3e-12 < found["cp"] < 4e-12):
         raise FitError(f"filter capacitors of {found['c1']:g} F and {found['cp']:g} F are not credible")
     return found
 
@@ -341,11 +408,13 @@ def evaluate(coefficients, centre, span, x):
     return np.exp(value + slope * (u - inside))
 
 
-def fit(environ, folder):
+def fit(environ, folder, only=None, supply=True):
     """Every parameter of the model at the corner of environ, from short runs of the block netlists.
 
     Returns a dict that holds the tuning table, the pump, replica and stage curves, the fitted
-    coefficients of the three Verilog-A models, the supply sensitivity and the ring's loads.
+    coefficients of the three Verilog-A models, the supply sensitivity and the ring's loads. With
+    only = N, the gain to VBP is measured in the band that the search picks for N alone, and with
+    supply false the supply sensitivity is not measured and reads 0.
     """
     vdd = float(environ["SIGNOFF_VDD"])
     low, high = window(vdd)
@@ -353,25 +422,33 @@ def fit(environ, folder):
              "window": [low, high], "mid": mid_window(vdd)}
 
     dc = fit_dc(environ, folder, vdd)
+    found["preset"] = fit_preset(dc, low, high, vdd)
     tuning = fit_tuning(environ, folder, vdd)
-
-    # The table is read against VBP as the bias generator sets it at DC. The
-    # running ring pulls the mean of VBP some mV lower, and that shift is part of
-    # the measured frequency, so an oscillator model fed by the transistor bias
-    # generator lands on the transistor ring's frequency.
     tuning["vbp"] = np.interp(tuning["vctrl"], dc["vctrl"], dc["vbp"])
     found["dc"], found["tuning"] = dc, tuning
 
-    # oscillator table against the mean VBP of each run
-    centre = float(np.mean(tuning["vbp"][[0, -1]]))
-    span = float(np.ptp(tuning["vbp"]) / 2)
+    # oscillator table against VCTRL at DC, with VBP's offset from VCTRL
+    centre = float(np.mean(tuning["vctrl"][[0, -1]]))
+    span = float(np.ptp(tuning["vctrl"]) / 2)
     osc = {"vcentre": centre, "vspan": span, "vdd0": vdd, "fref": REF_HZ}
     errors = []
     for band in range(BANDS):
-        coefficients, error = log_polynomial(tuning["vbp"], tuning["hz"][band], centre, span, DEGREE)
+        coefficients, error = log_polynomial(tuning["vctrl"], tuning["hz"][band], centre, span, DEGREE)
         errors.append(error)
         osc.update({f"c{band}{k}": float(value) for k, value in enumerate([*coefficients, 0.0])})
+    osc.update(offset_fit(dc, low, high, centre, span))
     found["osc"], found["tuning_fit_error"] = osc, max(errors)
+
+    # gain to VBP alone as a share of the gain to VCTRL; a band not measured takes the share of
+    # the band that the search picks for N = 20
+    measured = range(BANDS) if only is None else [nearest_band(found, only)[0]]
+    prop = fit_prop(environ, folder, vdd, tuning, dc, measured)
+    found["prop"] = prop
+    for band in range(BANDS):
+        source = band if band in measured else measured[0]
+        coefficients = [osc[f"c{source}{k}"] for k in range(DEGREE + 1)]
+        share = share_fit(coefficients, centre, span, prop["vctrl"], prop["gain"][source])
+        osc.update({f"g{band}{k}": float(value) for k, value in enumerate(share)})
 
     # pump halves and bias current against VCTRL, replica resistance against the bias current
     inside = (dc["vctrl"] >= low - 0.05) & (dc["vctrl"] <= high + 0.05)
@@ -382,7 +459,7 @@ def fit(environ, folder):
         coefficients, error = log_polynomial(control, dc[name][inside], centre, span, 5)
         pump.update({f"{prefix}{k}": float(value) for k, value in enumerate(coefficients)})
         errors.append(error)
-    filt = {"vcentre": centre, "vspan": span, "vdd0": vdd,
+    filt = {"vcentre": centre, "vspan": span, "vdd0": vdd, **offset_fit(dc, low, high, centre, span),
             **fit_filter(environ, folder, vdd, mid_window(vdd), float(np.interp(mid_window(vdd), dc["vctrl"], dc["vbp"])))}
     coefficients, error = log_polynomial(control, dc["id"][inside], centre, span, 5)
     filt.update({f"d{k}": float(value) for k, value in enumerate(coefficients)})
@@ -395,12 +472,6 @@ def fit(environ, folder):
     found["pump"], found["filter"] = pump, filt
     found["dc_fit_error"] = max(errors[BANDS:])
 
-    # preset as a Thevenin source: I = (V - ratio * VDD) / r
-    slope, offset = np.polyfit(control, dc["preset"][inside], 1)
-    if slope <= 0:
-        raise FitError("the preset draws no current that grows with VCTRL")
-    found["preset"] = {"ratio": float(-offset / slope / vdd), "r": float(1 / slope)}
-
     # figures at mid-window
     mid = mid_window(vdd)
     pick = lambda name: float(np.interp(mid, dc["vctrl"], dc[name]))
@@ -410,27 +481,82 @@ def fit(environ, folder):
     found["y"] = found["r_ohm"] * pick("gm")
 
     # supply sensitivity at 1.0 GHz in the band nearest it at mid-window
-    band = nearest_band(found, 20)[0]
-    vbp = lock_point(found, band, 20 * REF_HZ)
-    supply = fit_supply(environ, folder, vdd, band, float(np.interp(vbp, tuning["vbp"], tuning["vctrl"])))
-    osc["sens"] = supply["supply_sens"]
-    found["supply"] = {"band": band, "vbp": vbp, **supply}
+    osc["sens"] = 0.0
+    if supply:
+        band = nearest_band(found, 20)[0]
+        control = lock_point(found, band, 20 * REF_HZ)
+        measured = fit_supply(environ, folder, vdd, band, control)
+        osc["sens"] = measured["supply_sens"]
+        found["supply"] = {"band": band, "vctrl": control, **measured}
 
     found["loads"] = fit_loads(environ, folder, vdd, mid, pick("vbp"), pick("vbn"))
     found["pfd"] = fit_pfd(environ, folder, vdd)
     return found
 
 
-def band_frequency(found, band, vbp):
+def fit_preset(dc, low, high, vdd):
+    """The preset as a Thevenin source, I = (V - ratio * VDD) / r, from its current across the window."""
+    inside = (dc["vctrl"] >= low - 0.05) & (dc["vctrl"] <= high + 0.05)
+    slope, offset = np.polyfit(dc["vctrl"][inside], dc["preset"][inside], 1)
+    if slope <= 0:
+        raise FitError("the preset draws no current that grows with VCTRL")
+    return {"ratio": float(-offset / slope / vdd), "r": float(1 / slope)}
+
+
+def offset_fit(dc, low, high, centre, span):
+    """o0..o2: VBP less VCTRL at DC inside the window, a quadratic in (VCTRL - centre) / span."""
+    inside = (dc["vctrl"] >= low) & (dc["vctrl"] <= high)
+    if np.count_nonzero(inside) < 4:
+        raise FitError("too few DC points inside the window for VBP's offset")
+    values = np.polynomial.polynomial.polyfit((dc["vctrl"][inside] - centre) / span,
+                                              dc["vbp"][inside] - dc["vctrl"][inside], 2)
+    return {f"o{k}": float(value) for k, value in enumerate(values)}
+
+
+def log_slope(coefficients, centre, span, x):
+    """d ln(y) / dx of a fit, constant outside the fitted range as the Verilog-A has it."""
+    u = np.clip((np.asarray(x, float) - centre) / span, -1, 1)
+    return np.polynomial.polynomial.polyval(u, np.polynomial.polynomial.polyder(coefficients)) / span
+
+
+def share_fit(coefficients, centre, span, controls, gains):
+    """g0..g2: the gain to VBP alone as a share of the fitted gain to VCTRL, a quadratic in the normalised VCTRL.
+
+    The share of a symmetric-load ring stays nearly constant across a band, while either gain
+    alone bends up steeply at the top of the window.
+    """
+    shares = np.asarray(gains, float) / log_slope(coefficients, centre, span, controls)
+    if not np.all(np.isfinite(shares)) or np.any(shares <= 0) or np.any(shares >= 1.5):
+        raise FitError(f"the ring's gain to VBP is {', '.join(f'{v:.3f}' for v in shares)} of its gain to VCTRL")
+    return np.polynomial.polynomial.polyfit((np.asarray(controls, float) - centre) / span, shares, 2)
+
+
+def band_frequency(found, band, control):
+    """The fitted band's frequency at DC at a control voltage."""
     osc = found["osc"]
-    return evaluate([osc[f"c{band}{k}"] for k in range(DEGREE + 1)], osc["vcentre"], osc["vspan"], vbp)
+    return evaluate([osc[f"c{band}{k}"] for k in range(DEGREE + 1)], osc["vcentre"], osc["vspan"], control)
+
+
+def prop_gain(found, band, control):
+    """dF/dVBP of the fitted band with VBN held, Hz/V (negative), at a control voltage."""
+    osc = found["osc"]
+    u = np.clip((control - osc["vcentre"]) / osc["vspan"], -1, 1)
+    share = osc[f"g{band}0"] + u * (osc[f"g{band}1"] + u * osc[f"g{band}2"])
+    coefficients = [osc[f"c{band}{k}"] for k in range(DEGREE + 1)]
+    return float(share * log_slope(coefficients, osc["vcentre"], osc["vspan"], control) * band_frequency(found, band, control))
+
+
+def vbp_offset(found, control):
+    """VBP less VCTRL at DC, as the fitted oscillator reads it."""
+    osc = found["osc"]
+    u = np.clip((control - osc["vcentre"]) / osc["vspan"], -1, 1)
+    return float(osc.get("o0", 0.0) + u * (osc.get("o1", 0.0) + u * osc.get("o2", 0.0)))
 
 
 def mid_frequencies(found, control=None):
     """Each band's frequency at mid-window, or at the control voltage given."""
     control = found["mid"] if control is None else control
-    vbp = float(np.interp(control, found["tuning"]["vctrl"], found["tuning"]["vbp"]))
-    return np.array([float(band_frequency(found, band, vbp)) for band in range(BANDS)])
+    return np.array([float(band_frequency(found, band, control)) for band in range(BANDS)])
 
 
 def search_point(found):
@@ -445,7 +571,7 @@ def nearest_band(found, n, resolution=1 / 256):
 
 
 def lock_point(found, band, target):
-    """VBP at which the fitted band runs at target, by bisection on the fitted curve (frequency falls as VBP rises)."""
+    """VCTRL at which the fitted band runs at target, by bisection on the fitted curve (frequency falls as VCTRL rises)."""
     low, high = 0.0, found["vdd"]
     if not band_frequency(found, band, high) < target < band_frequency(found, band, low):
         raise FitError(f"band {band} cannot reach {target / 1e6:g} MHz")
@@ -458,9 +584,9 @@ def lock_point(found, band, target):
     return (low + high) / 2
 
 
-def gain(found, band, vbp, step=1e-4):
-    """dF/dVBP of the fitted band, Hz/V (negative)."""
-    return float((band_frequency(found, band, vbp + step) - band_frequency(found, band, vbp - step)) / (2 * step))
+def gain(found, band, control, step=1e-4):
+    """dF/dVCTRL of the fitted band at DC, Hz/V (negative)."""
+    return float((band_frequency(found, band, control + step) - band_frequency(found, band, control - step)) / (2 * step))
 
 
 def write_json(found, path):
@@ -476,6 +602,8 @@ def write_json(found, path):
         "pump_ua": found["pump_ua"], "r_ohm": found["r_ohm"],
         "c1_pf": found["filter"]["c1"] * 1e12, "cp_pf": found["filter"]["cp"] * 1e12,
         "x": found["x"], "y": found["y"], "supply_sens": found["osc"]["sens"],
+        "prop": {"vctrl": [float(v) for v in found["prop"]["vctrl"]],
+                 "dlnf_dvbp": [[round(float(g), 4) for g in row] for row in found["prop"]["gain"]]},
         "loads_ff": {node: value * 1e15 for node, value in found["loads"].items()},
         "osc": found["osc"], "pump": found["pump"], "filter": found["filter"],
         "preset": found["preset"], "pfd_reset_ps": found["pfd"]["reset"] * 1e12,

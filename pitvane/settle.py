@@ -25,14 +25,28 @@ WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
 START_ERR  = 2e-9
 
 WAVES = ["ref", "fb", "hold", "vctrl", "ph", "tclk_en", "lock"]
+
+DETECTOR = """XPFD    ref fb hold up upb dn dnb vdd 0 pfd
+XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
+XWUP    up    0 cparasitic c=3f
+XWUPB   upb   0 cparasitic c=3f
+XWDN    dn    0 cparasitic c=3f
+XWDNB   dnb   0 cparasitic c=3f"""
+
+# gate load of the four pumps on VBN
+IDLE_DETECTOR = "CPUMPS  vbn 0 80f"
 INPUTS = ["resetn", "refl", "fbl", "pclk", "write", "recal", "n4", "n3", "n2", "n1", "n0"]
 OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
            "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
 
 
-def deck(environ, found, stop, waves, divided):
+def deck(environ, found, stop, waves, divided, idle=False):
     """Transistor PFD, pumps, filter, preset and bias generator around the fitted oscillator and
-    divider, with the logic through d_cosim; divided is the divided phase at time 0, in cycles."""
+    divider, with the logic through d_cosim; divided is the divided phase at time 0, in cycles.
+
+    With idle set, the PFD and pumps, which HOLD keeps off until it falls, are left out and their
+    gate load stands on VBN. Such a run holds the loop open and serves only before HOLD falls.
+    """
     vdd = found["vdd"]
     rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)
     oscillator, control = model.osc_model_text(found, "xosc", divided)
@@ -40,6 +54,7 @@ def deck(environ, found, stop, waves, divided):
     logic_in = " ".join(f"{name}_d" for name in INPUTS)
     logic_out = " ".join(f"{name}_d" for name in OUTPUTS)
     middle = found["preset"]["ratio"] * vdd
+    detector = IDLE_DETECTOR if idle else DETECTOR
     return f"""* Pitvane settling run at N = {loop.DIVIDE}
 {loop.header(environ)}
 {oscillator}
@@ -76,18 +91,12 @@ Actrl [preset_d hold_d] [preset_l hold_l] rail
 * Loop
 * ------------------------------------------------------------------------------
 
-XPFD    ref fb hold up upb dn dnb vdd 0 pfd
-XPUMPI  dn dnb up upb vctrl vbn vdd 0 chargepump
-XPUMPP  dn dnb up upb vbp   vbn vdd 0 chargepump
+{detector}
 XFILTER vctrl vbp vdd filter
 XPRESET preset vctrl vbp vdd 0 preset
 XBIAS   vctrl vbp vbn vdd 0 biasgen
-XOSC    vbp vbn b0 b1 p0 p1 p2 p3 ext fb vdd 0 osc_model
+XOSC    vctrl vbp vbn b0 b1 p0 p1 p2 p3 ext fb vdd 0 osc_model
 
-XWUP   up    0 cparasitic c=3f
-XWUPB  upb   0 cparasitic c=3f
-XWDN   dn    0 cparasitic c=3f
-XWDNB  dnb   0 cparasitic c=3f
 XWCTRL vctrl 0 cparasitic c=15f
 XWVBP  vbp   0 cparasitic c=15f
 XWVBN  vbn   0 cparasitic c=15f
@@ -106,11 +115,11 @@ wrdata {waves} v(ref) v(fb) v(hold) v(vctrl) v(xosc.ph) v(tclk_en) v(lock)
 """
 
 
-def run(environ, folder, found, stop, name, divided):
+def run(environ, folder, found, stop, name, divided, idle=False):
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
     model.compile_logic(found, place, table_valid=True)
-    loop.simulate(deck(environ, found, stop, "waves.txt", divided), place, name, environ)
+    loop.simulate(deck(environ, found, stop, "waves.txt", divided, idle), place, name, environ)
     return measure.read_wrdata(place / "waves.txt", WAVES)
 
 
@@ -176,7 +185,8 @@ def figures(data, vdd, fall, stop):
 def settling_run(environ, folder, found):
     """The settling run from the preset with a START_ERR phase error; returns its figures."""
     vdd = found["vdd"]
-    probe = run(environ, folder, found, PROBE, "settle_probe", -0.25)
+    # The probe places FB against REF at HOLD's fall, before which the PFD and pumps are off
+    probe = run(environ, folder, found, PROBE, "settle_probe", -0.25, idle=True)
     fall, first = release(probe, vdd)
     divided = shifted(-0.25, probe, vdd, fall, first)
 

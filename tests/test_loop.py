@@ -2,6 +2,8 @@
 # test_loop.py    divider settings and loop figures on known waveforms
 # ------------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -162,4 +164,39 @@ def test_driver_delay_fails_on_a_missing_file(tmp_path):
 def test_filter_start_sets_every_capacitor_of_the_filter():
     lines = loop.filter_start(0.5)
     assert "v(xpll.vctrl)=0.5" in lines
-    assert lines.count(".1)=0.5") == 41
+    assert lines.count(".1)=0.5") == 65
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def fake_ring(monkeypatch, lock, slope):
+    """trim_run on a ring whose ln(f) falls by slope a volt and crosses the target at lock."""
+    runs = []
+
+    def trim_run(environ, folder, vdd, band, control, index):
+        runs.append(control)
+        return loop.TARGET_HZ * math.exp(slope * (control - lock)), np.array([1e-7]), 60e-12
+
+    monkeypatch.setattr(loop, "trim_run", trim_run)
+    return runs
+
+
+def test_trim_takes_one_newton_step_on_an_exact_slope(monkeypatch):
+    runs = fake_ring(monkeypatch, 0.512, -5.0)
+    control, _, _, error, count = loop.trim({}, None, 1.2, 3, 0.525, -5.0)
+    assert count == 2 and control == pytest.approx(0.512, abs=1e-9) and abs(error) < 1e-9
+    assert runs[0] == 0.525
+
+
+def test_trim_moves_vctrl_up_when_the_ring_runs_fast(monkeypatch):
+    runs = fake_ring(monkeypatch, 0.540, -5.0)
+    control, _, _, _, _ = loop.trim({}, None, 1.2, 3, 0.525, -2.5)
+    assert runs[1] > runs[0] and control == pytest.approx(0.540, abs=1e-4)
+
+
+def test_trim_fails_on_a_slope_of_the_wrong_sign(monkeypatch):
+    fake_ring(monkeypatch, 0.512, -5.0)
+    with pytest.raises(loop.LoopError):
+        loop.trim({}, None, 1.2, 3, 0.525, 5.0)

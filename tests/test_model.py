@@ -251,6 +251,54 @@ def test_a_band_that_cannot_reach_its_target_fails():
         model_fit.lock_point(found, 0, 1e9)
 
 
+def test_gain_to_vbp_is_its_share_of_the_gain_to_vctrl():
+    found = plan([520e6, 650e6, 810e6, 1010e6])
+    found["osc"].update({"g30": 0.45, "g31": -0.1, "g32": 0.0})
+    assert model_fit.prop_gain(found, 3, 0.525) == pytest.approx(0.45 * -1010e6 / 0.3, rel=1e-9)
+    assert model_fit.prop_gain(found, 3, 0.825) == pytest.approx(0.35 * -1010e6 / math.e / 0.3, rel=1e-9)
+
+
+def test_share_fit_recovers_a_constant_share():
+    coefficients = [math.log(1e9), -1.5, -0.4]
+    controls = np.array([0.35, 0.45, 0.55, 0.65])
+    u = (controls - 0.5) / 0.25
+    gains = 0.4 * (-1.5 - 0.8 * u) / 0.25
+    assert np.allclose(model_fit.share_fit(coefficients, 0.5, 0.25, controls, gains), [0.4, 0, 0], atol=1e-9)
+
+
+@pytest.mark.parametrize("gains", [[1.0, 1.0, 1.0, 1.0], [-1.0, float("nan"), -1.0, -1.0]])
+def test_share_fit_fails_on_a_gain_of_the_wrong_sign_or_none(gains):
+    with pytest.raises(model_fit.FitError):
+        model_fit.share_fit([20.0, -1.0], 0.5, 0.25, [0.35, 0.45, 0.55, 0.65], gains)
+
+
+def test_vbp_offset_is_read_against_vctrl_and_held_past_the_table():
+    found = plan([520e6, 650e6, 810e6, 1010e6])
+    found["osc"].update({"o0": -0.004, "o1": 0.002, "o2": 0.0})
+    assert model_fit.vbp_offset(found, 0.525) == pytest.approx(-0.004)
+    assert model_fit.vbp_offset(found, 0.675) == pytest.approx(-0.003)
+    assert model_fit.vbp_offset(found, 2.0) == pytest.approx(-0.002)
+
+
+def test_damping_takes_the_resistor_through_the_gain_to_vbp():
+    point = {"r": 4000.0, "icp": 20e-6, "kv": -5e9, "kp": -2.5e9, "pumps": 1}
+    assert model.damping(point, 20, 80e-12) == pytest.approx(0.6325, rel=1e-3)
+    assert model.damping({**point, "kp": -5e9}, 20, 80e-12) == pytest.approx(1.2649, rel=1e-3)
+    assert model.damping({**point, "pumps": 2}, 20, 80e-12) == pytest.approx(1.2649, rel=1e-3)
+
+
+def test_vbp_takes_a_third_pump_in_bands_zero_and_one():
+    assert [model.proportional_count(band) for band in range(4)] == [3, 3, 2, 2]
+    lines = model.proportional_pumps("up dn").splitlines()
+    assert sum(line.endswith("vdd ppump") for line in lines) == 2
+    assert sum(line.endswith("b1 ppumplow") for line in lines) == 1
+
+
+@pytest.mark.parametrize("guess, stop, step", [(1e9, 18e-9, 20e-12), (1e8, 162e-9, 125e-12), (1e6, 300e-9, 234.375e-12)])
+def test_ring_runs_hold_sixteen_periods_of_the_guess(guess, stop, step):
+    assert model_fit.run_length(guess) == pytest.approx((stop, step), rel=1e-9)
+
+
 def test_band_table_packs_two_bits_for_each_n():
     table = model.band_table(plan([520e6, 650e6, 810e6, 1010e6]))
     bands = [(table >> (2 * k)) & 3 for k in range(11)]

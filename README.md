@@ -6,7 +6,7 @@ an integer N from 10 to 20, giving 500 MHz to 1.0 GHz in 50 MHz steps, over
 -40 to 125 C and 1.2 V ± 5 %. The loop follows the self-biased technique: a
 bias generator with a half-buffer replica derives VBP and VBN from the control
 voltage, the filter resistor is the diode-load resistance of the VBP replica fed
-by a second charge pump, and Cp on VBP makes the loop third order. Every analog
+by the proportional charge pumps, and Cp on VBP makes the loop third order. Every analog
 block is transistors on sg13_lv devices, cap_cmim and rppd, written by hand as
 SPICE subcircuits. The control logic is synthesisable SystemVerilog, and a
 behavioural model of the loop, fitted to the transistor blocks at each corner,
@@ -24,12 +24,13 @@ logic around it.
           | PFD |---->| pump, int |--+----| preset |
   FB ---->+-----+ DN  +-----------+  |    +--------+
      ^         |      +-----------+  | VCTRL   |
-     |         +----->| pump, prop|--|----+    | VBP
+     |         +----->| 2-3 pumps,|--|----+    | VBP
+     |                | prop, B1  |  |    |    |
      |                +-----------+  |    |    |
      |                 ^ VBN         v    v    v
      |                 |          +---------------+     +-----+
-     |                 +----------| bias generator|     |  C1 | 80 pF to VDD
-     |                            | with VBN clamp|     |  Cp |  2 pF to VDD
+     |                 +----------| bias generator|     |  C1 | 128 pF to VDD
+     |                            | with VBN clamp|     |  Cp | 1.6 pF to VDD
      |                            +---------------+     +-----+
      |                          VBP |       | VBN
      |                              v       v
@@ -46,9 +47,12 @@ logic around it.
 ```
 
 Frequency rises as VCTRL falls, so the PFD's UP output drives the sinking side
-of both pumps. The integrating pump charges C1 on VCTRL. The proportional pump
-injects into the VBP replica, whose 1/gm is the filter resistor. The clamp on
-VBN engages below the control window (near VCTRL = 0.30 V) and limits the
+of every pump. The integrating pump charges C1 on VCTRL. The proportional pumps
+inject into the VBP replica, whose 1/gm is the filter resistor. The ring
+answers VBP alone with only 0.25 to 0.45 of its gain to VCTRL, so two
+proportional pumps run in every band and a third in bands 0 and 1, whose larger
+load would otherwise leave their damping near 0.7 at the fast corner. The clamp
+on VBN engages below the control window (near VCTRL = 0.30 V) and limits the
 ring's top, so the buffer, divider and clock gate always count. The tile takes
 TCLK, never CLK.
 
