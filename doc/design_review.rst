@@ -191,8 +191,10 @@ lists each finding with its fix.
        model error near 37 %.
      - high
      - With HOLD high, VCTRL is trimmed on the transistor ring, buffer and
-       divider by a secant search of short runs until FB is within 0.05 % of
-       the reference. REF starts on a measured FB edge and HOLD falls there.
+       divider by short runs, a Newton step from the fit's gain and then
+       secants, until FB is within 0.05 % of the reference. Each run starts
+       from an operating point with the ring's outputs held apart. REF starts
+       on a measured FB edge and HOLD falls there.
      - rows lock_corners, lock_corners_ratio and model_agreement (loop
        bench), with the trim's last error printed as trim_error_ppm
      - yes
@@ -225,7 +227,9 @@ lists each finding with its fix.
      - A clamp on VBN that tracks the replica and engages below the window's
        bottom limits the ring current. Buffer, first divider cell and clock
        gate count the clamped top at fast with 10 % margin.
-     - row divider_top at every corner, with the clock gate on CLK
+     - row divider_top at every corner, with the clock gate on CLK, and
+       project row divider_ratios (divider bench), every N from 10 to 20 at
+       12 % above the clamped top
      - yes
    * - 19
      - If TCLK_EN fell on a band-change hop, the tile would wait for four

@@ -29,6 +29,10 @@ module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, f
     parameter real g30 = 0.0, g31 = 0.0, g32 = 0.0;
     parameter real o0 = 0.0, o1 = 0.0, o2 = 0.0;
 
+    // Bend of each band's answer to VBP (1/V): steeper below its DC value,
+    // flat and then turning above it, where the loads turn off
+    parameter real k0 = 0.0, k1 = 0.0, k2 = 0.0, k3 = 0.0;
+
     // phase references and the FB edge
     parameter real fnom  = 1e9  from (0:inf);
     parameter real fref  = 50e6 from (0:inf);
@@ -40,7 +44,7 @@ module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, f
     // scale keeps their currents near those of a circuit node.
     parameter real scale = 1e-12 from (0:inf);
 
-    real supply, u, uc, kick, logf, slope, share, f, n, half, divided, before;
+    real supply, u, uc, kick, logf, slope, share, bend, f, n, half, divided, before;
     integer band;
 
     analog begin
@@ -55,35 +59,40 @@ module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, f
             n = n + 16 + (V(p3, vss) > half ? 8 : 0);
 
         // The tail current follows VCTRL through the bias generator's servo,
-        // while the proportional pump moves VBP alone, which the ring sees
-        // through its loads only.
+        // while the proportional pumps move VBP alone, which the ring sees
+        // through its loads only. The offset of VBP is held to 0.1 V either
+        // way, beyond which no run has measured the ring.
         band = (V(b0, vss) > half ? 1 : 0) + (V(b1, vss) > half ? 2 : 0);
         u = (V(vctrl, vss) - (supply - vdd0) - vcentre) / vspan;
         uc = min(max(u, -1.0), 1.0);
-        kick = V(vbp, vctrl) - (o0 + uc * (o1 + uc * o2));
+        kick = min(max(V(vbp, vctrl) - (o0 + uc * (o1 + uc * o2)), -0.1), 0.1);
         case (band)
             0: begin
                 logf  = `FITTED(c00, c01, c02, c03, c04, c05, u, uc);
                 slope = `SLOPE(c00, c01, c02, c03, c04, c05, uc) / vspan;
                 share = g00 + uc * (g01 + uc * g02);
+                bend  = k0;
             end
             1: begin
                 logf  = `FITTED(c10, c11, c12, c13, c14, c15, u, uc);
                 slope = `SLOPE(c10, c11, c12, c13, c14, c15, uc) / vspan;
                 share = g10 + uc * (g11 + uc * g12);
+                bend  = k1;
             end
             2: begin
                 logf  = `FITTED(c20, c21, c22, c23, c24, c25, u, uc);
                 slope = `SLOPE(c20, c21, c22, c23, c24, c25, uc) / vspan;
                 share = g20 + uc * (g21 + uc * g22);
+                bend  = k2;
             end
             default: begin
                 logf  = `FITTED(c30, c31, c32, c33, c34, c35, u, uc);
                 slope = `SLOPE(c30, c31, c32, c33, c34, c35, uc) / vspan;
                 share = g30 + uc * (g31 + uc * g32);
+                bend  = k3;
             end
         endcase
-        logf = logf + share * slope * kick;
+        logf = logf + share * slope * kick * (1 + bend * kick);
         f = exp(logf) * (1 + sens * (supply - vdd0) / vdd0);
 
         I(ph)  <+ scale * (ddt(V(ph)) - (f - fnom));

@@ -18,7 +18,7 @@ DEGREE      = 4         # of log frequency against VBP, per band
 TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz, and never finer
 TUNE_CYCLES = 80        # steps a cycle of the guess, which lies below the frequency
 TUNE_LONG   = 300e-9    # longest tuning run, at the slow end of a band
-PROP_STEP   = 10e-3     # VBP either side of its DC value, with VBN held
+PROP_STEP   = 10e-3     # VBP either side of its DC value, with VBN held, and three times it
 PROP_POINTS = 3         # across the control window, for the gain to VBP
 SUPPLY_STOP = 24e-9
 INJECT      = 200e-9    # test current for the replica and stage resistances
@@ -168,15 +168,34 @@ def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP):
 
 
 def prop_deck(environ, vdd, band, control, vbp, stop, step):
-    """Two rings of one band with VBN set by VCTRL and VBP forced PROP_STEP above and below vbp, its DC value."""
+    """Four rings of one band with VBN set by VCTRL and VBP forced 1 and 3 PROP_STEP below and above vbp, its DC value."""
     lines = [f"* Pitvane model fit, gain of band {band} to VBP at VCTRL = {control:g} V", header(environ),
              f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
-    for name, sign in (("u", 1), ("d", -1)):
+    for name, offset in PROP_RINGS.items():
         lines += ring_lines(name, band, "vctrl")
-        lines += [f"V{name} vbp{name} 0 {vbp + sign * PROP_STEP:.6g}", f".ic v(p{name})={vdd:g} v(n{name})={vdd - 0.3:g}"]
+        lines += [f"V{name} vbp{name} 0 {vbp + offset:.6g}", f".ic v(p{name})={vdd:g} v(n{name})={vdd - 0.3:g}"]
+    vectors = " ".join(f"v(p{name})-v(n{name})" for name in PROP_RINGS)
     lines += [".control", "set num_threads=1", f"tran 5p {stop:.4g} 0 {step:.4g}",
-              "wrdata prop.txt v(pu)-v(nu) v(pd)-v(nd)", ".endc", ".end", ""]
+              f"wrdata prop.txt {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+PROP_RINGS = {"m3": -3 * PROP_STEP, "m1": -PROP_STEP, "p1": PROP_STEP, "p3": 3 * PROP_STEP}
+
+
+def kick_curve(offsets, logs):
+    """Gain g = d ln(f) / dVBP at VBP's DC value and bend c of ln(f) = ln(f0) + g k (1 + c k), k being VBP's offset.
+
+    offsets are four offsets of VBP and logs ln(f) at each, fitted by a cubic. The answer is steeper
+    below the DC value and flattens above it, where the loads turn off, so c is negative.
+    """
+    offsets, logs = np.asarray(offsets, float), np.asarray(logs, float)
+    if offsets.size != 4 or logs.size != 4 or not np.all(np.isfinite(logs)):
+        raise FitError(f"ln(f) at VBP offsets {offsets} is {logs}")
+    _, gain, square, _ = np.polynomial.polynomial.polyfit(offsets, logs, 3)
+    if not gain < 0:
+        raise FitError(f"a gain to VBP of {gain:g} /V does not fall as VBP rises")
+    return float(gain), float(square / gain)
 
 
 def ring_frequency(t, wave):
@@ -216,18 +235,19 @@ def tune_band(environ, folder, vdd, band, grid):
 
 
 def prop_band(environ, folder, vdd, band, controls, levels, guesses):
-    """d ln(f) / dVBP of one band with VBN held, at each control voltage and DC level of VBP, from the frequency expected there."""
+    """Gain and bend of one band's answer to VBP with VBN held (kick_curve), at each control voltage and
+    DC level of VBP, from the frequency expected there."""
     place = Path(folder) / f"prop{band}"
     place.mkdir(exist_ok=True)
     found = []
     for control, vbp, guess in zip(controls, levels, guesses):
         stop, step = run_length(0.8 * guess)
         simulate(prop_deck(environ, vdd, band, control, vbp, stop, step), place, f"fit_prop_{control:g}", environ)
-        data = measure.read_wrdata(place / "prop.txt", ["up", "down"])
-        up, down = (ring_frequency(*data[name]) for name in ("up", "down"))
-        if not (np.isfinite(up) and np.isfinite(down)):
+        data = measure.read_wrdata(place / "prop.txt", list(PROP_RINGS))
+        hz = {name: ring_frequency(*data[name]) for name in PROP_RINGS}
+        if not all(np.isfinite(value) and value > 0 for value in hz.values()):
             raise FitError(f"a ring of band {band} stopped with VBP forced at VCTRL = {control:g} V")
-        found.append((math.log(up) - math.log(down)) / (2 * PROP_STEP))
+        found.append(kick_curve(list(PROP_RINGS.values()), [math.log(hz[name]) for name in PROP_RINGS]))
     return found
 
 
@@ -264,7 +284,9 @@ def fit_prop(environ, folder, vdd, tuning, dc, bands=range(BANDS)):
         runs = {band: pool.submit(prop_band, environ, folder, vdd, band, grid, levels, guesses[band])
                 for band in (0, 3, 1, 2) if band in bands}
         results = {band: run.result() for band, run in runs.items()}
-    return {"vctrl": grid, "gain": np.array([results.get(band, [np.nan] * grid.size) for band in range(BANDS)])}
+    empty = [(np.nan, np.nan)] * grid.size
+    return {"vctrl": grid, "gain": np.array([[g for g, _ in results.get(band, empty)] for band in range(BANDS)]),
+            "bend": np.array([[b for _, b in results.get(band, empty)] for band in range(BANDS)])}
 
 
 # ------------------------------------------------------------------------------
@@ -449,6 +471,7 @@ def fit(environ, folder, only=None, supply=True):
         coefficients = [osc[f"c{source}{k}"] for k in range(DEGREE + 1)]
         share = share_fit(coefficients, centre, span, prop["vctrl"], prop["gain"][source])
         osc.update({f"g{band}{k}": float(value) for k, value in enumerate(share)})
+        osc[f"k{band}"] = float(np.median(prop["bend"][source]))
 
     # pump halves and bias current against VCTRL, replica resistance against the bias current
     inside = (dc["vctrl"] >= low - 0.05) & (dc["vctrl"] <= high + 0.05)
@@ -603,7 +626,8 @@ def write_json(found, path):
         "c1_pf": found["filter"]["c1"] * 1e12, "cp_pf": found["filter"]["cp"] * 1e12,
         "x": found["x"], "y": found["y"], "supply_sens": found["osc"]["sens"],
         "prop": {"vctrl": [float(v) for v in found["prop"]["vctrl"]],
-                 "dlnf_dvbp": [[round(float(g), 4) for g in row] for row in found["prop"]["gain"]]},
+                 "dlnf_dvbp": [[round(float(g), 4) for g in row] for row in found["prop"]["gain"]],
+                 "bend_per_v": [[round(float(b), 3) for b in row] for row in found["prop"]["bend"]]},
         "loads_ff": {node: value * 1e15 for node, value in found["loads"].items()},
         "osc": found["osc"], "pump": found["pump"], "filter": found["filter"],
         "preset": found["preset"], "pfd_reset_ps": found["pfd"]["reset"] * 1e12,

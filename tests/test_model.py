@@ -299,6 +299,19 @@ def test_ring_runs_hold_sixteen_periods_of_the_guess(guess, stop, step):
     assert model_fit.run_length(guess) == pytest.approx((stop, step), rel=1e-9)
 
 
+@pytest.mark.parametrize("gain, bend", [(-1.5, -12.0), (-0.8, 0.0)])
+def test_kick_curve_recovers_gain_and_bend(gain, bend):
+    offsets = [-0.03, -0.01, 0.01, 0.03]
+    logs = [20.0 + gain * k * (1 + bend * k) for k in offsets]
+    assert model_fit.kick_curve(offsets, logs) == pytest.approx((gain, bend), rel=1e-6, abs=1e-6)
+
+
+@pytest.mark.parametrize("logs", [[20.0, 20.01, 20.02, 20.03], [20.0, float("nan"), 19.9, 19.8], [20.0, 19.9]])
+def test_kick_curve_fails_on_a_rising_garbled_or_short_answer(logs):
+    with pytest.raises(model_fit.FitError):
+        model_fit.kick_curve([-0.03, -0.01, 0.01, 0.03][:len(logs)], logs)
+
+
 def test_band_table_packs_two_bits_for_each_n():
     table = model.band_table(plan([520e6, 650e6, 810e6, 1010e6]))
     bands = [(table >> (2 * k)) & 3 for k in range(11)]
