@@ -105,153 +105,191 @@ junction areas and estimated wire loads, since no block is drawn yet) or from
 the model, as each table says. The oscillator, PFD-and-pump, model, logic and
 loop figures were printed by `signoff run signoff/pitvane.toml` in `.ci/run`
 on a clean clone of these blocks. The whole transistor lock comes from
-`make lock CORNER=C` on the same blocks. Figures from runs by hand during the
-design say so. The full list of rows not yet met or not yet built is
+`make lock CORNER=C`, on the blocks that its table names. Figures from runs
+by hand during the design say so. The full list of rows not yet met or not yet built is
 `signoff/pending`, which CI prints.
 
-### 3.1 Oscillator
+### 3.1 Oscillator and divider
 
 The oscillator bench holds the ring with its bias generator, the buffer, the
-filter, both pumps and the preset, with VDD - VCTRL held as C1 holds it. The
-control window is 0.35 V to VDD - 0.50 V, with mid-window at (VDD - 0.15 V)/2.
+filter, the four pumps and the preset, with VDD - VCTRL held as C1 holds it.
+The control window is 0.35 V to VDD - 0.50 V, with mid-window at
+(VDD - 0.15 V)/2.
 
 | Figure (oscillator bench, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency, slowest band (MHz) | 108.5 | 110.6 | 160.5 | 500 or less |
-| Highest frequency, fastest band (MHz) | 2167 | 1449 | 3374 | 1000 or more |
-| Least overlap of adjacent bands (%) | 397 | 209 | 485 | 10 or more |
-| Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%) | 0.074 | 0.067 | 0.046 | 0.15 |
-| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 75 | 115 | 45 | 1000 |
+| Lowest frequency, slowest band (MHz) | 106.8 | 109.0 | 158.2 | 500 or less |
+| Highest frequency, fastest band (MHz) | 2147 | 1436 | 3347 | 1000 or more |
+| Least overlap of adjacent bands (%) | 403 | 212 | 491 | 10 or more |
+| Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%) | 0.077 | 0.070 | 0.046 | 0.15 |
+| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 85 | 140 | 55 | 1000 |
 | Divider at the ring's clamped top, N = 10, gate on CLK | counts | counts | counts | counts |
-| Clamped top and the rate counted with margin (MHz) | 2425, 2710 | 1710, 1921 | 3510, 3910 | 10 % margin |
-| Least distance of a lock point inside the window (mV) | 135 | 98.5 | 145 | 50 (project row) |
-| Same, band picked at the other temperature end (mV) | 84.3 | 55.0 | 73.1 | 50 (project row) |
-| Mid-window frequency, bands 0 to 3 (MHz) | 418, 518, 747, 1101 | 297, 370, 542, 816 | 708, 867, 1214, 1710 | |
+| Clamped top and the rate counted with margin (MHz) | 2403, 2685 | 1695, 1904 | 3482, 3881 | 10 % margin |
+| Least distance of a lock point inside the window (mV) | 133 | 96.1 | 147 | 50 (project row) |
+| Same, band picked at the other temperature end (mV) | 80.6 | 51.7 | 74.7 | 50 (project row) |
+| Mid-window frequency, bands 0 to 3 (MHz) | 414, 512, 739, 1087 | 294, 367, 536, 807 | 701, 858, 1201, 1690 | |
 
 The bands tune far more than the plan's 1.5:1 inside the window, 7:1 to 8:1,
 and the gain near 1 GHz is 5.3 GHz/V at tt. Mid-window frequencies near the
 plan's 520, 650, 810 and 1010 MHz failed the temperature-hold row at fast
-(29 mV, in an oscillator bench run by hand), so band 0 was made slower. At tt, N = 10 to 12 lock in band 1,
-N = 13 to 18 in band 2 and N = 19 and 20 in band 3, between 0.485 and
-0.550 V. The clamp on VBN engages near VCTRL = 0.30 V at tt and slow and
-0.33 V at fast. The tuning curves below were made by `make doc/tuning_tt.png`
-from the ring and buffer at tt, at 10 mV steps across the window.
+(29 mV, in an oscillator bench run by hand), so band 0 was made slower. At
+tt, N = 10 to 12 lock in band 1, N = 13 to 18 in band 2 and N = 19 and 20 in
+band 3. At fast, N = 10 to 15 lock in band 0 and N = 16 to 20 in band 1, and at
+slow N = 10 to 13 in band 2 and N = 14 to 20 in band 3. The temperature hold at
+slow is 1.7 mV inside its row. The clamp on VBN engages near VCTRL = 0.30 V at
+tt and slow and 0.33 V at fast. The tuning curves below were made by
+`make doc/tuning_tt.png` from the ring and buffer of these blocks at tt, at
+10 mV steps across the window.
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
 
+The divider bench drives one divider through a kit inverter pair at 12 %
+above the ring's clamped top, measured in the same deck, and steps it through
+N = 10 to 20 in one run. After each change it skips the FB period in which the
+change lands and the next, then counts CLK in two whole FB periods.
+
+| Figure (divider bench, schematic) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Clamped top of the ring (MHz) | 2408 | 1692 | 3486 | |
+| Input rate, margin over the top (MHz, %) | 2697, 12.0 | 1895, 12.0 | 3904, 12.0 | 10 % |
+| Every N from 10 to 20 counts right | yes | yes | yes | yes (project row) |
+
 ### 3.2 PFD and pumps
 
-The pfdcp bench holds the PFD, both pumps, the filter, the preset off and the
-bias generator's input, with no ring, and runs once for each of 10 mismatch
-samples at each corner. Static phase error is the worst of five points across
-the lock span (0.40 V to VDD - 0.55 V).
+The pfdcp bench holds the PFD, the four pumps, the filter, the preset off and
+the bias generator's input, with no ring, and runs once for each of 10
+mismatch samples at each corner. Static phase error is the worst of five
+points across the lock span (0.40 V to VDD - 0.55 V).
 
 | Figure (pfdcp bench, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, nominal (ps) | 13.5 | 6.7 | 19.4 | |
-| Static phase error, worst of 10 samples (ps) | 29.4 | 38.2 | 28.1 | 60 |
+| Static phase error, nominal (ps) | 15.8 | 8.4 | 19.7 | |
+| Static phase error, worst of 10 samples (ps) | 29.4 | 38.2 | 28.9 | 60 |
 | Pump mismatch over the window, nominal (%) | 1.95 | 2.52 | 1.66 | 2 (stretch) |
-| Pump mismatch, worst of 10 samples (%) | 8.7 | 7.6 | 10.2 | 2 (stretch) |
+| Pump mismatch, worst of 10 samples (%) | 6.2 | 5.7 | 6.9 | 2 (stretch) |
 
-The pump ratio x = I_CP/I_D is 0.033 (XMI 4.4 um), which gives 18 uA at
-mid-window at tt. The first cut's 126 ps was mostly a step error of its bench,
-as its failure note explains. Leakage on VCTRL with the pumps idle and the
-preset off is 2.3 to 6.3 nA at 125 C, against 60 nA (DC runs by hand).
+signoff notes that an operating point of the pfdcp bench converged only by
+ngspice's transient fallback, so a node may float there. The bench was not
+changed for it in this landing.
+
+The pump ratio x = I_CP/I_D is 0.033 (XMI 4.4 um), which gives 18 uA a pump
+at mid-window at tt and 36 uA at fast. Two proportional pumps drive VBP in
+every band and a third, whose UP and DN pass kit NAND gates on B1, in bands 0
+and 1. Leakage on VCTRL with the pumps idle and the preset off was 2.3 to
+6.3 nA at 125 C on the earlier filter, against 60 nA (DC runs by hand).
 
 ### 3.3 Model
 
 The model bench fits every parameter at its corner from short runs of the
-block netlists (tuning of each band against VBP, pump currents, the replica
-resistance, the ring's gate loads, C1 and Cp, the preset, the PFD's reset
-pulse, supply sensitivity), then runs a linear .ac loop of the same Verilog-A
-and transient loops with the logic through d_cosim. Bandwidth and peaking are
-the worst of every band that the search can pick at that N.
+block netlists: tuning of each band against VCTRL, the ring's answer to VBP
+alone with VBN held (four rings forced 10 and 30 mV either side of VBP's DC
+value at three points of the lock span), pump currents, the replica
+resistance, VBP's offset from VCTRL, the ring's gate loads, C1 and Cp, the
+preset, the PFD's reset pulse and supply sensitivity. It then runs a linear
+.ac loop of the same Verilog-A and transient loops with the logic through
+d_cosim. Bandwidth and peaking are the worst of every band that the search can
+pick at that N.
 
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Fitted x and y | 0.033, 16.0 | 0.034, 16.0 | 0.033, 16.0 | |
-| Bandwidth, N = 10 and 20 (MHz) | 4.66, 4.28 | 4.72, 4.29 | 4.59, 4.60 | 5 |
-| Peaking, N = 10 and 20 (dB) | 0.90, 0.92 | 0.67, 0.77 | 1.15, 1.40 | 1.5 |
-| Crossover, N = 10 and 20 (MHz) | 3.25, 3.00 | 3.10, 2.95 | 3.28, 3.34 | plan 3.0 ± 10 % |
-| Damping, N = 10 and 20 | 1.34, 1.31 | 1.67, 1.45 | 1.15, 0.98 | plan 1.1 to 1.35 |
-| Widest in-band hop, both ways, to 500 ppm on TCLK (us) | 1.81 | 2.57 | 1.33 | 2 |
-| N = 10 to 20 and back with a band change, on TCLK (us) | 1.47 | 2.33 | 1.63 | 6 |
-| Hop overshoot (%) | 8.3 | 3.2 | 7.7 | 2 (stretch) |
-| Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 14.7 | 14.2 | 4.7 | 50 |
+| Fitted x and y | 0.033, 18.7 | 0.034, 18.7 | 0.033, 18.7 | |
+| Bandwidth, N = 10 and 20 (MHz) | 4.37, 3.46 | 3.39, 3.78 | 3.77, 4.35 | 5 |
+| Peaking, N = 10 and 20 (dB) | 0.60, 0.80 | 0.69, 0.58 | 0.96, 0.91 | 1.5 |
+| Crossover, N = 10 and 20 (MHz) | 3.18, 2.55 | 2.37, 2.72 | 2.82, 3.34 | plan 3.0 ± 10 % |
+| Damping, N = 10 and 20 | 1.62, 1.38 | 1.56, 1.64 | 1.24, 1.24 | plan 1.1 to 1.35 |
+| Widest in-band hop, both ways, to 500 ppm on TCLK (us) | 3, unsettled | 3, unsettled | 3, unsettled | 2 |
+| N = 10 to 20 and back with a band change, on TCLK (us) | 4.19 | 4.65 | 3.57 | 6 |
+| Hop overshoot (%) | 39.4 | 24.5 | 28.4 | 2 (stretch) |
+| Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 15.5 | 15.4 | 4.0 | 50 |
 | Cold start with the band search (us) | 29.5 | 29.5 | 29.5 | stretch, no limit |
 
-Damping spreads 1.7:1 across the corners, so the plan's 1.1 to 1.35 holds at
-tt only. The pump ratio sits between x = 0.030, where the fast corner's
-peaking at N = 20 rose to 1.49 dB, and x = 0.047, where the bandwidth reached
-7.1 MHz (model bench runs by hand). The in-band hop misses at slow, because band 3 there holds N = 13 to
-20. Random jitter and the monitor's cases are not built yet.
+The ring answers a move of VBP alone with 0.25 to 0.55 of its gain to VCTRL,
+and unequally either way: steeper as VBP falls, flat and then turning as it
+rises past about 15 mV, where the loads turn off. The oscillator model takes
+that answer as ln f = ln f0 + g k (1 + c k), with g the fitted gain and c
+each band's median bend, -20 to -37 /V (-9 to -112 /V at single points). The proportional path therefore takes two pumps, and a
+third in bands 0 and 1, with C1 at 128 pF, which hold peaking and bandwidth
+at every corner. A hop lifts VBP past the range where the ring answers evenly,
+so the proportional path stops slowing the ring and the in-band hops do not
+settle within 3 us at any corner. With a model linear in VBP the same loop
+gave 1.7 us at tt and 1.6 us at fast (model bench runs by hand), which the
+transistor step below shows to be optimistic. Random jitter and the
+monitor's cases are not built yet.
 
 ### 3.4 Closed loop
 
 The loop bench runs the specification's two-run form at each corner, after
-the same fit as the model. The settling run holds the transistor PFD, pumps,
-filter, preset and bias generator around the fitted oscillator and divider,
-with the logic through d_cosim and its band table loaded. It starts from the
-preset with FB 2.0 ns ahead of REF at the first reference edge after HOLD
-falls. The transistor run holds the whole transistor loop at N = 20. With
-HOLD high, VCTRL is trimmed by a secant search of short runs until FB lies
-within 0.05 % of the reference. REF then starts on a measured FB edge and HOLD
-falls 5 ns before it. Ten reference cycles in lock are measured, then REF
-steps 1 ns late and the loop runs 26 cycles more. The model takes the same
-step from lock.
+the model's fit (its gain to VBP measured only in the band at N = 20, and no
+supply run). The settling run holds the transistor PFD, pumps, filter, preset
+and bias generator around the fitted oscillator and divider, with the logic
+through d_cosim and its band table loaded. A first run without the PFD and
+pumps, which HOLD keeps off until it falls, places FB about 2 ns ahead of REF
+at the first reference edge after HOLD falls. The transistor run holds the
+whole transistor loop at N = 20. With HOLD high, VCTRL is trimmed by short
+runs, a Newton step from the fit's gain and then secants, until FB lies within
+0.05 % of the reference. Each run starts from an operating point with the
+ring's outputs held apart, and settles in 40 ns. REF then starts on a
+measured FB edge and HOLD falls 5 ns before it. Ten reference cycles in lock
+are measured, then REF steps 1 ns late and the loop runs 26 cycles more. The
+model takes the same step from lock.
 
 | Figure | Run | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Start phase error, FB ahead of REF (ns) | settling | 2.00 | 2.00 | 2.00 | |
-| Phase error, last 20 reference cycles, 1.6 us run (ps) | settling | 29.1 | 211 | 7.3 | |
-| Output cycles per reference cycle, 1.6 us run | settling | 19.9992 | 20.0078 | 20.0000 | |
-| Phase error, last 20 reference cycles, 2.6 us run (ps) | settling | | 13.1 | | |
-| Output cycles per reference cycle, 2.6 us run | settling | | 20.0005 | | |
-| Trim's last error (ppm) | transistor | 339 | 43 | 374 | 500 |
-| Phase error, ten cycles in lock (ps) | transistor | 40.0 | 26.5 | 41.5 | 100 |
-| Output cycles per reference cycle, ten cycles | transistor | 20.003 | 20.003 | 20.001 | 19.99 to 20.01 |
+| Start phase error, FB ahead of REF (ns) | settling | 2.23 | 2.41 | 2.17 | |
+| Phase error, last 20 reference cycles, 2.6 us run (ps) | settling | 327 | 1026 | 5.6 | |
+| Output cycles per reference cycle, 2.6 us run | settling | 20.011 | 20.021 | 20.000 | |
+| Trim's last error (ppm) | transistor | -76 | -202 | 119 | 500 |
+| Phase error, ten cycles in lock (ps) | transistor | 22.7 | 38.1 | 35.5 | 100 |
+| Output cycles per reference cycle, ten cycles | transistor | 20.001 | 20.004 | 20.002 | 19.99 to 20.01 |
 | First correction after the step has the right sign | transistor | yes | yes | yes | |
-| Power at 1.0 GHz (mW) | transistor | 3.93 | 3.66 | 7.96 | 14 at tt |
-| Reference spur (dBc) | transistor | -54.4 | -57.2 | -57.0 | -35 at tt (stretch) |
-| Largest step-response difference (% of step) | both | 36.7 | 38.0 | 39.7 | 20 |
+| Power at 1.0 GHz (mW) | transistor | 4.11 | 3.85 | 8.38 | 14 at tt |
+| Reference spur (dBc) | transistor | -53.1 | -67.1 | -56.7 | -35 at tt (stretch) |
+| Largest step-response difference (% of step) | both | 5.8 | 5.4 | 27.0 | 20 |
 | Band at N = 20 | | 3 | 3 | 1 | |
-| Command run time (minutes) | | 34.5 | 30.9 | 36.3 | |
+| Command run time (minutes) | | 37.3 | 35.5 | 39.1 | |
 
-The settling run was 1.6 us long in the clean-clone run, and at slow it had
-not settled: the preset band runs 18 % below 1.0 GHz there, the loop slips
-cycles while it pulls in, and the tail decays with about 0.35 us. The run was
-then lengthened to 2.6 us, as in the whole transistor lock, and that length
-was run again at slow alone (`signoff sim ... loop --corner slow`), which
-gave the 2.6 us rows. The settling run reaches no LOCK, because the lock
-detector needs four 64-cycle windows (5.1 us). Run times are wall minutes of each command on a machine
-loaded with about twelve other simulations.
+Run times are wall minutes of each command with the rest of CI beside it on
+the machine. With the ring's bent answer to VBP in the model, the settling
+run at tt and slow has not settled after 2.6 us, while at fast, where N = 20
+lies in band 1 with three proportional pumps, it has. The same blocks with a
+model linear in VBP settled to 14 ps at tt (loop bench by hand), but the whole
+transistor lock below pulls in as slowly, so the bent model's figure is the
+closer one. The settling run reaches no LOCK, because the lock detector
+needs four 64-cycle windows (5.1 us).
 
-The model does not yet agree with the transistors on the step. The transistor
-loop takes back 125 ps of the step in its first cycle against 324 ps in the
-model, and overshoots by 23 % (tt), 20 % (slow) and 40 % (fast) against 12 %
-in the model. The fitted oscillator takes its gain against VBP from the DC
-tuning, where VBN moves with VCTRL, while a proportional pulse moves VBP alone
-with VBN held by the servo. The model therefore overstates the proportional
-path, and its peaking figures are optimistic until the ring's gain to VBP with
-VBN held is fitted. The overshoot of the transistor step response points at a
-damping below the plan's range at fast.
+The model agrees with the transistors on the step within 6 % at tt and slow.
+At fast the transistor loop takes back about 210 ps of the step in each of
+its first four cycles, close to a slew, and the model takes back 90 ps in the
+first: the three pumps lift VBP about 50 mV on the 1 ns pulse, beyond the
+30 mV over which the fit measures the ring. Before the ring's answer to VBP
+was fitted the differences were 37 to 40 %, and with a straight-line answer
+10.8, 14.9 and 28.7 % (loop bench by hand).
 
 The whole transistor lock from the preset, `make lock CORNER=C`, presets
 VCTRL to mid-window, picks the band whose mid-window frequency lies nearest
 1.0 GHz, releases HOLD after an FB edge with REF 2 ns ahead and runs 2.6 us to
-settle before 20 measured cycles. It was run once at each corner outside CI.
+settle before 20 measured cycles. The table gives it on the earlier blocks
+(C1 80 pF, one proportional pump, a VBP replica of a sixteenth of a stage),
+run once at each corner outside CI, and at tt on these blocks.
 
-| Figure (whole transistor lock, schematic) | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Phase error, last 20 reference cycles (ps) | 24.6 | 14.8 | 26.5 | 100 |
-| Output cycles per reference cycle | 20.000 | 20.000 | 20.000 | 19.99 to 20.01 |
-| Power at 1.0 GHz (mW) | 3.92 | 3.66 | 7.96 | 14 at tt |
-| Run time on a loaded machine (minutes) | 65.0 | 53.9 | 73.4 | |
+| Figure (whole transistor lock, schematic) | tt | slow | fast | tt, these blocks | Limit |
+|---|---|---|---|---|---|
+| Phase error, last 20 reference cycles (ps) | 24.6 | 14.8 | 26.5 | 710 | 100 |
+| Output cycles per reference cycle | 20.000 | 20.000 | 20.000 | 20.020 | 19.99 to 20.01 |
+| Power at 1.0 GHz (mW) | 3.92 | 3.66 | 7.96 | 4.09 | 14 at tt |
+| Run time on a loaded machine (minutes) | 65.0 | 53.9 | 73.4 | 68.3 | |
 
 ![Lock transient at the typical corner](doc/lock_tt.png)
 
 The plot was made by `make doc/lock_tt.png` from the whole transistor lock at
-tt on the blocks of this landing.
+tt on these blocks. Their lock from the preset slips cycles for the first
+1.1 us and then pulls in with a time constant of about 0.6 us, so it is still
+710 ps off after 2.6 us, where the earlier blocks had settled to 24.6 ps. A
+lift of VBP by the proportional pumps beyond its even range no longer slows
+the ring, and the larger C1 puts the loop zero lower, so the slow tail that
+the model's settling run shows is the transistors' own. The lock rows are
+read from the transistor run started in lock, which the slow pull-in does not
+touch, and the fix is the smaller kick on VBP of section 4.
 
 ### 3.5 Logic
 
@@ -278,47 +316,56 @@ built yet.
 Three faults are patches applied to a copy, each caught by its row at every
 corner in `signoff run`: a pump input mirror drawn at twice its width
 (bandwidth_n10, through the model's fit), the first divider cell's program
-bit taken from P1 (divider_top) and TCLK_EN left to the REF domain on
-reference loss (logic_failures). A first choice for the circuit fault, the
-two resistors of the clamp reference exchanged, held the ring so slow that the
-oscillator bench passed its 30-minute time-out, which is no catch, so it was
-replaced. The layout fault comes with the layout.
+bit taken from P1 (divider_ratios, which counts N = 10, 13, 14, 17 and 18 one
+off in the divider bench runs by hand) and TCLK_EN left to the REF domain on
+reference loss (logic_failures). The divider fault was first caught by
+divider_top in the oscillator bench, whose rerun at every corner cost about
+30 core-minutes, so the short divider bench now carries it. A first choice for
+the circuit fault, the two resistors of the clamp reference exchanged, held
+the ring so slow that the oscillator bench passed its 30-minute time-out,
+which is no catch, so it was replaced. The layout fault comes with the
+layout.
 
 ### 3.7 CI time
 
-`bash .ci/run` on a clean clone of this landing, on the eight-core machine of
-this work, took 68 minutes of wall time and 218 core-minutes of CPU (user and
-system time of every process, from `/usr/bin/time`). Three whole transistor
-locks and two single-bench runs shared the machine during its first
-40 minutes. The loop bench is the largest part, about 30 core-minutes a
-corner, then the oscillator bench (about 10 a corner) and its fault run, the
-30 pfdcp samples (about 0.8 each), and the model bench (about 6 a corner) and
-its fault run. That is over the 180 core-minutes that two cores give in
-120 minutes, so CI on a two-core machine is at risk until the benches are cut.
-The settling run was lengthened by 1 us after this run, which adds about
-3 core-minutes a corner.
-
+`bash .ci/run` on a clean clone of these blocks, on the eight-core machine of
+this work, took 64 minutes of wall time and 251 core-minutes of CPU (user and
+system time of every process, from `/usr/bin/time`), with one whole
+transistor lock sharing the machine throughout. That is further over the 180
+core-minutes that two cores give in 120 minutes than the 218 of the earlier
+blocks, so CI on a two-core machine would not finish in time. The loop bench
+is the largest part, about 35 core-minutes a corner, then the model bench
+(about 10 a corner, with its four-ring fits of the ring's answer to VBP) and
+its rerun for the pump fault, the oscillator bench (about 11 a corner), the
+30 pfdcp samples (about 1 each) and the divider bench with its fault rerun
+(2.4 a run). The divider fault moved from the oscillator bench to the divider
+bench, which saved about 30 core-minutes, and the loop bench's transistor
+runs start from an operating point, but the model's fits and the larger
+pump and filter decks took more than that back.
 
 ## 4. Open items
 
 Every row not yet met or not yet built is on `signoff/pending` with its
 reason, and CI prints it. The ones that bear on the design are these.
 
-- The model does not yet agree with the transistors on a phase step (37 to
-  40 % against 20 %), and the transistor step response overshoots more than
-  the model predicts. The ring's gain to VBP with VBN held is to be fitted
-  and given to the oscillator model, and the pump ratio and the VBP replica
-  then set again from the corrected fit.
-- The in-band hop misses 2 us at slow (2.41 us at best over three pump
-  ratios), because the slow bands are wide enough for band 3 to hold N = 13
-  to 20. The frequency plan needs narrower bands at slow.
+- The ring answers VBP unequally either way, and a kick of more than about
+  15 mV upwards stops slowing it. The fast corner's 1 ns step lifts VBP about
+  50 mV, so the model misses the step there (27 % against 20 %, three
+  attempts), in the model no in-band hop settles within 2 us at any corner,
+  and the whole transistor lock from the preset at tt is still 710 ps off
+  after 2.6 us. Each kick on VBP must be made smaller, with a larger Cp or
+  less proportional current into a larger replica resistance, and the model
+  and the whole transistor lock checked again at every corner.
+- The in-band hop also suffers at slow from bands wide enough for band 3 to
+  hold N = 13 to 20, so the frequency plan needs narrower bands at slow.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
-  5.3 GHz/V, against the plan's 1.5:1 and 2 to 3.3 GHz/V.
+  5.3 GHz/V, against the plan's 1.5:1 and 2 to 3.3 GHz/V. Damping spreads
+  1.2 to 1.6 across corners and bands, against the plan's 1.1 to 1.35.
 - The noise budget, the monitor's self-test cases in the model, the model case
   that counts TCLK edges during a search, the logic's flow, the drawn
   oscillator, the crossings and the datasheet are not built yet.
-- The benches' CPU time is over the 180 core-minutes that a two-core machine
-  allows CI, as section 3.7 gives.
+- The benches' CPU time against the 180 core-minutes that a two-core machine
+  allows CI is given in section 3.7.
 
 ## 5. Getting started
 
@@ -349,7 +396,7 @@ The table lists where each part of the design lives.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `pll.spice`, the top level |
-| `benches/` | ngspice decks of the oscillator and of the PFD with its pumps |
+| `benches/` | ngspice decks of the oscillator, the divider and the PFD with its pumps |
 | `rtl/` | the logic, one module a file |
 | `tb/` | the logic bench, its behavioural loop and generated tuning table |
 | `model/` | Verilog-A oscillator, filter, pumps and preset, and the d_cosim wrapper |

@@ -16,15 +16,19 @@ then runs faster than before. The straight-line model gave 1.31 /V there.
 
 Fix to the model: four rings forced 10 and 30 mV either side of VBP's DC
 value give a gain and a quadratic bend of -9 to -112 /V, and the oscillator
-model takes ln f = ln f0 + g k (1 + c k), with the offset k held to 0.1 V.
+model takes ln f = ln f0 + g k (1 + c k) with each band's median bend, the
+offset k held to 0.1 V.
 Against the same transistor steps it gives 5.9 % at tt, 4.7 % at slow and
-25.1 % at fast (model runs by hand on the fits of model bench runs of these
-blocks).
+25.1 % at fast (model runs by hand), and in the clean-clone loop bench 5.8,
+5.4 and 27.0 %.
 
 The model now also shows what the bend does to the loop. A hop or a large
 phase error lifts VBP far enough that the proportional path stops slowing
 the ring, so the in-band hops no longer settle within 3 us at any corner and
-the settling run from the preset needs more than 2.8 us at tt. The design fix
+the settling run from the preset needs more than 2.8 us at tt. The whole
+transistor lock from the preset at tt (make lock) confirms it: it slips
+cycles for 1.1 us and is still 710 ps off after 2.6 us, where the blocks
+before this change had settled to 24.6 ps. The design fix
 is to keep each kick on VBP within about 15 mV, where the ring answers
 evenly, by a larger Cp or a smaller proportional current with a larger
 replica resistance, and then to check the model again against the step and
