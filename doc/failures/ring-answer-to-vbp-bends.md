@@ -28,8 +28,13 @@ the ring, so the in-band hops no longer settle within 3 us at any corner and
 the settling run from the preset needs more than 2.8 us at tt. The whole
 transistor lock from the preset at tt (make lock) confirms it: it slips
 cycles for 1.1 us and is still 710 ps off after 2.6 us, where the blocks
-before this change had settled to 24.6 ps. The design fix
-is to keep each kick on VBP within about 15 mV, where the ring answers
-evenly, by a larger Cp or a smaller proportional current with a larger
-replica resistance, and then to check the model again against the step and
-the whole transistor lock.
+before this change had settled to 24.6 ps.
+
+A larger Cp alone does not cure it: with Cp three and six times as large in
+the model at tt and fast, the in-band hops still had not settled by 3 us,
+and at six times peaking rose to 2.6 dB. A long pump pulse in a hop lifts VBP
+by the pump current times R, about 0.3 V at fast, whatever Cp is. The fix is
+to bound VBP's rise itself, for example with a clamp that holds it within
+about 15 mV above its DC value, so that a large error slews on the integral
+path instead of turning the proportional one round, and then to check the
+model again against the step and the whole transistor lock.
