@@ -372,13 +372,6 @@ def step_disagreement(transistor, fitted):
     return float(np.max(np.abs(transistor[:count] - fitted[:count])) / STEP * 100)
 
 
-def control_for(found, band):
-    """VCTRL at which the fitted band runs at the target."""
-    from pitvane import model_fit
-
-    return model_fit.lock_point(found, band, TARGET_HZ)
-
-
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
@@ -402,7 +395,7 @@ def main():
     notes.append(f"settling run done at {(time.monotonic() - began) / 60:.1f} minutes")
 
     # Transistor run, started in lock, and the model's run of the same step
-    guess = control_for(found, band)
+    guess = model_fit.lock_point(found, band, TARGET_HZ)
     slope = model_fit.gain(found, band, guess) / TARGET_HZ
     control, fb, delay, error, runs = trim(environ, folder, vdd, band, guess, slope)
     data, first = transistor_run(environ, folder, vdd, band, control, fb, delay)

@@ -14,12 +14,12 @@ from pitvane import measure
 
 REF_HZ      = 50e6
 BANDS       = 4
-DEGREE      = 4         # of log frequency against VBP, per band
+DEGREE      = 4         # of log frequency against VCTRL, per band
 TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz, and never finer
 TUNE_CYCLES = 80        # steps a cycle of the guess, which lies below the frequency
 TUNE_LONG   = 300e-9    # longest tuning run, at the slow end of a band
 PROP_STEP   = 10e-3     # VBP either side of its DC value, with VBN held, and three times it
-PROP_POINTS = 3         # across the control window, for the gain to VBP
+PROP_POINTS = 3         # across the lock span, for the answer to VBP
 SUPPLY_STOP = 24e-9
 INJECT      = 200e-9    # test current for the replica and stage resistances
 
@@ -214,9 +214,9 @@ def ring_frequency(t, wave):
 def tune_band(environ, folder, vdd, band, grid):
     """Frequency at each control voltage, from the fast end up.
 
-    Each run lasts sixteen periods of a guess from the point before, at TUNE_CYCLES steps a period, since the
-    slow end of a band runs ten times slower than its fast end. A run that shows no steady ring is
-    repeated once at the longest length.
+    Each run lasts sixteen periods of a guess from the point before, at TUNE_CYCLES steps a period,
+    since the slow end of a band runs ten times slower than its fast end. A run that shows no
+    steady ring is repeated once at the longest length.
     """
     place = Path(folder) / f"tune{band}"
     place.mkdir(exist_ok=True)
@@ -272,7 +272,7 @@ def prop_grid(vdd):
 
 
 def fit_prop(environ, folder, vdd, tuning, dc, bands=range(BANDS)):
-    """Gain of each band given to VBP with VBN held, d ln(f) / dVBP, at PROP_POINTS across the window.
+    """Gain and bend (kick_curve) of each band given to VBP with VBN held, at PROP_POINTS across the lock span.
 
     The rows of bands not given hold nan.
     """
@@ -461,8 +461,8 @@ def fit(environ, folder, only=None, supply=True):
     osc.update(offset_fit(dc, low, high, centre, span))
     found["osc"], found["tuning_fit_error"] = osc, max(errors)
 
-    # gain to VBP alone as a share of the gain to VCTRL; a band not measured takes the share of
-    # the band that the search picks for N = 20
+    # gain to VBP alone as a share of the gain to VCTRL, and its bend; a band not measured takes
+    # those of the band that the search picks for N = only
     measured = range(BANDS) if only is None else [nearest_band(found, only)[0]]
     prop = fit_prop(environ, folder, vdd, tuning, dc, measured)
     found["prop"] = prop
@@ -545,8 +545,8 @@ def log_slope(coefficients, centre, span, x):
 def share_fit(coefficients, centre, span, controls, gains):
     """g0..g2: the gain to VBP alone as a share of the fitted gain to VCTRL, a quadratic in the normalised VCTRL.
 
-    The share of a symmetric-load ring stays nearly constant across a band, while either gain
-    alone bends up steeply at the top of the window.
+    The share of a symmetric-load ring varies less across a band than either gain alone, which
+    bends up steeply at the top of the window.
     """
     shares = np.asarray(gains, float) / log_slope(coefficients, centre, span, controls)
     if not np.all(np.isfinite(shares)) or np.any(shares <= 0) or np.any(shares >= 1.5):
@@ -573,7 +573,7 @@ def vbp_offset(found, control):
     """VBP less VCTRL at DC, as the fitted oscillator reads it."""
     osc = found["osc"]
     u = np.clip((control - osc["vcentre"]) / osc["vspan"], -1, 1)
-    return float(osc.get("o0", 0.0) + u * (osc.get("o1", 0.0) + u * osc.get("o2", 0.0)))
+    return float(osc["o0"] + u * (osc["o1"] + u * osc["o2"]))
 
 
 def mid_frequencies(found, control=None):

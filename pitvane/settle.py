@@ -25,6 +25,9 @@ WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
 START_ERR  = 2e-9
 
 WAVES = ["ref", "fb", "hold", "vctrl", "ph", "tclk_en", "lock"]
+INPUTS = ["resetn", "refl", "fbl", "pclk", "write", "recal", "n4", "n3", "n2", "n1", "n0"]
+OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
+           "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
 
 DETECTOR = """XPFD    ref fb hold up upb dn dnb vdd 0 pfd
 XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
@@ -35,9 +38,6 @@ XWDNB   dnb   0 cparasitic c=3f"""
 
 # gate load of the four pumps on VBN
 IDLE_DETECTOR = "CPUMPS  vbn 0 80f"
-INPUTS = ["resetn", "refl", "fbl", "pclk", "write", "recal", "n4", "n3", "n2", "n1", "n0"]
-OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
-           "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
 
 
 def deck(environ, found, stop, waves, divided, idle=False):
@@ -183,7 +183,11 @@ def figures(data, vdd, fall, stop):
 
 
 def settling_run(environ, folder, found):
-    """The settling run from the preset with a START_ERR phase error; returns its figures."""
+    """The settling run from the preset with about START_ERR of phase error; returns its figures.
+
+    The probe leaves out the PFD and pumps, which moves the start error by up to 0.4 ns; the
+    figures hold the error measured.
+    """
     vdd = found["vdd"]
     # The probe places FB against REF at HOLD's fall, before which the PFD and pumps are off
     probe = run(environ, folder, found, PROBE, "settle_probe", -0.25, idle=True)

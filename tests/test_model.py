@@ -221,7 +221,7 @@ def test_a_fit_with_too_few_points_fails():
 def plan(mids):
     """A fit with bands that run at mids (Hz) at mid-window and fall by e every 0.3 V of VBP."""
     found = {"vdd": 1.2, "mid": 0.525, "tuning": {"vctrl": np.array([0.2, 0.9]), "vbp": np.array([0.2, 0.9])},
-             "osc": {"vcentre": 0.525, "vspan": 0.3}}
+             "osc": {"vcentre": 0.525, "vspan": 0.3, "o0": 0.0, "o1": 0.0, "o2": 0.0}}
     for band, mid in enumerate(mids):
         found["osc"].update({f"c{band}0": math.log(mid), f"c{band}1": -1.0,
                              **{f"c{band}{k}": 0.0 for k in range(2, 6)}})

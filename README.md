@@ -353,11 +353,11 @@ reason, and CI prints it. The ones that bear on the design are these.
   50 mV, so the model misses the step there (27 % against 20 %, three
   attempts), in the model no in-band hop settles within 2 us at any corner,
   and the whole transistor lock from the preset at tt is still 710 ps off
-  after 2.6 us. A larger Cp alone does not help in the model, because a long
-  pulse lifts VBP by the pump current times R (about 0.3 V at fast). VBP's
-  rise must be bounded, for example by a clamp about 15 mV above its DC
-  value, and the model and the whole transistor lock checked again at every
-  corner.
+  after 2.6 us. A larger Cp alone does not help in the model (three and six
+  times, model runs by hand at tt and fast), because a long pulse lifts VBP
+  by the pump current times R (about 0.3 V at fast). VBP's rise must be
+  bounded, for example by a clamp about 15 mV above its DC value, and the
+  model and the whole transistor lock checked again at every corner.
 - The in-band hop also suffers at slow from bands wide enough for band 3 to
   hold N = 13 to 20, so the frequency plan needs narrower bands at slow.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
