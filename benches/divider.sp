@@ -35,7 +35,7 @@ RB1    vdd   b1  1k
 XVCO   vctrl vbp vbn b0 b1 outp outn vdd 0 vco
 XBUF   outp outn clk vdd 0 d2s
 XCP    vbp   vdd cap_cmim w=32.6u l=32.6u
-CPUMPS vbn   0   80f
+CPUMPS vbn   0   25f
 CDIVIN clk   0   20f
 
 * The ring rests at its balanced operating point, so a 20 fC differential

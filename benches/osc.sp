@@ -135,7 +135,7 @@ XPRESET preset vctrl vbp vdd 0 preset
 XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
 .else
 XCPONLY vbp vdd cap_cmim w=32.6u l=32.6u
-CPUMPS  vbn 0 80f
+CPUMPS  vbn 0 25f
 .endif
 
 * The divider and the tile clock gate triple the run time, so they are
@@ -698,11 +698,12 @@ echo "start_ns = $&startworst"
 
 * Band 3 with VCTRL at 0 V, where the clamp holds the ring, and N = 10 (EXT
 * high, P1 high). Every whole FB period after 10 ns must hold exactly ten CLK
-* periods, and TCLK must repeat every CLK edge. Each run takes 50 steps a
-* cycle and about seven FB periods at the frequency expected. The margin case
-* then holds VBN above its clamped value, found by a secant of two ring runs,
-* so that the ring runs at least 10 % faster, and counts again. The secant
-* aims at 12 %, because the frequency bends over as VBN rises.
+* periods, and TCLK must repeat every CLK edge. Each run takes 25 steps a
+* cycle, as the divider bench does, and about seven FB periods at the
+* frequency expected. The margin case then holds VBN above its clamped value,
+* found by a secant of two ring runs, so that the ring runs at least 10 %
+* faster, and counts again. The secant aims at 12 %, because the frequency
+* bends over as VBN rises.
 alterparam fforce=0
 alterparam ikick=100u
 alterparam full=0
@@ -747,7 +748,7 @@ foreach case 0 1
   if $case = 1
     let fclk = 1.12 * fclamp * 1e6
   end
-  let tstep = 0.02 / fclk
+  let tstep = 0.04 / fclk
   let tstop = 10n + 70 / fclk
   tran $&tstep $&tstop
   let level = v(clk) - vdd0 / 2

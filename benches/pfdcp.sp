@@ -92,24 +92,32 @@ XRLOAD6 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 
 .ic v(vctrl)={vstart}
 
+* C1 is open in a DC sweep, which leaves VCTRL with no DC path. RDC gives it
+* one: 1 kohm through the sweeps, then 1e15 ohm (under 1 fA) after the reset
+* of each transient run. The operating point then converges without the
+* transient fallback, which cost each sample about 25 s.
+RDC     vctrl   vdcset  1e15
+VDCSET  vdcset  0       {vstart}
+
 * A 1 Tohm shunt on every node settles the floating switch nodes of the idle
 * pumps in the operating point. It adds under 1 pA to VCTRL.
 .options rshunt=1e12
 
 * ------------------------------------------------------------------------------
-* Pump for the DC mismatch sweep
+* Pump output for the DC mismatch sweep
 * ------------------------------------------------------------------------------
 
-* Its bias generator sees the swept output as VCTRL, so the pump current
-* follows the window as it does on C1. The idle half has both switches open,
-* because a half steered to DUMP for good pulls DUMP to a rail and the sweep
-* then fails to converge.
+* One output with its own reference and bias generator, which sees the
+* swept output as VCTRL, so the pump current follows the window as it does
+* on C1. The idle half has both switches open, because a half steered to
+* DUMP for good pulls DUMP to a rail and the sweep then fails to converge.
 VSWEEP  sweep   0   0.6
 VUPM    upm     0   {vdd}
 VUPBM   upbm    0   0
 VDNM    dnm     0   0
 VDNBM   dnbm    0   0
-XPUMPM  upm upbm dnm dnbm sweep vbnm vdd 0 chargepump
+XREFM   vbnm pdm vcpm vcnm ndm vdd 0 pumpref
+XPUMPM  upm upbm dnm dnbm sweep pdm vcpm vcnm ndm vdd 0 chargepump
 XBIASM  sweep vbpm vbnm vdd 0 biasgen
 
 .control
@@ -119,6 +127,7 @@ set num_threads=1
 * Mismatch over the control window
 * ------------------------------------------------------------------------------
 
+alter RDC = 1k
 let low  = 0.35
 let high = supply - 0.50
 dc VSWEEP $&low $&high 0.01

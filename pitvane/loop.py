@@ -28,8 +28,10 @@ TARGET_HZ  = DIVIDE * REF_HZ
 # steps a cycle would double the transistor run.
 MAX_STEP   = 40e-12
 
-SETTLE     = 40e-9      # bias generator and ring settle with HOLD high
-TRIM_SPAN  = 65e-9      # FB periods counted over this span after SETTLE
+# From its operating point the ring's first whole FB period after 20 ns
+# lies within 10 ppm of the later ones (tt), so one period serves the trim.
+SETTLE     = 20e-9      # ring and divider start with HOLD high
+TRIM_SPAN  = 50e-9      # whole FB periods counted over this span after SETTLE
 TRIM_LIMIT = 5e-4       # FB within 0.05 % of the reference
 TRIM_RUNS  = 6
 LOCKED     = 10         # reference cycles in lock before the step
@@ -93,9 +95,12 @@ def driver(name, source, node, supply):
 
 
 def level_sources(vdd, levels):
-    """Static control inputs, each through a kit inverter pair."""
+    """Static control inputs through 1 kohm, about the output resistance of a kit inverter.
+
+    A kit inverter pair on each of the eight static inputs cost 5 % of every transistor run.
+    """
     lines = [f"V{name} {name}_in 0 {vdd * level:g}" for name, level in levels.items()]
-    lines += [driver(name, f"{name}_in", name, "vdrive") for name in levels]
+    lines += [f"R{name} {name}_in {name} 1k" for name in levels]
     return "\n".join(lines)
 
 

@@ -70,13 +70,25 @@ def cards(found, fnom):
     ])
 
 
-def proportional_gated():
-    """For each pump that drives VBP in circuits/pumps.spice, whether its inputs pass the band gate (DN3 for DN)."""
-    text = (ROOT / "circuits" / "pumps.spice").read_text()
-    found = re.findall(r"(?im)^x\w+\s+(\S+)\s+(?:\S+\s+){3}vbp\s+vbn\s+\S+\s+\S+\s+chargepump\s*$", text)
-    if not found or any(node.lower() not in ("dn", "dn3") for node in found):
-        raise ModelError(f"the pumps on VBP in circuits/pumps.spice take {found or 'no'} inputs")
-    return [node.lower() == "dn3" for node in found]
+def proportional_gated(path=ROOT / "circuits" / "pumps.spice"):
+    """For each pump output on VBP in pumps.spice, whether its inputs pass the band gate (DN3 for DN).
+
+    Every output must take its bias from the block's one pumpref on VBN.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the pump outputs: {error}") from error
+    references = re.findall(r"(?im)^x\S+\s+vbn\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+\s+\S+\s+pumpref\s*$", text)
+    outputs = re.findall(r"(?im)^x\S+\s+(\S+)\s+(?:\S+\s+){3}(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+\s+\S+\s+chargepump\s*$", text)
+    if len(references) != 1:
+        raise ModelError(f"{path} holds {len(references)} pump references on VBN, expected one")
+    bias = references[0].lower().split()
+    found = [first.lower() for first, out, nodes in outputs if out.lower() == "vbp"]
+    if (not found or any(node not in ("dn", "dn3") for node in found)
+            or any(nodes.lower().split() != bias for _, _, nodes in outputs)):
+        raise ModelError(f"the pump outputs on VBP in {path} take {found or 'no'} inputs, or another bias than {bias}")
+    return [node == "dn3" for node in found]
 
 
 def proportional_count(band):

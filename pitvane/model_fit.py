@@ -94,8 +94,10 @@ def dc_deck(environ, vdd, grid):
              ".options rshunt=1e12 reltol=1e-5 vntol=1e-9"]
 
     # source half on, sink half on; each output sits at VCTRL through its own ammeter
-    lines += ["XBU vctrl vbpu vbnu vdd 0 biasgen", "XPU hi lo lo hi outu vbnu vdd 0 chargepump", "VOU outu vctrl 0",
-              "XBD vctrl vbpd vbnd vdd 0 biasgen", "XPD lo hi hi lo outd vbnd vdd 0 chargepump", "VOD outd vctrl 0"]
+    for name, inputs in (("u", "hi lo lo hi"), ("d", "lo hi hi lo")):
+        bias = f"pd{name} vcp{name} vcn{name} nd{name}"
+        lines += [f"XB{name} vctrl vbp{name} vbn{name} vdd 0 biasgen", f"XR{name} vbn{name} {bias} vdd 0 pumpref",
+                  f"XP{name} {inputs} out{name} {bias} vdd 0 chargepump", f"VO{name} out{name} vctrl 0"]
 
     # replica resistance from a test current each way
     # preset switched on, at the swept voltage
@@ -156,27 +158,22 @@ def run_length(guess, long=False):
     return stop, max(TUNE_STEP, min(1 / (TUNE_CYCLES * guess), stop / (16 * TUNE_CYCLES)))
 
 
-def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP):
+def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
+    """One ring and its buffer at VCTRL = control; with vbp given, VBP is forced there and VBN alone
+    follows VCTRL.
+
+    Each offset of VBP in the fit of the answer to VBP takes a deck of its own, because rings that
+    share a deck share its time steps, which costs about a fifth more.
+    """
     lines = [f"* Pitvane model fit, band {band} at VCTRL = {control:g} V", header(environ),
              f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
     lines += ring_lines("r", band, "vctrl")
+    if vbp is not None:
+        lines.append(f"VP vbpr 0 {vbp:.6g}")
 
     # The ring starts from its outputs apart, because it rests at balance otherwise
     lines += [f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}", ".control", "set num_threads=1",
               f"tran 5p {stop:.4g} 0 {step:.4g}", "wrdata tune.txt v(pr)-v(nr)", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def prop_deck(environ, vdd, band, control, vbp, stop, step):
-    """Four rings of one band with VBN set by VCTRL and VBP forced 1 and 3 PROP_STEP below and above vbp, its DC value."""
-    lines = [f"* Pitvane model fit, gain of band {band} to VBP at VCTRL = {control:g} V", header(environ),
-             f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
-    for name, offset in PROP_RINGS.items():
-        lines += ring_lines(name, band, "vctrl")
-        lines += [f"V{name} vbp{name} 0 {vbp + offset:.6g}", f".ic v(p{name})={vdd:g} v(n{name})={vdd - 0.3:g}"]
-    vectors = " ".join(f"v(p{name})-v(n{name})" for name in PROP_RINGS)
-    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4g} 0 {step:.4g}",
-              f"wrdata prop.txt {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -234,21 +231,19 @@ def tune_band(environ, folder, vdd, band, grid):
     return found
 
 
-def prop_band(environ, folder, vdd, band, controls, levels, guesses):
-    """Gain and bend of one band's answer to VBP with VBN held (kick_curve), at each control voltage and
-    DC level of VBP, from the frequency expected there."""
-    place = Path(folder) / f"prop{band}"
+def prop_point(environ, folder, vdd, band, control, vbp, guess):
+    """Gain and bend of one band's answer to VBP with VBN held (kick_curve), at one control voltage
+    and DC level of VBP, from the frequency expected there."""
+    place = Path(folder) / f"prop{band}_{control:g}"
     place.mkdir(exist_ok=True)
-    found = []
-    for control, vbp, guess in zip(controls, levels, guesses):
-        stop, step = run_length(0.8 * guess)
-        simulate(prop_deck(environ, vdd, band, control, vbp, stop, step), place, f"fit_prop_{control:g}", environ)
-        data = measure.read_wrdata(place / "prop.txt", list(PROP_RINGS))
-        hz = {name: ring_frequency(*data[name]) for name in PROP_RINGS}
-        if not all(np.isfinite(value) and value > 0 for value in hz.values()):
-            raise FitError(f"a ring of band {band} stopped with VBP forced at VCTRL = {control:g} V")
-        found.append(kick_curve(list(PROP_RINGS.values()), [math.log(hz[name]) for name in PROP_RINGS]))
-    return found
+    stop, step = run_length(0.8 * guess)
+    hz = {}
+    for name, offset in PROP_RINGS.items():
+        simulate(tuning_deck(environ, vdd, band, control, stop, step, vbp + offset), place, f"fit_prop_{name}", environ)
+        hz[name] = ring_frequency(*measure.read_wrdata(place / "tune.txt", ["ring"])["ring"])
+    if not all(np.isfinite(value) and value > 0 for value in hz.values()):
+        raise FitError(f"a ring of band {band} stopped with VBP forced at VCTRL = {control:g} V")
+    return kick_curve(list(PROP_RINGS.values()), [math.log(hz[name]) for name in PROP_RINGS])
 
 
 def fit_tuning(environ, folder, vdd):
@@ -280,10 +275,12 @@ def fit_prop(environ, folder, vdd, tuning, dc, bands=range(BANDS)):
     levels = np.interp(grid, dc["vctrl"], dc["vbp"])
     logs = np.log(np.where(np.isfinite(tuning["hz"]), tuning["hz"], 1e6))
     guesses = [np.exp(np.interp(grid, tuning["vctrl"], row)) for row in logs]
+    # two processes at most, one point of one band each
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {band: pool.submit(prop_band, environ, folder, vdd, band, grid, levels, guesses[band])
+        runs = {band: [pool.submit(prop_point, environ, folder, vdd, band, *point)
+                       for point in zip(grid, levels, guesses[band])]
                 for band in (0, 3, 1, 2) if band in bands}
-        results = {band: run.result() for band, run in runs.items()}
+        results = {band: [run.result() for run in points] for band, points in runs.items()}
     empty = [(np.nan, np.nan)] * grid.size
     return {"vctrl": grid, "gain": np.array([[g for g, _ in results.get(band, empty)] for band in range(BANDS)]),
             "bend": np.array([[b for _, b in results.get(band, empty)] for band in range(BANDS)])}
@@ -434,9 +431,9 @@ def fit(environ, folder, only=None, supply=True):
     """Every parameter of the model at the corner of environ, from short runs of the block netlists.
 
     Returns a dict that holds the tuning table, the pump, replica and stage curves, the fitted
-    coefficients of the three Verilog-A models, the supply sensitivity and the ring's loads. With
-    only = N, the gain to VBP is measured in the band that the search picks for N alone, and with
-    supply false the supply sensitivity is not measured and reads 0.
+    coefficients of the three Verilog-A models, the supply sensitivity and the ring's loads. The gain
+    to VBP is measured in the bands that the search can pick for some N from 10 to 20, or for N = only
+    alone. With supply false the supply sensitivity is not measured and reads 0.
     """
     vdd = float(environ["SIGNOFF_VDD"])
     low, high = window(vdd)
@@ -461,13 +458,14 @@ def fit(environ, folder, only=None, supply=True):
     osc.update(offset_fit(dc, low, high, centre, span))
     found["osc"], found["tuning_fit_error"] = osc, max(errors)
 
-    # gain to VBP alone as a share of the gain to VCTRL, and its bend; a band not measured takes
-    # those of the band that the search picks for N = only
-    measured = range(BANDS) if only is None else [nearest_band(found, only)[0]]
+    # gain to VBP alone as a share of the gain to VCTRL, and its bend, in the bands that the search
+    # can pick; a band never picked takes those of the nearest band measured
+    divides = range(10, 21) if only is None else [only]
+    measured = sorted({int(band) for n in divides for band in nearest_band(found, n)})
     prop = fit_prop(environ, folder, vdd, tuning, dc, measured)
     found["prop"] = prop
     for band in range(BANDS):
-        source = band if band in measured else measured[0]
+        source = min(measured, key=lambda picked: (abs(picked - band), picked))
         coefficients = [osc[f"c{source}{k}"] for k in range(DEGREE + 1)]
         share = share_fit(coefficients, centre, span, prop["vctrl"], prop["gain"][source])
         osc.update({f"g{band}{k}": float(value) for k, value in enumerate(share)})

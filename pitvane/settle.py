@@ -36,8 +36,8 @@ XWUPB   upb   0 cparasitic c=3f
 XWDN    dn    0 cparasitic c=3f
 XWDNB   dnb   0 cparasitic c=3f"""
 
-# gate load of the four pumps on VBN
-IDLE_DETECTOR = "CPUMPS  vbn 0 80f"
+# gate load of the pump reference on VBN
+IDLE_DETECTOR = "CPUMPS  vbn 0 25f"
 
 
 def deck(environ, found, stop, waves, divided, idle=False):

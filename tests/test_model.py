@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -292,6 +293,30 @@ def test_vbp_takes_a_third_pump_in_bands_zero_and_one():
     lines = model.proportional_pumps("up dn").splitlines()
     assert sum(line.endswith("vdd ppump") for line in lines) == 2
     assert sum(line.endswith("b1 ppumplow") for line in lines) == 1
+
+
+def test_gated_output_is_found_in_any_order():
+    assert model.proportional_gated(CASES / "pumps_gated_first.spice") == [True, False]
+
+
+@pytest.mark.parametrize("name", ["pumps_full_copies.spice", "pumps_crossed_bias.spice", "pumps_sourcing_up.spice",
+                                  "no_such_pumps.spice"])
+def test_pumps_without_one_shared_reference_or_with_wrong_inputs_fail(name):
+    with pytest.raises(model.ModelError):
+        model.proportional_gated(CASES / name)
+
+
+def test_fit_pumps_take_the_ports_of_their_cells():
+    ports = {}
+    for cell in ("pumpref", "chargepump", "biasgen"):
+        text = (model.ROOT / "circuits" / f"{cell}.spice").read_text()
+        ports[cell] = len(re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text).group(1).split())
+    deck = model_fit.dc_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, 1.2, np.array([0.2, 0.21]))
+    lines = [line.split() for line in deck.splitlines() if line.split() and line.split()[-1] in ports]
+    assert sum(line[-1] == "chargepump" for line in lines) == 2
+    assert all(len(line) == ports[line[-1]] + 2 for line in lines)
+    outputs = {line[5] for line in lines if line[-1] == "chargepump"}
+    assert outputs == {"outu", "outd"} and all(f"VO{name[-1]} {name} vctrl 0" in deck for name in outputs)
 
 
 @pytest.mark.parametrize("guess, stop, step", [(1e9, 18e-9, 20e-12), (1e8, 162e-9, 125e-12), (1e6, 300e-9, 234.375e-12)])
