@@ -366,8 +366,9 @@ HOP_SWITCH  = 6.5e-6    # the row's 6 us and some cycles, so a miss still reads 
 HOP_BAND    = 3e-6
 SEARCH_WAIT = 32e-6     # four 256-cycle counts, then the lock
 # FB's edges bound the step themselves, and the detector's events are
-# breakpoints, so the step is left to the integrators' own error control
-LOGIC_STEP  = 100e-12
+# breakpoints, so the step is left to the integrators' own error control.
+# At 250 ps against 100 ps the hop and start figures at tt moved by under 2 %.
+LOGIC_STEP  = 250e-12
 
 LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
                  "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]

@@ -16,7 +16,9 @@ REF_HZ      = 50e6
 BANDS       = 4
 DEGREE      = 4         # of log frequency against VCTRL, per band
 TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz, and never finer
-TUNE_CYCLES = 80        # steps a cycle of the guess, which lies below the frequency
+# 60 steps a cycle of the guess move the band frequencies by under 0.1 %
+# from 80, and the bandwidth and peaking at tt by under 0.2 %.
+TUNE_CYCLES = 60        # steps a cycle of the guess, which lies below the frequency
 TUNE_LONG   = 300e-9    # longest tuning run, at the slow end of a band
 PROP_STEP   = 10e-3     # VBP either side of its DC value, with VBN held, and three times it
 PROP_POINTS = 3         # across the lock span, for the answer to VBP

@@ -17,7 +17,12 @@ PROBE      = 0.75e-6    # past the sequencer's preset and release at about 0.65 
 SETTLE     = 2.6e-6     # after HOLD falls, as in the whole transistor lock
 MEASURED   = 20         # reference cycles measured at the end
 MAX_STEP   = 200e-12    # the fitted FB bounds its own step near each edge
+
 WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
+
+# Plain trapezoidal steps stalled (time step too small) 0.15 us after HOLD fell
+# at one start phase at tt. A little damping (xmu 0.45 against 0.5) ran past it
+# with a fifth fewer iterations.
 
 # HOLD falls just after a REF edge, so FB leads the next REF edge by this
 # much. No FB edge then comes between HOLD's fall and that REF edge, and the
@@ -36,16 +41,20 @@ XWUPB   upb   0 cparasitic c=3f
 XWDN    dn    0 cparasitic c=3f
 XWDNB   dnb   0 cparasitic c=3f"""
 
-# gate load of the pump reference on VBN
-IDLE_DETECTOR = "CPUMPS  vbn 0 25f"
+# The pumps' own nodes start from 0 V and pull VBP about 40 mV for the first
+# 20 ns, so the probe keeps the pumps with their inputs at the detector's
+# reset levels, and the full run starts the detector's outputs there.
+RESET_OUTPUTS = ".ic v(up)=0 v(dn)=0 v(upb)={vdd:g} v(dnb)={vdd:g}"
+IDLE_DETECTOR = "XPUMPS  0 vdd 0 vdd vctrl vbp vbn b1 vdd 0 pumps"
 
 
 def deck(environ, found, stop, waves, divided, idle=False):
     """Transistor PFD, pumps, filter, preset and bias generator around the fitted oscillator and
     divider, with the logic through d_cosim; divided is the divided phase at time 0, in cycles.
 
-    With idle set, the PFD and pumps, which HOLD keeps off until it falls, are left out and their
-    gate load stands on VBN. Such a run holds the loop open and serves only before HOLD falls.
+    With idle set, the PFD, which HOLD keeps in reset until it falls, is left out and the pumps'
+    inputs rest at its reset levels. Such a run holds the loop open and serves only before HOLD
+    falls.
     """
     vdd = found["vdd"]
     rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)
@@ -104,10 +113,12 @@ XWFB   fb    0 cparasitic c=4f
 
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}
 {loop.filter_start(middle, prefix="")}
+{"" if idle else RESET_OUTPUTS.format(vdd=vdd)}
 
 .control
 {control}
 set num_threads=1
+option xmu=0.45
 tran 5p {stop:.9g} 0 {MAX_STEP:g} uic
 wrdata {waves} v(ref) v(fb) v(hold) v(vctrl) v(xosc.ph) v(tclk_en) v(lock)
 .endc
@@ -185,11 +196,10 @@ def figures(data, vdd, fall, stop):
 def settling_run(environ, folder, found):
     """The settling run from the preset with about START_ERR of phase error; returns its figures.
 
-    The probe leaves out the PFD and pumps, which moves the start error by up to 0.4 ns; the
-    figures hold the error measured.
+    The probe leaves out the PFD; the figures hold the start error measured.
     """
     vdd = found["vdd"]
-    # The probe places FB against REF at HOLD's fall, before which the PFD and pumps are off
+    # The probe places FB against REF at HOLD's fall, before which the PFD is in reset
     probe = run(environ, folder, found, PROBE, "settle_probe", -0.25, idle=True)
     fall, first = release(probe, vdd)
     divided = shifted(-0.25, probe, vdd, fall, first)

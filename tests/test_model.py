@@ -319,7 +319,7 @@ def test_fit_pumps_take_the_ports_of_their_cells():
     assert outputs == {"outu", "outd"} and all(f"VO{name[-1]} {name} vctrl 0" in deck for name in outputs)
 
 
-@pytest.mark.parametrize("guess, stop, step", [(1e9, 18e-9, 20e-12), (1e8, 162e-9, 125e-12), (1e6, 300e-9, 234.375e-12)])
+@pytest.mark.parametrize("guess, stop, step", [(1e9, 18e-9, 20e-12), (1e8, 162e-9, 1e-8 / 60), (1e6, 300e-9, 312.5e-12)])
 def test_ring_runs_hold_sixteen_periods_of_the_guess(guess, stop, step):
     assert model_fit.run_length(guess) == pytest.approx((stop, step), rel=1e-9)
 

@@ -47,8 +47,9 @@ logic around it.
 ```
 
 Frequency rises as VCTRL falls, so the PFD's UP output drives the sinking side
-of every pump. The integrating pump charges C1 on VCTRL. The proportional pumps
-inject into the VBP replica, whose 1/gm is the filter resistor. The ring
+of every pump. One pump reference biases four pump outputs. The integrating
+output charges C1 on VCTRL, and the proportional outputs inject into the VBP
+replica, whose 1/gm is the filter resistor. The ring
 answers VBP alone with only 0.25 to 0.45 of its gain to VCTRL, so two
 proportional pumps run in every band and a third in bands 0 and 1, whose larger
 load would otherwise leave their damping near 0.7 at the fast corner. The clamp
@@ -112,7 +113,7 @@ by hand during the design say so. The full list of rows not yet met or not yet b
 ### 3.1 Oscillator and divider
 
 The oscillator bench holds the ring with its bias generator, the buffer, the
-filter, the four pumps and the preset, with VDD - VCTRL held as C1 holds it.
+filter, the pumps and the preset, with VDD - VCTRL held as C1 holds it.
 The control window is 0.35 V to VDD - 0.50 V, with mid-window at
 (VDD - 0.15 V)/2.
 
@@ -156,9 +157,9 @@ change lands and the next, then counts CLK in two whole FB periods.
 
 ### 3.2 PFD and pumps
 
-The pfdcp bench holds the PFD, the four pumps, the filter, the preset off and
-the bias generator's input, with no ring, and runs once for each of 10
-mismatch samples at each corner. Static phase error is the worst of five
+The pfdcp bench holds the PFD, the pumps block (one reference and four
+outputs), the filter, the preset off and the bias generator's input, with no
+ring, and runs once for each of 10 mismatch samples at each corner. Static phase error is the worst of five
 points across the lock span (0.40 V to VDD - 0.55 V).
 
 | Figure (pfdcp bench, schematic) | tt | slow | fast | Limit |
@@ -222,13 +223,15 @@ The loop bench runs the specification's two-run form at each corner, after
 the model's fit (its gain to VBP measured only in the band at N = 20, and no
 supply run). The settling run holds the transistor PFD, pumps, filter, preset
 and bias generator around the fitted oscillator and divider, with the logic
-through d_cosim and its band table loaded. A first run without the PFD and
-pumps, which HOLD keeps off until it falls, places FB about 2 ns ahead of REF
-at the first reference edge after HOLD falls. The transistor run holds the
-whole transistor loop at N = 20. With HOLD high, VCTRL is trimmed by short
-runs, a Newton step from the fit's gain and then secants, until FB lies within
-0.05 % of the reference. Each run starts from an operating point with the
-ring's outputs held apart, and settles in 40 ns. REF then starts on a
+through d_cosim and its band table loaded. A first run without the PFD,
+which HOLD keeps in reset until it falls, and with the pumps' inputs at its
+reset levels, places FB 2 ns ahead of REF at the first reference edge after
+HOLD falls. The transistor run holds the whole transistor loop at N = 20,
+with its static inputs set through 1 kohm. With HOLD high, VCTRL is trimmed by
+short runs, a Newton step from the fit's gain and then secants, until FB lies
+within 0.05 % of the reference. Each run starts from an operating point with
+the ring's outputs held apart, and counts the first whole FB period after
+20 ns. REF then starts on a
 measured FB edge and HOLD falls 5 ns before it. Ten reference cycles in lock
 are measured, then REF steps 1 ns late and the loop runs 26 cycles more. The
 model takes the same step from lock.
