@@ -20,10 +20,6 @@ MAX_STEP   = 200e-12    # the fitted FB bounds its own step near each edge
 
 WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
 
-# Plain trapezoidal steps stalled (time step too small) 0.15 us after HOLD fell
-# at one start phase at tt. A little damping (xmu 0.45 against 0.5) ran past it
-# with a fifth fewer iterations.
-
 # HOLD falls just after a REF edge, so FB leads the next REF edge by this
 # much. No FB edge then comes between HOLD's fall and that REF edge, and the
 # detector sees a clean START_ERR of phase error.
@@ -118,6 +114,9 @@ XWFB   fb    0 cparasitic c=4f
 .control
 {control}
 set num_threads=1
+* Plain trapezoidal steps stalled (time step too small) 0.15 us after HOLD
+* fell at one start phase at tt. A little damping ran past it, with a fifth
+* fewer iterations.
 option xmu=0.45
 tran 5p {stop:.9g} 0 {MAX_STEP:g} uic
 wrdata {waves} v(ref) v(fb) v(hold) v(vctrl) v(xosc.ph) v(tclk_en) v(lock)
