@@ -183,8 +183,9 @@ and 1. Leakage on VCTRL with the pumps idle and the preset off was 2.3 to
 
 The model bench fits every parameter at its corner from short runs of the
 block netlists: tuning of each band against VCTRL, the ring's answer to VBP
-alone with VBN held (four rings forced 10 and 30 mV either side of VBP's DC
-value at three points of the lock span), pump currents, the replica
+alone with VBN held (a ring forced 10 and 30 mV either side of VBP's DC
+value at three points of the lock span, in each band that the search can
+pick), pump currents, the replica
 resistance, VBP's offset from VCTRL, the ring's gate loads, C1 and Cp, the
 preset, the PFD's reset pulse and supply sensitivity. It then runs a linear
 .ac loop of the same Verilog-A and transient loops with the logic through
@@ -220,8 +221,8 @@ monitor's cases are not built yet.
 ### 3.4 Closed loop
 
 The loop bench runs the specification's two-run form at each corner, after
-the model's fit (its gain to VBP measured only in the band at N = 20, and no
-supply run). The settling run holds the transistor PFD, pumps, filter, preset
+the model's fit (its gain to VBP measured only in the bands that the search
+can pick at N = 20, and no supply run). The settling run holds the transistor PFD, pumps, filter, preset
 and bias generator around the fitted oscillator and divider, with the logic
 through d_cosim and its band table loaded. A first run without the PFD,
 which HOLD keeps in reset until it falls, and with the pumps' inputs at its
@@ -271,28 +272,28 @@ was fitted the differences were 37 to 40 %, and with a straight-line answer
 The whole transistor lock from the preset, `make lock CORNER=C`, presets
 VCTRL to mid-window, picks the band whose mid-window frequency lies nearest
 1.0 GHz, releases HOLD after an FB edge with REF 2 ns ahead and runs 2.6 us to
-settle before 20 measured cycles. The table gives it on the earlier blocks
-(C1 80 pF, one proportional pump, a VBP replica of a sixteenth of a stage),
-run once at each corner outside CI, and at tt on these blocks.
+settle before 20 measured cycles. It was run once at each corner outside CI
+on these blocks, three at a time beside other runs.
 
-| Figure (whole transistor lock, schematic) | tt | slow | fast | tt, these blocks | Limit |
-|---|---|---|---|---|---|
-| Phase error, last 20 reference cycles (ps) | 24.6 | 14.8 | 26.5 | 710 | 100 |
-| Output cycles per reference cycle | 20.000 | 20.000 | 20.000 | 20.020 | 19.99 to 20.01 |
-| Power at 1.0 GHz (mW) | 3.92 | 3.66 | 7.96 | 4.09 | 14 at tt |
-| Run time on a loaded machine (minutes) | 65.0 | 53.9 | 73.4 | 68.3 | |
+| Figure (whole transistor lock, schematic) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Phase error, last 20 reference cycles (ps) | 557 | 201 | 22.3 | 100 |
+| Output cycles per reference cycle | 20.017 | 20.006 | 20.000 | 19.99 to 20.01 |
+| Power at 1.0 GHz (mW) | 3.98 | 3.72 | 8.09 | 14 at tt |
+| Run time on a loaded machine (minutes) | 58.9 | 45.7 | 66.8 | |
 
 ![Lock transient at the typical corner](doc/lock_tt.png)
 
 The plot was made by `make doc/lock_tt.png` from the whole transistor lock at
-tt on these blocks. Their lock from the preset slips cycles for the first
-1.1 us and then pulls in with a time constant of about 0.6 us, so it is still
-710 ps off after 2.6 us, where the earlier blocks had settled to 24.6 ps. A
-lift of VBP by the proportional pumps beyond its even range no longer slows
-the ring, and the larger C1 puts the loop zero lower, so the slow tail that
-the model's settling run shows is the transistors' own. The lock rows are
-read from the transistor run started in lock, which the slow pull-in does not
-touch, and the fix is the bound on VBP of section 4.
+tt on these blocks. The loop slips cycles for the first microsecond, while
+VCTRL overshoots the lock point by about 20 mV, and then pulls in with the
+loop zero's time constant, so at tt and slow it has not settled after 2.6 us.
+The earlier blocks (C1 80 pF, one proportional pump, a VBP replica of a
+sixteenth of a stage) had settled to 24.6, 14.8 and 26.5 ps in the same run.
+A lift of VBP by the proportional pumps past its even range no longer slows
+the ring, and the larger C1 puts the zero lower. The lock rows are read from
+the transistor run started in lock, which the slow pull-in does not touch,
+and the fix is the bound on VBP of section 4.
 
 ### 3.5 Logic
 
@@ -355,8 +356,8 @@ reason, and CI prints it. The ones that bear on the design are these.
   15 mV upwards stops slowing it. The fast corner's 1 ns step lifts VBP about
   50 mV, so the model misses the step there (27 % against 20 %, three
   attempts), in the model no in-band hop settles within 2 us at any corner,
-  and the whole transistor lock from the preset at tt is still 710 ps off
-  after 2.6 us. A larger Cp alone does not help in the model (three and six
+  and the whole transistor lock from the preset is still 557 ps off at tt and
+  201 ps off at slow after 2.6 us. A larger Cp alone does not help in the model (three and six
   times, model runs by hand at tt and fast), because a long pulse lifts VBP
   by the pump current times R (about 0.3 V at fast). VBP's rise must be
   bounded, for example by a clamp about 15 mV above its DC value, and the
