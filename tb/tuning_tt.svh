@@ -16,7 +16,7 @@ localparam real   TUNING_C1_PF      = 128.2700;
 localparam real   TUNING_CP_PF      = 1.5994;
 localparam [21:0] TUNING_BAND_TABLE = 22'h3eaa95;
 
-// mid-window frequencies (MHz): 415.3, 515.4, 744.8, 1098.1
+// mid-window frequencies (MHz): 415.1, 515.1, 744.5, 1098.1
 // points without a frequency in the fit, filled from their neighbours: 0
 
 real tuning_vctrl [0:TUNING_POINTS-1];
@@ -32,35 +32,35 @@ initial begin
     tuning_vctrl[6] = 0.67860;
     tuning_vctrl[7] = 0.75000;
     tuning_mhz[0] = 992.277;
-    tuning_mhz[1] = 972.476;
-    tuning_mhz[2] = 757.776;
-    tuning_mhz[3] = 561.347;
-    tuning_mhz[4] = 389.583;
-    tuning_mhz[5] = 245.803;
-    tuning_mhz[6] = 133.653;
-    tuning_mhz[7] = 56.953;
+    tuning_mhz[1] = 971.333;
+    tuning_mhz[2] = 757.200;
+    tuning_mhz[3] = 560.971;
+    tuning_mhz[4] = 389.358;
+    tuning_mhz[5] = 245.677;
+    tuning_mhz[6] = 133.604;
+    tuning_mhz[7] = 56.941;
     tuning_mhz[8] = 1223.708;
-    tuning_mhz[9] = 1199.738;
-    tuning_mhz[10] = 936.678;
-    tuning_mhz[11] = 695.370;
-    tuning_mhz[12] = 483.635;
-    tuning_mhz[13] = 305.873;
-    tuning_mhz[14] = 166.745;
-    tuning_mhz[15] = 71.238;
+    tuning_mhz[9] = 1199.075;
+    tuning_mhz[10] = 936.279;
+    tuning_mhz[11] = 694.920;
+    tuning_mhz[12] = 483.374;
+    tuning_mhz[13] = 305.721;
+    tuning_mhz[14] = 166.684;
+    tuning_mhz[15] = 71.224;
     tuning_mhz[16] = 1711.770;
     tuning_mhz[17] = 1680.238;
     tuning_mhz[18] = 1327.207;
-    tuning_mhz[19] = 996.361;
-    tuning_mhz[20] = 700.483;
-    tuning_mhz[21] = 447.493;
-    tuning_mhz[22] = 246.355;
-    tuning_mhz[23] = 106.208;
+    tuning_mhz[19] = 996.253;
+    tuning_mhz[20] = 700.145;
+    tuning_mhz[21] = 447.324;
+    tuning_mhz[22] = 246.280;
+    tuning_mhz[23] = 106.191;
     tuning_mhz[24] = 2371.094;
     tuning_mhz[25] = 2332.221;
     tuning_mhz[26] = 1882.601;
     tuning_mhz[27] = 1443.821;
     tuning_mhz[28] = 1037.101;
-    tuning_mhz[29] = 677.326;
-    tuning_mhz[30] = 381.241;
-    tuning_mhz[31] = 167.977;
+    tuning_mhz[29] = 677.116;
+    tuning_mhz[30] = 381.166;
+    tuning_mhz[31] = 167.960;
 end

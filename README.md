@@ -103,11 +103,11 @@ slow corner.
 
 Every figure below is from the schematic (transistor netlists with the kit's
 junction areas and estimated wire loads, since no block is drawn yet) or from
-the model, as each table says. The oscillator, PFD-and-pump, model, logic and
-loop figures were printed by `signoff run signoff/pitvane.toml` in `.ci/run`
-on a clean clone of these blocks. The whole transistor lock comes from
-`make lock CORNER=C`, on the blocks that its table names. Figures from runs
-by hand during the design say so. The full list of rows not yet met or not yet built is
+the model, as each table says. The oscillator, PFD-and-pump, divider, model,
+logic and loop figures were printed by `signoff run signoff/pitvane.toml` in
+`.ci/run` on a clean clone of these blocks. The whole transistor lock comes
+from `make lock CORNER=C` on these blocks. Figures from runs by hand during
+the design say so. The full list of rows not yet met or not yet built is
 `signoff/pending`, which CI prints.
 
 ### 3.1 Oscillator and divider
@@ -123,9 +123,9 @@ The control window is 0.35 V to VDD - 0.50 V, with mid-window at
 | Highest frequency, fastest band (MHz) | 2147 | 1436 | 3347 | 1000 or more |
 | Least overlap of adjacent bands (%) | 403 | 212 | 491 | 10 or more |
 | Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%) | 0.077 | 0.070 | 0.046 | 0.15 |
-| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 85 | 140 | 55 | 1000 |
+| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 95 | 140 | 60 | 1000 |
 | Divider at the ring's clamped top, N = 10, gate on CLK | counts | counts | counts | counts |
-| Clamped top and the rate counted with margin (MHz) | 2403, 2685 | 1695, 1904 | 3482, 3881 | 10 % margin |
+| Clamped top and the rate counted with margin (MHz) | 2395, 2664 | 1689, 1890 | 3473, 3850 | 10 % margin |
 | Least distance of a lock point inside the window (mV) | 133 | 96.1 | 147 | 50 (project row) |
 | Same, band picked at the other temperature end (mV) | 80.6 | 51.7 | 74.7 | 50 (project row) |
 | Mid-window frequency, bands 0 to 3 (MHz) | 414, 512, 739, 1087 | 294, 367, 536, 807 | 701, 858, 1201, 1690 | |
@@ -151,8 +151,8 @@ change lands and the next, then counts CLK in two whole FB periods.
 
 | Figure (divider bench, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Clamped top of the ring (MHz) | 2408 | 1692 | 3486 | |
-| Input rate, margin over the top (MHz, %) | 2697, 12.0 | 1895, 12.0 | 3904, 12.0 | 10 % |
+| Clamped top of the ring (MHz) | 2409 | 1692 | 3485 | |
+| Input rate, margin over the top (MHz, %) | 2698, 12.0 | 1895, 12.0 | 3903, 12.0 | 10 % |
 | Every N from 10 to 20 counts right | yes | yes | yes | yes (project row) |
 
 ### 3.2 PFD and pumps
@@ -164,14 +164,16 @@ points across the lock span (0.40 V to VDD - 0.55 V).
 
 | Figure (pfdcp bench, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, nominal (ps) | 15.8 | 8.4 | 19.7 | |
-| Static phase error, worst of 10 samples (ps) | 29.4 | 38.2 | 28.9 | 60 |
+| Static phase error, nominal (ps) | 15.6 | 7.8 | 20.0 | |
+| Static phase error, worst of 10 samples (ps) | 29.9 | 38.9 | 29.7 | 60 |
 | Pump mismatch over the window, nominal (%) | 1.95 | 2.52 | 1.66 | 2 (stretch) |
-| Pump mismatch, worst of 10 samples (%) | 6.2 | 5.7 | 6.9 | 2 (stretch) |
+| Pump mismatch, worst of 10 samples (%) | 6.1 | 5.8 | 6.7 | 2 (stretch) |
 
-signoff notes that an operating point of the pfdcp bench converged only by
-ngspice's transient fallback, so a node may float there. The bench was not
-changed for it in this landing.
+VCTRL has no DC path of its own in the mismatch sweeps, where C1 is open, so
+the bench ties it through 1 kohm for the sweeps only. Their operating point
+then converges without ngspice's transient fallback, which signoff had noted.
+The pumps block draws 297 uA at VCTRL = 0.45 V at tt with UP and DN off (a DC
+run by hand), where four pumps with a reference each drew 479 uA.
 
 The pump ratio x = I_CP/I_D is 0.033 (XMI 4.4 um), which gives 18 uA a pump
 at mid-window at tt and 36 uA at fast. Two proportional pumps drive VBP in
@@ -195,13 +197,13 @@ pick at that N.
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Fitted x and y | 0.033, 18.7 | 0.034, 18.7 | 0.033, 18.7 | |
-| Bandwidth, N = 10 and 20 (MHz) | 4.37, 3.46 | 3.39, 3.78 | 3.77, 4.35 | 5 |
+| Bandwidth, N = 10 and 20 (MHz) | 4.37, 3.46 | 3.39, 3.78 | 3.76, 4.35 | 5 |
 | Peaking, N = 10 and 20 (dB) | 0.60, 0.80 | 0.69, 0.58 | 0.96, 0.91 | 1.5 |
 | Crossover, N = 10 and 20 (MHz) | 3.18, 2.55 | 2.37, 2.72 | 2.82, 3.34 | plan 3.0 ± 10 % |
 | Damping, N = 10 and 20 | 1.62, 1.38 | 1.56, 1.64 | 1.24, 1.24 | plan 1.1 to 1.35 |
 | Widest in-band hop, both ways, to 500 ppm on TCLK (us) | 3, unsettled | 3, unsettled | 3, unsettled | 2 |
-| N = 10 to 20 and back with a band change, on TCLK (us) | 4.19 | 4.65 | 3.57 | 6 |
-| Hop overshoot (%) | 39.4 | 24.5 | 28.4 | 2 (stretch) |
+| N = 10 to 20 and back with a band change, on TCLK (us) | 4.67 | 4.61 | 3.49 | 6 |
+| Hop overshoot (%) | 39.5 | 24.5 | 28.4 | 2 (stretch) |
 | Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 15.5 | 15.4 | 4.0 | 50 |
 | Cold start with the band search (us) | 29.5 | 29.5 | 29.5 | stretch, no limit |
 
@@ -222,8 +224,9 @@ monitor's cases are not built yet.
 
 The loop bench runs the specification's two-run form at each corner, after
 the model's fit (its gain to VBP measured only in the bands that the search
-can pick at N = 20, and no supply run). The settling run holds the transistor PFD, pumps, filter, preset
-and bias generator around the fitted oscillator and divider, with the logic
+can pick at N = 20, and no supply run). The settling run holds the
+transistor PFD, pumps, filter, preset and bias generator around the fitted
+oscillator and divider, with the logic
 through d_cosim and its band table loaded. A first run without the PFD,
 which HOLD keeps in reset until it falls, and with the pumps' inputs at its
 reset levels, places FB 2 ns ahead of REF at the first reference edge after
@@ -232,36 +235,36 @@ with its static inputs set through 1 kohm. With HOLD high, VCTRL is trimmed by
 short runs, a Newton step from the fit's gain and then secants, until FB lies
 within 0.05 % of the reference. Each run starts from an operating point with
 the ring's outputs held apart, and counts the first whole FB period after
-20 ns. REF then starts on a
-measured FB edge and HOLD falls 5 ns before it. Ten reference cycles in lock
-are measured, then REF steps 1 ns late and the loop runs 26 cycles more. The
-model takes the same step from lock.
+20 ns. REF then starts on a measured FB edge and HOLD falls 5 ns before it.
+Ten reference cycles in lock are measured, then REF steps 1 ns late and the
+loop runs 26 cycles more. The model takes the same step from lock.
 
 | Figure | Run | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Start phase error, FB ahead of REF (ns) | settling | 2.23 | 2.41 | 2.17 | |
-| Phase error, last 20 reference cycles, 2.6 us run (ps) | settling | 327 | 1026 | 5.6 | |
-| Output cycles per reference cycle, 2.6 us run | settling | 20.011 | 20.021 | 20.000 | |
-| Trim's last error (ppm) | transistor | -76 | -202 | 119 | 500 |
-| Phase error, ten cycles in lock (ps) | transistor | 22.7 | 38.1 | 35.5 | 100 |
-| Output cycles per reference cycle, ten cycles | transistor | 20.001 | 20.004 | 20.002 | 19.99 to 20.01 |
+| Start phase error, FB ahead of REF (ns) | settling | 2.00 | 2.00 | 2.01 | |
+| Phase error, last 20 reference cycles, 2.6 us run (ps) | settling | 82.8 | 1021 | 5.7 | |
+| Output cycles per reference cycle, 2.6 us run | settling | 20.003 | 20.021 | 20.000 | |
+| Trim's last error (ppm) | transistor | -49 | -73 | -116 | 500 |
+| Phase error, ten cycles in lock (ps) | transistor | 33.6 | 28.2 | 21.2 | 100 |
+| Output cycles per reference cycle, ten cycles | transistor | 20.003 | 20.003 | 20.002 | 19.99 to 20.01 |
 | First correction after the step has the right sign | transistor | yes | yes | yes | |
-| Power at 1.0 GHz (mW) | transistor | 4.11 | 3.85 | 8.38 | 14 at tt |
-| Reference spur (dBc) | transistor | -53.1 | -67.1 | -56.7 | -35 at tt (stretch) |
-| Largest step-response difference (% of step) | both | 5.8 | 5.4 | 27.0 | 20 |
+| Power at 1.0 GHz (mW) | transistor | 3.99 | 3.72 | 8.09 | 14 at tt |
+| Reference spur (dBc) | transistor | -60.4 | -58.4 | -59.5 | -35 at tt (stretch) |
+| Largest step-response difference (% of step) | both | 5.0 | 6.3 | 26.0 | 20 |
 | Band at N = 20 | | 3 | 3 | 1 | |
-| Command run time (minutes) | | 37.3 | 35.5 | 39.1 | |
+| Command run time (minutes) | | 30.2 | 29.6 | 33.4 | |
 
 Run times are wall minutes of each command with the rest of CI beside it on
 the machine. With the ring's bent answer to VBP in the model, the settling
-run at tt and slow has not settled after 2.6 us, while at fast, where N = 20
-lies in band 1 with three proportional pumps, it has. The same blocks with a
-model linear in VBP settled to 14 ps at tt (loop bench by hand), but the whole
-transistor lock below pulls in as slowly, so the bent model's figure is the
-closer one. The settling run reaches no LOCK, because the lock detector
-needs four 64-cycle windows (5.1 us).
+run at slow has not settled after 2.6 us, and at tt it is 83 ps off, while at
+fast, where N = 20 lies in band 1 with three proportional pumps, it has
+settled. Its start error is exactly 2 ns now that the probe carries the
+pumps. With the probe started from 3.3 ns the tt run was 239 ps off (loop
+bench by hand), so the figure depends on the start phase, as a pull-in with
+slipped cycles does. The settling run reaches no LOCK, because the lock
+detector needs four 64-cycle windows (5.1 us).
 
-The model agrees with the transistors on the step within 6 % at tt and slow.
+The model agrees with the transistors on the step within 7 % at tt and slow.
 At fast the transistor loop takes back about 210 ps of the step in each of
 its first four cycles, close to a slew, and the model takes back 90 ps in the
 first: the three pumps lift VBP about 50 mV on the 1 ns pulse, beyond the
@@ -333,19 +336,27 @@ layout.
 ### 3.7 CI time
 
 `bash .ci/run` on a clean clone of these blocks, on the eight-core machine of
-this work, took 64 minutes of wall time and 251 core-minutes of CPU (user and
-system time of every process, from `/usr/bin/time`), with one whole
-transistor lock sharing the machine throughout. That is further over the 180
-core-minutes that two cores give in 120 minutes than the 218 of the earlier
-blocks, so CI on a two-core machine would not finish in time. The loop bench
-is the largest part, about 35 core-minutes a corner, then the model bench
-(about 10 a corner, with its four-ring fits of the ring's answer to VBP) and
-its rerun for the pump fault, the oscillator bench (about 11 a corner), the
-30 pfdcp samples (about 1 each) and the divider bench with its fault rerun
-(2.4 a run). The divider fault moved from the oscillator bench to the divider
-bench, which saved about 30 core-minutes, and the loop bench's transistor
-runs start from an operating point, but the model's fits and the larger
-pump and filter decks took more than that back.
+this work with nothing else running, took 58 minutes of wall time and 214
+core-minutes of CPU (user and system time of every process, from
+`/usr/bin/time`), against 251 for the earlier blocks. That is still over the
+180 core-minutes that two cores give in 120 minutes. By the benches' own runs
+at one corner each, beside other runs (so a little high), the loop bench takes
+27 to 32 core-minutes a corner, about 86 in all: the settling run 9 to 10, the
+transistor run about 13, the fit about 4 and the two trims 2.5. The model
+bench takes about 5.7 a corner, or 34 with its rerun for the pump fault, the
+33 pfdcp runs about 29, the oscillator bench about 9.5 a corner and the
+divider bench with its fault rerun about 15.
+
+This landing took out about 37 core-minutes, and no row changed its verdict: one pump
+reference shared by the four pump outputs (the settling run and every deck
+that carries the pumps), a DC path for VCTRL in the pfdcp sweeps, each ring of
+the fit of the answer to VBP in a deck of its own and only in the bands that
+the search can pick, 60 steps a cycle in the fit's ring runs, 250 ps steps in
+the model's runs with the logic, trims that count one FB period after 20 ns,
+the loop's static inputs through 1 kohm instead of kit inverters, and 25
+steps a cycle in the oscillator bench's divider case. The settling run's
+probe now carries the pumps, which costs about a minute a corner and puts the
+start error at exactly 2 ns.
 
 ## 4. Open items
 
@@ -354,14 +365,15 @@ reason, and CI prints it. The ones that bear on the design are these.
 
 - The ring answers VBP unequally either way, and a kick of more than about
   15 mV upwards stops slowing it. The fast corner's 1 ns step lifts VBP about
-  50 mV, so the model misses the step there (27 % against 20 %, three
+  50 mV, so the model misses the step there (26 % against 20 %, three
   attempts), in the model no in-band hop settles within 2 us at any corner,
-  and the whole transistor lock from the preset is still 557 ps off at tt and
-  201 ps off at slow after 2.6 us. A larger Cp alone does not help in the model (three and six
-  times, model runs by hand at tt and fast), because a long pulse lifts VBP
-  by the pump current times R (about 0.3 V at fast). VBP's rise must be
-  bounded, for example by a clamp about 15 mV above its DC value, and the
-  model and the whole transistor lock checked again at every corner.
+  and the whole transistor lock from the preset is still 557 ps off at tt
+  and 201 ps off at slow after 2.6 us. A larger Cp alone does not help in
+  the model (three and six times, model runs by hand at tt and fast),
+  because a long pulse lifts VBP by the pump current times R (about 0.3 V at
+  fast). VBP's rise must be bounded, for example by a clamp about 15 mV above
+  its DC value, and the model and the whole transistor lock checked again at
+  every corner.
 - The in-band hop also suffers at slow from bands wide enough for band 3 to
   hold N = 13 to 20, so the frequency plan needs narrower bands at slow.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
@@ -370,8 +382,8 @@ reason, and CI prints it. The ones that bear on the design are these.
 - The noise budget, the monitor's self-test cases in the model, the model case
   that counts TCLK edges during a search, the logic's flow, the drawn
   oscillator, the crossings and the datasheet are not built yet.
-- The benches' CPU time against the 180 core-minutes that a two-core machine
-  allows CI is given in section 3.7.
+- The benches take 214 core-minutes of CPU in CI, against the 180 that a
+  two-core machine allows (section 3.7).
 
 ## 5. Getting started
 
