@@ -344,8 +344,9 @@ at one corner each, beside other runs (so a little high), the loop bench takes
 27 to 32 core-minutes a corner, about 86 in all: the settling run 9 to 10, the
 transistor run about 13, the fit about 4 and the two trims 2.5. The model
 bench takes about 5.7 a corner, or 34 with its rerun for the pump fault, the
-33 pfdcp runs about 29, the oscillator bench about 9.5 a corner and the
-divider bench with its fault rerun about 15.
+33 pfdcp runs about 29 and the divider bench with its fault rerun about 15.
+The oscillator bench took 11.5 a corner at tt before this landing's changes
+to it, and is estimated at 9.5 after them (not measured alone).
 
 This landing took out about 37 core-minutes, and no row changed its verdict: one pump
 reference shared by the four pump outputs (the settling run and every deck
