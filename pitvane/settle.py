@@ -17,7 +17,6 @@ PROBE      = 0.75e-6    # past the sequencer's preset and release at about 0.65 
 SETTLE     = 2.6e-6     # after HOLD falls, as in the whole transistor lock
 MEASURED   = 20         # reference cycles measured at the end
 MAX_STEP   = 200e-12    # the fitted FB bounds its own step near each edge
-
 WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
 
 # HOLD falls just after a REF edge, so FB leads the next REF edge by this

@@ -13,4 +13,5 @@ their initial condition holds VCTRL.
 Fix: RDC ties VCTRL to the run's start voltage through 1 kohm for the sweeps
 only, and `reset` returns it to 1e15 ohm (under 1 fA) for the transient runs.
 The sweeps now converge by dynamic gmin stepping in 4.6 s, and mismatch and
-phase error are the same to five digits.
+phase error are the same to five digits (the first tt sample, run by hand
+before and after).

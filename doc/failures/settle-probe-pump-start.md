@@ -13,4 +13,5 @@ changed nothing.
 
 Fix: the probe keeps the pumps, with their inputs tied to the detector's
 reset levels, and leaves out only the detector. Over the first 60 ns its
-output phase then follows the full run's within 0.01 cycles (tt).
+output phase then follows the full run's within 0.01 cycles (60 ns runs by
+hand at tt), and the loop bench in CI starts 2.00 ns off at every corner.

@@ -11,6 +11,6 @@ step. Plain trapezoidal integration rings on such an edge, and at this
 phase a detector event fell where the ringing would not converge.
 
 Fix: the settling run sets `xmu` to 0.45, a little damping of the
-trapezoidal rule. It ran past the point, with about a fifth fewer
-iterations a microsecond than plain trapezoidal steps. Gear steps also ran
-past it, at a quarter more CPU time.
+trapezoidal rule. In runs by hand of the stalled deck to 1.2 us it ran past
+the point, with about a fifth fewer iterations a microsecond than plain
+trapezoidal steps. Gear steps also ran past it, at a quarter more CPU time.
