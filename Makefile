@@ -38,7 +38,7 @@ signoff:
 	done
 
 # ------------------------------------------------------------------------------
-# Whole transistor lock at N = 20 from the preset, outside CI (about an hour)
+# Whole transistor lock at N = 20 from the preset, outside CI (about two hours)
 # ------------------------------------------------------------------------------
 
 lock: setup

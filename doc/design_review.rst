@@ -135,8 +135,10 @@ The table lists the cases that held for the plan, with what was done.
      - high
      - A glitch-free gate on the tile clock is closed from the start of any
        search until lock, so no search clock reaches the tile.
-     - a model case that counts tile clock edges during a search
-     - gate and logic; model case not yet
+     - project row search_tile_clock (model), which counts the output
+       edges that pass TCLK_EN from reset release to LOCK through the band
+       search
+     - yes
    * - 12
      - A band chosen at -40 C near its top loses its target as the tile warms
        to 125 C, because the ring slows by more than the 5 % left.

@@ -17,7 +17,7 @@ from pitvane import loop, measure
 
 RELEASE   = 150e-9      # PRESET falls; HOLD falls just after the next FB edge
 START_ERR = 2e-9        # FB lags REF by this much at the first edge after HOLD falls
-SETTLE    = 2.6e-6      # after HOLD falls: pull-in from the preset band, then the slow zero
+SETTLE    = 5e-6        # after HOLD falls: pull-in from the preset band, then the slow zero
 MEASURED  = 20          # reference cycles measured after settling
 
 

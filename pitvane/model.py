@@ -36,10 +36,6 @@ class ModelError(RuntimeError):
     pass
 
 
-class NoLock(ModelError):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Model cards
 # ------------------------------------------------------------------------------
@@ -464,8 +460,8 @@ def logic_run(found, folder, writes, stop, name, table_valid=True):
     # the gate's enable over the whole cycle
     starts = rises[:-1]
     enabled = np.array([np.all(data["tclk_en"][1][(t >= begin) & (t <= end)] > vdd / 2) for begin, end in zip(starts, ends)])
-    return {"ends": ends, "frequency": frequency, "enabled": enabled, "t": t, "lock": data["lock"][1] > vdd / 2,
-            "cal_fail": data["cal_fail"][1] > vdd / 2}
+    return {"ends": ends, "frequency": frequency, "enabled": enabled, "t": t, "phase": phase,
+            "tclk_en": data["tclk_en"][1], "lock": data["lock"][1] > vdd / 2, "cal_fail": data["cal_fail"][1] > vdd / 2}
 
 
 def widest_in_band(found):
@@ -525,14 +521,22 @@ def hops(found, folder, notes):
     return figures
 
 
-def start_row(found, folder):
-    """Reset release to LOCK with the band search, at N = 20."""
+def start_rows(found, folder):
+    """Reset release to LOCK with the band search, at N = 20, and the output edges that pass TCLK_EN before LOCK.
+
+    Returns the figures and, when LOCK never came, a note; the gate is then counted to the end of the run.
+    """
     result = logic_run(found, folder, [(200e-9, 20)], SEARCH_WAIT, "start", table_valid=False)
-    locked = result["t"][result["lock"]]
+    t, locked = result["t"], result["t"][result["lock"]]
+    end = locked[0] if locked.size else t[-1]
+    _, edges = model_measure.edge_times(t, result["phase"], 20 * REF_HZ, RESET_LOW, end)
+    figures = {"search_tclk_edges": model_measure.gated_edges(edges, t, result["tclk_en"], found["vdd"] / 2,
+                                                              RESET_LOW, end)}
     if locked.size == 0:
         failed = " and CAL_FAIL set" if result["cal_fail"].any() else ""
-        raise NoLock(f"no LOCK within {SEARCH_WAIT * 1e6:g} us of reset with the band search{failed}")
-    return (locked[0] - RESET_LOW) * 1e6
+        return figures, f"no LOCK within {SEARCH_WAIT * 1e6:g} us of reset with the band search{failed}"
+    figures["start_us"] = (locked[0] - RESET_LOW) * 1e6
+    return figures, None
 
 
 # ------------------------------------------------------------------------------
@@ -613,10 +617,11 @@ def main():
     # A start that never locks is a result of the stretch row, not a failed run,
     # so it leaves start_us unprinted and the row reads as not measured
     try:
-        figures["start_us"] = start_row(found, folder)
-    except NoLock as error:
-        notes.append(f"start: {error}")
-        print(f"model: {error}", file=sys.stderr)
+        found_start, no_lock = start_rows(found, folder)
+        figures.update(found_start)
+        if no_lock:
+            notes.append(f"start: {no_lock}")
+            print(f"model: {no_lock}", file=sys.stderr)
     except (ModelError, measure.MeasureError) as error:
         failed.append(f"start: {error}")
 

@@ -126,6 +126,17 @@ def edge_times(t, phase, fnom, start, stop):
     return whole, np.interp(whole, cycles, t)
 
 
+def gated_edges(edges, t, enable, level, start, stop):
+    """Edges in [start, stop) at which the enable waveform stands above level, that is, edges that pass the gate."""
+    edges, t, enable = np.asarray(edges, float), np.asarray(t, float), np.asarray(enable, float)
+    if t.shape != enable.shape or t.size < 2 or not np.all(np.isfinite(enable)):
+        raise MeasureError("a gate count needs a finite enable waveform")
+    if not start < stop or start < t[0] or stop > t[-1]:
+        raise MeasureError("the gate's window must lie inside the enable waveform")
+    inside = edges[(edges >= start) & (edges < stop)]
+    return int(np.count_nonzero(np.interp(inside, t, enable) > level))
+
+
 def added_jitter(quiet, disturbed):
     """Peak-to-peak time error that a disturbance adds, from edges (cycle numbers, times) of two runs.
 

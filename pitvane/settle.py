@@ -14,7 +14,7 @@ PCLK       = 10e-9
 RESET_LOW  = 100e-9
 WRITE_AT   = 200e-9
 PROBE      = 0.75e-6    # past the sequencer's preset and release at about 0.65 us
-SETTLE     = 2.6e-6     # after HOLD falls, as in the whole transistor lock
+SETTLE     = 5e-6       # after HOLD falls, as in the whole transistor lock; slow needs about 4.4 us
 MEASURED   = 20         # reference cycles measured at the end
 MAX_STEP   = 200e-12    # the fitted FB bounds its own step near each edge
 WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
@@ -117,6 +117,9 @@ set num_threads=1
 * fell at one start phase at tt. A little damping ran past it, with a fifth
 * fewer iterations.
 option xmu=0.45
+* XSPICE drops trtol to 1 for the whole circuit. The default of 7 took a
+* quarter fewer steps and moved no FB edge by over 20 ps during the slips.
+set xtrtol=7
 tran 5p {stop:.9g} 0 {MAX_STEP:g} uic
 wrdata {waves} v(ref) v(fb) v(hold) v(vctrl) v(xosc.ph) v(tclk_en) v(lock)
 .endc

@@ -173,6 +173,25 @@ def modulated(amplitude, fnom=1e9, tone=10e6, stop=1e-6):
     return t, -fnom * amplitude * np.sin(2 * np.pi * tone * t)
 
 
+def test_gate_passes_only_the_edges_while_enabled():
+    edges = np.arange(100) * 1e-9
+    t = np.array([0, 20e-9, 20.5e-9, 40e-9, 40.5e-9, 100e-9])
+    enable = np.array([0, 0, 1.2, 1.2, 0, 0])
+    assert model_measure.gated_edges(edges, t, enable, 0.6, 0, 99e-9) == 20
+    assert model_measure.gated_edges(edges, t, enable, 0.6, 30e-9, 99e-9) == 11
+    assert model_measure.gated_edges(edges, t, 1.2 - enable, 0.6, 0, 99e-9) == 79
+
+
+def test_a_gate_window_outside_the_enable_fails():
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(MeasureError):
+        model_measure.gated_edges(edges, [0, 5e-9], [0, 0], 0.6, 0, 9e-9)
+    with pytest.raises(MeasureError):
+        model_measure.gated_edges(edges, [0, 9e-9], [0, 0], 0.6, 5e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        model_measure.gated_edges(edges, [0, 9e-9], [0, float("nan")], 0.6, 0, 9e-9)
+
+
 def test_peak_to_peak_of_a_sine_is_twice_its_amplitude():
     t, phase = modulated(5e-12)
     numbers, edges = model_measure.edge_times(t, phase, 1e9, 0, 1e-6)

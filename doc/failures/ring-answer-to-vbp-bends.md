@@ -38,3 +38,7 @@ to bound VBP's rise itself, for example with a clamp that holds it within
 about 15 mV above its DC value, so that a large error slews on the integral
 path instead of turning the proportional one round, and then to check the
 model again against the step and the whole transistor lock.
+
+The bound on the proportional charge was later tried in the model and did
+not settle the hops either; the note on in-band hops limited by the band
+plan gives the runs.
