@@ -69,8 +69,10 @@ The table lists each finding with the fix taken into the plan.
      - PRESET and HOLD are 1 at the logic's reset, so the preset pulls VCTRL
        to mid-window from power-up.
      - row oscillator_start, start case of the oscillator bench with filter,
-       pumps and preset attached on a 1 us ramp
-     - yes (no DC sweep)
+       pumps and preset attached on a 1 us ramp; project row
+       bias_single_state, DC sweeps of VDD up from 0 V and down from full
+       supply over the bias generator with its loads (bias bench)
+     - yes
    * - 6
      - At a damping of 1 a frequency step overshoots by 13.5 % of the step, so
        a hop from 750 to 1000 MHz peaks near 1.03 GHz.
@@ -164,8 +166,10 @@ The table lists the cases that held for the plan, with what was done.
      - medium
      - A transient at full supply from VBN at VSS and VBP at VDD, released,
        must oscillate. A 1 ms ramp is added.
-     - row oscillator_start (oscillator bench)
-     - yes (no DC sweep)
+     - row oscillator_start (oscillator bench); project row
+       bias_single_state (bias bench), which compares a sweep up from 0 V
+       with one down from full supply
+     - yes
 
 4. Findings of the revised plan
 ===============================

@@ -146,3 +146,33 @@ def mean_power(t, current, volts, start, stop):
         raise MeasureError("no supply current in the window")
     energy = np.trapezoid(-current[keep], t[keep]) * volts
     return energy / (t[keep][-1] - t[keep][0])
+
+
+# ------------------------------------------------------------------------------
+# Supply sweeps
+# ------------------------------------------------------------------------------
+
+def sweep_split(up, down, low, high, agree):
+    """Two DC sweeps of one node against the supply, (supply, value) each, one run up and one down.
+
+    Returns the largest difference between them over low to high, and the lowest supply of the up
+    sweep above which they stay within agree of each other.
+    """
+    (s_up, v_up), (s_down, v_down) = [(np.asarray(s, float), np.asarray(v, float)) for s, v in (up, down)]
+    for supply, value in ((s_up, v_up), (s_down, v_down)):
+        if supply.shape != value.shape or supply.size < 3:
+            raise MeasureError("a sweep needs three points or more, one value a supply")
+        if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(value))):
+            raise MeasureError("a sweep holds a value that is not a number")
+    if np.any(np.diff(s_up) <= 0) or np.any(np.diff(s_down) >= 0):
+        raise MeasureError("the first sweep must run up and the second down")
+    if max(s_up[0], s_down[-1]) > low or min(s_up[-1], s_down[0]) < high or not low < high:
+        raise MeasureError(f"the sweeps do not cover {low:g} to {high:g} V")
+
+    inside = (s_up >= s_down[-1]) & (s_up <= s_down[0])
+    supply, difference = s_up[inside], np.abs(v_up[inside] - np.interp(s_up[inside], s_down[::-1], v_down[::-1]))
+    window = (supply >= low - 1e-9) & (supply <= high + 1e-9)
+    apart = np.nonzero(difference > agree)[0]
+    lowest = supply[0] if apart.size == 0 else (supply[apart[-1] + 1] if apart[-1] + 1 < supply.size else np.inf)
+    return float(difference[window].max()), float(lowest)
+

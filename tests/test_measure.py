@@ -117,3 +117,49 @@ def test_wrdata_file_is_read_by_pairs():
 def test_bad_wrdata_files_fail(name):
     with pytest.raises(MeasureError):
         measure.read_wrdata(CASES / name, ["ref", "fb"])
+
+
+# ------------------------------------------------------------------------------
+# Supply sweeps
+# ------------------------------------------------------------------------------
+
+SUPPLY = np.round(np.arange(0, 1.2001, 0.01), 6)
+
+
+def running(supply):
+    return np.clip(0.3 * (supply - 0.4), 0, None)
+
+
+def test_sweeps_of_one_state_agree_everywhere():
+    up, down = (SUPPLY, running(SUPPLY)), (SUPPLY[::-1], running(SUPPLY[::-1]))
+    split, lowest = measure.sweep_split(up, down, 1.14, 1.2, 0.01)
+    assert split == pytest.approx(0, abs=1e-12)
+    assert lowest == 0
+
+
+def test_a_zero_state_held_to_0_9_v_is_found_in_either_order():
+    held = np.where(SUPPLY < 0.9, 0.0, running(SUPPLY))
+    split, lowest = measure.sweep_split((SUPPLY, held), (SUPPLY[::-1], running(SUPPLY[::-1])), 1.14, 1.2, 0.01)
+    assert split == pytest.approx(0, abs=1e-12)
+    assert lowest == pytest.approx(0.9)
+    held_down = np.where(SUPPLY[::-1] < 0.9, 0.0, running(SUPPLY[::-1]))
+    split, lowest = measure.sweep_split((SUPPLY, running(SUPPLY)), (SUPPLY[::-1], held_down), 1.14, 1.2, 0.01)
+    assert lowest == pytest.approx(0.9)
+
+
+def test_a_zero_state_that_lasts_to_the_top_is_the_split():
+    split, lowest = measure.sweep_split((SUPPLY, 0 * SUPPLY), (SUPPLY[::-1], running(SUPPLY[::-1])), 1.14, 1.2, 0.01)
+    assert split == pytest.approx(running(1.2))
+    assert lowest == np.inf
+
+
+@pytest.mark.parametrize("up, down", [
+    ((SUPPLY[::-1], running(SUPPLY[::-1])), (SUPPLY, running(SUPPLY))),
+    ((SUPPLY, running(SUPPLY)), (SUPPLY[::-1], np.append(running(SUPPLY[::-1])[:-1], np.nan))),
+    ((SUPPLY[:50], running(SUPPLY[:50])), (SUPPLY[::-1], running(SUPPLY[::-1]))),
+    ((SUPPLY, running(SUPPLY)[:-1]), (SUPPLY[::-1], running(SUPPLY[::-1]))),
+])
+def test_sweeps_swapped_short_or_garbled_fail(up, down):
+    with pytest.raises(MeasureError):
+        measure.sweep_split(up, down, 1.14, 1.2, 0.01)
+

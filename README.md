@@ -366,23 +366,21 @@ reason, and CI prints it. The ones that bear on the design are these.
 
 - The ring answers VBP unequally either way, and a kick of more than about
   15 mV upwards stops slowing it. The fast corner's 1 ns step lifts VBP about
-  50 mV, so the model misses the step there (26 % against 20 %, three
-  attempts), in the model no in-band hop settles within 2 us at any corner,
-  and the whole transistor lock from the preset is still 557 ps off at tt
-  and 201 ps off at slow after 2.6 us. A larger Cp alone does not help in
-  the model (three and six times, model runs by hand at tt and fast),
-  because a long pulse lifts VBP by the pump current times R (about 0.3 V at
-  fast). VBP's rise must be bounded, for example by a clamp about 15 mV above
-  its DC value, and the model and the whole transistor lock checked again at
-  every corner.
-- The in-band hop also suffers at slow from bands wide enough for band 3 to
-  hold N = 13 to 20, so the frequency plan needs narrower bands at slow.
+  50 mV, so the model misses the step there (three attempts).
+- No in-band hop settles within 2 us in the model at any corner. The corner
+  spread leaves one band holding N = 13 to 18 at tt, 13 to 20 at slow and 10
+  to 16 at fast, and the integrating pump must slew VCTRL by 62 to 92 mV for
+  these hops before the loop can settle. A bound on the proportional charge
+  and a loop retuned towards the plan's damping (model runs by hand) came no
+  closer than 2.1 to 2.3 us at tt and fast and left slow unsettled. The hop
+  needs a VCTRL preset from the band table or more bands, both changes of the
+  architecture.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
   5.3 GHz/V, against the plan's 1.5:1 and 2 to 3.3 GHz/V. Damping spreads
   1.2 to 1.6 across corners and bands, against the plan's 1.1 to 1.35.
-- The noise budget, the monitor's self-test cases in the model, the model case
-  that counts TCLK edges during a search, the logic's flow, the drawn
-  oscillator, the crossings and the datasheet are not built yet.
+- The noise budget, the monitor's self-test cases in the model, the logic's
+  flow, the drawn oscillator, the crossings and the datasheet are not built
+  yet.
 - The benches take 214 core-minutes of CPU in CI, against the 180 that a
   two-core machine allows (section 3.7).
 
