@@ -20,7 +20,7 @@ TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz, and never finer
 # from 80, and the bandwidth and peaking at tt by under 0.2 %.
 TUNE_CYCLES = 60        # steps a cycle of the guess, which lies below the frequency
 TUNE_LONG   = 300e-9    # longest tuning run, at the slow end of a band
-PROP_STEP   = 10e-3     # VBP either side of its DC value, with VBN held, and three times it
+PROP_STEP   = 10e-3     # unit of VBP's offsets from its DC value, with VBN held
 PROP_POINTS = 3         # across the lock span, for the answer to VBP
 SUPPLY_STOP = 24e-9
 INJECT      = 200e-9    # test current for the replica and stage resistances
@@ -179,7 +179,10 @@ def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
     return "\n".join(lines)
 
 
-PROP_RINGS = {"m3": -3 * PROP_STEP, "m1": -PROP_STEP, "p1": PROP_STEP, "p3": 3 * PROP_STEP}
+# The rising side reaches past the 50 mV that the three pumps lift VBP on the
+# loop bench's 1 ns step at fast. Rings at 10 and 30 mV either way gave the
+# model 26 % against the transistor step there, these 22 %.
+PROP_RINGS = {"m3": -3 * PROP_STEP, "m1": -PROP_STEP, "p2": 2 * PROP_STEP, "p6": 6 * PROP_STEP}
 
 
 def kick_curve(offsets, logs):
