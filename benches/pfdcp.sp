@@ -90,14 +90,16 @@ XRLOAD4 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 XRLOAD5 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 XRLOAD6 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 
-.ic v(vctrl)={vstart}
-
-* C1 is open in a DC sweep, which leaves VCTRL with no DC path. RDC gives it
-* one: 1 kohm through the sweeps, then 1e15 ohm (under 1 fA) after the reset
-* of each transient run. The operating point then converges without the
-* transient fallback, which cost each sample about 25 s.
-RDC     vctrl   vdcset  1e15
+* C1 is open in a DC sweep, which leaves VCTRL with no DC path. SDC gives it
+* one through 1 kohm in every operating point, so the sweeps converge without
+* the transient fallback (which cost each sample about 25 s) and each
+* transient run starts from VCTRL at VDCSET. SDC opens within 0.1 ns and then
+* passes under 1 fA. It stands in for .ic, which only a reset can change, and
+* a reset parses the netlist again (0.7 s a point).
+.model dcswitch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 VDCSET  vdcset  0       {vstart}
+VDCON   dcon    0       pwl(0 1 0.1n 0)
+SDC     vctrl   vdcset  dcon 0 dcswitch
 
 * A 1 Tohm shunt on every node settles the floating switch nodes of the idle
 * pumps in the operating point. It adds under 1 pA to VCTRL.
@@ -111,6 +113,11 @@ VDCSET  vdcset  0       {vstart}
 * swept output as VCTRL, so the pump current follows the window as it does
 * on C1. The idle half has both switches open, because a half steered to
 * DUMP for good pulls DUMP to a rail and the sweep then fails to converge.
+* The transient runs leave this block out. It must stay last in the deck,
+* because the mismatch draws follow the order of the instances, and leaving
+* out anything placed earlier would give the transient runs other draws.
+.param sweepout = 1
+.if (sweepout == 1)
 VSWEEP  sweep   0   0.6
 VUPM    upm     0   {vdd}
 VUPBM   upbm    0   0
@@ -119,6 +126,7 @@ VDNBM   dnbm    0   0
 XREFM   vbnm pdm vcpm vcnm ndm vdd 0 pumpref
 XPUMPM  upm upbm dnm dnbm sweep pdm vcpm vcnm ndm vdd 0 chargepump
 XBIASM  sweep vbpm vbnm vdd 0 biasgen
+.endif
 
 .control
 set num_threads=1
@@ -127,7 +135,6 @@ set num_threads=1
 * Mismatch over the control window
 * ------------------------------------------------------------------------------
 
-alter RDC = 1k
 let low  = 0.35
 let high = supply - 0.50
 dc VSWEEP $&low $&high 0.01
@@ -151,9 +158,10 @@ let step  = (supply - 0.55 - first) / 4
 let points = first + step * vector(5)
 set points = ( $&points )
 set worst = 0
+alterparam sweepout = 0
+reset
 foreach point $points
-  alterparam vstart = $point
-  reset
+  alter VDCSET dc = $point
   tran 50p 42n 0 500p
   linearize v(vctrl)
   let lead = (v(vctrl)[420] - v(vctrl)[20]) * 1e6
