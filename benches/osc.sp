@@ -55,6 +55,9 @@ VSINE vdd supply sin(0 {asine} 10meg 10n 0 0)
 * rest of the bench its settled operating point.
 VDIV  vddiv 0    pwl(0 0 {tramp} {vdd*ksup})
 
+* circuit temperature, for the tuning runs
+BTEMP tcircuit 0 v=temper
+
 * ------------------------------------------------------------------------------
 * Control voltage and bias forcing
 * ------------------------------------------------------------------------------
@@ -181,6 +184,10 @@ let wstep = (vtop - vbot) / 4
 let pi4 = 3.14159265 / 4
 let fr = vector(60)
 let vgrid = vector(5)
+let tset = vector(3)
+let tset[1] = -40
+let tset[2] = 125
+let twin = 0
 let mid = vector(12)
 let lockv = vector(11)
 let lockb = vector(11)
@@ -212,78 +219,94 @@ end
 * Five points across the window in each band, at the corner's temperature and
 * at -40 C and 125 C for the temperature hold. Each run is sized from the
 * frequency expected from the points already run, so that it holds 50 steps
-* a cycle and about eight cycles. These runs need no filter.
+* a cycle and about five cycles after two to settle. These runs need no
+* filter. A set at the corner's own temperature is copied, not run again.
+* The band, VCTRL and temperature change by alter and option, because a
+* reset parses the netlist again, which takes about as long as a run.
 alterparam full=0
+reset
 foreach tidx 0 1 2
+  if $tidx = 1
+    option temp=-40
+  end
+  if $tidx = 2
+    option temp=125
+  end
   foreach band 0 1 2 3
     if $band = 0
-      alterparam lvb0=0
-      alterparam lvb1=0
+      alter EB0 gain=0
+      alter EB1 gain=0
     end
     if $band = 1
-      alterparam lvb0=1
-      alterparam lvb1=0
+      alter EB0 gain=1
+      alter EB1 gain=0
     end
     if $band = 2
-      alterparam lvb0=0
-      alterparam lvb1=1
+      alter EB0 gain=0
+      alter EB1 gain=1
     end
     if $band = 3
-      alterparam lvb0=1
-      alterparam lvb1=1
+      alter EB0 gain=1
+      alter EB1 gain=1
     end
     foreach k 0 1 2 3 4
       let slot = $tidx * 20 + $band * 5 + $k
+      let twin = 0
       if $tidx gt 0
-        let fest = fr[$band * 5 + $k] * 1e6
+        if abs(tset[$tidx] - tset[0]) lt 0.5
+          let twin = 1
+        end
+      end
+      if twin gt 0
+        let fr[$&slot] = fr[$band * 5 + $k]
       else
-        if $band gt 0
-          let fest = fr[slot - 5] * 1.25e6
+        if $tidx gt 0
+          let fest = fr[$band * 5 + $k] * 1e6
         else
-          if $k = 0
-            let fest = 2e9
+          if $band gt 0
+            let fest = fr[slot - 5] * 1.25e6
+          else
+            if $k = 0
+              let fest = 2e9
+            end
           end
         end
-      end
-      if fest lt 5e7
-        let fest = 5e7
-      end
-      let vd = vdd0 - vgrid[$k]
-      alterparam vdrop=$&vd
-      reset
-      if $tidx = 1
-        option temp=-40
-      end
-      if $tidx = 2
-        option temp=125
-      end
-      let tstep = 0.02 / fest
-      let tfrom = 1n + 2 / fest
-      let tstop = tfrom + 9 / fest
-      if $tidx = 0
-        if $band = 0
-          let tstop = tfrom + 22 / fest
+        if fest lt 5e7
+          let fest = 5e7
         end
-      end
-      tran $&tstep $&tstop
-      let diff = v(outp) - v(outn)
-      let npt = length(diff)
-      let before = diff[0,npt-2]
-      let after = diff[1,npt-1]
-      let tafter = time[1,npt-1]
-      let tbefore = time[0,npt-2]
-      let edges = (before lt 0) & (after ge 0) & (tafter gt tfrom)
-      let count = mean(edges) * length(edges)
-      let freq = 0
-      if count gt 2.5
-        meas tran tfirst when diff=0 rise=1 td=$&tfrom
-        meas tran tlast when diff=0 rise=last
-        let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
+        let vd = vdd0 - vgrid[$k]
+        alter VCTRLS dc=$&vd
+        let tstep = 0.02 / fest
+        let tfrom = 1n + 2 / fest
+        let tstop = tfrom + 5 / fest
+        if $tidx = 0
+          if $band = 0
+            let tstop = tfrom + 12 / fest
+          end
+        end
+        tran $&tstep $&tstop
+        if $tidx = 0
+          let tset[0] = mean(v(tcircuit))
+        end
+        let diff = v(outp) - v(outn)
+        let npt = length(diff)
+        let before = diff[0,npt-2]
+        let after = diff[1,npt-1]
+        let tafter = time[1,npt-1]
+        let tbefore = time[0,npt-2]
+        let edges = (before lt 0) & (after ge 0) & (tafter gt tfrom)
         let count = mean(edges) * length(edges)
-        let freq = (count - 1) / (tlast - tfirst)
-        let fest = freq
+        let freq = 0
+        if count gt 2.5
+          meas tran tfirst when diff=0 rise=1 td=$&tfrom
+          meas tran tlast when diff=0 rise=last
+          let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
+          let count = mean(edges) * length(edges)
+          let freq = (count - 1) / (tlast - tfirst)
+          let fest = freq
+        end
+        let fr[$&slot] = freq / 1e6
       end
-      let fr[$&slot] = freq / 1e6
     end
   end
 end
