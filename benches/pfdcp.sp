@@ -105,6 +105,10 @@ SDC     vctrl   vdcset  dcon 0 dcswitch
 * pumps in the operating point. It adds under 1 pA to VCTRL.
 .options rshunt=1e12
 
+* Every operating point here needs gmin stepping, so the direct attempt
+* (about 100 iterations) is skipped.
+.options noopiter
+
 * ------------------------------------------------------------------------------
 * Pump output for the DC mismatch sweep
 * ------------------------------------------------------------------------------
@@ -162,7 +166,8 @@ alterparam sweepout = 0
 reset
 foreach point $points
   alter VDCSET dc = $point
-  tran 50p 42n 0 500p
+  * 1 ns between pulses against 500 ps moved zero drift by 0.003 ps at tt
+  tran 50p 42n 0 1n
   linearize v(vctrl)
   let lead = (v(vctrl)[420] - v(vctrl)[20]) * 1e6
   let lag  = (v(vctrl)[820] - v(vctrl)[420]) * 1e6
