@@ -208,6 +208,7 @@ let fest = 0
 let vpick = 0
 let slot = 0
 let sstep = 20p
+let vs = 0
 foreach k 0 1 2 3 4
   let vgrid[$k] = vbot + $k * wstep
 end
@@ -219,8 +220,9 @@ end
 * Five points across the window in each band, at the corner's temperature and
 * at -40 C and 125 C for the temperature hold. Each run is sized from the
 * frequency expected from the points already run, so that it holds 50 steps
-* a cycle and about five cycles after two to settle. These runs need no
-* filter. A set at the corner's own temperature is copied, not run again.
+* a cycle and about eight cycles, or five at the other temperatures, after two
+* to settle. These runs need no filter. A set at the corner's own temperature
+* is copied, not run again.
 * The band, VCTRL and temperature change by alter and option, because a
 * reset parses the netlist again, which takes about as long as a run.
 alterparam full=0
@@ -278,11 +280,13 @@ foreach tidx 0 1 2
         alter VCTRLS dc=$&vd
         let tstep = 0.02 / fest
         let tfrom = 1n + 2 / fest
-        let tstop = tfrom + 5 / fest
+        let tstop = tfrom + 9 / fest
         if $tidx = 0
           if $band = 0
-            let tstop = tfrom + 12 / fest
+            let tstop = tfrom + 22 / fest
           end
+        else
+          let tstop = tfrom + 5 / fest
         end
         tran $&tstep $&tstop
         if $tidx = 0
@@ -446,7 +450,8 @@ echo "hold_worst_vctrl = $&holdv"
 * 50 steps a cycle, the supply is held at nominal, stepped by +5 % and -5 %,
 * and modulated by a 5 % sine at 10 MHz, read from four half-period windows
 * in quadrature. Cp alone stands for the filter, because the source holds
-* VCTRL.
+* VCTRL. The band, VCTRL and supply change by alter, as in the tuning runs.
+reset
 foreach point 1000 500
   if $point = 1000
     let slot = 10
@@ -455,34 +460,38 @@ foreach point 1000 500
   end
   let pick = lockb[slot]
   let vpick = lockv[slot]
-  alterparam lvb0=0
-  alterparam lvb1=0
+  alter EB0 gain=0
+  alter EB1 gain=0
   if pick eq 1
-    alterparam lvb0=1
+    alter EB0 gain=1
   end
   if pick eq 2
-    alterparam lvb1=1
+    alter EB1 gain=1
   end
   if pick eq 3
-    alterparam lvb0=1
-    alterparam lvb1=1
+    alter EB0 gain=1
+    alter EB1 gain=1
   end
   let vd = vdd0 - vpick
-  alterparam vdrop=$&vd
+  alter VCTRLS dc=$&vd
   let sstep = 20e-12 * 1000 / $point
-  alterparam asine=0
+
+  * The 1 us ramp below keeps this VDROP, which sets VCTRL's starting point
+  * through the open switch. The default VDROP moves that point by 2 uV, and
+  * the start then reads 30 ns instead of 40 ns at tt.
+  alterparam vdrop=$&vd
+  alter @vsine[sin] = [ 0 0 10meg 10n 0 0 ]
 
   foreach step 0 1 2
-    if $step = 0
-      alterparam ksup=1
-    end
+    let vs = vdd0
     if $step = 1
-      alterparam ksup=1.05
+      let vs = 1.05 * vdd0
     end
     if $step = 2
-      alterparam ksup=0.95
+      let vs = 0.95 * vdd0
     end
-    reset
+    alter @vsup[pwl] = [ 0 $&vs 1n $&vs ]
+    alter @vdiv[pwl] = [ 0 0 1n $&vs ]
     tran $&sstep 30n
     let diff = v(outp) - v(outn)
     let npt = length(diff)
@@ -510,10 +519,11 @@ foreach point 1000 500
     let sdown = abs(($fstep_2 / fnom - 1) / 0.05)
   end
 
-  alterparam ksup=1
+  let vs = vdd0
+  alter @vsup[pwl] = [ 0 $&vs 1n $&vs ]
+  alter @vdiv[pwl] = [ 0 0 1n $&vs ]
   let amp = 0.05 * vdd0
-  alterparam asine=$&amp
-  reset
+  alter @vsine[sin] = [ 0 $&amp 10meg 10n 0 0 ]
   tran $&sstep 135n
   let diff = v(outp) - v(outn)
   let npt = length(diff)
@@ -557,8 +567,6 @@ foreach point 1000 500
   echo "sens_down_$point = $&sdown"
   echo "sens_sine_$point = $&ssine"
 end
-alterparam asine=0
-alterparam ksup=1
 echo "supply_sens = $&worst"
 
 * ------------------------------------------------------------------------------
@@ -740,17 +748,26 @@ let dividerok = 1
 let vprobe = vector(2)
 let fprobe = vector(2)
 let vb = 0
+let tprobe = 15n
 foreach case 0 1
   if $case = 1
     let vprobe[0] = vbnclamp + 0.03
     let vprobe[1] = vbnclamp + 0.06
     alterparam withdiv=0
     alterparam fboost=1
+    reset
+
+    * The probe runs stop 16 clamped periods after 3 ns, four more than they read.
+    if fclamp gt 0
+      let tprobe = 3n + 16 / (fclamp * 1e6)
+    end
+    if tprobe gt 15n
+      let tprobe = 15n
+    end
     foreach j 0 1
       let vb = vprobe[$j]
-      alterparam vboost=$&vb
-      reset
-      tran 5p 15n
+      alter VBOOST dc=$&vb
+      tran 5p $&tprobe
       let diff = v(outp) - v(outn)
       meas tran tfirst when diff=0 rise=2 td=3n
       meas tran tlast when diff=0 rise=12 td=3n
