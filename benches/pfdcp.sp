@@ -166,8 +166,7 @@ alterparam sweepout = 0
 reset
 foreach point $points
   alter VDCSET dc = $point
-  * 1 ns between pulses against 500 ps moved zero drift by 0.003 ps at tt
-  tran 50p 42n 0 1n
+  tran 50p 42n 0 500p
   linearize v(vctrl)
   let lead = (v(vctrl)[420] - v(vctrl)[20]) * 1e6
   let lag  = (v(vctrl)[820] - v(vctrl)[420]) * 1e6
