@@ -169,9 +169,10 @@ points across the lock span (0.40 V to VDD - 0.55 V).
 | Pump mismatch over the window, nominal (%) | 1.95 | 2.52 | 1.66 | 2 (stretch) |
 | Pump mismatch, worst of 10 samples (%) | 6.1 | 5.8 | 6.7 | 2 (stretch) |
 
-VCTRL has no DC path of its own in the mismatch sweeps, where C1 is open, so
-the bench ties it through 1 kohm for the sweeps only. Their operating point
-then converges without ngspice's transient fallback, which signoff had noted.
+VCTRL has no DC path of its own at DC, where C1 is open, so a switch ties it
+through 1 kohm in every operating point and opens 0.1 ns into each transient
+run. The operating points then converge without ngspice's transient
+fallback.
 The pumps block draws 297 uA at VCTRL = 0.45 V at tt with UP and DN off (a DC
 run by hand), where four pumps with a reference each drew 479 uA.
 
