@@ -2,6 +2,7 @@
 # bias.py    bias generator over DC sweeps of VDD
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -64,7 +65,10 @@ def main():
     down = measure.read_wrdata(folder / "down.txt", ["vbn"])["vbn"]
     split, agree = measure.sweep_split(up, down, vdd * BOTTOM, vdd, AGREE)
     print(f"vbn_split_mv = {split * 1e3:.6g}")
-    print(f"sweeps_agree_from_v = {agree:.6g}")
+    if math.isfinite(agree):
+        print(f"sweeps_agree_from_v = {agree:.6g}")
+    else:
+        print("bias: the sweeps part at the corner supply", file=sys.stderr)
 
 
 if __name__ == "__main__":
