@@ -118,7 +118,7 @@ set num_threads=1
 * fewer iterations.
 option xmu=0.45
 * XSPICE drops trtol to 1 for the whole circuit. The default of 7 took a
-* quarter fewer steps and moved no FB edge by over 20 ps during the slips.
+* quarter fewer steps and moved no FB edge by over 21 ps during the slips.
 set xtrtol=7
 tran 5p {stop:.9g} 0 {MAX_STEP:g} uic
 wrdata {waves} v(ref) v(fb) v(hold) v(vctrl) v(xosc.ph) v(tclk_en) v(lock)

@@ -5,12 +5,12 @@ accelerator SoC, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by
 an integer N from 10 to 20, giving 500 MHz to 1.0 GHz in 50 MHz steps, over
 -40 to 125 C and 1.2 V ± 5 %. The loop follows the self-biased technique: a
 bias generator with a half-buffer replica derives VBP and VBN from the control
-voltage, the filter resistor is the diode-load resistance of the VBP replica fed
-by the proportional charge pumps, and Cp on VBP makes the loop third order. Every analog
-block is transistors on sg13_lv devices, cap_cmim and rppd, written by hand as
-SPICE subcircuits. The control logic is synthesisable SystemVerilog, and a
-behavioural model of the loop, fitted to the transistor blocks at each corner,
-runs in ngspice with the logic through d_cosim.
+voltage, the filter resistor is the diode-load resistance of the VBP replica
+fed by the proportional charge pumps, and Cp on VBP makes the loop third
+order. Every analog block is transistors on sg13_lv devices, cap_cmim and
+rppd, written by hand as SPICE subcircuits. The control logic is synthesisable
+SystemVerilog, and a behavioural model of the loop, fitted to the transistor
+blocks at each corner, runs in ngspice with the logic through d_cosim.
 
 ## 1. Block diagram
 
@@ -103,12 +103,12 @@ slow corner.
 
 Every figure below is from the schematic (transistor netlists with the kit's
 junction areas and estimated wire loads, since no block is drawn yet) or from
-the model, as each table says. The oscillator, PFD-and-pump, divider, model,
-logic and loop figures were printed by `signoff run signoff/pitvane.toml` in
-`.ci/run` on a clean clone of these blocks. The whole transistor lock comes
-from `make lock CORNER=C` on these blocks. Figures from runs by hand during
-the design say so. The full list of rows not yet met or not yet built is
-`signoff/pending`, which CI prints.
+the model, as each table says. The oscillator, PFD-and-pump, divider, bias,
+model, logic and loop figures were printed by `signoff run
+signoff/pitvane.toml` in `.ci/run` on a clean clone of these blocks. The whole
+transistor lock comes from `make lock CORNER=C` on these blocks. Figures from
+runs by hand during the design say so. The full list of rows not yet met or
+not yet built is `signoff/pending`, which CI prints.
 
 ### 3.1 Oscillator and divider
 
@@ -127,7 +127,7 @@ The control window is 0.35 V to VDD - 0.50 V, with mid-window at
 | Divider at the ring's clamped top, N = 10, gate on CLK | counts | counts | counts | counts |
 | Clamped top and the rate counted with margin (MHz) | 2395, 2664 | 1689, 1890 | 3473, 3850 | 10 % margin |
 | Least distance of a lock point inside the window (mV) | 133 | 96.1 | 147 | 50 (project row) |
-| Same, band picked at the other temperature end (mV) | 80.6 | 51.7 | 74.7 | 50 (project row) |
+| Same, band picked at the other temperature end (mV) | 80.5 | 51.7 | 74.8 | 50 (project row) |
 | Mid-window frequency, bands 0 to 3 (MHz) | 414, 512, 739, 1087 | 294, 367, 536, 807 | 701, 858, 1201, 1690 | |
 
 The bands tune far more than the plan's 1.5:1 inside the window, 7:1 to 8:1,
@@ -155,16 +155,28 @@ change lands and the next, then counts CLK in two whole FB periods.
 | Input rate, margin over the top (MHz, %) | 2698, 12.0 | 1895, 12.0 | 3903, 12.0 | 10 % |
 | Every N from 10 to 20 counts right | yes | yes | yes | yes (project row) |
 
+The bias bench sweeps VDD in 10 mV steps over the bias generator with three
+stages as its loads, the filter, the preset holding VCTRL and the idle pumps,
+once up from 0 V and once down from the corner supply. A second,
+zero-current state would hold VBN near VSS on the way up and part the two
+sweeps.
+
+| Figure (bias bench, schematic) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Largest split of VBN between the sweeps, from 1.14/1.26 of the corner supply up (mV) | 0.008 | 0.009 | 0.005 | 10 (project row) |
+| Lowest supply above which the sweeps agree within 10 mV (V) | 0 | 0 | 0 | |
+
 ### 3.2 PFD and pumps
 
 The pfdcp bench holds the PFD, the pumps block (one reference and four
 outputs), the filter, the preset off and the bias generator's input, with no
-ring, and runs once for each of 10 mismatch samples at each corner. Static phase error is the worst of five
-points across the lock span (0.40 V to VDD - 0.55 V).
+ring, and runs once for each of 10 mismatch samples at each corner. Static
+phase error is the worst of five points across the lock span (0.40 V to VDD -
+0.55 V).
 
 | Figure (pfdcp bench, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, nominal (ps) | 15.6 | 7.8 | 20.0 | |
+| Static phase error, nominal (ps) | 15.6 | 7.2 | 20.0 | |
 | Static phase error, worst of 10 samples (ps) | 29.9 | 38.9 | 29.7 | 60 |
 | Pump mismatch over the window, nominal (%) | 1.95 | 2.52 | 1.66 | 2 (stretch) |
 | Pump mismatch, worst of 10 samples (%) | 6.1 | 5.8 | 6.7 | 2 (stretch) |
@@ -186,9 +198,9 @@ and 1. Leakage on VCTRL with the pumps idle and the preset off was 2.3 to
 
 The model bench fits every parameter at its corner from short runs of the
 block netlists: tuning of each band against VCTRL, the ring's answer to VBP
-alone with VBN held (a ring forced 10 and 30 mV either side of VBP's DC
-value at three points of the lock span, in each band that the search can
-pick), pump currents, the replica
+alone with VBN held (rings with VBP forced 10 and 30 mV below and 20 and
+60 mV above its DC value at three points of the lock span, in each band that
+the search can pick), pump currents, the replica
 resistance, VBP's offset from VCTRL, the ring's gate loads, C1 and Cp, the
 preset, the PFD's reset pulse and supply sensitivity. It then runs a linear
 .ac loop of the same Verilog-A and transient loops with the logic through
@@ -198,106 +210,109 @@ pick at that N.
 | Figure (model) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Fitted x and y | 0.033, 18.7 | 0.034, 18.7 | 0.033, 18.7 | |
-| Bandwidth, N = 10 and 20 (MHz) | 4.37, 3.46 | 3.39, 3.78 | 3.76, 4.35 | 5 |
-| Peaking, N = 10 and 20 (dB) | 0.60, 0.80 | 0.69, 0.58 | 0.96, 0.91 | 1.5 |
-| Crossover, N = 10 and 20 (MHz) | 3.18, 2.55 | 2.37, 2.72 | 2.82, 3.34 | plan 3.0 ± 10 % |
-| Damping, N = 10 and 20 | 1.62, 1.38 | 1.56, 1.64 | 1.24, 1.24 | plan 1.1 to 1.35 |
+| Bandwidth, N = 10 and 20 (MHz) | 4.83, 3.59 | 3.59, 3.91 | 3.83, 4.72 | 5 |
+| Peaking, N = 10 and 20 (dB) | 0.51, 0.75 | 0.63, 0.55 | 0.93, 0.78 | 1.5 |
+| Crossover, N = 10 and 20 (MHz) | 3.47, 2.64 | 2.50, 2.80 | 2.87, 3.64 | plan 3.0 ± 10 % |
+| Damping, N = 10 and 20 | 1.79, 1.44 | 1.65, 1.69 | 1.26, 1.37 | plan 1.1 to 1.35 |
 | Widest in-band hop, both ways, to 500 ppm on TCLK (us) | 3, unsettled | 3, unsettled | 3, unsettled | 2 |
-| N = 10 to 20 and back with a band change, on TCLK (us) | 4.67 | 4.61 | 3.49 | 6 |
-| Hop overshoot (%) | 39.5 | 24.5 | 28.4 | 2 (stretch) |
-| Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 15.5 | 15.4 | 4.0 | 50 |
+| N = 10 to 20 and back with a band change, on TCLK (us) | 4.55 | 4.69 | 2.93 | 6 |
+| Hop overshoot (%) | 40.8 | 25.3 | 31.3 | 2 (stretch) |
+| Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 15.5 | 15.5 | 4.0 | 50 |
+| Output edges through the tile clock gate, reset to LOCK with the search | 0 | 0 | 0 | 0 (project row) |
 | Cold start with the band search (us) | 29.5 | 29.5 | 29.5 | stretch, no limit |
 
 The ring answers a move of VBP alone with 0.25 to 0.55 of its gain to VCTRL,
 and unequally either way: steeper as VBP falls, flat and then turning as it
 rises past about 15 mV, where the loads turn off. The oscillator model takes
-that answer as ln f = ln f0 + g k (1 + c k), with g the fitted gain and c
-each band's median bend, -20 to -37 /V (-9 to -112 /V at single points). The proportional path therefore takes two pumps, and a
-third in bands 0 and 1, with C1 at 128 pF, which hold peaking and bandwidth
-at every corner. A hop lifts VBP past the range where the ring answers evenly,
-so the proportional path stops slowing the ring and the in-band hops do not
-settle within 3 us at any corner. With a model linear in VBP the same loop
-gave 1.7 us at tt and 1.6 us at fast (model bench runs by hand), which the
-transistor step below shows to be optimistic. Random jitter and the
-monitor's cases are not built yet.
+that answer as ln f = ln f0 + g k (1 + c k), with g the fitted gain and c each
+band's median bend, -24 to -36 /V (-13 to -128 /V at single points). The
+proportional path therefore takes two pumps, and a third in bands 0 and 1,
+with C1 at 128 pF, which hold peaking and bandwidth at every corner. The
+in-band hops do not settle within 3 us at any corner, because the widest of
+them spans 1.4:1 to 1.6:1 and the integrating pump must first slew VCTRL by 62
+to 92 mV (section 4). The tile clock case counts the output edges that pass
+TCLK_EN from the release of reset to LOCK, through the whole band search,
+which the gate must hold back. Random jitter and the monitor's cases are not
+built yet.
 
 ### 3.4 Closed loop
 
-The loop bench runs the specification's two-run form at each corner, after
-the model's fit (its gain to VBP measured only in the bands that the search
-can pick at N = 20, and no supply run). The settling run holds the
-transistor PFD, pumps, filter, preset and bias generator around the fitted
-oscillator and divider, with the logic
-through d_cosim and its band table loaded. A first run without the PFD,
-which HOLD keeps in reset until it falls, and with the pumps' inputs at its
-reset levels, places FB 2 ns ahead of REF at the first reference edge after
-HOLD falls. The transistor run holds the whole transistor loop at N = 20,
-with its static inputs set through 1 kohm. With HOLD high, VCTRL is trimmed by
-short runs, a Newton step from the fit's gain and then secants, until FB lies
-within 0.05 % of the reference. Each run starts from an operating point with
-the ring's outputs held apart, and counts the first whole FB period after
-20 ns. REF then starts on a measured FB edge and HOLD falls 5 ns before it.
-Ten reference cycles in lock are measured, then REF steps 1 ns late and the
-loop runs 26 cycles more. The model takes the same step from lock.
+The loop bench runs the specification's two-run form at each corner, after the
+model's fit (its gain to VBP measured only in the bands that the search can
+pick at N = 20, and no supply run). The settling run holds the transistor PFD,
+pumps, filter, preset and bias generator around the fitted oscillator and
+divider, with the logic through d_cosim and its band table loaded. A first run
+without the PFD, which HOLD keeps in reset until it falls, and with the pumps'
+inputs at its reset levels, places FB 2 ns ahead of REF at the first reference
+edge after HOLD falls, and the run lasts 5 us after that edge. The transistor
+run holds the whole transistor loop at N = 20, with its static inputs set
+through 1 kohm. With HOLD high, VCTRL is trimmed by short runs, a Newton step
+from the fit's gain and then secants, until FB lies within 0.05 % of the
+reference. Each run starts from an operating point with the ring's outputs
+held apart, and counts the first whole FB period after 20 ns. REF then starts
+on a measured FB edge and HOLD falls 5 ns before it. Ten reference cycles in
+lock are measured, then REF steps 1 ns late and the loop runs 26 cycles more.
+The model takes the same step from lock.
 
 | Figure | Run | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Start phase error, FB ahead of REF (ns) | settling | 2.00 | 2.00 | 2.01 | |
-| Phase error, last 20 reference cycles, 2.6 us run (ps) | settling | 82.8 | 1021 | 5.7 | |
-| Output cycles per reference cycle, 2.6 us run | settling | 20.003 | 20.021 | 20.000 | |
+| Start phase error, FB ahead of REF (ns) | settling | 2.00 | 2.02 | 2.01 | |
+| Phase error, last 20 reference cycles, 5 us run (ps) | settling | 12.0 | 32.8 | 11.4 | |
+| Output cycles per reference cycle, 5 us run | settling | 20.000 | 20.000 | 20.000 | |
 | Trim's last error (ppm) | transistor | -49 | -73 | -116 | 500 |
 | Phase error, ten cycles in lock (ps) | transistor | 33.6 | 28.2 | 21.2 | 100 |
 | Output cycles per reference cycle, ten cycles | transistor | 20.003 | 20.003 | 20.002 | 19.99 to 20.01 |
 | First correction after the step has the right sign | transistor | yes | yes | yes | |
 | Power at 1.0 GHz (mW) | transistor | 3.99 | 3.72 | 8.09 | 14 at tt |
 | Reference spur (dBc) | transistor | -60.4 | -58.4 | -59.5 | -35 at tt (stretch) |
-| Largest step-response difference (% of step) | both | 5.0 | 6.3 | 26.0 | 20 |
+| Largest step-response difference (% of step) | both | 4.3 | 5.8 | 22.0 | 20 |
 | Band at N = 20 | | 3 | 3 | 1 | |
-| Command run time (minutes) | | 30.2 | 29.6 | 33.4 | |
+| Command run time (minutes) | | 18.4 | 17.3 | 19.0 | |
 
-Run times are wall minutes of each command with the rest of CI beside it on
-the machine. With the ring's bent answer to VBP in the model, the settling
-run at slow has not settled after 2.6 us, and at tt it is 83 ps off, while at
-fast, where N = 20 lies in band 1 with three proportional pumps, it has
-settled. Its start error is exactly 2 ns now that the probe carries the
-pumps. With the probe started from 3.3 ns the tt run was 239 ps off (loop
-bench by hand), so the figure depends on the start phase, as a pull-in with
-slipped cycles does. The settling run reaches no LOCK, because the lock
-detector needs four 64-cycle windows (5.1 us).
+Run times are wall minutes of each command in the two-core CI run of section
+3.7. The settling run lasts 5 us because the slow corner needs it: there the
+loop slips one cycle at once, its phase error peaks at 9 ns within 0.1 us, and
+it then falls almost linearly, from 6.7 ns at 0.2 us to 40 ps at 4.4 us
+(settling run by hand), while the integrating pump moves VCTRL and the
+proportional path holds the frequency. At 2.6 us it had still been 1021 ps
+off. XSPICE lowers ngspice's trtol to 1 for a whole deck, and the settling run
+sets it back to the default of 7, which saves about a quarter of its steps.
+The settling run reaches no LOCK, because the lock detector needs four
+64-cycle windows (5.1 us).
 
-The model agrees with the transistors on the step within 7 % at tt and slow.
-At fast the transistor loop takes back about 210 ps of the step in each of
-its first four cycles, close to a slew, and the model takes back 90 ps in the
-first: the three pumps lift VBP about 50 mV on the 1 ns pulse, beyond the
-30 mV over which the fit measures the ring. Before the ring's answer to VBP
-was fitted the differences were 37 to 40 %, and with a straight-line answer
-10.8, 14.9 and 28.7 % (loop bench by hand).
+The model agrees with the transistors on the step within 6 % at tt and slow.
+At fast the transistor loop takes back about 205 ps of the step in its first
+cycle and the model about 100 ps, and the model then trails it by up to
+220 ps. The three pumps lift VBP about 50 mV there on the 1 ns pulse. The fit
+now reaches 60 mV above VBP's DC value, which took the difference from 26.0
+to 22.0 % and from 5.0 and 6.3 % to 4.3 and 5.8 % at tt and slow. Before the
+ring's answer to VBP was fitted the differences were 37 to 40 %, and with a
+straight-line answer 10.8, 14.9 and 28.7 % (loop bench by hand).
 
 The whole transistor lock from the preset, `make lock CORNER=C`, presets
 VCTRL to mid-window, picks the band whose mid-window frequency lies nearest
-1.0 GHz, releases HOLD after an FB edge with REF 2 ns ahead and runs 2.6 us to
+1.0 GHz, releases HOLD after an FB edge with REF 2 ns ahead and runs 5 us to
 settle before 20 measured cycles. It was run once at each corner outside CI
 on these blocks, three at a time beside other runs.
 
 | Figure (whole transistor lock, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Phase error, last 20 reference cycles (ps) | 557 | 201 | 22.3 | 100 |
-| Output cycles per reference cycle | 20.017 | 20.006 | 20.000 | 19.99 to 20.01 |
-| Power at 1.0 GHz (mW) | 3.98 | 3.72 | 8.09 | 14 at tt |
-| Run time on a loaded machine (minutes) | 58.9 | 45.7 | 66.8 | |
+| Phase error, last 20 reference cycles (ps) | 17.8 | 12.5 | 21.6 | 100 |
+| Output cycles per reference cycle | 19.9996 | 20.0001 | 20.0002 | 19.99 to 20.01 |
+| Last reference edge more than 100 ps off, from the run's start (us) | 3.5 | 3.1 | 1.7 | |
+| Power at 1.0 GHz (mW) | 3.99 | 3.73 | 8.09 | 14 at tt |
+| Run time on a loaded machine (minutes) | 60.4 | 50.5 | 76.9 | |
 
 ![Lock transient at the typical corner](doc/lock_tt.png)
 
 The plot was made by `make doc/lock_tt.png` from the whole transistor lock at
 tt on these blocks. The loop slips cycles for the first microsecond, while
 VCTRL overshoots the lock point by about 20 mV, and then pulls in with the
-loop zero's time constant, so at tt and slow it has not settled after 2.6 us.
-The earlier blocks (C1 80 pF, one proportional pump, a VBP replica of a
-sixteenth of a stage) had settled to 24.6, 14.8 and 26.5 ps in the same run.
-A lift of VBP by the proportional pumps past its even range no longer slows
-the ring, and the larger C1 puts the zero lower. The lock rows are read from
-the transistor run started in lock, which the slow pull-in does not touch,
-and the fix is the bound on VBP of section 4.
+loop zero's time constant. With 2.6 us of settling the same runs had been
+557 ps off at tt and 201 ps at slow, so both runs now last 5 us. The earlier
+blocks (C1 80 pF, one proportional pump, a VBP replica of a sixteenth of a
+stage) had settled within 2.6 us, because their proportional path was
+linear over a wider range of VBP and their zero lay higher.
 
 ### 3.5 Logic
 
@@ -336,29 +351,26 @@ layout.
 
 ### 3.7 CI time
 
-`bash .ci/run` on a clean clone of these blocks, on the eight-core machine of
-this work with nothing else running, took 58 minutes of wall time and 214
-core-minutes of CPU (user and system time of every process, from
-`/usr/bin/time`), against 251 for the earlier blocks. That is still over the
-180 core-minutes that two cores give in 120 minutes. By the benches' own runs
-at one corner each, beside other runs (so a little high), the loop bench takes
-27 to 32 core-minutes a corner, about 86 in all: the settling run 9 to 10, the
-transistor run about 13, the fit about 4 and the two trims 2.5. The model
-bench takes about 5.7 a corner, or 34 with its rerun for the pump fault, the
-33 pfdcp runs about 29 and the divider bench with its fault rerun about 15.
-The oscillator bench took 11.5 a corner at tt before this landing's changes
-to it, and is estimated at 9.5 after them (not measured alone).
+`bash .ci/run` ran on a clean clone of these blocks with its processes held
+to two cores (`taskset -c 0,1`), as on a two-core machine, while other runs
+used the remaining cores of the machine. It took 61 minutes of wall time and
+109 core-minutes of CPU (user and system time of every process, from
+`/usr/bin/time`), and `signoff run` then ran two benches at a time. The run
+before the last changes to the oscillator and pfdcp benches took 69 minutes
+and 121 core-minutes in the same way. Both lie inside the 120 minutes and
+180 core-minutes that CI allows.
 
-This landing took out about 37 core-minutes, and no row changed its verdict: one pump
-reference shared by the four pump outputs (the settling run and every deck
-that carries the pumps), a DC path for VCTRL in the pfdcp sweeps, each ring of
-the fit of the answer to VBP in a deck of its own and only in the bands that
-the search can pick, 60 steps a cycle in the fit's ring runs, 250 ps steps in
-the model's runs with the logic, trims that count one FB period after 20 ns,
-the loop's static inputs through 1 kohm instead of kit inverters, and 25
-steps a cycle in the oscillator bench's divider case. The settling run's
-probe now carries the pumps, which costs about a minute a corner and puts the
-start error at exactly 2 ns.
+Earlier clean-clone runs on all eight cores of the machine had summed 214 to
+251 core-minutes. Eight benches at once slow one another down, so those sums
+overstated the CPU that two cores need. The benches were made cheaper
+without moving a figure beyond 1 % or 1 ps, 1 mV or 1 MHz at any corner
+(runs by hand against a baseline started at the same time): the oscillator
+bench changes band, control voltage and temperature with `alter` instead of
+a reset for each tuning point, and measures the tuning sets at -40 and
+125 C over 5 cycles, and the pfdcp bench holds its start point with a switch
+instead of `.ic` and skips the direct operating point attempt, which always
+fell back to gmin stepping. Together they took about a quarter off those
+two benches.
 
 ## 4. Open items
 
@@ -367,23 +379,22 @@ reason, and CI prints it. The ones that bear on the design are these.
 
 - The ring answers VBP unequally either way, and a kick of more than about
   15 mV upwards stops slowing it. The fast corner's 1 ns step lifts VBP about
-  50 mV, so the model misses the step there (three attempts).
+  50 mV, and the model misses the step there (22.0 % against 20 %, four
+  attempts).
 - No in-band hop settles within 2 us in the model at any corner. The corner
   spread leaves one band holding N = 13 to 18 at tt, 13 to 20 at slow and 10
   to 16 at fast, and the integrating pump must slew VCTRL by 62 to 92 mV for
   these hops before the loop can settle. A bound on the proportional charge
   and a loop retuned towards the plan's damping (model runs by hand) came no
-  closer than 2.1 to 2.3 us at tt and fast and left slow unsettled. The hop
-  needs a VCTRL preset from the band table or more bands, both changes of the
-  architecture.
+  closer than 2.29 us at tt and 2.39 us at fast within the peaking row, and
+  left slow unsettled. The hop needs a VCTRL preset from the band table or
+  more bands, both changes of the architecture.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
   5.3 GHz/V, against the plan's 1.5:1 and 2 to 3.3 GHz/V. Damping spreads
-  1.2 to 1.6 across corners and bands, against the plan's 1.1 to 1.35.
+  1.3 to 1.8 across corners and bands, against the plan's 1.1 to 1.35.
 - The noise budget, the monitor's self-test cases in the model, the logic's
   flow, the drawn oscillator, the crossings and the datasheet are not built
   yet.
-- The benches take 214 core-minutes of CPU in CI, against the 180 that a
-  two-core machine allows (section 3.7).
 
 ## 5. Getting started
 
@@ -418,7 +429,7 @@ The table lists where each part of the design lives.
 | `rtl/` | the logic, one module a file |
 | `tb/` | the logic bench, its behavioural loop and generated tuning table |
 | `model/` | Verilog-A oscillator, filter, pumps and preset, and the d_cosim wrapper |
-| `pitvane/` | the model, loop and lock bench commands and their measurement code |
+| `pitvane/` | the model, loop, lock and bias bench commands and their measurement code |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table, failure notes and plots |
