@@ -358,7 +358,9 @@ used the remaining cores of the machine. It took 61 minutes of wall time and
 `/usr/bin/time`), and `signoff run` then ran two benches at a time. The run
 before the last changes to the oscillator and pfdcp benches took 69 minutes
 and 121 core-minutes in the same way. Both lie inside the 120 minutes and
-180 core-minutes that CI allows.
+180 core-minutes that CI allows. On all eight cores with nothing else running,
+the final blocks took 32 minutes of wall time and 121 core-minutes, with
+the same figures.
 
 Earlier clean-clone runs on all eight cores of the machine had summed 214 to
 251 core-minutes. Eight benches at once slow one another down, so those sums
