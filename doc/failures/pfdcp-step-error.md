@@ -16,3 +16,9 @@ grow to 500 ps. The result lies within 0.5 ps of a run at a 5 ps maximum
 step. FB leads REF by 40 ps in the first cycle and lags it by 40 ps in the
 second, so one 42 ns transient gives both offsets, and a run of five points
 takes 30 to 45 s of one core.
+
+The fine points first ended 0.8 ns after each edge. At slow the pump
+switches still move until about 1 ns after it, so the tail of each pulse
+fell back to the 500 ps steps. The points now run to 1.2 ns after each edge,
+which moved the worst slow sample by 0.02 ps and the slow nominal point from
+7.8 to 7.2 ps in the clean-clone run.
