@@ -19,6 +19,7 @@ takes 30 to 45 s of one core.
 
 The fine points first ended 0.8 ns after each edge. At slow the pump
 switches still move until about 1 ns after it, so the tail of each pulse
-fell back to the 500 ps steps. The points now run to 1.2 ns after each edge,
-which moved the worst slow sample by 0.02 ps and the slow nominal point from
-7.8 to 7.2 ps in the clean-clone run.
+fell back to the 500 ps steps. The points now run to 1.2 ns after each edge.
+With the bench's other changes of the same landing, the slow figures in the
+clean-clone run moved from 38.9 to 38.9 ps for the worst sample and from 7.8
+to 7.2 ps for the nominal one; the extension was not measured on its own.
