@@ -17,13 +17,36 @@ setup:
 VERILOG_A := $(wildcard model/*.va)
 OSDI      := $(patsubst model/%.va,build/model/%.osdi,$(VERILOG_A))
 
-# The Verilog-A models are compiled here, and the Python is checked for syntax
-build: $(OSDI)
+# The Verilog-A models and the drawn oscillator are built here, and the Python
+# is checked for syntax
+build: $(OSDI) layout build/extracted/vco_fingers.spice
 	$(PYTHON) -m compileall -q pitvane tests scripts
 
 build/model/%.osdi: model/%.va model/pitvane_fit.vams
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
+# Drawn oscillator (the GDS is built, never committed)
+# ------------------------------------------------------------------------------
+
+# KLayout's Python, which loads the kit's PCells
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: layout
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.py
+	$(PYTHON_EXE) layout/vco.py $@
+
+# signoff matches the layout and writes Magic's netlist, one device a finger.
+# The benches run it with like fingers joined under m, which gives the same
+# ring frequency to the last digit in less than half the time.
+build/extracted/vco.spice: build/layout/vco.gds circuits/vco.spice circuits/vco_stage.spice circuits/biasgen.spice
+	signoff extract signoff/vco.toml vco
+
+build/extracted/vco_fingers.spice: build/extracted/vco.spice pitvane/fingers.py
+	$(PYTHON) -m pitvane.fingers $< $@
 
 test: setup unit signoff
 
@@ -51,9 +74,29 @@ lock-corners:
 lock-%:
 	$(MAKE) lock CORNER=$*
 
-# The fitted model at the typical corner, with its fit.json and figures
+# The fitted model at the typical corner, with its fit.json and figures.
+# signoff sim exits 1 for a missed row and for a bench that never finished
+# alike. Only a finished bench leaves measured rows in spec/table.md, so the
+# target fails when there are none, and otherwise lists the rows and exits 0.
+MODEL_TABLE := build/model_tt/spec/table.md
+
 behavioural: build
-	signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt
+	@rm -rf build/model_tt/spec; status=0; \
+	signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt || status=$$?; \
+	if [ $$status -gt 1 ] || ! grep -Eq '\| (met|missed|measured) [^|]*\|$$' $(MODEL_TABLE) 2>/dev/null; then \
+		echo "behavioural: the model bench did not finish (signoff sim exit $$status)"; \
+		[ $$status -gt 1 ] && exit $$status; exit 1; \
+	fi; \
+	awk -F' *[|] *' 'NR > 2 { \
+		split($$9, status, " "); \
+		kind = status[1] == "not" ? "Not measured" : toupper(substr(status[1], 1, 1)) substr(status[1], 2); \
+		stretch = $$9 ~ /stretch/ ? ", stretch" : ""; \
+		value = $$4 == "" ? "" : ": " $$4 ($$5 == "" ? "" : " " $$5) " (" $$3 stretch ")"; \
+		rows[kind] = rows[kind] "  " $$2 value "\n" } \
+	END { \
+		printf "\nModel at tt, rows of %s\n", FILENAME; \
+		split("Met,Missed,Measured,Not measured", order, ","); \
+		for (k = 1; k <= 4; k++) if (order[k] in rows) printf "%s\n%s", order[k], rows[order[k]] }' $(MODEL_TABLE)
 
 # ------------------------------------------------------------------------------
 # Logic bench and its tuning table (tb/tuning_tt.svh is generated and committed)
@@ -72,7 +115,7 @@ tb/tuning_tt.svh: tb/make_tuning_table.py $(wildcard circuits/*.spice pitvane/*.
 # Plots (generated; doc/*.png are committed with these targets)
 # ------------------------------------------------------------------------------
 
-plots: doc/tuning_tt.png doc/lock_tt.png
+plots: doc/tuning_tt.png doc/lock_tt.png doc/phase_noise_tt.png doc/layout_vco.png
 
 doc/tuning_tt.png: setup
 	signoff sim signoff/pitvane.toml tuning --corner tt --out build/tuning
@@ -81,6 +124,14 @@ doc/tuning_tt.png: setup
 doc/lock_tt.png:
 	$(MAKE) lock CORNER=tt
 	cp build/lock_tt.png $@
+
+# The model bench runs the noise budget at tt and leaves its table behind
+doc/phase_noise_tt.png: build
+	-signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt
+	$(PYTHON) scripts/plot_phase_noise.py build/model_tt/spec/model/tt $@
+
+doc/layout_vco.png: build/layout/vco.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/vco.gds $@
 
 clean:
 	rm -rf build

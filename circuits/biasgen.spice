@@ -65,19 +65,4 @@ XMKN  VBN    KG     VSS   VSS sg13_lv_nmos w=8u   l=0.13u ng=2 ; outdrives XMAC 
 XRK1  VDD    VCLAMP VSS rppd w=0.5u l=358u
 XRK2  VCLAMP VSS    VSS rppd w=0.5u l=104u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XCWN  VBN   VSS cparasitic c=5f
-XCWP  VBP   VSS cparasitic c=5f
-XCWR  REP   VSS cparasitic c=2f
-XCWM  MIRR  VSS cparasitic c=1f
-XCWRT RTAIL VSS cparasitic c=1f
-XCWBT BTAIL VSS cparasitic c=1f
-XCWK  KCLAMP VSS cparasitic c=1f
-XCWKT KTAIL VSS cparasitic c=1f
-XCWVK VCLAMP VSS cparasitic c=2f
-XCWKG KG    VSS cparasitic c=1f
-
 .ends biasgen

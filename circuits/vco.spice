@@ -18,17 +18,4 @@ XS1   OUTN  OUTP  A1P  A1N  VBP VBN B0 B1 VDD VSS vco_stage
 XS2   A1P   A1N   A2P  A2N  VBP VBN B0 B1 VDD VSS vco_stage
 XS3   A2P   A2N   OUTP OUTN VBP VBN B0 B1 VDD VSS vco_stage
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XCW1P A1P   VSS cparasitic c=3f
-XCW1N A1N   VSS cparasitic c=3f
-XCW2P A2P   VSS cparasitic c=3f
-XCW2N A2N   VSS cparasitic c=3f
-XCW3P OUTP  VSS cparasitic c=5f
-XCW3N OUTN  VSS cparasitic c=5f
-XCWBP VBP   VSS cparasitic c=10f
-XCWBN VBN   VSS cparasitic c=10f
-
 .ends vco

@@ -42,14 +42,4 @@ XS0P  C0P  B0 VDD VDD sg13_lv_pmos w=18u l=0.13u ng=9
 XS1N  C1N  B1 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=18
 XS1P  C1P  B1 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=18
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XCWT  TAIL VSS cparasitic c=2f
-XCW0N C0N  VSS cparasitic c=1f
-XCW0P C0P  VSS cparasitic c=1f
-XCW1N C1N  VSS cparasitic c=1f
-XCW1P C1P  VSS cparasitic c=1f
-
 .ends vco_stage

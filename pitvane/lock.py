@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pitvane import loop, measure
+from pitvane import measure, runs
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -22,11 +22,11 @@ MEASURED  = 20          # reference cycles measured after settling
 
 
 def lock_deck(environ, vdd, band, hold_release, ref_delay, stop, waves):
-    period = 1 / loop.REF_HZ
+    period = 1 / runs.REF_HZ
     first = ref_delay + period / 2
-    count = int((stop - first) * loop.REF_HZ) + 2
+    count = int((stop - first) * runs.REF_HZ) + 2
     edges = first + period * np.arange(count)
-    return loop.pll_deck(environ, vdd, band, loop.DIVIDE, stop, waves,
+    return runs.pll_deck(environ, vdd, band, runs.DIVIDE, stop, waves,
                          ref_edges=edges, hold_fall=hold_release, preset_fall=RELEASE)
 
 
@@ -36,13 +36,13 @@ def start_times(environ, folder, vdd, band):
     The run is deterministic, so FB keeps these edges in the locking run up to HOLD's release.
     """
     waves = folder / "preset.txt"
-    deck = loop.pll_deck(environ, vdd, band, loop.DIVIDE, RELEASE + 100e-9, waves.name, preset_fall=RELEASE)
-    loop.simulate(deck, folder, "preset", environ)
-    t, fb = measure.read_wrdata(waves, loop.WAVES)["fb"]
+    deck = runs.pll_deck(environ, vdd, band, runs.DIVIDE, RELEASE + 100e-9, waves.name, preset_fall=RELEASE)
+    runs.simulate(deck, folder, "preset", environ)
+    t, fb = measure.read_wrdata(waves, runs.WAVES)["fb"]
     after = measure.edges_between(measure.crossings(t, fb, vdd / 2), RELEASE + 1e-9, np.inf)
     if after.size < 2:
-        raise loop.LoopError("FB has fewer than two edges after the preset")
-    return after[0] + 1e-9, after[1] - START_ERR - loop.DRIVER_DELAY - 0.5 / loop.REF_HZ
+        raise runs.LoopError("FB has fewer than two edges after the preset")
+    return after[0] + 1e-9, after[1] - START_ERR - runs.DRIVER_DELAY - 0.5 / runs.REF_HZ
 
 
 def main():
@@ -51,17 +51,17 @@ def main():
     vdd = float(environ["SIGNOFF_VDD"])
     began = time.monotonic()
 
-    band, bands = loop.pick_band(environ, folder, vdd)
+    band, bands = runs.pick_band(environ, folder, vdd)
     hold_release, ref_delay = start_times(environ, folder, vdd, band)
-    stop = RELEASE + SETTLE + (MEASURED + 1) / loop.REF_HZ
+    stop = RELEASE + SETTLE + (MEASURED + 1) / runs.REF_HZ
     waves = folder / "loop.txt"
-    loop.simulate(lock_deck(environ, vdd, band, hold_release, ref_delay, stop, waves.name), folder, "loop", environ)
-    data = measure.read_wrdata(waves, loop.WAVES)
+    runs.simulate(lock_deck(environ, vdd, band, hold_release, ref_delay, stop, waves.name), folder, "loop", environ)
+    data = measure.read_wrdata(waves, runs.WAVES)
 
     t, ref = data["ref"]
     ref_edges = measure.edges_between(measure.crossings(t, ref, vdd / 2), hold_release, np.inf)
-    window = ref_edges[ref_edges > stop - (MEASURED + 0.5) / loop.REF_HZ][:MEASURED]
-    found = loop.window_figures(data, vdd, window)
+    window = ref_edges[ref_edges > stop - (MEASURED + 0.5) / runs.REF_HZ][:MEASURED]
+    found = runs.window_figures(data, vdd, window)
 
     notes = [f"band {k}: {f / 1e6:.1f} MHz at mid-window" for k, f in bands.items()]
     notes += [f"preset band {band}", f"run time {(time.monotonic() - began) / 60:.1f} minutes"]
@@ -73,6 +73,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (loop.LoopError, measure.MeasureError, KeyError) as error:
+    except (runs.LoopError, measure.MeasureError, KeyError) as error:
         print(f"lock: {error}", file=sys.stderr)
         sys.exit(1)

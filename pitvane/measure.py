@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# measure.py    edge times, phase error, cycle ratio and spur
+# measure.py    edge times, phase error, ratio, spur and settling
 # ------------------------------------------------------------------------------
 
 import math
@@ -176,3 +176,92 @@ def sweep_split(up, down, low, high, agree):
     lowest = supply[0] if apart.size == 0 else (supply[apart[-1] + 1] if apart[-1] + 1 < supply.size else np.inf)
     return float(difference[window].max()), float(lowest)
 
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def _floats(*records):
+    try:
+        return [np.atleast_1d(np.asarray(record, float)) for record in records]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a record is not a list of numbers: {error}") from None
+
+
+def nearest_errors(ref, fb):
+    """FB edge nearest each REF edge, less the REF edge; positive when FB lags.
+
+    Unlike phase_errors, a REF edge with no FB edge within half a period keeps
+    its nearest one, as during a cycle slip, so a run from its start can be read.
+    """
+    ref, fb = _floats(ref, fb)
+    if ref.size < 1 or fb.size < 1:
+        raise MeasureError("nearest edges need a reference edge and a divided edge or more")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise MeasureError("an edge time is not a number")
+    fb = np.sort(fb)
+    index = np.clip(np.searchsorted(fb, ref), 1, max(fb.size - 1, 1))
+    before, after = fb[index - 1], fb[np.minimum(index, fb.size - 1)]
+    return np.where(np.abs(before - ref) <= np.abs(after - ref), before, after) - ref
+
+
+def last_outside(times, errors, limit):
+    """Time of the last error of magnitude above limit; nan when none lies above it."""
+    times, errors = _floats(times, errors)
+    if times.size == 0 or times.shape != errors.shape:
+        raise MeasureError("last_outside needs one error a time, and one or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a time or error is not a number")
+    outside = np.nonzero(np.abs(errors) > limit)[0]
+    return float(times[outside[-1]]) if outside.size else math.nan
+
+
+def _decay_residual(t, values, tau):
+    basis = np.column_stack([np.ones(t.size), np.exp(-t / tau)])
+    solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.sum((basis @ solution - values) ** 2))
+
+
+def decay_time(times, errors, start=1e-9, least=5):
+    """Time constant of the errors' decay, fitted over their tail, which stays below start in magnitude.
+
+    The tail begins after the last error at or above start, so a swing through zero during the
+    slips does not start it. The errors settle to a static value, not to zero, so the fit is
+    C + A exp(-t / tau). At a given tau that is linear in C and A, so only tau is searched, on a
+    log grid and then by golden section. A record whose magnitude does not fall over the tail, or
+    that a time constant longer than the tail would fit, has no decay to measure and fails.
+    """
+    times, errors = _floats(times, errors)
+    if times.size == 0 or times.shape != errors.shape:
+        raise MeasureError("a decay needs one error a time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a time or error of the decay is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the times of a decay must rise")
+    above = np.nonzero(np.abs(errors) >= start)[0]
+    first = above[-1] + 1 if above.size else 0
+    if first >= errors.size:
+        raise MeasureError(f"the last error is not below {start:g}")
+    t, values = times[first:] - times[first], errors[first:]
+    if t.size < least:
+        raise MeasureError(f"only {t.size} points in the tail, {least} needed")
+    quarter = max(t.size // 4, 1)
+    if not np.mean(np.abs(values[-quarter:])) < 0.5 * np.mean(np.abs(values[:quarter])):
+        raise MeasureError("the errors do not fall over the tail")
+
+    span = t[-1]
+    grid = np.geomspace(np.min(np.diff(t)) / 4, 10 * span, 200)
+    costs = [_decay_residual(t, values, tau) for tau in grid]
+    best = int(np.argmin(costs))
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[min(best + 1, grid.size - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if _decay_residual(t, values, math.exp(left)) < _decay_residual(t, values, math.exp(right)):
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    if tau > span:
+        raise MeasureError(f"a time constant of {tau:.3g} s, longer than the tail of {span:.3g} s, fits the errors")
+    return tau

@@ -2,17 +2,15 @@
 # model.py    behavioural loop, fitted per corner, and its figures
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
-import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from pitvane import loop, measure, model_fit, model_measure
-from pitvane.model_fit import REF_HZ, FitError
+from pitvane import measure, model_fit, model_measure, runs
+from pitvane.model_fit import FitError
+from pitvane.runs import REF_HZ
 
 ROOT   = Path(__file__).resolve().parent.parent
 OSDI   = ROOT / "build" / "model"
@@ -99,7 +97,7 @@ def proportional_pumps(inputs):
 
 
 def code_sources(vdd, band, n):
-    bits, ext = loop.divider_bits(n)
+    bits, ext = runs.divider_bits(n)
     levels = {"b0": band & 1, "b1": band >> 1, "p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext}
     return "\n".join(f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items())
 
@@ -214,13 +212,16 @@ def worst_of(bands):
 
 
 def linear_rows(found, folder):
-    """Worst figures of every band that the search can pick at N = 10 and 20."""
-    figures = {}
+    """Worst figures of every band that the search can pick at N = 10 and 20, then each band's crossover and damping."""
+    figures, spread = {}, {}
     for n in (10, 20):
-        worst = worst_of([linear_figures(found, folder, n, band) for band in model_fit.nearest_band(found, n)])
+        bands = {int(band): linear_figures(found, folder, n, band) for band in model_fit.nearest_band(found, n)}
+        worst = worst_of(list(bands.values()))
         figures.update({f"bandwidth_n{n}_mhz": worst["bandwidth_mhz"], f"peaking_n{n}_db": worst["peaking_db"],
                         f"crossover_n{n}_mhz": worst["crossover_mhz"], f"damping_n{n}": worst["damping"]})
-    return figures
+        for band, each in bands.items():
+            spread.update({f"crossover_n{n}_b{band}_mhz": each["crossover_mhz"], f"damping_n{n}_b{band}": each["damping"]})
+    return {**figures, **spread}
 
 
 # ------------------------------------------------------------------------------
@@ -585,57 +586,3 @@ def fit(environ, folder, only=None, supply=True):
     found = model_fit.fit(environ, folder, only, supply)
     model_fit.write_json(found, Path(folder) / "fit.json")
     return found
-
-
-def main():
-    environ = dict(os.environ)
-    folder = Path(environ["SIGNOFF_DIR"])
-    began = time.monotonic()
-    notes, failed = [], []
-
-    found = fit(environ, folder)
-    notes.append(f"fit {time.monotonic() - began:.0f} s; bands at mid-window "
-                 + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found)) + " MHz, at the preset "
-                 + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found, model_fit.search_point(found)))
-                 + f" MHz ({model_fit.search_point(found):.3f} V)")
-    figures = {"x": found["x"], "y": found["y"]}
-    band = model_fit.nearest_band(found, 20)[0]
-
-    # Each group is run even when one before it fails, and the command then fails
-    groups = [
-        ("linear loop", lambda: linear_rows(found, folder)),
-        ("supply", lambda: {"supply_jitter_ps": supply_jitter(found, folder, band) * 1e12}),
-        ("hops", lambda: hops(found, folder, notes)),
-    ]
-    for name, group in groups:
-        try:
-            figures.update(group())
-        except (ModelError, FitError, measure.MeasureError) as error:
-            failed.append(f"{name}: {error}")
-        notes.append(f"{name} done at {time.monotonic() - began:.0f} s")
-
-    # A start that never locks is a result of the stretch row, not a failed run,
-    # so it leaves start_us unprinted and the row reads as not measured
-    try:
-        found_start, no_lock = start_rows(found, folder)
-        figures.update(found_start)
-        if no_lock:
-            notes.append(f"start: {no_lock}")
-            print(f"model: {no_lock}", file=sys.stderr)
-    except (ModelError, measure.MeasureError) as error:
-        failed.append(f"start: {error}")
-
-    notes += failed
-    (folder / "model_notes.txt").write_text("\n".join(notes) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
-    if failed:
-        raise ModelError("; ".join(failed))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ModelError, FitError, measure.MeasureError, loop.LoopError, KeyError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)

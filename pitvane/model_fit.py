@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pitvane import measure
+from pitvane import measure, runs
+from pitvane.runs import REF_HZ, mid_window
 
-REF_HZ      = 50e6
 BANDS       = 4
 DEGREE      = 4         # of log frequency against VCTRL, per band
 TUNE_STEP   = 20e-12    # 50 steps a cycle at 1 GHz, and never finer
@@ -34,10 +34,6 @@ def window(vdd):
     return 0.35, vdd - 0.50
 
 
-def mid_window(vdd):
-    return (vdd - 0.15) / 2
-
-
 def tuning_grid(vdd):
     """Control voltages of the tuning table, past both ends of the window.
 
@@ -57,8 +53,8 @@ def dc_grid(vdd):
 # ------------------------------------------------------------------------------
 
 def header(environ):
-    return (f".include \"{environ['SIGNOFF_HEADER']}\"\n"
-            f".include \"{environ['SIGNOFF_NETLIST']}\"\n")
+    lines = [environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], *runs.PARTS]
+    return "".join(f".include \"{path}\"\n" for path in lines)
 
 
 def simulate(deck, folder, name, environ):

@@ -2,13 +2,14 @@
 # settle.py    settling run: fitted oscillator, transistor loop, logic
 # ------------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from pitvane import loop, measure, model, model_fit
+from pitvane import measure, model, runs
 
-REF_PERIOD = 1 / loop.REF_HZ
+REF_PERIOD = 1 / runs.REF_HZ
 FIRST_REF  = 5e-9
 PCLK       = 10e-9
 RESET_LOW  = 100e-9
@@ -18,6 +19,8 @@ SETTLE     = 5e-6       # after HOLD falls, as in the whole transistor lock; slo
 MEASURED   = 20         # reference cycles measured at the end
 MAX_STEP   = 200e-12    # the fitted FB bounds its own step near each edge
 WRITES     = 1e-6       # PCLK runs this long, past the CTRL write
+IN_LOCK    = 100e-12    # largest phase error of an edge in lock
+TAIL_FROM  = 1e-9       # the fitted tail stays below this phase error
 
 # HOLD falls just after a REF edge, so FB leads the next REF edge by this
 # much. No FB edge then comes between HOLD's fall and that REF edge, and the
@@ -54,13 +57,13 @@ def deck(environ, found, stop, waves, divided, idle=False):
     vdd = found["vdd"]
     rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)
     oscillator, control = model.osc_model_text(found, "xosc", divided)
-    levels = {f"n{bit}": (loop.DIVIDE >> bit) & 1 for bit in range(5)}
+    levels = {f"n{bit}": (runs.DIVIDE >> bit) & 1 for bit in range(5)}
     logic_in = " ".join(f"{name}_d" for name in INPUTS)
     logic_out = " ".join(f"{name}_d" for name in OUTPUTS)
     middle = found["preset"]["ratio"] * vdd
     detector = IDLE_DETECTOR if idle else DETECTOR
-    return f"""* Pitvane settling run at N = {loop.DIVIDE}
-{loop.header(environ)}
+    return f"""* Pitvane settling run at N = {runs.DIVIDE}
+{runs.header(environ)}
 {oscillator}
 
 VDD vdd 0 {vdd:g}
@@ -68,7 +71,7 @@ Vdrive vdrive 0 {vdd:g}
 
 * REF through kit inverters to the detector and the logic
 Vref ref_in 0 PWL({model.pwl_clock(rises, vdd, stop)})
-{loop.driver("ref", "ref_in", "ref", "vdrive")}
+{runs.driver("ref", "ref_in", "ref", "vdrive")}
 
 * ------------------------------------------------------------------------------
 * Logic
@@ -84,8 +87,8 @@ Asense [resetn ref fb pclk write recal n4 n3 n2 n1 n0] [{logic_in}] sense
 Alogic [{logic_in}] [{logic_out}] logic
 Acodes [p3_d p2_d p1_d p0_d ext_d b1_d b0_d tclk_en_d lock_d] [p3 p2 p1 p0 ext b1 b0 tclk_en lock] rail
 Actrl [preset_d hold_d] [preset_l hold_l] rail
-{loop.driver("preset", "preset_l", "preset", "vdrive")}
-{loop.driver("hold", "hold_l", "hold", "vdrive")}
+{runs.driver("preset", "preset_l", "preset", "vdrive")}
+{runs.driver("hold", "hold_l", "hold", "vdrive")}
 
 .model sense adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)
 .model rail dac_bridge(out_low=0 out_high={vdd:g} t_rise=50e-12 t_fall=50e-12)
@@ -107,7 +110,7 @@ XWVBN  vbn   0 cparasitic c=15f
 XWFB   fb    0 cparasitic c=4f
 
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}
-{loop.filter_start(middle, prefix="")}
+{runs.filter_start(middle, prefix="")}
 {"" if idle else RESET_OUTPUTS.format(vdd=vdd)}
 
 .control
@@ -131,7 +134,7 @@ def run(environ, folder, found, stop, name, divided, idle=False):
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
     model.compile_logic(found, place, table_valid=True)
-    loop.simulate(deck(environ, found, stop, "waves.txt", divided, idle), place, name, environ)
+    runs.simulate(deck(environ, found, stop, "waves.txt", divided, idle), place, name, environ)
     return measure.read_wrdata(place / "waves.txt", WAVES)
 
 
@@ -144,11 +147,11 @@ def release(data, vdd):
     falls = measure.crossings(*data["hold"], vdd / 2, rising=False)
     falls = falls[falls > RESET_LOW]
     if falls.size == 0:
-        raise loop.LoopError("the sequencer never released HOLD")
+        raise runs.LoopError("the sequencer never released HOLD")
     ref = measure.crossings(*data["ref"], vdd / 2)
     first = ref[ref > falls[0]]
     if first.size == 0:
-        raise loop.LoopError("no REF edge after HOLD's release")
+        raise runs.LoopError("no REF edge after HOLD's release")
     return falls[0], first[0]
 
 
@@ -163,35 +166,52 @@ def shifted(divided, data, vdd, fall, first):
     fb = measure.crossings(*data["fb"], vdd / 2)
     before = fb[fb < fall]
     if before.size == 0:
-        raise loop.LoopError("FB never toggled before HOLD's release in the probe run")
+        raise runs.LoopError("FB never toggled before HOLD's release in the probe run")
     t, phase = data["ph"]
-    cycles = loop.TARGET_HZ * t + phase
-    output_hz = loop.TARGET_HZ + np.interp(fall - 1e-9, t[1:], np.diff(phase) / np.diff(t))
+    cycles = runs.TARGET_HZ * t + phase
+    output_hz = runs.TARGET_HZ + np.interp(fall - 1e-9, t[1:], np.diff(phase) / np.diff(t))
     counted = np.interp(fall, t, cycles) - np.interp(before[-1], t, cycles)
 
     wanted = first - START_ERR
-    edges = np.round((counted + (wanted - fall) * output_hz) / loop.DIVIDE)
-    predicted = fall + (edges * loop.DIVIDE - counted) / output_hz
-    return divided + (predicted - wanted) * output_hz / loop.DIVIDE
+    edges = np.round((counted + (wanted - fall) * output_hz) / runs.DIVIDE)
+    predicted = fall + (edges * runs.DIVIDE - counted) / output_hz
+    return divided + (predicted - wanted) * output_hz / runs.DIVIDE
 
 
 def figures(data, vdd, fall, stop):
-    """Phase error and output cycles per reference cycle over the last MEASURED reference cycles."""
+    """Phase error and output cycles per reference cycle over the last MEASURED reference cycles, and the settling.
+
+    The settling figures read every reference edge after HOLD's fall: the last one more than
+    IN_LOCK off, from the run's start, and the time constant of the error's tail below
+    TAIL_FROM. A tail that no decay fits leaves its figure nan, with the reason on stderr, because
+    the other figures of the run still stand.
+    """
     ref = measure.crossings(*data["ref"], vdd / 2)
     window = ref[ref > stop - (MEASURED + 0.5) * REF_PERIOD][:MEASURED]
     if window.size < MEASURED:
-        raise loop.LoopError(f"only {window.size} reference edges in the settled window")
+        raise runs.LoopError(f"only {window.size} reference edges in the settled window")
     fb = measure.crossings(*data["fb"], vdd / 2)
     t, phase = data["ph"]
     # ph counts output cycles less the reference ramp DIVIDE * REF_HZ * t
-    cycles = loop.TARGET_HZ * window + np.interp(window, t, phase)
+    cycles = runs.TARGET_HZ * window + np.interp(window, t, phase)
     locked = measure.crossings(*data["lock"], vdd / 2)
     locked = locked[locked > fall]
-    return {
+    found = {
         "settle_phase_error_ps": abs(measure.worst(measure.phase_errors(window, fb))) * 1e12,
         "settle_ratio": (cycles[-1] - cycles[0]) / (window.size - 1),
-        "settle_lock_us": (locked[0] - fall) * 1e6 if locked.size else float("nan"),
+        "settle_lock_flag_us": (locked[0] - fall) * 1e6 if locked.size else float("nan"),
     }
+
+    # Every edge after the release, the slips included, but not one whose FB edge the run's end cuts off
+    after = ref[(ref > fall) & (ref < data["ref"][0][-1] - REF_PERIOD / 2)]
+    errors = measure.nearest_errors(after, fb)
+    found["settle_lock_us"] = measure.last_outside(after, errors, IN_LOCK) * 1e6
+    try:
+        found["settle_tail_ns"] = measure.decay_time(after, errors, TAIL_FROM) * 1e9
+    except measure.MeasureError as error:
+        found["settle_tail_ns"] = float("nan")
+        print(f"settle: no tail time constant: {error}", file=sys.stderr)
+    return found
 
 
 def settling_run(environ, folder, found):

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pitvane import loop
+from pitvane.runs import LoopError, header
 
 WINDOW_LOW = 0.35
 WINDOW_TOP = 0.50       # below VDD
@@ -65,7 +65,7 @@ def deck(environ, vdd, bands, points):
             ]
     body = "\n".join(lines)
     return f"""* Pitvane tuning curves, bands {' '.join(map(str, bands))}
-{loop.header(environ)}
+{header(environ)}
 
 .param vc = 0.5 lvb0 = 0 lvb1 = 0
 VDD vdd 0 {vdd:g}
@@ -130,6 +130,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TuningError, loop.LoopError, KeyError) as error:
+    except (TuningError, LoopError, KeyError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,23 +7,23 @@ import math
 import numpy as np
 import pytest
 
-from pitvane import loop, measure
+from pitvane import loop, measure, runs
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 @pytest.mark.parametrize("n, bits, ext", [(20, [0, 0, 1, 0], 0), (16, [0, 0, 0, 0], 0), (10, [0, 1, 0, 0], 1), (15, [1, 1, 1, 0], 1)])
 def test_divider_bits(n, bits, ext):
-    assert loop.divider_bits(n) == (bits, ext)
+    assert runs.divider_bits(n) == (bits, ext)
 
 
 def test_divider_has_no_setting_below_eight():
-    with pytest.raises(loop.LoopError):
-        loop.divider_bits(7)
+    with pytest.raises(runs.LoopError):
+        runs.divider_bits(7)
 
 
 def test_mid_window_at_nominal_supply():
-    assert loop.mid_window(1.2) == pytest.approx(0.525)
+    assert runs.mid_window(1.2) == pytest.approx(0.525)
 
 
 # ------------------------------------------------------------------------------
@@ -59,7 +59,7 @@ def window(data, vdd, count=11):
 @pytest.mark.parametrize("skew", [30e-12, -45e-12])
 def test_window_figures_of_a_locked_run(skew):
     data, vdd = locked(skew)
-    found = loop.window_figures(data, vdd, window(data, vdd))
+    found = runs.window_figures(data, vdd, window(data, vdd))
     assert found["phase_error_ps"] == pytest.approx(abs(skew) * 1e12, abs=1.0)
     assert found["ratio"] == pytest.approx(20.0, abs=2e-3)
     assert found["power_mw"] == pytest.approx(3.0, rel=1e-6)
@@ -67,7 +67,7 @@ def test_window_figures_of_a_locked_run(skew):
 
 def test_window_figures_see_a_wrong_count():
     data, vdd = locked(0.0, clk_hz=0.95e9)
-    assert loop.window_figures(data, vdd, window(data, vdd))["ratio"] == pytest.approx(19.0, abs=2e-3)
+    assert runs.window_figures(data, vdd, window(data, vdd))["ratio"] == pytest.approx(19.0, abs=2e-3)
 
 
 def test_window_figures_fail_without_divided_edges():
@@ -75,7 +75,7 @@ def test_window_figures_fail_without_divided_edges():
     t, _ = data["fb"]
     data["fb"] = (t, np.zeros(t.size))
     with pytest.raises(measure.MeasureError):
-        loop.window_figures(data, vdd, window(data, vdd))
+        runs.window_figures(data, vdd, window(data, vdd))
 
 
 # ------------------------------------------------------------------------------
@@ -162,7 +162,7 @@ def test_driver_delay_fails_on_a_missing_file(tmp_path):
 
 
 def test_filter_start_sets_every_capacitor_of_the_filter():
-    lines = loop.filter_start(0.5)
+    lines = runs.filter_start(0.5)
     assert "v(xpll.vctrl)=0.5" in lines
     assert lines.count(".1)=0.5") == 65
 
@@ -173,27 +173,27 @@ def test_filter_start_sets_every_capacitor_of_the_filter():
 
 def fake_ring(monkeypatch, lock, slope):
     """trim_run on a ring whose ln(f) falls by slope a volt and crosses the target at lock."""
-    runs = []
+    tried = []
 
     def trim_run(environ, folder, vdd, band, control, index):
-        runs.append(control)
+        tried.append(control)
         return loop.TARGET_HZ * math.exp(slope * (control - lock)), np.array([1e-7]), 60e-12
 
     monkeypatch.setattr(loop, "trim_run", trim_run)
-    return runs
+    return tried
 
 
 def test_trim_takes_one_newton_step_on_an_exact_slope(monkeypatch):
-    runs = fake_ring(monkeypatch, 0.512, -5.0)
+    tried = fake_ring(monkeypatch, 0.512, -5.0)
     control, _, _, error, count = loop.trim({}, None, 1.2, 3, 0.525, -5.0)
     assert count == 2 and control == pytest.approx(0.512, abs=1e-9) and abs(error) < 1e-9
-    assert runs[0] == 0.525
+    assert tried[0] == 0.525
 
 
 def test_trim_moves_vctrl_up_when_the_ring_runs_fast(monkeypatch):
-    runs = fake_ring(monkeypatch, 0.540, -5.0)
+    tried = fake_ring(monkeypatch, 0.540, -5.0)
     control, _, _, _, _ = loop.trim({}, None, 1.2, 3, 0.525, -2.5)
-    assert runs[1] > runs[0] and control == pytest.approx(0.540, abs=1e-4)
+    assert tried[1] > tried[0] and control == pytest.approx(0.540, abs=1e-4)
 
 
 def test_trim_fails_on_a_slope_of_the_wrong_sign(monkeypatch):

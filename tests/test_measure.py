@@ -163,3 +163,79 @@ def test_sweeps_swapped_short_or_garbled_fail(up, down):
     with pytest.raises(MeasureError):
         measure.sweep_split(up, down, 1.14, 1.2, 0.01)
 
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settling(tau, sign=1.0, floor=12e-12, ripple=2e-12, span=4e-6):
+    """Phase error at 50 MHz edges: a 3 ns start decaying with tau to a static floor, with a ripple."""
+    t = np.arange(0, span, 20e-9)
+    return t, sign * 3e-9 * np.exp(-t / tau) + floor + ripple * np.sin(2 * np.pi * t / 130e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_decay_time_of_a_known_exponential(sign):
+    t, errors = settling(0.5e-6, sign)
+    assert measure.decay_time(t, errors) == pytest.approx(0.5e-6, rel=0.03)
+
+
+def test_decay_time_catches_a_doubled_time_constant():
+    short = measure.decay_time(*settling(0.4e-6))
+    long = measure.decay_time(*settling(0.8e-6))
+    assert short == pytest.approx(0.4e-6, rel=0.03)
+    assert long == pytest.approx(0.8e-6, rel=0.03)
+
+
+def test_decay_time_starts_after_the_last_error_above_one_nanosecond():
+    # A swing through zero before the tail must not start it
+    t, errors = settling(0.5e-6)
+    errors[:5] = [0.2e-9, -4e-9, 0.1e-9, 5e-9, 2e-9]
+    assert measure.decay_time(t, errors) == pytest.approx(0.5e-6, rel=0.03)
+
+
+@pytest.mark.parametrize("errors", [
+    1e-10 * np.exp(np.arange(0, 4e-6, 20e-9) / 1e-6),
+    np.full(200, 50e-12),
+    np.full(200, 2e-9),
+])
+def test_decay_time_fails_on_a_rising_flat_or_unsettled_record(errors):
+    with pytest.raises(MeasureError):
+        measure.decay_time(np.arange(errors.size) * 20e-9, errors)
+
+
+@pytest.mark.parametrize("times, errors", [([], []), (None, None), ([0, 1e-8, 2e-8], [1e-10, 5e-11]),
+                                           ([0, 1e-8, 2e-8, 3e-8, 4e-8], [1e-10, math.nan, 5e-11, 2e-11, 1e-11]),
+                                           ([0, 1e-8, 2e-8], [1e-10, 5e-11, 2e-11])])
+def test_decay_time_fails_on_a_missing_or_garbled_record(times, errors):
+    with pytest.raises(MeasureError):
+        measure.decay_time(times, errors)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_last_edge_outside_a_limit(sign):
+    t, errors = settling(0.5e-6, sign, floor=0.0, ripple=0.0)
+    # 3 ns exp(-t / tau) falls through 90 ps at tau ln(100 / 3), 1.753 us
+    assert measure.last_outside(t, errors, 90e-12) == pytest.approx(1.74e-6, abs=1e-12)
+    assert math.isnan(measure.last_outside(t, errors, 10e-9))
+
+
+def test_last_outside_fails_without_errors():
+    with pytest.raises(MeasureError):
+        measure.last_outside([], [], 100e-12)
+    with pytest.raises(MeasureError):
+        measure.last_outside([0.0, 1.0], [1e-9], 100e-12)
+
+
+def test_nearest_errors_keep_sign_and_survive_a_slip():
+    ref = np.arange(5) * 20e-9
+    fb = ref + np.array([30e-12, -45e-12, 0.0, 0.0, 25e-12])
+    fb = np.delete(fb, 2)
+    errors = measure.nearest_errors(ref, fb)
+    assert errors[:2] == pytest.approx([30e-12, -45e-12], abs=1e-15)
+    # The later FB edge lies 20 ns away and the earlier 20.045 ns
+    assert errors[2] == pytest.approx(20e-9, abs=1e-15)
+    assert errors[4] == pytest.approx(25e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.nearest_errors(ref, [])

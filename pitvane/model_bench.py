@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# model_bench.py    Model bench: fit, loop rows and noise budget
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from pitvane import measure, model, model_fit, noise, noise_measure, runs
+from pitvane.model_fit import FitError
+
+# The random-jitter rows hold at the typical corner alone
+NOISE_CORNER = "tt"
+
+
+def main():
+    environ = dict(os.environ)
+    folder = Path(environ["SIGNOFF_DIR"])
+    began = time.monotonic()
+    notes, failed = [], []
+
+    found = model.fit(environ, folder)
+    notes.append(f"fit {time.monotonic() - began:.0f} s; bands at mid-window "
+                 + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found)) + " MHz, at the preset "
+                 + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found, model_fit.search_point(found)))
+                 + f" MHz ({model_fit.search_point(found):.3f} V)")
+    figures = {"x": found["x"], "y": found["y"]}
+    band = model_fit.nearest_band(found, 20)[0]
+
+    # Each group is run even when one before it fails, and the command then fails
+    groups = [
+        ("linear loop", lambda: model.linear_rows(found, folder)),
+        ("supply", lambda: {"supply_jitter_ps": model.supply_jitter(found, folder, band) * 1e12}),
+        ("hops", lambda: model.hops(found, folder, notes)),
+    ]
+    if environ.get("SIGNOFF_CORNER") == NOISE_CORNER:
+        groups.append(("noise", lambda: noise.budget(environ, folder, found)))
+    for name, group in groups:
+        try:
+            figures.update(group())
+        except (model.ModelError, FitError, measure.MeasureError, noise.NoiseBudgetError, noise_measure.NoiseError) as error:
+            failed.append(f"{name}: {error}")
+        notes.append(f"{name} done at {time.monotonic() - began:.0f} s")
+
+    # A start that never locks is a result of the stretch row, not a failed run,
+    # so it leaves start_us unprinted and the row reads as not measured
+    try:
+        found_start, no_lock = model.start_rows(found, folder)
+        figures.update(found_start)
+        if no_lock:
+            notes.append(f"start: {no_lock}")
+            print(f"model: {no_lock}", file=sys.stderr)
+    except (model.ModelError, measure.MeasureError) as error:
+        failed.append(f"start: {error}")
+
+    notes += failed
+    (folder / "model_notes.txt").write_text("\n".join(notes) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    if failed:
+        raise model.ModelError("; ".join(failed))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (model.ModelError, FitError, measure.MeasureError, runs.LoopError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

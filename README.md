@@ -12,7 +12,41 @@ rppd, written by hand as SPICE subcircuits. The control logic is synthesisable
 SystemVerilog, and a behavioural model of the loop, fitted to the transistor
 blocks at each corner, runs in ngspice with the logic through d_cosim.
 
-## 1. Block diagram
+## 1. Getting started
+
+The project needs ngspice with its d_cosim bridge, Icarus Verilog, OpenVAF,
+the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and the
+sign-off command `signoff`, which is installed on the project's machines and is
+not part of this repository. Two commands, run from the project's root, show
+the design at work.
+
+1. The fitted model's loop at the typical corner, in about two minutes on two
+   cores:
+
+       make behavioural
+
+   It builds the Verilog-A models, fits the model to the transistor blocks,
+   runs the linear loop, the supply case, the hops and the start from reset to
+   LOCK, and prints their figures. It then lists the model's rows as met,
+   missed, measured without a limit and not measured yet. It exits 0 whenever
+   the bench ran to its end, missed rows included, and fails only when the
+   bench could not run.
+
+2. Installation, the build and every test, as CI runs them:
+
+       bash .ci/run
+
+   It installs what the tests use, builds the Verilog-A models, passes the
+   measurement tests and runs `signoff run` on every configuration in
+   `signoff/`, which takes about an hour on two cores (section 4.7).
+
+Only a run whose last line is SIGNOFF PASS is signed off. Until every row of
+the specification is met, CI ends with SIGNOFF OPEN and prints the open items
+from `signoff/pending`. CI fails on any missed row that is not on that list,
+such as a met row that is lost, which `make behavioural` reports without
+failing.
+
+## 2. Block diagram
 
 The diagram shows the analog core as `circuits/pll.spice` connects it, with the
 logic around it.
@@ -57,7 +91,7 @@ on VBN engages below the control window (near VCTRL = 0.30 V) and limits the
 ring's top, so the buffer, divider and clock gate always count. The tile takes
 TCLK, never CLK.
 
-## 2. Logic
+## 3. Logic
 
 The logic has three clocks: REF, FB (up to about 200 MHz during a search) and
 the SoC's PCLK for the register block. PRESET and HOLD are 1 at reset, so VCTRL
@@ -99,7 +133,7 @@ band's mid-window count lies more than 35 % from the target, because the bands
 span about ±40 % of their mid-window frequency across the lock span at the
 slow corner.
 
-## 3. Results
+## 4. Results
 
 Every figure below is from the schematic (transistor netlists with the kit's
 junction areas and estimated wire loads, since no block is drawn yet) or from
@@ -110,7 +144,7 @@ transistor lock comes from `make lock CORNER=C` on these blocks. Figures from
 runs by hand during the design say so. The full list of rows not yet met or
 not yet built is `signoff/pending`, which CI prints.
 
-### 3.1 Oscillator and divider
+### 4.1 Oscillator and divider
 
 The oscillator bench holds the ring with its bias generator, the buffer, the
 filter, the pumps and the preset, with VDD - VCTRL held as C1 holds it.
@@ -166,7 +200,7 @@ sweeps.
 | Largest split of VBN between the sweeps, from 1.14/1.26 of the corner supply up (mV) | 0.008 | 0.009 | 0.005 | 10 (project row) |
 | Lowest supply above which the sweeps agree within 10 mV (V) | 0 | 0 | 0 | |
 
-### 3.2 PFD and pumps
+### 4.2 PFD and pumps
 
 The pfdcp bench holds the PFD, the pumps block (one reference and four
 outputs), the filter, the preset off and the bias generator's input, with no
@@ -194,7 +228,7 @@ every band and a third, whose UP and DN pass kit NAND gates on B1, in bands 0
 and 1. Leakage on VCTRL with the pumps idle and the preset off was 2.3 to
 6.3 nA at 125 C on the earlier filter, against 60 nA (DC runs by hand).
 
-### 3.3 Model
+### 4.3 Model
 
 The model bench fits every parameter at its corner from short runs of the
 block netlists: tuning of each band against VCTRL, the ring's answer to VBP
@@ -230,12 +264,12 @@ proportional path therefore takes two pumps, and a third in bands 0 and 1,
 with C1 at 128 pF, which hold peaking and bandwidth at every corner. The
 in-band hops do not settle within 3 us at any corner, because the widest of
 them spans 1.4:1 to 1.6:1 and the integrating pump must first slew VCTRL by 62
-to 92 mV (section 4). The tile clock case counts the output edges that pass
+to 92 mV (section 5). The tile clock case counts the output edges that pass
 TCLK_EN from the release of reset to LOCK, through the whole band search,
 which the gate must hold back. Random jitter and the monitor's cases are not
 built yet.
 
-### 3.4 Closed loop
+### 4.4 Closed loop
 
 The loop bench runs the specification's two-run form at each corner, after the
 model's fit (its gain to VBP measured only in the bands that the search can
@@ -270,7 +304,7 @@ The model takes the same step from lock.
 | Command run time (minutes) | | 18.4 | 17.3 | 19.0 | |
 
 Run times are wall minutes of each command in the two-core CI run of section
-3.7. The settling run lasts 5 us because the slow corner needs it: there the
+4.7. The settling run lasts 5 us because the slow corner needs it: there the
 loop slips one cycle at once, its phase error peaks at 9 ns within 0.1 us, and
 it then falls almost linearly, from 6.7 ns at 0.2 us to 40 ps at 4.4 us
 (settling run by hand), while the integrating pump moves VCTRL and the
@@ -314,7 +348,7 @@ blocks (C1 80 pF, one proportional pump, a VBP replica of a sixteenth of a
 stage) had settled within 2.6 us, because their proportional path was
 linear over a wider range of VBP and their zero lay higher.
 
-### 3.5 Logic
+### 4.5 Logic
 
 The logic bench runs 20 cases in Icarus around a behavioural loop whose
 tuning table, `tb/tuning_tt.svh`, is generated from the model's tt fit: start
@@ -334,7 +368,7 @@ Yosys synthesises the logic to about 2,130 cells with 434 flip-flops and no
 latch (a check run once by hand, not in CI). The flow through OpenROAD is not
 built yet.
 
-### 3.6 Planted faults
+### 4.6 Planted faults
 
 Three faults are patches applied to a copy, each caught by its row at every
 corner in `signoff run`: a pump input mirror drawn at twice its width
@@ -349,7 +383,7 @@ the ring so slow that the oscillator bench passed its 30-minute time-out,
 which is no catch, so it was replaced. The layout fault comes with the
 layout.
 
-### 3.7 CI time
+### 4.7 CI time
 
 `bash .ci/run` ran on a clean clone of these blocks with its processes held
 to two cores (`taskset -c 0,1`), as on a two-core machine, while other runs
@@ -374,7 +408,7 @@ instead of `.ic` and skips the direct operating point attempt, which always
 fell back to gmin stepping. Together they took about a quarter off those
 two benches.
 
-## 4. Open items
+## 5. Open items
 
 Every row not yet met or not yet built is on `signoff/pending` with its
 reason, and CI prints it. The ones that bear on the design are these.
@@ -398,29 +432,17 @@ reason, and CI prints it. The ones that bear on the design are these.
   flow, the drawn oscillator, the crossings and the datasheet are not built
   yet.
 
-## 5. Getting started
-
-The project needs ngspice with its d_cosim bridge, Icarus Verilog, OpenVAF,
-the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and the
-sign-off command `signoff`, which is installed on the project's machines and is
-not part of this repository. Only a run whose last line is SIGNOFF PASS is
-signed off. Until every row of the specification is met, CI ends with SIGNOFF
-OPEN and prints the open items from `signoff/pending`.
-
-One command installs what the tests use, builds the Verilog-A models and
-passes the tests, as CI does:
-
-    bash .ci/run
+## 6. Other commands
 
 `make test` alone runs the measurement tests and `signoff run` on every
 configuration in `signoff/`. One bench at one corner runs with
 `signoff sim signoff/pitvane.toml BENCH --corner tt`. The longer runs are make
 targets: `make lock CORNER=tt` (the whole transistor lock from the preset),
-`make lock-corners`, `make behavioural` (the model at tt), `make logic`,
-`make doc/tuning_tt.png` and `make tb/tuning_tt.svh` (the logic bench's tuning
-table, generated from the model's tt fit and committed).
+`make lock-corners`, `make logic`, `make doc/tuning_tt.png` and
+`make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
+model's tt fit and committed).
 
-## 6. Tree
+## 7. Tree
 
 The table lists where each part of the design lives.
 
