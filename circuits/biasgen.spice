@@ -11,19 +11,25 @@
 * Two tail-less PMOS inputs compare the load currents at VCTRL and at the
 * replica output, so the amplifier works over the whole control window and
 * has no zero-current state while VCTRL is below VDD - Vt.
-XMAC  VBN   VCTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 ; servo well above 10 MHz for supply tracking
-XMAR  MIRR  REP   VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8 ; input at the replica output
+
+* The inputs are twice as wide and long as the mirror for flicker noise. A
+* mirror of the same size lowers MIRR by 30 mV, because the longer NMOS has
+* the lower threshold, and moves the replica output 3.5 mV off its level.
+XMAC  VBN   VCTRL VDD VDD sg13_lv_pmos w=64u l=1u   ng=16 ; servo well above 10 MHz for supply tracking
+XMAR  MIRR  REP   VDD VDD sg13_lv_pmos w=64u l=1u   ng=16 ; input at the replica output, as XMAC
 XMAD  MIRR  MIRR  VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
 XMAM  VBN   MIRR  VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8
 
 * ------------------------------------------------------------------------------
-* Half-buffer replica, half of a stage
+* Half-buffer replica, one stage
 * ------------------------------------------------------------------------------
 
-XMRT  RTAIL VBN   VSS   VSS sg13_lv_nmos w=64u  l=0.5u  ng=8
-XMRI  REP   VDD   RTAIL VSS sg13_lv_nmos w=16u  l=0.2u  ng=8
-XMRD  REP   REP   VDD   VDD sg13_lv_pmos w=10u  l=0.26u ng=4
-XMRB  REP   VCTRL VDD   VDD sg13_lv_pmos w=10u  l=0.26u ng=4
+* Its flicker noise moves VBN, and its share falls as the replica grows. The
+* replica copies the stage finger for finger, so VBN stays exact.
+XMRT  RTAIL VBN   VSS   VSS sg13_lv_nmos w=128u l=0.5u  ng=16 ; a whole stage for flicker noise
+XMRI  REP   VDD   RTAIL VSS sg13_lv_nmos w=32u  l=0.2u  ng=16 ; as XMRT
+XMRD  REP   REP   VDD   VDD sg13_lv_pmos w=20u  l=0.26u ng=8  ; as XMRT
+XMRB  REP   VCTRL VDD   VDD sg13_lv_pmos w=20u  l=0.26u ng=8  ; as XMRT
 
 * ------------------------------------------------------------------------------
 * VBP replica, one 18th of a stage
@@ -32,9 +38,18 @@ XMRB  REP   VCTRL VDD   VDD sg13_lv_pmos w=10u  l=0.26u ng=4
 * Its diode resistance is the loop filter resistor R. A smaller replica would
 * raise R further, but its narrow devices lift VBP some 40 mV above VCTRL, so
 * two proportional pumps supply the rest of the proportional gain.
+
+* The diode is a series pair at the stage's 0.26 um length. It keeps R with
+* four times the gate area of a single diode and a quarter of its flicker
+* noise. A single diode of twice the width and length sits 20 to 30 mV higher,
+* because the longer device has the lower threshold, and the ring's gain to
+* VBP then turns positive. That gain changes by about 5 % for each mV that VBP
+* moves, so the pair is 5 % wider than twice the single diode, which holds VBP
+* within 2.5 mV of the single diode's level across the lock span.
 XMBT  BTAIL VBN   VSS   VSS sg13_lv_nmos w=7u    l=0.5u  ng=1
 XMBI  VBP   VDD   BTAIL VSS sg13_lv_nmos w=1.74u l=0.2u  ng=1
-XMBD  VBP   VBP   VDD   VDD sg13_lv_pmos w=2.17u l=0.26u ng=1
+XMBD  VBP   VBP   BDMID VDD sg13_lv_pmos w=4.55u l=0.26u ng=2 ; series pair for flicker noise, 5 % wide for VBP
+XMBE  BDMID VBP   VDD   VDD sg13_lv_pmos w=4.55u l=0.26u ng=2 ; as XMBD
 
 * ------------------------------------------------------------------------------
 * Clamp on VBN

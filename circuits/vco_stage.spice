@@ -31,8 +31,8 @@ XMLBP OUTP VBP  VDD VDD sg13_lv_pmos w=20u  l=0.26u ng=8
 * as VDD rises and a larger share of the capacitor then loads the output.
 * Band 0 sits lower than an even spacing would put it, so that the fast
 * corner at 125 C still reaches 500 MHz 50 mV inside the window.
-XCFN  OUTN VDD cap_cmim w=5.0u l=5.05u ; 38 fF on about 150 fF of devices and wires
-XCFP  OUTP VDD cap_cmim w=5.0u l=5.05u
+XCFN  OUTN VDD cap_cmim w=2.4u l=2.4u ; 9 fF, what the drawn wiring leaves of the 38 fF before it
+XCFP  OUTP VDD cap_cmim w=2.4u l=2.4u
 XC0N  OUTN C0N cap_cmim w=7.9u l=7.9u ; half of band 3's load
 XC0P  OUTP C0P cap_cmim w=7.9u l=7.9u
 XC1N  OUTN C1N cap_cmim w=11.9u l=11.95u ; 1.14 of band 3's load

@@ -87,7 +87,7 @@ The table lists each finding with the fix taken into the plan.
      - medium
      - C1 = 80 pF, so R falls to 3 to 5 kOhm.
      - rows random_jitter and random_jitter_stretch (model estimate)
-     - no
+     - yes, the noise budget of the model bench, on the extracted oscillator
    * - 8
      - Four 1.4:1 bands with 15 % overlap cover 2.53:1, while the corners need
        2.44·r:1 with r of 1.24 to 1.35, and an extracted ring loses a further
@@ -97,7 +97,8 @@ The table lists each finding with the fix taken into the plan.
        both ends (1.15 GHz at slow, 430 MHz at fast). The layout re-centres
        the band capacitors.
      - rows range_low, range_high and band_overlap (oscillator bench)
-     - schematic only
+     - yes, on the extracted oscillator, with the fixed band capacitor
+       re-centred
    * - 9
      - A 5 us lock run, a separate 3 us step run and the fits came to about
        42 minutes a corner, over the 30-minute limit of a bench.

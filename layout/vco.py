@@ -209,6 +209,7 @@ SWITCH1_AT   = 0.3
 SWITCH0_AT   = 10.18
 XC1_AT       = 1.7       # keeps the two sides' top plates 3.4 um apart
 XCF_AT       = 1.7
+CF_SIDE      = 2.4
 XC0_AT       = 8.2
 INPUT_TAP    = 9.0
 SPINES       = (4.99, 8.25)
@@ -217,7 +218,7 @@ C1_DROP      = 5.5
 C0_RISER     = 15.3
 B1_TAP       = 3.0
 B0_TAP       = 12.6
-PLATE_LINKS  = (3.82, 10.82)
+PLATE_LINKS  = (XCF_AT + CF_SIDE / 2, 10.82)
 
 
 def at(offset, mirror):
@@ -280,7 +281,7 @@ def draw_half(canvas, mirror):
 
     # Band capacitors side by side, top plates on the output
     canvas.kit("cmim", {"w": "11.9u", "l": "11.95u"}, left_edge(XC1_AT, 11.9, mirror), CAP_ROW1)
-    canvas.kit("cmim", {"w": "5u", "l": "5.05u"}, left_edge(XCF_AT, 5.0, mirror), CAP_ROW2)
+    canvas.kit("cmim", {"w": f"{CF_SIDE:g}u", "l": f"{CF_SIDE:g}u"}, left_edge(XCF_AT, CF_SIDE, mirror), CAP_ROW2)
     canvas.kit("cmim", {"w": "7.9u", "l": "7.9u"}, left_edge(XC0_AT, 7.9, mirror), CAP_ROW2)
 
     # The kit draws a top plate up to 0.3 um inside its MIM, so the straps
@@ -340,18 +341,32 @@ def draw_stage(layout):
 # ------------------------------------------------------------------------------
 
 # Columns in the bias generator's own x, and its own lines (um)
-SERVO_X      = 15.5
-RESISTOR_X   = 38.5
-BIAS_WIDTH   = 58.5
+REPLICA_X    = -2.02     # stage origin of the replica, which puts its load dummy at 0.6
+GATE_TIE     = 15.5
+VBP_X        = 22.92
+CLAMP_X      = 24.9
+SERVO_X      = 28.9
+RESISTOR_X   = 31.5
+BIAS_WIDTH   = 81.4
 VCLAMP_Y     = 13.45     # Metal3 lines below the servo's PMOS row
 REP_Y        = 14.05
 VCTRL_Y      = 14.65
 KG_Y         = 22.4
+BDMID_Y      = 18.8
+GROUND_Y     = 24.6
 SERVO_N_Y    = 1.5       # Activ bottoms, 4 um fingers
 SERVO_P_Y    = 15.5
 SEGMENT      = 1.5       # rppd segment pitch
-RESISTOR_Y   = 2.5
+RESISTOR_Y   = 26.0
 XCKC_AT      = (3.5, 25.5)
+
+
+def replica_at(offset, mirror):
+    return round(at(offset, mirror) + REPLICA_X, 3)
+
+
+def replica_edge(offset, width, mirror):
+    return round(left_edge(offset, width, mirror) + REPLICA_X, 3)
 
 
 def draw_biasgen(layout):
@@ -359,67 +374,87 @@ def draw_biasgen(layout):
     canvas = Canvas(layout, cell)
     vss_edge, vdd_edge = VSS_RAIL[1] - 0.1, VDD_RAIL[0] + 0.1
 
-    # Replica tails: half buffer, VBP replica, clamp
-    dummy(canvas, "nmos", 8, 0.5, 0.6, TAIL_Y, "bottom", vss_edge)
-    replica_tail = Mos(canvas, "nmos", 64, 0.5, 8, 2.18, TAIL_Y)
-    vbp_tail = Mos(canvas, "nmos", 7, 0.5, 1, 9.92, TAIL_Y + 1.0)
-    clamp_tail = Mos(canvas, "nmos", 8, 0.5, 1, 11.5, TAIL_Y)
-    dummy(canvas, "nmos", 8, 0.5, 13.08, TAIL_Y, "bottom", vss_edge)
-    for device in (replica_tail, vbp_tail, clamp_tail):
+    # Replica tail, both halves of a stage's
+    dummy(canvas, "nmos", 8, 0.5, replica_edge(TAIL_DUMMY, mos_width(0.5, 1), False), TAIL_Y, "bottom", vss_edge)
+    replica_tails = [Mos(canvas, "nmos", 64, 0.5, 8, replica_edge(TAIL_AT, mos_width(0.5, 8), mirror), TAIL_Y)
+                     for mirror in (False, True)]
+    for device in replica_tails:
         extend(canvas, device, device.sources, vss_edge)
-    strap(canvas, replica_tail.drains, TAIL_STRAP)
+        strap(canvas, device.drains, TAIL_STRAP)
+    canvas.hwire("Metal2", replica_at(TAIL_AT + 1, False), replica_at(TAIL_AT + 1, True), TAIL_STRAP, 0.3)
 
-    # Replica inputs, gates on VDD
-    for offset in (0.6, 13.66):
-        tie_down(canvas, dummy(canvas, "nmos", 2, 0.2, offset, PAIR_Y, "bottom", PAIR_Y - 0.5))
-    replica_input = Mos(canvas, "nmos", 16, 0.2, 8, 1.88, PAIR_Y)
-    vbp_input = Mos(canvas, "nmos", 1.74, 0.2, 1, 10.8, PAIR_Y)
-    clamp_input = Mos(canvas, "nmos", 2, 0.2, 1, 12.38, PAIR_Y)
-    for device in (replica_input, vbp_input, clamp_input):
+    # VBP replica and clamp tails beside it
+    vbp_tail = Mos(canvas, "nmos", 7, 0.5, 1, VBP_X, TAIL_Y + 1.0)
+    clamp_tail = Mos(canvas, "nmos", 8, 0.5, 1, CLAMP_X, TAIL_Y)
+    dummy(canvas, "nmos", 8, 0.5, CLAMP_X + 1.58, TAIL_Y, "bottom", vss_edge)
+    for device in (vbp_tail, clamp_tail):
+        extend(canvas, device, device.sources, vss_edge)
+
+    # Replica input, one side of a stage's, gates on VDD
+    tie_down(canvas, dummy(canvas, "nmos", 2, 0.2, replica_edge(PAIR_DUMMY, mos_width(0.2, 1), False), PAIR_Y,
+                           "bottom", PAIR_Y - 0.5))
+    replica_inputs = [Mos(canvas, "nmos", 16, 0.2, 8, replica_edge(offset, mos_width(0.2, 8), False), PAIR_Y)
+                      for offset in PAIR_AT]
+    vbp_input = Mos(canvas, "nmos", 1.74, 0.2, 1, VBP_X + 0.88, PAIR_Y)
+    clamp_input = Mos(canvas, "nmos", 2, 0.2, 1, CLAMP_X + 0.88, PAIR_Y)
+    tie_down(canvas, dummy(canvas, "nmos", 2, 0.2, CLAMP_X + 2.16, PAIR_Y, "bottom", PAIR_Y - 0.5))
+    for device in replica_inputs + [vbp_input, clamp_input]:
         extend(canvas, device, device.sources, PAIR_Y - 0.5)
-    bar(canvas, replica_input.sources, PAIR_BAR)
-    for x in (3.5, 6.0):
-        canvas.vwire("Metal2", x, TAIL_STRAP, PAIR_BAR, 0.3)
-        canvas.via("Metal1", "Metal2", x, PAIR_BAR)
+    bar(canvas, sorted(replica_inputs[0].sources + replica_inputs[1].sources), PAIR_BAR)
+    for offset in TAIL_TAPS:
+        canvas.vwire("Metal2", replica_at(offset, False), TAIL_STRAP, PAIR_BAR, 0.3)
+        canvas.via("Metal1", "Metal2", replica_at(offset, False), PAIR_BAR)
     for tail, device in ((vbp_tail, vbp_input), (clamp_tail, clamp_input)):
         canvas.via("Metal1", "Metal2", tail.drains[0], TAIL_STRAP)
         canvas.vwire("Metal2", tail.drains[0], TAIL_STRAP, PAIR_BAR, 0.3)
         canvas.via("Metal1", "Metal2", device.sources[0], PAIR_BAR)
-    canvas.hwire("Metal1", replica_input.gates[0] - 0.13, clamp_input.gates[0] + 0.13, PAIR_GATE, 0.26)
-    canvas.via("Metal1", "Metal2", 8.8, PAIR_GATE)
-    canvas.vwire("Metal2", 8.8, PAIR_GATE, VDD_MID, 0.3)
-    canvas.via("Metal1", "Metal2", 8.8, VDD_MID)
+    gates = sorted(replica_inputs[0].gates + replica_inputs[1].gates)
+    canvas.hwire("Metal1", gates[0] - 0.13, clamp_input.gates[0] + 0.13, PAIR_GATE, 0.26)
+    canvas.via("Metal1", "Metal2", GATE_TIE, PAIR_GATE)
+    canvas.vwire("Metal2", GATE_TIE, PAIR_GATE, VDD_MID, 0.3)
+    canvas.via("Metal1", "Metal2", GATE_TIE, VDD_MID)
 
-    # Replica loads
-    dummy(canvas, "pmos", 2.5, 0.26, 0.6, LOAD_Y, "top", vdd_edge)
-    replica_bias = Mos(canvas, "pmos", 10, 0.26, 4, 1.94, LOAD_Y, gate="bottom")
-    replica_diode = Mos(canvas, "pmos", 10, 0.26, 4, 5.2, LOAD_Y, gate="bottom")
-    vbp_diode = Mos(canvas, "pmos", 2.17, 0.26, 1, 10.74, LOAD_Y, gate="bottom")
-    clamp_load = Mos(canvas, "pmos", 2.5, 0.26, 1, 12.32, LOAD_Y, gate="bottom")
-    dummy(canvas, "pmos", 2.5, 0.26, 13.66, LOAD_Y, "top", vdd_edge)
-    for device in (replica_bias, replica_diode, vbp_diode, clamp_load):
+    # Replica loads in quarters, the diodes inside
+    dummy(canvas, "pmos", 2.5, 0.26, replica_edge(LOAD_DUMMY, mos_width(0.26, 1), False), LOAD_Y, "top", vdd_edge)
+    loads = [Mos(canvas, "pmos", 10, 0.26, 4, replica_edge(offset, mos_width(0.26, 4), False), LOAD_Y,
+                 gate="bottom") for offset in LOADS_AT]
+    for device in loads:
         extend(canvas, device, device.sources, vdd_edge)
 
-    # REP
-    rep = 6.63
-    strap(canvas, replica_input.drains, PAIR_STRAP, reach=rep)
-    strap(canvas, replica_bias.drains + replica_diode.drains, LOAD_STRAP)
-    canvas.vwire("Metal2", rep, PAIR_STRAP, LOAD_STRAP, 0.3)
-    canvas.via("Metal1", "Metal2", rep, LOAD_GATE)
+    # VBP diode pair and clamp load
+    vbp = vbp_input.drains[0]
+    vbp_diode = Mos(canvas, "pmos", 4.55, 0.26, 2, VBP_X + 0.82, LOAD_Y, gate="bottom")
+    vbp_supply = Mos(canvas, "pmos", 4.55, 0.26, 2, VBP_X - 1.16, LOAD_Y, gate="bottom")
+    clamp_load = Mos(canvas, "pmos", 2.5, 0.26, 1, CLAMP_X + 0.82, LOAD_Y, gate="bottom")
+    dummy(canvas, "pmos", 2.5, 0.26, CLAMP_X + 2.16, LOAD_Y, "top", vdd_edge)
+    for device in (vbp_supply, clamp_load):
+        extend(canvas, device, device.sources, vdd_edge)
+
+    # REP on the stage's spines
+    strap(canvas, sorted(replica_inputs[0].drains + replica_inputs[1].drains), PAIR_STRAP)
+    strap(canvas, sorted(sum((device.drains for device in loads), [])), LOAD_STRAP)
+    for offset in SPINES:
+        canvas.vwire("Metal2", replica_at(offset, False), PAIR_STRAP, LOAD_STRAP, 0.3)
+        canvas.via("Metal1", "Metal2", replica_at(offset, False), LOAD_GATE)
+    rep = replica_at(SPINES[0], False)
     canvas.via("Metal2", "Metal3", rep, REP_Y)
 
-    # VCTRL
-    canvas.via("Metal1", "Metal3", replica_bias.centre, LOAD_GATE)
-    canvas.vwire("Metal3", replica_bias.centre, LOAD_GATE, VCTRL_Y, 0.3, ext=0.12)
+    # VCTRL on the bias quarters
+    for device in (loads[0], loads[3]):
+        canvas.via("Metal1", "Metal3", device.centre, LOAD_GATE)
+        canvas.vwire("Metal3", device.centre, LOAD_GATE, VCTRL_Y, 0.3, ext=0.12)
 
     # VBP, on to the stages' bus
-    vbp = vbp_input.drains[0]
     canvas.via("Metal1", "Metal2", vbp, PAIR_Y + 0.87)
     canvas.vwire("Metal2", vbp, PAIR_Y + 0.87, LOAD_Y + 1.1, 0.3)
     canvas.via("Metal1", "Metal2", vbp, LOAD_Y + 1.1)
-    canvas.hwire("Metal1", vbp_diode.gates[0] - 0.13, vbp + 0.15, LOAD_GATE, 0.26)
-    canvas.via("Metal1", "Metal4", vbp_diode.gates[0], LOAD_GATE)
-    canvas.hwire("Metal4", 0, vbp_diode.gates[0], LOAD_GATE, 0.3)
+    canvas.via("Metal1", "Metal2", vbp, LOAD_GATE)
+    canvas.hwire("Metal1", vbp_supply.gates[0] - 0.13, vbp_diode.gates[-1] + 0.13, LOAD_GATE, 0.26)
+    canvas.via("Metal1", "Metal4", vbp_supply.centre, LOAD_GATE)
+    canvas.hwire("Metal4", 0, vbp_supply.centre, LOAD_GATE, 0.3)
+
+    # BDMID
+    strap(canvas, vbp_supply.drains + vbp_diode.sources, BDMID_Y)
 
     # KCLAMP
     kclamp = clamp_input.drains[0]
@@ -428,13 +463,14 @@ def draw_biasgen(layout):
     canvas.via("Metal1", "Metal2", kclamp, LOAD_Y + 1.1)
 
     # VCLAMP
-    canvas.hwire("Metal1", 12.15, clamp_load.gates[0] + 0.13, LOAD_GATE, 0.26)
-    canvas.via("Metal1", "Metal2", 12.3, LOAD_GATE)
-    canvas.vwire("Metal2", 12.3, VCLAMP_Y, LOAD_GATE, 0.3)
-    canvas.via("Metal2", "Metal3", 12.3, VCLAMP_Y)
+    vclamp_tie = clamp_load.left - 0.2
+    canvas.hwire("Metal1", vclamp_tie - 0.15, clamp_load.gates[0] + 0.13, LOAD_GATE, 0.26)
+    canvas.via("Metal1", "Metal2", vclamp_tie, LOAD_GATE)
+    canvas.vwire("Metal2", vclamp_tie, VCLAMP_Y, LOAD_GATE, 0.3)
+    canvas.via("Metal2", "Metal3", vclamp_tie, VCLAMP_Y)
 
     # XMKG, above the VDD rail
-    pull_up = Mos(canvas, "pmos", 2, 0.26, 1, 11.3, SWITCH_Y)
+    pull_up = Mos(canvas, "pmos", 2, 0.26, 1, CLAMP_X - 0.2, SWITCH_Y)
     extend(canvas, pull_up, pull_up.sources, VDD_RAIL[1] - 0.1)
     canvas.hwire("Metal1", pull_up.gates[0] - 0.13, kclamp + 0.15, B1_Y, 0.26)
     canvas.via("Metal1", "Metal2", kclamp, B1_Y)
@@ -466,9 +502,10 @@ def draw_biasgen(layout):
     canvas.via("Metal1", "Metal2", mirror[0].centre, mirror[0].gate_y)
 
     # Servo PMOS inputs, XMAC outside XMAR
-    dummy(canvas, "pmos", 4, 0.5, SERVO_X, SERVO_P_Y, "top", vdd_edge)
-    inputs = [Mos(canvas, "pmos", 16, 0.5, 4, x, SERVO_P_Y, gate="bottom") for x in columns]
-    dummy(canvas, "pmos", 4, 0.5, SERVO_X + 18.46, SERVO_P_Y, "top", vdd_edge)
+    columns = [SERVO_X + 2.08 + 11.74 * i for i in range(4)]
+    dummy(canvas, "pmos", 4, 1, SERVO_X, SERVO_P_Y, "top", vdd_edge)
+    inputs = [Mos(canvas, "pmos", 32, 1, 8, x, SERVO_P_Y, gate="bottom") for x in columns]
+    dummy(canvas, "pmos", 4, 1, SERVO_X + 49.04, SERVO_P_Y, "top", vdd_edge)
     for device in inputs:
         extend(canvas, device, device.sources, vdd_edge)
     strap(canvas, inputs[0].drains + inputs[3].drains, 16.5)                    # VBN
@@ -484,7 +521,7 @@ def draw_biasgen(layout):
         canvas.via("Metal2", "Metal3", device.centre, VCTRL_Y)
 
     # VBN and MIRR between the servo rows
-    vbn, mirr = SERVO_X + 7.5, SERVO_X + 12.0
+    vbn, mirr = SERVO_X + 7.5, SERVO_X + 16.0
     canvas.via("Metal2", "Metal4", vbn, 2.5)
     canvas.via("Metal1", "Metal4", vbn, VBN_Y)
     canvas.via("Metal2", "Metal4", vbn, 16.5)
@@ -493,28 +530,26 @@ def draw_biasgen(layout):
     canvas.via("Metal2", "Metal4", mirr, 18.5)
     canvas.vwire("Metal4", mirr, 4.5, 18.5, 0.3)
 
-    # Clamp divider XRK1 and XRK2, pull-down XRKG
-    vdd_end, upper_end = resistor(canvas, 44.75, 8, RESISTOR_X, RESISTOR_Y)
-    lower_end, ground_end = resistor(canvas, 20.8, 5, RESISTOR_X + 12.5, RESISTOR_Y)
-    kg_end, pull_down_end = resistor(canvas, 25, 4, RESISTOR_X + 12.5, 25.5)
+    # Clamp divider XRK1 and XRK2, pull-down XRKG, over the servo
+    vdd_end, upper_end = resistor(canvas, 22.375, 16, RESISTOR_X, RESISTOR_Y)
+    lower_end, ground_end = resistor(canvas, 26, 4, RESISTOR_X + 25.0, RESISTOR_Y)
+    pull_down_end, kg_end = resistor(canvas, 25, 4, RESISTOR_X + 31.0, RESISTOR_Y)
     vclamp = (upper_end[0] + lower_end[0]) / 2
     canvas.hwire("Metal1", upper_end[0] - 0.23, lower_end[0] + 0.23, upper_end[1], 0.3)
     canvas.via("Metal1", "Metal4", vclamp, upper_end[1])
     canvas.vwire("Metal4", vclamp, upper_end[1], VCLAMP_Y, 0.3)
     canvas.via("Metal3", "Metal4", vclamp, VCLAMP_Y)
-    canvas.hwire("Metal3", 12.3, vclamp, VCLAMP_Y, 0.24)
-    canvas.via("Metal1", "Metal2", ground_end[0], ground_end[1])
-    canvas.via("Metal1", "Metal2", pull_down_end[0], pull_down_end[1])
-    canvas.vwire("Metal2", ground_end[0], ground_end[1], pull_down_end[1], 0.3)
-    canvas.hwire("Metal2", pull_down_end[0], ground_end[0], pull_down_end[1], 0.3)
-    canvas.hwire("Metal1", ground_end[0], BIAS_WIDTH - 0.3, ground_end[1], 0.3)
-    canvas.vwire("Metal1", BIAS_WIDTH - 0.3, VSS_RAIL[1], ground_end[1], 0.3)
+    canvas.hwire("Metal3", vclamp_tie, vclamp, VCLAMP_Y, 0.24)
 
-    # VDD to the divider, along its first segment
-    canvas.via("Metal1", "Metal4", SERVO_X + 21.5, VDD_MID)
-    canvas.hwire("Metal4", SERVO_X + 21.5, vdd_end[0], VDD_MID, 0.3)
-    canvas.vwire("Metal4", vdd_end[0], vdd_end[1], VDD_MID, 0.3)
-    canvas.via("Metal1", "Metal4", vdd_end[0], vdd_end[1])
+    # VSS to the divider, down the right edge
+    ground = (ground_end[0] + pull_down_end[0]) / 2
+    canvas.hwire("Metal1", ground_end[0] - 0.23, pull_down_end[0] + 0.23, ground_end[1], 0.3)
+    canvas.vwire("Metal1", ground, GROUND_Y, ground_end[1], 0.3)
+    canvas.hwire("Metal1", ground, BIAS_WIDTH - 0.3, GROUND_Y, 0.3, ext=0.15)
+    canvas.vwire("Metal1", BIAS_WIDTH - 0.3, VSS_RAIL[1] - 0.1, GROUND_Y, 0.3)
+
+    # VDD to the divider, up from the rail
+    canvas.vwire("Metal1", vdd_end[0], VDD_RAIL[1] - 0.1, vdd_end[1], 0.3)
 
     # KG
     canvas.hwire("Metal3", pull_up.drains[0], kg_end[0], KG_Y, 0.24, ext=0.15)
@@ -526,16 +561,16 @@ def draw_biasgen(layout):
 
     # REP and VCTRL to the servo
     canvas.hwire("Metal3", rep, middle, REP_Y, 0.24)
-    canvas.hwire("Metal3", replica_bias.centre, inputs[3].centre, VCTRL_Y, 0.24, ext=0.15)
+    canvas.hwire("Metal3", loads[3].centre, inputs[3].centre, VCTRL_Y, 0.24, ext=0.15)
 
     # Rails, taps, well and implants
     canvas.rect("Metal1", 0, VSS_RAIL[0], BIAS_WIDTH, VSS_RAIL[1])
     canvas.kit("ptap1", {"w": f"{BIAS_WIDTH:g}u", "l": "0.78u"}, 0, PTAP_Y)
-    canvas.rect("Metal1", 0, VDD_RAIL[0], SERVO_X + 21.8, VDD_RAIL[1])
-    canvas.kit("ntap1", {"w": f"{SERVO_X + 21.5:g}u", "l": "1u"}, 0, NTAP_Y)
-    canvas.rect("NWell", 0, NWELL[0], SERVO_X + 22.0, NWELL[1])
-    canvas.rect("pSD", 0, LOAD_Y - 0.3, 15.0, LOAD_Y + 2.8)
-    canvas.rect("pSD", 15.0, SERVO_P_Y - 0.3, SERVO_X + 20.0, SERVO_P_Y + 4.3)
+    canvas.rect("Metal1", 0, VDD_RAIL[0], SERVO_X + 51.3, VDD_RAIL[1])
+    canvas.kit("ntap1", {"w": f"{SERVO_X + 51.0:g}u", "l": "1u"}, 0, NTAP_Y)
+    canvas.rect("NWell", 0, NWELL[0], SERVO_X + 51.5, NWELL[1])
+    canvas.rect("pSD", 0, LOAD_Y - 0.3, SERVO_X - 0.5, LOAD_Y + 2.8)
+    canvas.rect("pSD", SERVO_X - 0.5, SERVO_P_Y - 0.3, SERVO_X + 51.1, SERVO_P_Y + 4.3)
     canvas.hwire("Metal1", 0, vbn + 0.2, VBN_Y, 0.26)
     return cell
 

@@ -34,7 +34,7 @@ def main(run, out):
     bottom.plot(ref * 1e6, errors * 1e9, ".", ms=3)
     bottom.set_ylabel("FB - REF (ns)")
     bottom.set_xlabel("time (us)")
-    top.set_title("Transistor loop at N = 20, typical corner (schematic)")
+    top.set_title("Transistor loop at N = 20, typical corner (extracted oscillator)")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -28,7 +28,7 @@ def main(run, out):
         axis.axhline(target, color="0.5", lw=0.6, ls="--")
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("CLK frequency (MHz)")
-    axis.set_title("Tuning curves, typical corner (schematic)")
+    axis.set_title("Tuning curves, typical corner (extracted oscillator)")
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()

@@ -38,7 +38,7 @@ the design at work.
 
    It installs what the tests use, builds the Verilog-A models, passes the
    measurement tests and runs `signoff run` on every configuration in
-   `signoff/`, which takes about an hour on two cores (section 4.7).
+   `signoff/`, which takes about an hour on two cores (section 4.9).
 
 Only a run whose last line is SIGNOFF PASS is signed off. Until every row of
 the specification is met, CI ends with SIGNOFF OPEN and prints the open items
@@ -135,14 +135,15 @@ slow corner.
 
 ## 4. Results
 
-Every figure below is from the schematic (transistor netlists with the kit's
-junction areas and estimated wire loads, since no block is drawn yet) or from
-the model, as each table says. The oscillator, PFD-and-pump, divider, bias,
-model, logic and loop figures were printed by `signoff run
-signoff/pitvane.toml` in `.ci/run` on a clean clone of these blocks. The whole
-transistor lock comes from `make lock CORNER=C` on these blocks. Figures from
-runs by hand during the design say so. The full list of rows not yet met or
-not yet built is `signoff/pending`, which CI prints.
+The oscillator with its replica bias is drawn, and every bench runs its
+extracted netlist (capacitance only). Every other block is a schematic, a
+transistor netlist with the kit's junction areas and estimated wire loads.
+Each table says whether its figures come from the extracted oscillator in
+those blocks or from the model. The figures were printed by `signoff run` in
+`.ci/run` on a clean clone of these blocks (section 4.9), and the whole
+transistor lock comes from `make lock CORNER=tt`. Figures from runs by hand
+during the design say so. The full list of rows not yet met or not yet built
+is `signoff/pending`, which CI prints.
 
 ### 4.1 Oscillator and divider
 
@@ -151,29 +152,29 @@ filter, the pumps and the preset, with VDD - VCTRL held as C1 holds it.
 The control window is 0.35 V to VDD - 0.50 V, with mid-window at
 (VDD - 0.15 V)/2.
 
-| Figure (oscillator bench, schematic) | tt | slow | fast | Limit |
+| Figure (oscillator bench, extracted oscillator) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Lowest frequency, slowest band (MHz) | 106.8 | 109.0 | 158.2 | 500 or less |
-| Highest frequency, fastest band (MHz) | 2147 | 1436 | 3347 | 1000 or more |
-| Least overlap of adjacent bands (%) | 403 | 212 | 491 | 10 or more |
-| Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%) | 0.077 | 0.070 | 0.046 | 0.15 |
-| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 95 | 140 | 60 | 1000 |
+| Lowest frequency, slowest band (MHz) | 110.5 | 112.4 | 163.7 | 500 or less |
+| Highest frequency, fastest band (MHz) | 2165 | 1452 | 3361 | 1000 or more |
+| Least overlap of adjacent bands (%) | 406 | 215 | 496 | 10 or more |
+| Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%) | 0.080 | 0.079 | 0.053 | 0.15 |
+| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 85 | 130 | 55 | 1000 |
 | Divider at the ring's clamped top, N = 10, gate on CLK | counts | counts | counts | counts |
-| Clamped top and the rate counted with margin (MHz) | 2395, 2664 | 1689, 1890 | 3473, 3850 | 10 % margin |
-| Least distance of a lock point inside the window (mV) | 133 | 96.1 | 147 | 50 (project row) |
-| Same, band picked at the other temperature end (mV) | 80.5 | 51.7 | 74.8 | 50 (project row) |
-| Mid-window frequency, bands 0 to 3 (MHz) | 414, 512, 739, 1087 | 294, 367, 536, 807 | 701, 858, 1201, 1690 | |
+| Clamped top and the rate counted with margin (MHz) | 2413, 2688 | 1703, 1905 | 3488, 3874 | 10 % margin |
+| Least distance of a lock point inside the window (mV) | 139 | 99.0 | 141 | 50 (project row) |
+| Same, band picked at the other temperature end (mV) | 83.2 | 58.9 | 71.3 | 50 (project row) |
+| Mid-window frequency, bands 0 to 3 (MHz) | 427, 527, 760, 1098 | 303, 376, 551, 817 | 723, 880, 1229, 1698 | |
 
 The bands tune far more than the plan's 1.5:1 inside the window, 7:1 to 8:1,
-and the gain near 1 GHz is 5.3 GHz/V at tt. Mid-window frequencies near the
-plan's 520, 650, 810 and 1010 MHz failed the temperature-hold row at fast
-(29 mV, in an oscillator bench run by hand), so band 0 was made slower. At
-tt, N = 10 to 12 lock in band 1, N = 13 to 18 in band 2 and N = 19 and 20 in
-band 3. At fast, N = 10 to 15 lock in band 0 and N = 16 to 20 in band 1, and at
-slow N = 10 to 13 in band 2 and N = 14 to 20 in band 3. The temperature hold at
-slow is 1.7 mV inside its row. The clamp on VBN engages near VCTRL = 0.30 V at
-tt and slow and 0.33 V at fast. The tuning curves below were made by
-`make doc/tuning_tt.png` from the ring and buffer of these blocks at tt, at
+and the gain near 1 GHz is 5.3 GHz/V at tt (model fit). Mid-window
+frequencies near the plan's 520, 650, 810 and 1010 MHz failed the
+temperature-hold row at fast (29 mV, in an oscillator bench run by hand on an
+earlier schematic), so band 0 was made slower. At tt, N = 10 to 12 lock in
+band 1, N = 13 to 18 in band 2 and N = 19 and 20 in band 3. At fast, N = 10
+to 16 lock in band 0 and N = 17 to 20 in band 1, and at slow N = 10 to 13 in
+band 2 and N = 14 to 20 in band 3. The temperature hold at slow is 8.9 mV
+inside its row. The tuning curves below were made by
+`make doc/tuning_tt.png` from the extracted ring and the buffer at tt, at
 10 mV steps across the window.
 
 ![Tuning curves at the typical corner](doc/tuning_tt.png)
@@ -200,7 +201,55 @@ sweeps.
 | Largest split of VBN between the sweeps, from 1.14/1.26 of the corner supply up (mV) | 0.008 | 0.009 | 0.005 | 10 (project row) |
 | Lowest supply above which the sweeps agree within 10 mV (V) | 0 | 0 | 0 | |
 
-### 4.2 PFD and pumps
+### 4.2 Drawn oscillator
+
+The oscillator with its replica bias (the bias generator and the three stages
+with their band capacitors and switches) is drawn by `layout/vco.py`, a
+KLayout script on the kit's PCells that `make build` runs before every test.
+The three stages are one cell, the middle one mirrored, so each ring node
+crosses at most two stages. Each stage's input pair and loads are drawn as
+mirror halves, the loads in quarters with the diodes inside, and its band
+capacitors sit side by side above it. The half-buffer replica copies a
+stage's rows and sits beside the third stage with the VBP replica and the
+clamp. The servo's pairs are common-centroid, the device rows end in dummies,
+and a substrate ring surrounds the block. signoff's extraction gives one
+device a finger, and `make build` writes the same netlist with like fingers
+joined under m (`pitvane/fingers.py`), which the benches of
+`signoff/pitvane.toml` run. It gives the ring bench the same frequency to the
+last printed digit in half the time.
+
+| Figure (`signoff run signoff/vco.toml`, extracted) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| DRC errors in the kit's deck | 0 | | | 0 |
+| LVS | match | | | match |
+| Area (um²) | 10,956 | | | |
+| Fastest band at VCTRL = 0.35 V, loaded as in the loop (MHz) | RING_TT | RING_SLOW | RING_FAST | 1000 or more |
+
+Each ring node carries 26.9 to 30.2 fF of drawn wiring, VBP 28.6 fF and VBN
+96.6 fF (sums of the extracted capacitors of each net), where the schematic
+had estimated 3 to 5, 15 and 15 fF. The first extraction therefore ran every
+band slower than the schematic with its wire loads, the fastest band most.
+
+| Mid-window frequency at tt (MHz) | Band 0 | Band 1 | Band 2 | Band 3 |
+|---|---|---|---|---|
+| Schematic with estimated wire loads | 413.6 | 512.3 | 738.9 | 1086.6 |
+| First extraction | 397.4 | 482.8 | 674.2 | 938.8 |
+| Ratio, extracted to schematic | 0.961 | 0.942 | 0.912 | 0.864 |
+| Extracted, fixed band capacitor re-centred | 426.8 | 526.5 | 759.8 | 1098.3 |
+
+The first extraction left the temperature hold at slow 24.7 mV inside the
+window, against 50 mV, so the fixed band capacitor of each stage output
+shrank from 38 to 9 fF, in the schematic and the layout together. This takes
+back about the wiring that the layout added on every band alike. The
+schematic figures come from the last landing's clean-clone run and the first
+extraction from oscillator bench runs by hand.
+
+![Drawn oscillator with its replica bias](doc/layout_vco.png)
+
+The plot is made by `make doc/layout_vco.png`. A planted slip in the layout
+script (section 4.8) checks that LVS catches an open stage tail.
+
+### 4.3 PFD and pumps
 
 The pfdcp bench holds the PFD, the pumps block (one reference and four
 outputs), the filter, the preset off and the bias generator's input, with no
@@ -228,7 +277,7 @@ every band and a third, whose UP and DN pass kit NAND gates on B1, in bands 0
 and 1. Leakage on VCTRL with the pumps idle and the preset off was 2.3 to
 6.3 nA at 125 C on the earlier filter, against 60 nA (DC runs by hand).
 
-### 4.3 Model
+### 4.4 Model
 
 The model bench fits every parameter at its corner from short runs of the
 block netlists: tuning of each band against VCTRL, the ring's answer to VBP
@@ -238,20 +287,22 @@ the search can pick), pump currents, the replica
 resistance, VBP's offset from VCTRL, the ring's gate loads, C1 and Cp, the
 preset, the PFD's reset pulse and supply sensitivity. It then runs a linear
 .ac loop of the same Verilog-A and transient loops with the logic through
-d_cosim. Bandwidth and peaking are the worst of every band that the search can
-pick at that N.
+d_cosim, and at tt the noise budget of section 4.5. Bandwidth and peaking are
+the worst of every band that the search can pick at that N, and crossover and
+damping are printed for each of those bands.
 
-| Figure (model) | tt | slow | fast | Limit |
+| Figure (model, fitted to the extracted oscillator) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Fitted x and y | 0.033, 18.7 | 0.034, 18.7 | 0.033, 18.7 | |
-| Bandwidth, N = 10 and 20 (MHz) | 4.83, 3.59 | 3.59, 3.91 | 3.83, 4.72 | 5 |
-| Peaking, N = 10 and 20 (dB) | 0.51, 0.75 | 0.63, 0.55 | 0.93, 0.78 | 1.5 |
-| Crossover, N = 10 and 20 (MHz) | 3.47, 2.64 | 2.50, 2.80 | 2.87, 3.64 | plan 3.0 ± 10 % |
-| Damping, N = 10 and 20 | 1.79, 1.44 | 1.65, 1.69 | 1.26, 1.37 | plan 1.1 to 1.35 |
+| Fitted x and y | 0.033, 18.5 | 0.034, 18.5 | 0.033, 18.5 | |
+| Bandwidth, N = 10 and 20 (MHz) | 4.67, 3.82 | 3.31, 3.83 | 4.09, 4.53 | 5 |
+| Peaking, N = 10 and 20 (dB) | 0.53, 0.66 | 0.71, 0.56 | 0.81, 0.83 | 1.5 |
+| Band picked at N = 10 and 20 | 1, 3 | 2, 3 | 0, 1 | |
+| Crossover, N = 10 and 20 (MHz) | 3.38, 2.81 | 2.32, 2.76 | 3.08, 3.50 | plan 3.0 ± 10 % |
+| Damping, N = 10 and 20 | 1.76, 1.55 | 1.54, 1.67 | 1.38, 1.32 | plan 1.1 to 1.35 |
 | Widest in-band hop, both ways, to 500 ppm on TCLK (us) | 3, unsettled | 3, unsettled | 3, unsettled | 2 |
-| N = 10 to 20 and back with a band change, on TCLK (us) | 4.55 | 4.69 | 2.93 | 6 |
-| Hop overshoot (%) | 40.8 | 25.3 | 31.3 | 2 (stretch) |
-| Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 15.5 | 15.5 | 4.0 | 50 |
+| N = 10 to 20 and back with a band change, on TCLK (us) | 4.99 | 4.27 | 3.15 | 6 |
+| Hop overshoot (%) | 40.7 | 24.3 | 32.5 | 2 (stretch) |
+| Supply jitter, 10 mV at 10 MHz, 1.0 GHz (ps pp) | 16.5 | 18.3 | 2.5 | 50 |
 | Output edges through the tile clock gate, reset to LOCK with the search | 0 | 0 | 0 | 0 (project row) |
 | Cold start with the band search (us) | 29.5 | 29.5 | 29.5 | stretch, no limit |
 
@@ -259,17 +310,56 @@ The ring answers a move of VBP alone with 0.25 to 0.55 of its gain to VCTRL,
 and unequally either way: steeper as VBP falls, flat and then turning as it
 rises past about 15 mV, where the loads turn off. The oscillator model takes
 that answer as ln f = ln f0 + g k (1 + c k), with g the fitted gain and c each
-band's median bend, -24 to -36 /V (-13 to -128 /V at single points). The
-proportional path therefore takes two pumps, and a third in bands 0 and 1,
-with C1 at 128 pF, which hold peaking and bandwidth at every corner. The
-in-band hops do not settle within 3 us at any corner, because the widest of
-them spans 1.4:1 to 1.6:1 and the integrating pump must first slew VCTRL by 62
-to 92 mV (section 5). The tile clock case counts the output edges that pass
-TCLK_EN from the release of reset to LOCK, through the whole band search,
-which the gate must hold back. Random jitter and the monitor's cases are not
-built yet.
+band's median bend. The proportional path therefore takes two pumps, and a
+third in bands 0 and 1, with C1 at 128 pF, which hold peaking and bandwidth
+at every corner. Damping spreads 1.32 to 1.76 and crossover 2.3 to 3.5 MHz
+over corners and bands, wider than the plan's 1.1 to 1.35 and 3.0 MHz ± 10 %
+(section 5). The in-band hops do not settle within 3 us at any corner,
+because the widest of them spans 1.4:1 to 1.6:1 and the integrating pump must
+first slew VCTRL by 62 to 92 mV. The tile clock case counts the output edges
+that pass TCLK_EN from the release of reset to LOCK, through the whole band
+search, which the gate must hold back. The monitor's cases are not built yet.
 
-### 4.4 Closed loop
+### 4.5 Random jitter
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. The budget (`pitvane/noise.py`)
+runs in the model bench at tt, at N = 20 and 1.0 GHz. It measures the
+extracted ring's impulse sensitivity from 30 charge kicks of 1 and 2 fC on
+OUTP in one transient against a run without kicks, and the ring devices'
+noise by .noise at 12 states of the cycle with the ring's nodes held there.
+The bias generator, the VBP replica (the filter resistor), the pumps, the PFD
+and the divider each get a .noise run at their bias points. Each source is
+turned into phase noise through the impulse sensitivity, the ring's fitted
+gains to VBP and VBN, or the PFD input, and shaped by the fitted loop's own
+linear deck. The reference is taken as ideal. The table gives the estimate
+by source, integrated from 10 kHz to 25 MHz.
+
+| Source (model estimate, extracted oscillator, tt) | Random jitter (ps rms) | Phase noise at 1 MHz (dBc/Hz) |
+|---|---|---|
+| Bias generator | 6.35 | -96.0 |
+| Filter resistor (VBP replica) | 5.98 | -96.6 |
+| Ring devices | 3.40 | -103.2 |
+| Pumps | 2.04 | -113.3 |
+| PFD and divider | 0.38 | -121.8 |
+| Total | 9.59 (row 12, stretch 10) | -92.8 |
+
+The free-running ring reaches -94.3 dBc/Hz at 1 MHz, inside the plan's
+-92 dBc/Hz, and its impulse sensitivity has an rms of 0.62. The first budget,
+on the schematic, gave 12.6 to 13.0 ps, most of it flicker noise of the small
+replica devices, which the loop passes up to its bandwidth. The VBP replica's
+diode became a series pair of 0.26 um devices with four times the gate area,
+the half-buffer replica a whole stage, and the servo's inputs 64 by 1 um,
+which together brought the estimate to 9.6 ps. The bias generator draws
+1.26 mW at 1.0 GHz instead of 0.92 mW (runs by hand). Each budget line in
+`noise/noise_notes.txt` of the model bench's run folder says what its
+estimate leaves out.
+
+![Phase noise by source at the typical corner](doc/phase_noise_tt.png)
+
+The plot is made by `make doc/phase_noise_tt.png` from the model bench at tt.
+
+### 4.6 Closed loop
 
 The loop bench runs the specification's two-run form at each corner, after the
 model's fit (its gain to VBP measured only in the bands that the search can
@@ -348,7 +438,7 @@ blocks (C1 80 pF, one proportional pump, a VBP replica of a sixteenth of a
 stage) had settled within 2.6 us, because their proportional path was
 linear over a wider range of VBP and their zero lay higher.
 
-### 4.5 Logic
+### 4.7 Logic
 
 The logic bench runs 20 cases in Icarus around a behavioural loop whose
 tuning table, `tb/tuning_tt.svh`, is generated from the model's tt fit: start
@@ -368,22 +458,23 @@ Yosys synthesises the logic to about 2,130 cells with 434 flip-flops and no
 latch (a check run once by hand, not in CI). The flow through OpenROAD is not
 built yet.
 
-### 4.6 Planted faults
+### 4.8 Planted faults
 
-Three faults are patches applied to a copy, each caught by its row at every
-corner in `signoff run`: a pump input mirror drawn at twice its width
-(bandwidth_n10, through the model's fit), the first divider cell's program
+Four faults are patches applied to a copy, each caught by its row or check in
+`signoff run`: a pump input mirror drawn at twice its width (bandwidth_n10,
+through the model's fit, at every corner), the first divider cell's program
 bit taken from P1 (divider_ratios, which counts N = 10, 13, 14, 17 and 18 one
-off in the divider bench runs by hand) and TCLK_EN left to the REF domain on
-reference loss (logic_failures). The divider fault was first caught by
-divider_top in the oscillator bench, whose rerun at every corner cost about
-30 core-minutes, so the short divider bench now carries it. A first choice for
-the circuit fault, the two resistors of the clamp reference exchanged, held
-the ring so slow that the oscillator bench passed its 30-minute time-out,
-which is no catch, so it was replaced. The layout fault comes with the
-layout.
+off in the divider bench runs by hand), TCLK_EN left to the REF domain on
+reference loss (logic_failures), and, in `signoff/vco.toml`, the Via1 that
+joins each stage's tail to its input pair left out of the layout script (LVS,
+which finds the three tails open while DRC passes). The divider fault was
+first caught by divider_top in the oscillator bench, whose rerun at every
+corner cost about 30 core-minutes, so the short divider bench now carries it.
+A first choice for the circuit fault, the two resistors of the clamp
+reference exchanged, held the ring so slow that the oscillator bench passed
+its 30-minute time-out, which is no catch, so it was replaced.
 
-### 4.7 CI time
+### 4.9 CI time
 
 `bash .ci/run` ran on a clean clone of these blocks with its processes held
 to two cores (`taskset -c 0,1`), as on a two-core machine, while other runs
@@ -427,10 +518,11 @@ reason, and CI prints it. The ones that bear on the design are these.
   more bands, both changes of the architecture.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
   5.3 GHz/V, against the plan's 1.5:1 and 2 to 3.3 GHz/V. Damping spreads
-  1.3 to 1.8 across corners and bands, against the plan's 1.1 to 1.35.
-- The noise budget, the monitor's self-test cases in the model, the logic's
-  flow, the drawn oscillator, the crossings and the datasheet are not built
-  yet.
+  1.32 to 1.76 and crossover 2.3 to 3.5 MHz across corners and bands, against
+  the plan's 1.1 to 1.35 and 3.0 MHz ± 10 % (doc/failures/loop-damping-spread.md
+  records the attempts to retune the loop).
+- The monitor's self-test cases in the model, the logic's flow, the crossings
+  and the datasheet are not built yet.
 
 ## 6. Other commands
 
@@ -438,7 +530,8 @@ reason, and CI prints it. The ones that bear on the design are these.
 configuration in `signoff/`. One bench at one corner runs with
 `signoff sim signoff/pitvane.toml BENCH --corner tt`. The longer runs are make
 targets: `make lock CORNER=tt` (the whole transistor lock from the preset),
-`make lock-corners`, `make logic`, `make doc/tuning_tt.png` and
+`make lock-corners`, `make logic`, `make layout` (the drawn oscillator's GDS
+under `build/layout/`), `make plots` (the four PNGs in `doc/`) and
 `make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
 model's tt fit and committed).
 
@@ -449,11 +542,12 @@ The table lists where each part of the design lives.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `pll.spice`, the top level |
-| `benches/` | ngspice decks of the oscillator, the divider and the PFD with its pumps |
+| `benches/` | ngspice decks of the oscillator, the drawn ring's top, the divider and the PFD with its pumps |
+| `layout/` | the layout script of the drawn oscillator |
 | `rtl/` | the logic, one module a file |
 | `tb/` | the logic bench, its behavioural loop and generated tuning table |
 | `model/` | Verilog-A oscillator, filter, pumps and preset, and the d_cosim wrapper |
-| `pitvane/` | the model, loop, lock and bias bench commands and their measurement code |
+| `pitvane/` | the model, noise, loop, lock and bias bench commands, their shared runs and their measurement code |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table, failure notes and plots |
