@@ -11,14 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from pitvane import loop, measure
+from pitvane import measure, runs
 
 
 def main(run, out):
     found = sorted(Path(run).rglob("loop.txt"))
     if not found:
         sys.exit(f"plot_lock: no loop.txt under {run}")
-    data = measure.read_wrdata(found[0], loop.WAVES)
+    data = measure.read_wrdata(found[0], runs.WAVES)
     vdd = max(data["ref"][1])
     ref = measure.crossings(*data["ref"], vdd / 2)
     ref = ref[ref > 1e-9]

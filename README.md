@@ -12,25 +12,41 @@ rppd, written by hand as SPICE subcircuits. The control logic is synthesisable
 SystemVerilog, and a behavioural model of the loop, fitted to the transistor
 blocks at each corner, runs in ngspice with the logic through d_cosim.
 
+The oscillator with its replica bias is drawn and passes the kit's DRC and
+LVS, and every bench runs its extracted netlist. The table gives the headline
+figures of the last clean-clone CI run, as the worst of tt, slow and fast
+unless it says otherwise. Section 4 gives every figure with its run.
+
+| Figure | Value | Limit | From |
+|---|---|---|---|
+| Output range covered, fastest band top and slowest band bottom (MHz) | 1452, 164 | 1000, 500 | extracted oscillator |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 9.6 | 12 | model estimate |
+| Supply jitter, 10 mV at 10 MHz (ps pp) | 18.3 | 50 | model |
+| Bandwidth and peaking, N = 10 and 20 (MHz, dB) | 4.67, 0.83 | 5, 1.5 | model |
+| Static phase error, worst mismatch sample (ps) | 38.8 | 60 | schematic |
+| Phase error in lock, transistor loop (ps) | 28.7 | 100 | extracted oscillator |
+| Power at 1.0 GHz, tt (mW) | 4.30 | 14 | extracted oscillator |
+| Widest in-band hop to 500 ppm (us) | unsettled at 3 | 2 | model, missed |
+
 ## 1. Getting started
 
 The project needs ngspice with its d_cosim bridge, Icarus Verilog, OpenVAF,
-the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 and the
-sign-off command `signoff`, which is installed on the project's machines and is
-not part of this repository. Two commands, run from the project's root, show
-the design at work.
+the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3, KLayout's
+Python module (in `$PYTHON_EXE`) and the sign-off command `signoff`, which is
+installed on the project's machines and is not part of this repository. Two
+commands, run from the project's root, show the design at work.
 
-1. The fitted model's loop at the typical corner, in about two minutes on two
+1. The fitted model's loop at the typical corner, in about five minutes on two
    cores:
 
        make behavioural
 
-   It builds the Verilog-A models, fits the model to the transistor blocks,
-   runs the linear loop, the supply case, the hops and the start from reset to
-   LOCK, and prints their figures. It then lists the model's rows as met,
-   missed, measured without a limit and not measured yet. It exits 0 whenever
-   the bench ran to its end, missed rows included, and fails only when the
-   bench could not run.
+   It builds the Verilog-A models and the drawn oscillator, fits the model to
+   the transistor blocks, runs the linear loop, the supply case, the hops, the
+   start from reset to LOCK and the random-jitter budget, and prints their
+   figures. It then lists the model's rows as met, missed, measured without a
+   limit and not measured yet. It exits 0 whenever the bench ran to its end,
+   missed rows included, and fails only when the bench could not run.
 
 2. Installation, the build and every test, as CI runs them:
 
@@ -184,10 +200,10 @@ above the ring's clamped top, measured in the same deck, and steps it through
 N = 10 to 20 in one run. After each change it skips the FB period in which the
 change lands and the next, then counts CLK in two whole FB periods.
 
-| Figure (divider bench, schematic) | tt | slow | fast | Limit |
+| Figure (divider bench, extracted oscillator) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Clamped top of the ring (MHz) | 2409 | 1692 | 3485 | |
-| Input rate, margin over the top (MHz, %) | 2698, 12.0 | 1895, 12.0 | 3903, 12.0 | 10 % |
+| Clamped top of the ring (MHz) | 2424 | 1702 | 3507 | |
+| Input rate, margin over the top (MHz, %) | 2714, 12.0 | 1907, 12.0 | 3928, 12.0 | 10 % |
 | Every N from 10 to 20 counts right | yes | yes | yes | yes (project row) |
 
 The bias bench sweeps VDD in 10 mV steps over the bias generator with three
@@ -196,7 +212,7 @@ once up from 0 V and once down from the corner supply. A second,
 zero-current state would hold VBN near VSS on the way up and part the two
 sweeps.
 
-| Figure (bias bench, schematic) | tt | slow | fast | Limit |
+| Figure (bias bench, extracted oscillator) | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Largest split of VBN between the sweeps, from 1.14/1.26 of the corner supply up (mV) | 0.008 | 0.009 | 0.005 | 10 (project row) |
 | Lowest supply above which the sweeps agree within 10 mV (V) | 0 | 0 | 0 | |
@@ -223,7 +239,7 @@ last printed digit in half the time.
 | DRC errors in the kit's deck | 0 | | | 0 |
 | LVS | match | | | match |
 | Area (um²) | 10,956 | | | |
-| Fastest band at VCTRL = 0.35 V, loaded as in the loop (MHz) | RING_TT | RING_SLOW | RING_FAST | 1000 or more |
+| Fastest band at VCTRL = 0.35 V, loaded as in the loop (MHz) | 2168 | 1454 | 3364 | 1000 or more |
 
 Each ring node carries 26.9 to 30.2 fF of drawn wiring, VBP 28.6 fF and VBN
 96.6 fF (sums of the extracted capacitors of each net), where the schematic
@@ -259,10 +275,15 @@ phase error is the worst of five points across the lock span (0.40 V to VDD -
 
 | Figure (pfdcp bench, schematic) | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Static phase error, nominal (ps) | 15.6 | 7.2 | 20.0 | |
-| Static phase error, worst of 10 samples (ps) | 29.9 | 38.9 | 29.7 | 60 |
-| Pump mismatch over the window, nominal (%) | 1.95 | 2.52 | 1.66 | 2 (stretch) |
-| Pump mismatch, worst of 10 samples (%) | 6.1 | 5.8 | 6.7 | 2 (stretch) |
+| Static phase error, nominal (ps) | 15.8 | 7.1 | 20.1 | |
+| Static phase error, worst of 10 samples (ps) | 29.7 | 38.8 | 29.6 | 60 |
+| Pump mismatch over the window, nominal (%) | 1.95 | 2.51 | 1.65 | 2 (stretch) |
+| Pump mismatch, worst of 10 samples (%) | 8.8 | 7.7 | 10.0 | 2 (stretch) |
+
+The worst mismatch samples were 6.1, 5.8 and 6.7 % in the last landing's
+clean-clone run. The bias generator, whose replicas grew since for noise
+(section 4.5), is the one block of this bench that changed, and the rise was
+not analysed further, because the row is a stretch row.
 
 VCTRL has no DC path of its own at DC, where C1 is open, so a switch ties it
 through 1 kohm in every operating point and opens 0.1 ns into each transient
@@ -287,7 +308,10 @@ the search can pick), pump currents, the replica
 resistance, VBP's offset from VCTRL, the ring's gate loads, C1 and Cp, the
 preset, the PFD's reset pulse and supply sensitivity. It then runs a linear
 .ac loop of the same Verilog-A and transient loops with the logic through
-d_cosim, and at tt the noise budget of section 4.5. Bandwidth and peaking are
+d_cosim, and at tt the noise budget of section 4.5. The extraction is one flat
+subcircuit, so the fit runs that hold the bias generator or one stage without
+the ring, and the settling run's bias generator, take them from their
+schematics. Bandwidth and peaking are
 the worst of every band that the search can pick at that N, and crossover and
 damping are printed for each of those bands.
 
@@ -378,65 +402,66 @@ on a measured FB edge and HOLD falls 5 ns before it. Ten reference cycles in
 lock are measured, then REF steps 1 ns late and the loop runs 26 cycles more.
 The model takes the same step from lock.
 
-| Figure | Run | tt | slow | fast | Limit |
+| Figure (extracted oscillator) | Run | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | Start phase error, FB ahead of REF (ns) | settling | 2.00 | 2.02 | 2.01 | |
-| Phase error, last 20 reference cycles, 5 us run (ps) | settling | 12.0 | 32.8 | 11.4 | |
+| Phase error, last 20 reference cycles, 5 us run (ps) | settling | 12.2 | 32.3 | 10.4 | |
 | Output cycles per reference cycle, 5 us run | settling | 20.000 | 20.000 | 20.000 | |
-| Trim's last error (ppm) | transistor | -49 | -73 | -116 | 500 |
-| Phase error, ten cycles in lock (ps) | transistor | 33.6 | 28.2 | 21.2 | 100 |
-| Output cycles per reference cycle, ten cycles | transistor | 20.003 | 20.003 | 20.002 | 19.99 to 20.01 |
+| Time constant of the phase error's tail (ns) | settling | 540 | 730 | 449 | |
+| Last reference edge more than 100 ps off (us) | settling | 3.49 | 4.57 | 2.37 | |
+| Trim's last error (ppm) | transistor | 104 | -206 | 384 | 500 |
+| Phase error, ten cycles in lock (ps) | transistor | 28.7 | 15.2 | 27.9 | 100 |
+| Output cycles per reference cycle, ten cycles | transistor | 19.9996 | 20.0016 | 20.0011 | 19.99 to 20.01 |
 | First correction after the step has the right sign | transistor | yes | yes | yes | |
-| Power at 1.0 GHz (mW) | transistor | 3.99 | 3.72 | 8.09 | 14 at tt |
-| Reference spur (dBc) | transistor | -60.4 | -58.4 | -59.5 | -35 at tt (stretch) |
-| Largest step-response difference (% of step) | both | 4.3 | 5.8 | 22.0 | 20 |
+| Power at 1.0 GHz (mW) | transistor | 4.30 | 4.00 | 8.68 | 14 at tt |
+| Reference spur (dBc) | transistor | -63.7 | -50.2 | -57.6 | -35 at tt (stretch) |
+| Largest step-response difference (% of step) | both | 5.5 | 6.0 | 22.7 | 20 |
 | Band at N = 20 | | 3 | 3 | 1 | |
-| Command run time (minutes) | | 18.4 | 17.3 | 19.0 | |
+| Command run time (minutes) | | 15.4 | 15.0 | 15.3 | |
 
-Run times are wall minutes of each command in the two-core CI run of section
-4.7. The settling run lasts 5 us because the slow corner needs it: there the
-loop slips one cycle at once, its phase error peaks at 9 ns within 0.1 us, and
-it then falls almost linearly, from 6.7 ns at 0.2 us to 40 ps at 4.4 us
-(settling run by hand), while the integrating pump moves VCTRL and the
-proportional path holds the frequency. At 2.6 us it had still been 1021 ps
-off. XSPICE lowers ngspice's trtol to 1 for a whole deck, and the settling run
-sets it back to the default of 7, which saves about a quarter of its steps.
-The settling run reaches no LOCK, because the lock detector needs four
-64-cycle windows (5.1 us).
+Run times are wall minutes of each command in the CI run of section 4.9. The
+tail's time constant is a fit of an exponential to the phase error at each
+reference edge, from its last edge above 1 ns to the run's end, settling
+towards the static error. The settling run lasts 5 us because the slow
+corner needs it: there the loop slips one cycle at once and its phase error
+then falls almost linearly for several microseconds, while the integrating
+pump moves VCTRL and the proportional path holds the frequency. XSPICE lowers
+ngspice's trtol to 1 for a whole deck, and the settling run sets it back to
+the default of 7, which saves about a quarter of its steps. The settling run
+reaches no LOCK, because the lock detector needs four 64-cycle windows
+(5.1 us).
 
 The model agrees with the transistors on the step within 6 % at tt and slow.
-At fast the transistor loop takes back about 205 ps of the step in its first
-cycle and the model about 100 ps, and the model then trails it by up to
-220 ps. The three pumps lift VBP about 50 mV there on the 1 ns pulse. The fit
-now reaches 60 mV above VBP's DC value, which took the difference from 26.0
-to 22.0 % and from 5.0 and 6.3 % to 4.3 and 5.8 % at tt and slow. Before the
-ring's answer to VBP was fitted the differences were 37 to 40 %, and with a
-straight-line answer 10.8, 14.9 and 28.7 % (loop bench by hand).
+At fast the transistor loop takes back about twice as much of the step in its
+first cycle as the model, while the three pumps lift VBP about 50 mV on the
+1 ns pulse, and the model then trails it. Before the ring's answer to VBP was
+fitted the differences were 37 to 40 %, and with a straight-line answer 10.8,
+14.9 and 28.7 % (loop bench by hand on earlier blocks).
 
 The whole transistor lock from the preset, `make lock CORNER=C`, presets
 VCTRL to mid-window, picks the band whose mid-window frequency lies nearest
 1.0 GHz, releases HOLD after an FB edge with REF 2 ns ahead and runs 5 us to
-settle before 20 measured cycles. It was run once at each corner outside CI
-on these blocks, three at a time beside other runs.
+settle before 20 measured cycles. It ran once at tt on the extracted
+oscillator of these blocks, outside CI, beside the CI run. The slow and fast
+figures are those of the last landing's schematic blocks, and were not run
+again.
 
-| Figure (whole transistor lock, schematic) | tt | slow | fast | Limit |
+| Figure (whole transistor lock) | tt, extracted | slow, schematic before | fast, schematic before | Limit |
 |---|---|---|---|---|
-| Phase error, last 20 reference cycles (ps) | 17.8 | 12.5 | 21.6 | 100 |
-| Output cycles per reference cycle | 19.9996 | 20.0001 | 20.0002 | 19.99 to 20.01 |
+| Phase error, last 20 reference cycles (ps) | 17.3 | 12.5 | 21.6 | 100 |
+| Output cycles per reference cycle | 20.0000 | 20.0001 | 20.0002 | 19.99 to 20.01 |
 | Last reference edge more than 100 ps off, from the run's start (us) | 3.5 | 3.1 | 1.7 | |
-| Power at 1.0 GHz (mW) | 3.99 | 3.73 | 8.09 | 14 at tt |
-| Run time on a loaded machine (minutes) | 60.4 | 50.5 | 76.9 | |
+| Power at 1.0 GHz (mW) | 4.30 | 3.73 | 8.09 | 14 at tt |
+| Reference spur (dBc) | -58.8 | | | -35 at tt (stretch) |
+| Run time (minutes) | 48.7 | 50.5 | 76.9 | |
 
 ![Lock transient at the typical corner](doc/lock_tt.png)
 
 The plot was made by `make doc/lock_tt.png` from the whole transistor lock at
-tt on these blocks. The loop slips cycles for the first microsecond, while
-VCTRL overshoots the lock point by about 20 mV, and then pulls in with the
-loop zero's time constant. With 2.6 us of settling the same runs had been
-557 ps off at tt and 201 ps at slow, so both runs now last 5 us. The earlier
-blocks (C1 80 pF, one proportional pump, a VBP replica of a sixteenth of a
-stage) had settled within 2.6 us, because their proportional path was
-linear over a wider range of VBP and their zero lay higher.
+tt on the extracted oscillator. The loop slips cycles for the first 1.3 us,
+while VCTRL overshoots the lock point, and then pulls in with the loop zero's
+time constant. The last reference edge more than 100 ps off was read from the
+same run's edges by hand.
 
 ### 4.7 Logic
 
@@ -476,28 +501,25 @@ its 30-minute time-out, which is no catch, so it was replaced.
 
 ### 4.9 CI time
 
-`bash .ci/run` ran on a clean clone of these blocks with its processes held
-to two cores (`taskset -c 0,1`), as on a two-core machine, while other runs
-used the remaining cores of the machine. It took 61 minutes of wall time and
-109 core-minutes of CPU (user and system time of every process, from
-`/usr/bin/time`), and `signoff run` then ran two benches at a time. The run
-before the last changes to the oscillator and pfdcp benches took 69 minutes
-and 121 core-minutes in the same way. Both lie inside the 120 minutes and
-180 core-minutes that CI allows. On all eight cores with nothing else running,
-the final blocks took 32 minutes of wall time and 121 core-minutes, with
-the same figures.
+`bash .ci/run` ran on a clean clone of these blocks with an empty HOME, on
+the eight cores of the machine while a whole transistor lock and other
+bench runs used three to four of them. It exited 0 after 29 minutes of wall
+time and 104 core-minutes of CPU (user and system time of every process, from
+`/usr/bin/time`). The loop bench took 15.0 to 15.4 minutes a corner, the
+three longest commands of the run. The last landing's run of its blocks, held
+to two cores, took 61 minutes of wall time and 109 core-minutes, so a
+two-core run of these blocks is expected near an hour, inside the
+120 minutes and 180 core-minutes that CI allows. These blocks were not run on
+two cores.
 
-Earlier clean-clone runs on all eight cores of the machine had summed 214 to
-251 core-minutes. Eight benches at once slow one another down, so those sums
-overstated the CPU that two cores need. The benches were made cheaper
-without moving a figure beyond 1 % or 1 ps, 1 mV or 1 MHz at any corner
-(runs by hand against a baseline started at the same time): the oscillator
-bench changes band, control voltage and temperature with `alter` instead of
-a reset for each tuning point, and measures the tuning sets at -40 and
-125 C over 5 cycles, and the pfdcp bench holds its start point with a switch
-instead of `.ic` and skips the direct operating point attempt, which always
-fell back to gmin stepping. Together they took about a quarter off those
-two benches.
+Magic's extraction gives one device a finger, 538 in all. On the first
+layout the ring bench took 37 s at tt on that netlist, 18 s with like fingers
+joined under m (section 4.2) and 24 s on the schematic (runs by hand), so the
+benches take the joined netlist. The earlier savings stay: the oscillator bench
+changes band, control voltage and temperature with `alter` instead of a reset
+for each tuning point, and measures the tuning sets at -40 and 125 C over
+5 cycles, and the pfdcp bench holds its start point with a switch instead of
+`.ic` and skips the direct operating point attempt.
 
 ## 5. Open items
 
