@@ -211,14 +211,20 @@ def worst_of(bands):
     }
 
 
+ROW_DIVIDES = (10, 20)
+ALL_DIVIDES = range(10, 21)
+
+
 def linear_rows(found, folder):
-    """Worst figures of every band that the search can pick at N = 10 and 20, then each band's crossover and damping."""
+    """Worst figures of every band that the search can pick at N = 10 and 20, then the crossover and damping
+    of every band that it can pick at every N."""
     figures, spread = {}, {}
-    for n in (10, 20):
+    for n in ALL_DIVIDES:
         bands = {int(band): linear_figures(found, folder, n, band) for band in model_fit.nearest_band(found, n)}
-        worst = worst_of(list(bands.values()))
-        figures.update({f"bandwidth_n{n}_mhz": worst["bandwidth_mhz"], f"peaking_n{n}_db": worst["peaking_db"],
-                        f"crossover_n{n}_mhz": worst["crossover_mhz"], f"damping_n{n}": worst["damping"]})
+        if n in ROW_DIVIDES:
+            worst = worst_of(list(bands.values()))
+            figures.update({f"bandwidth_n{n}_mhz": worst["bandwidth_mhz"], f"peaking_n{n}_db": worst["peaking_db"],
+                            f"crossover_n{n}_mhz": worst["crossover_mhz"], f"damping_n{n}": worst["damping"]})
         for band, each in bands.items():
             spread.update({f"crossover_n{n}_b{band}_mhz": each["crossover_mhz"], f"damping_n{n}_b{band}": each["damping"]})
     return {**figures, **spread}

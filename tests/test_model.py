@@ -101,9 +101,10 @@ def test_worst_of_no_band_fails():
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_linear_rows_print_each_band_beside_the_worst(monkeypatch, order):
-    # Bands 1 and 2 at N = 10 in either order of the search, band 3 alone at N = 20
-    figures = {(10, 1): FAST, (10, 2): SLOW, (20, 3): SLOW}
-    monkeypatch.setattr(model_fit, "nearest_band", lambda found, n: [np.int64(b) for b in (order if n == 10 else (3,))])
+    # Bands 1 and 2 at N = 10 in either order of the search, band 3 alone at N = 20, band 2 between
+    figures = {(10, 1): FAST, (10, 2): SLOW, (20, 3): SLOW, **{(n, 2): FAST for n in range(11, 20)}}
+    picks = {10: order, 20: (3,)}
+    monkeypatch.setattr(model_fit, "nearest_band", lambda found, n: [np.int64(b) for b in picks.get(n, (2,))])
     monkeypatch.setattr(model, "linear_figures", lambda found, folder, n, band: figures[(n, int(band))])
     rows = model.linear_rows({}, None)
     assert rows["crossover_n10_mhz"] == 3.4 and rows["damping_n10"] == 1.5 and rows["bandwidth_n10_mhz"] == 4.8
@@ -111,6 +112,8 @@ def test_linear_rows_print_each_band_beside_the_worst(monkeypatch, order):
     assert rows["crossover_n10_b2_mhz"] == 2.9 and rows["damping_n10_b2"] == 1.5
     assert rows["crossover_n20_b3_mhz"] == 2.9 and rows["damping_n20_b3"] == 1.5
     assert "crossover_n20_b1_mhz" not in rows and "crossover_n10_b3_mhz" not in rows
+    assert rows["damping_n15_b2"] == 1.1 and rows["crossover_n19_b2_mhz"] == 3.4
+    assert "bandwidth_n15_mhz" not in rows and "damping_n15" not in rows
     assert list(rows)[:8] == ["bandwidth_n10_mhz", "peaking_n10_db", "crossover_n10_mhz", "damping_n10",
                               "bandwidth_n20_mhz", "peaking_n20_db", "crossover_n20_mhz", "damping_n20"]
 
