@@ -336,9 +336,10 @@ rises past about 15 mV, where the loads turn off. The oscillator model takes
 that answer as ln f = ln f0 + g k (1 + c k), with g the fitted gain and c each
 band's median bend. The proportional path therefore takes two pumps, and a
 third in bands 0 and 1, with C1 at 128 pF, which hold peaking and bandwidth
-at every corner. Damping spreads 1.32 to 1.76 and crossover 2.3 to 3.5 MHz
-over corners and bands, wider than the plan's 1.1 to 1.35 and 3.0 MHz ± 10 %
-(section 5). The in-band hops do not settle within 3 us at any corner,
+at every corner. Over every N from 10 to 20 and every band that the search
+picks, damping spreads 1.21 to 1.93 (band 3 at N = 13 at slow is the
+highest) and crossover 2.32 to 3.51 MHz, wider than the plan's 1.1 to 1.35
+and 3.0 MHz ± 10 % (section 5). The in-band hops do not settle within 3 us at any corner,
 because the widest of them spans 1.4:1 to 1.6:1 and the integrating pump must
 first slew VCTRL by 62 to 92 mV. The tile clock case counts the output edges
 that pass TCLK_EN from the release of reset to LOCK, through the whole band
@@ -417,7 +418,7 @@ The model takes the same step from lock.
 | Reference spur (dBc) | transistor | -63.7 | -50.2 | -57.6 | -35 at tt (stretch) |
 | Largest step-response difference (% of step) | both | 5.5 | 6.0 | 22.7 | 20 |
 | Band at N = 20 | | 3 | 3 | 1 | |
-| Command run time (minutes) | | 15.4 | 15.0 | 15.3 | |
+| Command run time (minutes) | | 17.0 | 16.6 | 14.7 | |
 
 Run times are wall minutes of each command in the CI run of section 4.9. The
 tail's time constant is a fit of an exponential to the phase error at each
@@ -502,10 +503,10 @@ its 30-minute time-out, which is no catch, so it was replaced.
 ### 4.9 CI time
 
 `bash .ci/run` ran on a clean clone of these blocks with an empty HOME, on
-the eight cores of the machine while a whole transistor lock and other
-bench runs used three to four of them. It exited 0 after 29 minutes of wall
-time and 104 core-minutes of CPU (user and system time of every process, from
-`/usr/bin/time`). The loop bench took 15.0 to 15.4 minutes a corner, the
+the eight cores of the machine, while three other bench runs used three of
+them for its first ten minutes. It exited 0 after 32 minutes of wall time
+and 99 core-minutes of CPU (user and system time of every process, from
+`/usr/bin/time`). The loop bench took 14.7 to 17.0 minutes a corner, the
 three longest commands of the run. The last landing's run of its blocks, held
 to two cores, took 61 minutes of wall time and 109 core-minutes, so a
 two-core run of these blocks is expected near an hour, inside the
@@ -540,7 +541,7 @@ reason, and CI prints it. The ones that bear on the design are these.
   more bands, both changes of the architecture.
 - The bands tune 7:1 to 8:1 inside the window and the gain near 1 GHz is
   5.3 GHz/V, against the plan's 1.5:1 and 2 to 3.3 GHz/V. Damping spreads
-  1.32 to 1.76 and crossover 2.3 to 3.5 MHz across corners and bands, against
+  1.21 to 1.93 and crossover 2.32 to 3.51 MHz across corners, N and bands, against
   the plan's 1.1 to 1.35 and 3.0 MHz ± 10 % (doc/failures/loop-damping-spread.md
   records the attempts to retune the loop).
 - The monitor's self-test cases in the model, the logic's flow, the crossings

@@ -78,7 +78,7 @@ re-centred oscillator with the larger replicas, N = 20 locks in band 1 at
 fast again, and the clean-clone CI run of the unchanged loop (C1 = 128 pF,
 x = 0.033, two proportional pumps and a third in bands 0 and 1) gave a
 damping of 1.32 to 1.76 and a crossover of 2.32 to 3.50 MHz at N = 10 and 20,
-with peaking of 0.83 dB at most. Attempt 3 would lower the least damped case
+with peaking of 0.83 dB at most, and a damping of 1.21 to 1.93 over every N. Attempt 3 would lower the least damped case
 towards 1.0 again and raise the worst static phase error towards 42 ps, for
 a spread no narrower, so the loop stays as it is.
 
