@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build test unit signoff lock lock-corners behavioural logic plots clean
+.PHONY: all setup build test unit signoff lock lock-corners behavioural logic plots datasheet clean
 
 all: build
 
@@ -132,6 +132,16 @@ doc/phase_noise_tt.png: build
 
 doc/layout_vco.png: build/layout/vco.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/vco.gds $@
+
+# ------------------------------------------------------------------------------
+# Datasheet row table (generated into doc/datasheet.rst between its markers)
+# ------------------------------------------------------------------------------
+
+# Reads the values that the last signoff run of each configuration left
+datasheet:
+	$(PYTHON) scripts/datasheet_rows.py doc/datasheet.rst \
+		signoff/pitvane.toml build/signoff/pitvane/spec/values.csv \
+		signoff/vco.toml build/signoff/vco/spec/values.csv
 
 clean:
 	rm -rf build
