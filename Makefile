@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup build test unit signoff lock lock-corners behavioural logic plots clean
+.PHONY: all setup build test unit signoff lock lock-corners behavioural logic flow plots clean
 
 all: build
 
@@ -99,11 +99,15 @@ behavioural: build
 		for (k = 1; k <= 4; k++) if (order[k] in rows) printf "%s\n%s", order[k], rows[order[k]] }' $(MODEL_TABLE)
 
 # ------------------------------------------------------------------------------
-# Logic bench and its tuning table (tb/tuning_tt.svh is generated and committed)
+# Logic bench, flow and tuning table (tb/tuning_tt.svh is generated and committed)
 # ------------------------------------------------------------------------------
 
 logic:
 	signoff sim signoff/pitvane.toml logic --corner tt --out build/logic
+
+# The logic through ORFS on ihp-sg13g2, about six minutes on two cores
+flow:
+	signoff sim signoff/pitvane.toml flow --corner tt --out build/flow
 
 # The table needs only the fit, which the model bench writes before its own
 # runs, so a failure of those runs is left to that bench's rows.
