@@ -480,9 +480,73 @@ of every register. A reset test fails on any unknown output.
 | Cases | 20 | 8 or more |
 | Outputs unknown after reset | 0 | 0 |
 
-Yosys synthesises the logic to about 2,130 cells with 434 flip-flops and no
-latch (a check run once by hand, not in CI). The flow through OpenROAD is not
-built yet.
+The flow bench (`make flow`) runs the logic through the stock OpenROAD flow
+scripts on ihp-sg13g2, from `flow/config.mk` and `flow/pitvane_logic.sdc`.
+Yosys reads the RTL with its slang front end, and placement, the clock tree,
+repair and routing are timed at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners together, with a 5 % derate early and late on every cell and
+net. After routing, one OpenROAD session reads the final database with the
+flow's own extraction and SDC, and gives the worst slack at each corner, the
+nets left unrouted, the cells and the power. It then removes the derates and
+times the worst register paths again, so the derate is the one the timer
+used. The DRC count is the detailed router's last. The table gives the
+figures of `make flow` run by hand on two cores.
+
+| Figure (flow bench) | slow | fast | Limit |
+|---|---|---|---|
+| Worst setup slack (ns) | 1.90 | 3.02 | 0 or more |
+| Worst hold slack (ns) | 0.263 | 0.096 | 0 or more |
+| DRC violations and unrouted nets | 0 | | 0 |
+| Derate read back, late and early (%) | 5.0 | 5.0 | 5 or more |
+| Cell area, fill excluded (um²) | 56,138 | | |
+| Cells, fill excluded (16,403 fill cells) | 3,402 | | |
+| Power at typical, 1.2 V and 25 C (mW) | 4.00 | | |
+
+The worst setup path is the APB read, from PADDR through the read mux to
+PRDATA, which has 4 ns between its 3 ns input and output delays. Synthesis
+leaves 434 flip-flops and no latch, and `check_setup` on the routed database
+(run by hand) finds no loop, no unclocked register and no unconstrained
+endpoint. The core is 337 um square at 49 % utilisation. The power holds
+every data input at 0.1 toggles a clock period, with FB at its 200 MHz of a
+search, so it overstates the locked logic. The clock network takes 45 % of
+it.
+
+The clocks are these. PCLK is not known until the SoC is, so its frequency is
+an assumption.
+
+| Clock | Period (ns) | Source |
+|---|---|---|
+| REF | 20 | reference, 50 MHz |
+| FB | 5 | divided clock at its fastest, during a band search |
+| PCLK | 10 | APB clock, 100 MHz assumed |
+
+Ports have a `sg13g2_buf_4` driver and a 10 fF load. APB inputs and outputs
+have 3 ns delays against PCLK, and P, EXT, B, PRESET, HOLD, TCLK_EN and LOCK
+have 4 ns against REF. The clocks stay apart from one another only through
+the crossings below, each a `set_max_delay -ignore_clock_latency` from the
+launching clock or register with `set_false_path -hold` on the same paths.
+Every path between two clocks falls under one of them or under RESETN's
+bound (a check run by hand on the routed database). The slack is the slow
+corner's.
+
+| Crossing | Into | Bound (ns) | Slack (ns) |
+|---|---|---|---|
+| Gray count of FB edges (monitor) | first stage of the REF synchroniser | 5 | 4.45 |
+| Gray count of REF edges (watchdog) | first stage of the FB synchroniser | 5 | 4.44 |
+| APB request toggle | first stage of the REF synchroniser | 10 | 9.44 |
+| N and RECAL, held until acknowledged | REF registers | 10 | 9.27 |
+| Request acknowledge | first stage of the PCLK synchroniser | 10 | 9.41 |
+| Status snapshot toggle | first stage of the PCLK synchroniser | 10 | 9.49 |
+| Status snapshot, held until acknowledged | PCLK snapshot registers | 10 | 7.24 |
+| Snapshot acknowledge | first stage of the REF synchroniser | 10 | 9.46 |
+| REF_FLAG | first stage of the PCLK synchroniser | 5 | 4.41 |
+| REF_FLAG | resets of the REF loss synchroniser | 5 | 4.19 |
+| REF_FLAG | PRESET, HOLD, TCLK_EN, LOCK | 5 inside the block | 4.28 |
+| RESETN | resets of the reset synchronisers | 5 | 4.53 |
+
+The flow took 5.7 minutes of wall time and 9.7 core-minutes of CPU (user and
+system time of `make flow`, from `/usr/bin/time -v`). Routing converged in
+four passes of the detailed router, which took 3.7 minutes of it.
 
 ### 4.8 Planted faults
 
@@ -511,7 +575,8 @@ three longest commands of the run. The last landing's run of its blocks, held
 to two cores, took 61 minutes of wall time and 109 core-minutes, so a
 two-core run of these blocks is expected near an hour, inside the
 120 minutes and 180 core-minutes that CI allows. These blocks were not run on
-two cores.
+two cores. The flow bench came after both runs and adds about 6 minutes of
+wall time and 10 core-minutes on two cores (section 4.7).
 
 Magic's extraction gives one device a finger, 538 in all. On the first
 layout the ring bench took 37 s at tt on that netlist, 18 s with like fingers
@@ -544,8 +609,8 @@ reason, and CI prints it. The ones that bear on the design are these.
   1.21 to 1.93 and crossover 2.32 to 3.51 MHz across corners, N and bands, against
   the plan's 1.1 to 1.35 and 3.0 MHz ± 10 % (doc/failures/loop-damping-spread.md
   records the attempts to retune the loop).
-- The monitor's self-test cases in the model, the logic's flow, the crossings
-  and the datasheet are not built yet.
+- The monitor's self-test cases in the model, the crossings and the datasheet
+  are not built yet.
 
 ## 6. Other commands
 
@@ -553,8 +618,9 @@ reason, and CI prints it. The ones that bear on the design are these.
 configuration in `signoff/`. One bench at one corner runs with
 `signoff sim signoff/pitvane.toml BENCH --corner tt`. The longer runs are make
 targets: `make lock CORNER=tt` (the whole transistor lock from the preset),
-`make lock-corners`, `make logic`, `make layout` (the drawn oscillator's GDS
-under `build/layout/`), `make plots` (the four PNGs in `doc/`) and
+`make lock-corners`, `make logic`, `make flow` (the logic through OpenROAD),
+`make layout` (the drawn oscillator's GDS under `build/layout/`), `make plots`
+(the four PNGs in `doc/`) and
 `make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
 model's tt fit and committed).
 
@@ -569,8 +635,9 @@ The table lists where each part of the design lives.
 | `layout/` | the layout script of the drawn oscillator |
 | `rtl/` | the logic, one module a file |
 | `tb/` | the logic bench, its behavioural loop and generated tuning table |
+| `flow/` | the logic's OpenROAD flow configuration, its SDC and the query of the routed logic |
 | `model/` | Verilog-A oscillator, filter, pumps and preset, and the d_cosim wrapper |
-| `pitvane/` | the model, noise, loop, lock and bias bench commands, their shared runs and their measurement code |
+| `pitvane/` | the model, noise, loop, lock, bias and flow bench commands, their shared runs and their measurement code |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
 | `tests/` | tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table, failure notes and plots |
