@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pitvane import measure, model_fit, model_measure, runs
+from pitvane import measure, model_fit, model_measure, monitor_measure, runs
 from pitvane.model_fit import FitError
 from pitvane.runs import REF_HZ
 
@@ -285,10 +285,11 @@ Apump [up dn] [upa dna] level
 """
 
 
-def analog_core(found):
+def analog_core(found, bands="b0 b1"):
+    """Pumps, filter, preset and oscillator; bands names the oscillator's own band inputs."""
     return "\n".join(["Nint  upa dna vctrl vctrl vdd vdd ppump", proportional_pumps("upa dna"),
                       "Nfilt vctrl vbp vdd pfilter", "Npre  preset vctrl vdd 0 ppreset",
-                      "Nosc  vctrl vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc",
+                      f"Nosc  vctrl vbp vdd 0 {bands} p0 p1 p2 p3 ext ph dph fb posc",
                       f"Cring vbp vdd {found['loads']['vbp']:.4g}"])
 
 
@@ -376,6 +377,9 @@ LOGIC_STEP  = 250e-12
 LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
                  "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
 
+# Logic outputs kept as events; ngspice writes them after the run, so the analog steps are the same
+EVENTS = ["preset", "hold", "tclk_en", "lock", "ref_flag", "freq_flag", "lol", "busy"]
+
 
 def band_table(found):
     """BAND_TABLE for the logic: bits [2k+1:2k] hold the band the search picks for N = 10 + k."""
@@ -399,10 +403,30 @@ def compile_logic(found, folder, table_valid):
         raise ModelError(f"iverilog failed:\n{done.stderr}")
 
 
-def logic_deck(found, writes, stop, waves):
-    """The loop from reset with the logic through d_cosim; writes is a list of (time, N) CTRL writes."""
+def band_force(at, band, vdd):
+    """Lines that hand the oscillator's band inputs (osc_b0, osc_b1) from the logic's B to band at a time."""
+    return [f"Vfault fault 0 PWL({pwl_levels([(at, 1)], vdd)})", "Afault [fault] [fault_d] sense",
+            *[f"Aforce{bit} [b{bit}_d fault_d] osc_b{bit}_d force_high" if band >> bit & 1
+              else f"Aforce{bit} [b{bit}_d ~fault_d] osc_b{bit}_d force_low" for bit in range(2)],
+            "Aoscband [osc_b0_d osc_b1_d] [osc_b0 osc_b1] rail",
+            ".model force_high d_or(rise_delay=1e-12 fall_delay=1e-12)",
+            ".model force_low d_and(rise_delay=1e-12 fall_delay=1e-12)"]
+
+
+def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
+    """The loop from reset with the logic through d_cosim; writes is a list of (time, N) CTRL writes.
+
+    With ref_gap as (start, end), REF has no rising edge from start to end and stays low. With
+    band_fault as (time, band), the oscillator alone runs in that band from then on, while the
+    pumps' gate keeps the logic's B1.
+    """
     vdd = found["vdd"]
     rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)
+    if ref_gap:
+        rises = rises[(rises < ref_gap[0]) | (rises >= ref_gap[1])]
+    fault, bands = [], "b0 b1"
+    if band_fault:
+        fault, bands = band_force(*band_fault, vdd), "osc_b0 osc_b1"
     n_levels = {bit: [] for bit in range(5)}
     write_levels = []
     for at, n in writes:
@@ -425,8 +449,9 @@ def logic_deck(found, writes, stop, waves):
         "Ahold hold_d holdd buffer",
         "Acodes [p3_d p2_d p1_d p0_d ext_d b1_d b0_d preset_d tclk_en_d lock_d cal_fail_d]"
         " [p3 p2 p1 p0 ext b1 b0 preset tclk_en lock cal_fail] rail",
+        *fault,
         detector(),
-        analog_core(found),
+        analog_core(found, bands),
         cards(found, 20 * REF_HZ),
         digital_models(found),
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"design.vvp\"] delay={GATE_DELAY:g}",
@@ -446,6 +471,7 @@ def logic_deck(found, writes, stop, waves):
         f"tran 1n {stop:.6g} 0 {LOGIC_STEP:g} uic",
         "linearize v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
         f"wrdata {waves} v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
+        "eprvcd " + " ".join(f"{name}_d" for name in EVENTS) + " > logic.vcd",
         ".endc",
         ".end",
         "",
@@ -453,12 +479,13 @@ def logic_deck(found, writes, stop, waves):
     return "\n".join(lines), rises
 
 
-def logic_run(found, folder, writes, stop, name, table_valid=True):
+def logic_run(found, folder, writes, stop, name, table_valid=True, ref_gap=None, band_fault=None):
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
     compile_logic(found, place, table_valid)
-    deck, rises = logic_deck(found, writes, stop, "waves.txt")
+    deck, rises = logic_deck(found, writes, stop, "waves.txt", ref_gap, band_fault)
     run(deck, place, name)
+    events = monitor_measure.read_vcd(place / "logic.vcd", [f"{name}_d" for name in EVENTS])
     data = measure.read_wrdata(place / "waves.txt", ["ph", "tclk_en", "lock", "vctrl", "b0", "b1", "preset", "cal_fail"])
     t, phase = data["ph"]
     rises = rises[(rises >= t[0]) & (rises <= t[-1])]
@@ -469,7 +496,9 @@ def logic_run(found, folder, writes, stop, name, table_valid=True):
     starts = rises[:-1]
     enabled = np.array([np.all(data["tclk_en"][1][(t >= begin) & (t <= end)] > vdd / 2) for begin, end in zip(starts, ends)])
     return {"ends": ends, "frequency": frequency, "enabled": enabled, "t": t, "phase": phase,
-            "tclk_en": data["tclk_en"][1], "lock": data["lock"][1] > vdd / 2, "cal_fail": data["cal_fail"][1] > vdd / 2}
+            "tclk_en": data["tclk_en"][1], "lock": data["lock"][1] > vdd / 2, "cal_fail": data["cal_fail"][1] > vdd / 2,
+            "vctrl": data["vctrl"][1], "rises": rises,
+            "events": {name: events[f"{name}_d"] for name in EVENTS}}
 
 
 def widest_in_band(found):
@@ -518,6 +547,11 @@ def hop_rows(found, folder):
                 unsettled.append(f"N = {before} to {n}: {error} by {settle * 1e6:g} us")
             key = "hop_band_us" if kind == "band" else "hop_switch_us"
             figures[key] = max(figures[key], settle * 1e6)
+
+    # flags with REF present, from reset release and then through the hops
+    events, end = result["events"], result["t"][-1]
+    figures["false_flags"] = monitor_measure.flag_counts(events, RESET_LOW, end)[0]
+    figures["hop_freq_flags"] = monitor_measure.flag_counts(events, hops[0][0], end)[1]
     return figures, (low, high), unsettled
 
 
@@ -526,6 +560,71 @@ def hops(found, folder, notes):
     notes.append(f"widest in-band hop N = {pair[0]} and {pair[1]}, bands "
                  + " ".join(str(model_fit.nearest_band(found, n)[0]) for n in range(10, 21)) + " for N = 10 to 20")
     notes += unsettled
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Monitor self-test
+# ------------------------------------------------------------------------------
+
+# Both cases start from lock at N = 20, where the hop run takes its first hop
+FAULT_AT = 200e-9 + LOCK_WAIT
+WINDOW   = 64 * REF_PERIOD
+# The first whole window after the fault ends within two windows of it, and
+# its count reaches the REF domain three REF cycles after the FB edges
+WINDOW_LIMIT = 2 * WINDOW + 4 * REF_PERIOD
+REF_GAP      = 2e-6
+# One integrating pump left on against the preset's fitted resistance pulls
+# VCTRL 4.7 to 7.1 mV off it across the corners; the settled preset itself
+# is within a millivolt after 16 REF cycles.
+PRESET_TOLERANCE = 2e-3
+PRESET_SETTLE    = 16 * REF_PERIOD
+
+
+def farthest_band(found, n):
+    """The band whose frequency at N's lock point lies farthest from the target, by ratio."""
+    target = n * REF_HZ
+    control = model_fit.lock_point(found, model_fit.nearest_band(found, n)[0], target)
+    return max(range(4), key=lambda band: abs(np.log(model_fit.band_frequency(found, band, control) / target)))
+
+
+def window_case(found, folder):
+    """Lock at N = 20, then the oscillator alone runs in the farthest band; returns the failures and the figures.
+
+    The bands overlap so widely that the loop pulls an adjacent band back to the target through VBP
+    within a window, so only a band that needs a long slew of VCTRL pulls it off.
+    """
+    band = farthest_band(found, 20)
+    end = FAULT_AT + WINDOW_LIMIT + 4 * REF_PERIOD
+    result = logic_run(found, folder, [(200e-9, 20)], end, "window", band_fault=(FAULT_AT, band))
+    failures, figures = monitor_measure.window_verdict(result["events"], FAULT_AT, WINDOW_LIMIT, result["t"][-1])
+    return failures, {"band": band, **figures}
+
+
+def refloss_case(found, folder):
+    """Lock at N = 20, REF held low for REF_GAP, then the relock; returns the failures and the figures."""
+    gap = (FAULT_AT, FAULT_AT + REF_GAP)
+    result = logic_run(found, folder, [(200e-9, 20)], gap[1] + LOCK_WAIT, "refloss", ref_gap=gap)
+    rises = result["rises"]
+    stop = rises[rises < gap[0]][-1] + REF_PERIOD / 2
+    resume = rises[rises >= gap[1]][0]
+    t = result["t"]
+    cycles = (20 * REF_HZ * t + result["phase"]) / 20
+    preset = found["preset"]["ratio"] * found["vdd"]
+    return monitor_measure.refloss_verdict(result["events"], (t, result["vctrl"]), (t, cycles), stop, resume, t[-1],
+                                           preset, PRESET_TOLERANCE, PRESET_SETTLE, REF_PERIOD)
+
+
+def monitor_rows(found, folder, notes):
+    """The monitor's two trip cases, 1 for each whose every condition held; each failure goes to notes."""
+    figures = {}
+    for name, case, key in (("band forced wrong", window_case, "window_flag"),
+                            ("reference lost", refloss_case, "refloss_flag")):
+        failures, found_figures = case(found, folder)
+        notes.append(f"{name}: " + ", ".join(f"{item} {value:.4g}" for item, value in found_figures.items()
+                                             if value is not None))
+        notes += [f"{name}: {failure}" for failure in failures]
+        figures[key] = 0 if failures else 1
     return figures
 
 

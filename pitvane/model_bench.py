@@ -33,6 +33,7 @@ def main():
         ("linear loop", lambda: model.linear_rows(found, folder)),
         ("supply", lambda: {"supply_jitter_ps": model.supply_jitter(found, folder, band) * 1e12}),
         ("hops", lambda: model.hops(found, folder, notes)),
+        ("monitor", lambda: model.monitor_rows(found, folder, notes)),
     ]
     if environ.get("SIGNOFF_CORNER") == NOISE_CORNER:
         groups.append(("noise", lambda: noise.budget(environ, folder, found)))
