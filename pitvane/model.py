@@ -368,6 +368,7 @@ RESET_LOW   = 100e-9
 LOCK_WAIT   = 8e-6      # preset, closing and four in-window counts of 64 cycles
 HOP_SWITCH  = 6.5e-6    # the row's 6 us and some cycles, so a miss still reads as a figure
 HOP_BAND    = 3e-6
+QUIET_TAIL  = 18e-6     # after the last hop, a relock and eight windows in lock for the flag count
 SEARCH_WAIT = 32e-6     # four 256-cycle counts, then the lock
 # FB's edges bound the step themselves, and the detector's events are
 # breakpoints, so the step is left to the integrators' own error control.
@@ -528,7 +529,7 @@ def hop_rows(found, folder):
         writes.append((at, n))
         hops.append((at, at + length, n, previous, kind))
         at, previous = at + length, n
-    result = logic_run(found, folder, writes, at, "hops")
+    result = logic_run(found, folder, writes, at + QUIET_TAIL, "hops")
 
     figures = {"hop_band_us": 0.0, "hop_switch_us": 0.0, "hop_overshoot_pct": 0.0}
     unsettled = []
@@ -552,6 +553,8 @@ def hop_rows(found, folder):
     events, end = result["events"], result["t"][-1]
     figures["false_flags"] = monitor_measure.flag_counts(events, RESET_LOW, end)[0]
     figures["hop_freq_flags"] = monitor_measure.flag_counts(events, hops[0][0], end)[1]
+    unsettled.append(f"flags counted over {(end - RESET_LOW) * 1e6:.4g} us, LOCK high for "
+                     f"{monitor_measure.time_high(events['lock'], RESET_LOW, end) * 1e6:.4g} us of them")
     return figures, (low, high), unsettled
 
 

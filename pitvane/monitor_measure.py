@@ -99,6 +99,14 @@ def held(trace, level, start, stop):
     return level_at(trace, start) == level and bool(np.all(levels[times < stop] == level))
 
 
+def time_high(trace, start, stop):
+    """Time for which a trace stands high between start and stop."""
+    times, levels = _known(trace, start, stop)
+    edges = np.concatenate([[start], times, [stop]])
+    states = np.concatenate([[level_at(trace, start)], levels])
+    return float(np.sum(np.diff(edges)[states == 1]))
+
+
 def high_around(trace, at):
     """Whether a trace is high just before a time or just after it."""
     return level_at(trace, at, before=True) == 1 or level_at(trace, at) == 1

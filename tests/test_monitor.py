@@ -85,6 +85,12 @@ def test_a_flag_rising_as_lock_falls_counts_in_lock():
     assert monitor_measure.flag_counts(events, 1e-7, 18e-6)[0] == 2
 
 
+def test_time_in_lock_sums_each_stretch():
+    # LOCK high for 1.66, 1.000009 and 0.99497 us
+    assert monitor_measure.time_high(quiet()["lock"], 1e-7, 18e-6) == pytest.approx(3.654979e-6, abs=1e-12)
+    assert monitor_measure.time_high(quiet()["lock"], 7e-6, 7.5e-6) == pytest.approx(0.5e-6)
+
+
 def test_a_record_without_lock_fails():
     events = quiet()
     del events["lock"]
