@@ -378,7 +378,8 @@ LOGIC_STEP  = 250e-12
 LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
                  "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
 
-# Logic outputs kept as events; ngspice writes them after the run, so the analog steps are the same
+# Logic outputs kept as events. ngspice writes them after the run, which
+# leaves the analog steps as they were.
 EVENTS = ["preset", "hold", "tclk_en", "lock", "ref_flag", "freq_flag", "lol", "busy"]
 
 
@@ -578,8 +579,8 @@ WINDOW   = 64 * REF_PERIOD
 WINDOW_LIMIT = 2 * WINDOW + 4 * REF_PERIOD
 REF_GAP      = 2e-6
 # One integrating pump left on against the preset's fitted resistance pulls
-# VCTRL 4.7 to 7.1 mV off it across the corners; the settled preset itself
-# is within a millivolt after 16 REF cycles.
+# VCTRL 4.7 to 7.1 mV off it across the corners. The preset itself settles
+# to within 0.1 mV in 16 REF cycles.
 PRESET_TOLERANCE = 2e-3
 PRESET_SETTLE    = 16 * REF_PERIOD
 

@@ -43,10 +43,11 @@ commands, run from the project's root, show the design at work.
 
    It builds the Verilog-A models and the drawn oscillator, fits the model to
    the transistor blocks, runs the linear loop, the supply case, the hops, the
-   start from reset to LOCK and the random-jitter budget, and prints their
-   figures. It then lists the model's rows as met, missed, measured without a
-   limit and not measured yet. It exits 0 whenever the bench ran to its end,
-   missed rows included, and fails only when the bench could not run.
+   monitor's cases, the start from reset to LOCK and the random-jitter budget,
+   and prints their figures. It then lists the model's rows as met, missed,
+   measured without a limit and not measured yet. It exits 0 whenever the
+   bench ran to its end, missed rows included, and fails only when the bench
+   could not run.
 
 2. Installation, the build and every test, as CI runs them:
 
@@ -119,7 +120,10 @@ and rises only at LOCK. A hop taken from the band table is no search and
 leaves TCLK_EN high. A watchdog clocked by FB sets REF_FLAG after 8 FB cycles
 without a reference toggle, and REF_FLAG then clears TCLK_EN and asserts
 PRESET with HOLD asynchronously, because no REF edge will come to clock them.
-The loop relocks from the preset when REF returns.
+The loop relocks from the preset when REF returns. The monitor counts FB
+edges in 64-cycle windows of REF through a Gray counter and raises FREQ_FLAG
+for a window more than two counts from 64. In lock such a window also raises
+LOL and starts a new search.
 
 The ports are these.
 
@@ -343,7 +347,57 @@ and 3.0 MHz ± 10 % (section 5). The in-band hops do not settle within 3 us at a
 because the widest of them spans 1.4:1 to 1.6:1 and the integrating pump must
 first slew VCTRL by 62 to 92 mV. The tile clock case counts the output edges
 that pass TCLK_EN from the release of reset to LOCK, through the whole band
-search, which the gate must hold back. The monitor's cases are not built yet.
+search, which the gate must hold back.
+
+The monitor's cases start from lock at N = 20 with the band table loaded, as
+the hop run does, and read the logic's outputs from the event record that
+ngspice writes after each run. Their rows were read from `signoff sim` runs
+of the model bench by hand at each corner, not from a clean-clone run.
+
+| Figure (model with the logic) | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Band forced wrong in lock, FREQ_FLAG within 2.64 us | 1 | 1 | 1 | 1 |
+| Band forced on the oscillator | 0 | 0 | 3 | |
+| Delay from the fault to FREQ_FLAG (us) | 0.885 | 0.885 | 0.885 | 2.64 |
+| REF stopped for 2 us in lock, every condition held | 1 | 1 | 1 | 1 |
+| REF_FLAG after REF stopped (ns) | 171 | 159 | 174 | |
+| VCTRL from the preset while REF is stopped (mV) | 0.008 | 0.068 | 0.0002 | 2 |
+| REF's return to LOCK and TCLK_EN (us) | 6.02 | 6.02 | 6.02 | |
+| FB cycles in the window before TCLK_EN rose | 64.00 | 64.01 | 64.00 | 63 to 65 |
+| Flags raised in lock where none is due, hop run | 0 | 0 | 0 | 0 |
+| Time in lock, of the hop run's length (us) | 17.2 of 48.1 | 18.6 of 45.1 | 17.2 of 48.1 | |
+| FREQ_FLAG rises during the hops, LOCK low | 3 | 1 | 3 | |
+
+In the out-of-window case the oscillator alone is forced, 8.2 us into the
+run, into the band whose frequency at the lock point lies farthest from
+1.0 GHz (band 0 at tt and slow, band 3 at fast), while the logic still drives
+its own band. FREQ_FLAG must rise within two windows and the four REF cycles
+of the count's crossing. The fault lands 0.885 us before the end of a window
+at every corner, and that window already counted more than two off, so the
+delay is the same at each. LOL and a new search followed FREQ_FLAG by one
+REF cycle. A band next to the right one is no test, because the bands
+overlap so widely that the loop relocks in it within a window (failure note
+"Model: a wrong band that the loop absorbed").
+
+In the reference-loss case REF is held low for 2 us. REF_FLAG must rise
+while REF is stopped, TCLK_EN must stay low and PRESET and HOLD high until REF
+returns, and VCTRL must lie within 2 mV of the preset's fitted voltage from
+16 REF cycles after the flag until then. One integrating pump left on would
+pull VCTRL 4.7 to 7.1 mV off the preset through its fitted resistance, so
+2 mV catches it, while the preset itself settles with a time constant under
+60 ns. After
+REF returns, LOCK must rise, TCLK_EN must rise no earlier than LOCK, and FB
+must run within one count of 64 in the window before TCLK_EN rose. LOCK and
+TCLK_EN rose on the same REF edge at every corner.
+
+The quiet case reads the hop run, which holds its last N for 18 us after the
+last hop, so the loop relocks and stays in lock for 14.9 to 15.7 us (eleven
+windows or more) before the run ends. Every rise of REF_FLAG or LOL, and
+every rise of FREQ_FLAG with LOCK high, counts as a false flag. The hold left
+every hop figure unchanged. FREQ_FLAG rises during the hops with LOCK low,
+because the window in which a hop lands, or the slew after it, can count
+more than two from 64. TCLK_EN stays
+high through a hop, so STATUS can show FREQ_FLAG while the tile clock runs.
 
 ### 4.5 Random jitter
 
@@ -511,7 +565,10 @@ three longest commands of the run. The last landing's run of its blocks, held
 to two cores, took 61 minutes of wall time and 109 core-minutes, so a
 two-core run of these blocks is expected near an hour, inside the
 120 minutes and 180 core-minutes that CI allows. These blocks were not run on
-two cores.
+two cores. The monitor's cases and the hop run's longer hold added 30 to
+39 s to the model bench at each corner in the runs by hand, or about
+3.5 core-minutes of CI with the planted pump fault's own model runs. No
+clean-clone run has timed them yet.
 
 Magic's extraction gives one device a finger, 538 in all. On the first
 layout the ring bench took 37 s at tt on that netlist, 18 s with like fingers
@@ -544,8 +601,7 @@ reason, and CI prints it. The ones that bear on the design are these.
   1.21 to 1.93 and crossover 2.32 to 3.51 MHz across corners, N and bands, against
   the plan's 1.1 to 1.35 and 3.0 MHz ± 10 % (doc/failures/loop-damping-spread.md
   records the attempts to retune the loop).
-- The monitor's self-test cases in the model, the logic's flow, the crossings
-  and the datasheet are not built yet.
+- The logic's flow, the crossings and the datasheet are not built yet.
 
 ## 6. Other commands
 
