@@ -138,3 +138,12 @@ foreach entry $measured {
     set name [expr { $kind eq "max" ? "late" : "early" }]
     figure $name $scene [format %.5f [expr { $derated / $plain }]]
 }
+
+# ------------------------------------------------------------------------------
+# Power in lock
+# ------------------------------------------------------------------------------
+
+# In lock FB runs at the reference's 50 MHz, not the 200 MHz of a search
+create_clock -name FB -period 20 [get_ports FB]
+set_propagated_clock [get_clocks FB]
+report_power -scene typ -digits 4 > $::env(PITVANE_POWER_LOCK)

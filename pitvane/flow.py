@@ -96,7 +96,7 @@ def total_power(text):
     return value
 
 
-def summarise(query, drc, power_w):
+def summarise(query, drc, power_w, lock_power_w):
     """The bench's figures, worst of both corners where a corner applies."""
     derate = min(min(query[("late", scene)] - 1, 1 - query[("early", scene)]) for scene in SCENES)
     unrouted = query[("unrouted", "all")]
@@ -113,6 +113,7 @@ def summarise(query, drc, power_w):
         "cells":          int(query[("cells", "all")]),
         "fill_cells":     int(query[("fill", "all")]),
         "power_mw":       power_w * 1e3,
+        "power_lock_mw":  lock_power_w * 1e3,
     }
     for scene in SCENES:
         figures[f"setup_slack_{scene}_ns"] = query[("setup", scene)]
@@ -144,11 +145,13 @@ def run_flow(work, environ):
 
 def run_query(work, results, environ):
     environ = dict(environ, PITVANE_RESULTS=str(results), PITVANE_POWER=str(work / "power_typ.rpt"),
+                   PITVANE_POWER_LOCK=str(work / "power_lock.rpt"),
                    PLATFORM_DIR=str(Path(environ["FLOW_HOME"]) / "platforms" / PLATFORM))
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(FIGURES_TCL)]
     run_logged(command, work / "figures.log", environ)
     try:
-        return (work / "figures.log").read_text(), (work / "power_typ.rpt").read_text()
+        return ((work / "figures.log").read_text(), (work / "power_typ.rpt").read_text(),
+                (work / "power_lock.rpt").read_text())
     except OSError as error:
         raise FlowError(f"query output missing: {error}") from error
 
@@ -179,8 +182,8 @@ def main():
     except OSError as error:
         raise FlowError(f"routing report missing: {error}") from error
 
-    query_text, power_text = run_query(work, results, environ)
-    figures = summarise(query_figures(query_text), drc, total_power(power_text))
+    query_text, power_text, lock_power_text = run_query(work, results, environ)
+    figures = summarise(query_figures(query_text), drc, total_power(power_text), total_power(lock_power_text))
     figures["flow_wall_min"] = wall / 60
     figures["flow_cpu_min"] = cpu / 60
 

@@ -22,7 +22,7 @@ def swap_corners(text):
 
 def figures(text=None):
     query = flow.query_figures(case("flow_figures.txt") if text is None else text)
-    return flow.summarise(query, 3, 3.67e-3)
+    return flow.summarise(query, 3, 3.67e-3, 1.21e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -61,6 +61,7 @@ def test_record_figures():
     assert found["cells"] == 3386 and found["fill_cells"] == 16608
     assert found["area_um2"] == pytest.approx(55411.8)
     assert found["power_mw"] == pytest.approx(3.67)
+    assert found["power_lock_mw"] == pytest.approx(1.21)
 
 
 def test_routing_count_is_the_last_iteration():
