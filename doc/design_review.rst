@@ -44,7 +44,7 @@ The table lists each finding with the fix taken into the plan.
      - Crossover of 3.0 MHz within 10 % (x·y near 0.75), 3 dB bandwidth of 4.0
        to 4.5 MHz.
      - row hop_in_band on the widest in-band hop, both ways (model)
-     - yes, missed at slow
+     - yes, missed at every corner
    * - 3
      - When REF stops, DN stays on, the ring slows and stops, and the monitor,
        REF_FLAG and the register block, all clocked by REF, freeze.
@@ -52,7 +52,7 @@ The table lists each finding with the fix taken into the plan.
      - A watchdog clocked by FB sets REF_FLAG after 8 FB cycles and asserts
        HOLD. The register block runs on PCLK with synchronised status.
      - row monitor_reference_flag (model), logic bench case with REF stopped
-     - logic bench; model row not yet
+     - yes
    * - 4
      - A 16-cycle search window resolves 6.25 %, so the search can leave the
        target 2 % from a window edge, and a later temperature change pushes
@@ -159,7 +159,7 @@ The table lists the cases that held for the plan, with what was done.
        HOLD, so VCTRL stays driven. The loop relocks from the preset before
        the gate opens.
      - row monitor_reference_flag with the clock gate case (model)
-     - logic bench; model row not yet
+     - yes
    * - 14
      - A DC sweep finds one bias solution per supply value, and a 1 us ramp
        pushes enough current through parasitic capacitance to start the
@@ -225,7 +225,7 @@ lists each finding with its fix.
        They are released through the REF domain once REF toggles again.
      - logic bench cases with REF stopped high and stopped low, row
        monitor_reference_flag (model)
-     - logic bench; model row not yet
+     - yes
    * - 18
      - Re-centring lifts the fastest band, so at the fast corner and VCTRL at
        0 V the ring would run at 4.5 to 6 GHz, beyond a buffer sized for the
