@@ -99,6 +99,45 @@ behavioural: build
 		for (k = 1; k <= 4; k++) if (order[k] in rows) printf "%s\n%s", order[k], rows[order[k]] }' $(MODEL_TABLE)
 
 # ------------------------------------------------------------------------------
+# Shortest bench of each block at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+# make -j2 crossings runs two benches at a time. Each run keeps its printout in
+# build/crossings/BENCH-CORNER.log and its tables under the folder of that name.
+# A missed row leaves the run in place, and only a bench that never finished
+# fails the target.
+CROSSINGS       := slow_cold fast_hot_low fast_wcs slow_bcs
+CROSSING_BENCH  := osc pfdcp divider bias
+CROSSING_SAMPLE := fast_wcs slow_bcs
+CROSSING_RUNS   := $(foreach bench,$(CROSSING_BENCH) ring,$(foreach corner,$(CROSSINGS),$(bench)-$(corner))) \
+                   $(foreach corner,$(CROSSING_SAMPLE),pfdcp_samples-$(corner))
+CROSSING_TABLES := $(foreach run,$(CROSSING_RUNS),build/crossings/$(run)/spec/table.md)
+
+.PHONY: crossings
+crossings: $(CROSSING_TABLES)
+	@for table in $(CROSSING_TABLES); do echo "== $$table"; tail -n +3 $$table; done
+
+# run folder, configuration, bench and options
+define crossing_run
+build/crossings/$(1)/spec/table.md: | build
+	@rm -rf build/crossings/$(1); mkdir -p build/crossings; status=0; \
+	signoff sim -j 1 $(2) $(3) --corner $(lastword $(subst -, ,$(1))) $(4) --out build/crossings/$(1) \
+		> build/crossings/$(1).log 2>&1 || status=$$$$?; \
+	tail -n 3 build/crossings/$(1).log; \
+	if [ $$$$status -gt 1 ] || ! grep -Eq '\| (met|missed|measured) [^|]*\|$$$$' $$@ 2>/dev/null; then \
+		echo "crossings: $(3) did not finish at $(lastword $(subst -, ,$(1))) (signoff sim exit $$$$status)"; \
+		rm -f $$@; exit 1; \
+	fi
+endef
+
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,osc-$(corner),crossings/pitvane.toml,osc,)))
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,pfdcp-$(corner),crossings/pitvane.toml,pfdcp,--samples 0)))
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,divider-$(corner),crossings/pitvane.toml,divider,)))
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,bias-$(corner),crossings/pitvane.toml,bias,)))
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,ring-$(corner),crossings/vco.toml,ring,)))
+$(foreach corner,$(CROSSING_SAMPLE),$(eval $(call crossing_run,pfdcp_samples-$(corner),crossings/pitvane.toml,pfdcp,--samples 10)))
+
+# ------------------------------------------------------------------------------
 # Logic bench and its tuning table (tb/tuning_tt.svh is generated and committed)
 # ------------------------------------------------------------------------------
 
