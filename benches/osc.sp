@@ -223,6 +223,10 @@ end
 * a cycle and about eight cycles, or five at the other temperatures, after two
 * to settle. These runs need no filter. A set at the corner's own temperature
 * is copied, not run again.
+* At another temperature the corner's frequency at the same point is scaled
+* by the ratio found at the point above. At ss and 1.14 V the window's top
+* runs four times faster at 125 C than at -40 C, and a run stepped for the
+* cold frequency stopped on a time step too small.
 * The band, VCTRL and temperature change by alter and option, because a
 * reset parses the netlist again, which takes about as long as a run.
 alterparam full=0
@@ -264,6 +268,13 @@ foreach tidx 0 1 2
       else
         if $tidx gt 0
           let fest = fr[$band * 5 + $k] * 1e6
+          if $k gt 0
+            if fr[slot - 1] gt 0
+              if fr[$band * 5 + $k - 1] gt 0
+                let fest = fest * fr[slot - 1] / fr[$band * 5 + $k - 1]
+              end
+            end
+          end
         else
           if $band gt 0
             let fest = fr[slot - 5] * 1.25e6
@@ -585,31 +596,34 @@ alterparam ikick=0
 alterparam vinit=0
 alterparam tramp=1u
 reset
-tran 100p 1.3u
+tran 100p 1.6u
 
 * Settled frequency from the last 100 ns, then 20 ns windows from the end of
-* the ramp. Start is the end of the last window outside 10 %.
+* the ramp. Start is the end of the last window outside 10 %. At ss, 1.14 V
+* and -40 C the preset brings VCTRL to mid-window only about 300 ns after the
+* ramp, so the run lasts 0.6 us past it. A ring that never settles reads
+* 2000 ns, beyond the row's limit.
 let level = v(clk) - vdd0 / 2
 let npt = length(level)
 let before = level[0,npt-2]
 let after = level[1,npt-1]
 let tafter = time[1,npt-1]
 let tbefore = time[0,npt-2]
-let edges = (before lt 0) & (after ge 0) & (tafter gt 1.2u)
+let edges = (before lt 0) & (after ge 0) & (tafter gt 1.5u)
 let count = mean(edges) * length(edges)
 let fsettled = 0
 if count gt 2.5
-  meas tran tfirst when level=0 rise=1 td=1.2u
+  meas tran tfirst when level=0 rise=1 td=1.5u
   meas tran tlast when level=0 rise=last
   let edges = (before lt 0) & (after ge 0) & (tafter ge tfirst) & (tbefore lt tlast)
   let count = mean(edges) * length(edges)
   let fsettled = (count - 1) / (tlast - tfirst)
 end
-let startone = 500
+let startone = 2000
 if fsettled gt 0
   let startone = 0
   let tfrom = 1u
-  while tfrom lt 1.2u
+  while tfrom lt 1.5u
     let tto = tfrom + 20n
     let edges = (before lt 0) & (after ge 0) & (tafter gt tfrom) & (tafter lt tto)
     let count = mean(edges) * length(edges)
@@ -633,7 +647,8 @@ echo "start_ramp_mhz = $&fsettled"
 
 * Full supply with VBN held at VSS and VBP at VDD until 20 ns, VCTRL at the
 * middle of the window. The replica then slews Cp down from VDD, so the
-* settled frequency is read from 200 ns on.
+* settled frequency is read from 200 ns on. A ring that never settles reads
+* 2000 ns.
 alterparam vinit=1
 alterparam tramp=1n
 alterparam fpreset=0
@@ -659,7 +674,7 @@ if count gt 2.5
   let count = mean(edges) * length(edges)
   let fsettled = (count - 1) / (tlast - tfirst)
 end
-let starttwo = 230
+let starttwo = 2000
 if fsettled gt 0
   let starttwo = 0
   let tfrom = 20n
@@ -694,7 +709,11 @@ alterparam fctrl=0
 alterparam fforce=0
 alterparam slow=1
 reset
-tran 1u 1.003m 0 1u
+
+* The ramp takes 0.5 us steps. With 1 us steps, trap stopped on a time step too
+* small at VCTRL near 0.74 ms at ss, 1.14 V and -40 C, although the waveforms
+* were smooth, and a 0.5 us run ends within 1 uV of VBN at every other corner.
+tran 0.5u 1.003m 0 0.5u
 let itail = v(vbn)
 let npt = length(itail)
 let ifinal = itail[npt-1]
@@ -773,9 +792,19 @@ foreach case 0 1
       meas tran tlast when diff=0 rise=12 td=3n
       let fprobe[$j] = 10 / (tlast - tfirst) / 1e6
     end
+    * A target below the first probe is drawn from the clamped point instead,
+    * because the secant of the probes, taken back past the first, falls short
+    * where the ring rises steeply above the clamp (ss at -40 C).
     let vb = vprobe[1]
-    if fprobe[1] gt fprobe[0]
-      let vb = vprobe[0] + (1.12 * fclamp - fprobe[0]) * (vprobe[1] - vprobe[0]) / (fprobe[1] - fprobe[0])
+    let ftarget = 1.12 * fclamp
+    if fprobe[0] ge ftarget
+      if fprobe[0] gt fclamp
+        let vb = vbnclamp + (ftarget - fclamp) * (vprobe[0] - vbnclamp) / (fprobe[0] - fclamp)
+      end
+    else
+      if fprobe[1] gt fprobe[0]
+        let vb = vprobe[0] + (ftarget - fprobe[0]) * (vprobe[1] - vprobe[0]) / (fprobe[1] - fprobe[0])
+      end
     end
     if vb gt vdd0
       let vb = vdd0
