@@ -104,8 +104,9 @@ behavioural: build
 
 # make -j2 crossings runs two benches at a time. Each run keeps its printout in
 # build/crossings/BENCH-CORNER.log and its tables under the folder of that name.
-# A missed row leaves the run in place, and only a bench that never finished
-# fails the target.
+# A missed row leaves the run in place, and a bench that left any row not
+# measured fails the target. The cold rows of signoff/pitvane.toml add a run
+# at -40 C to each oscillator bench run here.
 CROSSINGS       := slow_cold fast_hot_low fast_wcs slow_bcs
 CROSSING_BENCH  := osc pfdcp divider bias
 CROSSING_SAMPLE := fast_wcs slow_bcs
@@ -124,7 +125,8 @@ build/crossings/$(1)/spec/table.md: | build
 	signoff sim -j 1 $(2) $(3) --corner $(lastword $(subst -, ,$(1))) $(4) --out build/crossings/$(1) \
 		> build/crossings/$(1).log 2>&1 || status=$$$$?; \
 	tail -n 3 build/crossings/$(1).log; \
-	if [ $$$$status -gt 1 ] || ! grep -Eq '\| (met|missed|measured) [^|]*\|$$$$' $$@ 2>/dev/null; then \
+	if [ $$$$status -gt 1 ] || ! grep -Eq '\| (met|missed|measured) [^|]*\|$$$$' $$@ 2>/dev/null \
+		|| grep -q '| not measured |' $$@; then \
 		echo "crossings: $(3) did not finish at $(lastword $(subst -, ,$(1))) (signoff sim exit $$$$status)"; \
 		rm -f $$@; exit 1; \
 	fi
