@@ -522,6 +522,87 @@ for each tuning point, and measures the tuning sets at -40 and 125 C over
 5 cycles, and the pfdcp bench holds its start point with a switch instead of
 `.ic` and skips the direct operating point attempt.
 
+### 4.10 Crossings of the ranges
+
+The corners pair slow devices with the hot end, the low supply and slow
+passives, and fast devices with the cold end, the high supply and fast
+passives. Each block's shortest bench also ran once, outside CI, at four
+crossings of those ranges, with `make crossings`. Its configurations,
+`crossings/pitvane.toml` and `crossings/vco.toml`, include those of
+`signoff/` and add the corners below. They stay out of `signoff/`, because
+CI runs every configuration there whole.
+
+| Crossing | Process | VDD (V) | Temperature (C) | Passives | Reason |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.14 | -40 | wcs | slow devices at the cold end, where their threshold is highest |
+| fast_hot_low | ff | 1.14 | 125 | bcs | fast devices hot on the low supply |
+| fast_wcs | ff | 1.26 | -40 | wcs | slow passives with fast devices |
+| slow_bcs | ss | 1.14 | 125 | bcs | fast passives with slow devices |
+
+The oscillator bench ran on the extracted oscillator. It picks each band at
+one end of -40 and 125 C and locks it at the other, at the crossing's
+process, supply and passives. At slow_cold the crossing's own search is the
+cold end, so its lock span and its temperature hold are one case, the band
+picked at 125 C and locked at -40 C, which the slow corner reports as its
+hold.
+
+| Figure (oscillator bench, extracted oscillator) | slow_cold | fast_hot_low | fast_wcs | slow_bcs | Limit |
+|---|---|---|---|---|---|
+| Lowest frequency, slowest band (MHz) | 25.5 | 352.7 | 140.6 | 130.6 | 500 or less |
+| Highest frequency, fastest band (MHz) | 1364 | 2363 | 3307 | 1475 | 1000 or more |
+| Least overlap of adjacent bands (%) | 999 | 116 | 468 | 232 | 10 or more |
+| Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%) | 0.161, missed | 0.054 | 0.044 | 0.077 | 0.15 |
+| Divider at the ring's clamped top, N = 10, gate on CLK | counts | counts | counts | counts | counts |
+| Clamped top and the rate counted with margin (MHz) | 1788, 2009 | 2550, 2848 | 3416, 3820 | 1742, 1950 | 10 % margin |
+| Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns) | 250 | 70 | 60 | 120 | 1000 |
+| Least distance of a lock point inside the window (mV) | 58.7 | 68.0 | 158 | 103 | 50 (project row) |
+| Same, band picked at the other temperature end (mV) | 58.7 | 59.1 | 99.1 | 57.6 | 50 (project row) |
+| Band picked at N = 10 and 20 | 3, 3 | 0, 2 | 0, 2 | 1, 3 | |
+
+The other benches ran on the same corners. The divider bench clocks the
+schematic divider from a kit inverter pair at 12 % above the extracted
+ring's clamped top, the pfdcp bench holds schematic blocks only, and the bias
+bench holds the schematic bias generator and stages. The pfdcp bench ran
+nominal at every crossing and with its 10 mismatch samples at the two
+crossings of passives against devices.
+
+| Figure (bench) | slow_cold | fast_hot_low | fast_wcs | slow_bcs | Limit |
+|---|---|---|---|---|---|
+| Clamped top of the ring (divider, MHz) | 1788 | 2563 | 3440 | 1743 | |
+| Input rate, margin over the top (divider, MHz, %) | 2002, 12.0 | 2870, 12.0 | 3853, 12.0 | 1952, 12.0 | 10 % |
+| Every N from 10 to 20 counts right (divider) | yes | yes | yes | yes | yes (project row) |
+| Static phase error, nominal (pfdcp, ps) | 6.0 | 6.6 | 20.2 | 6.7 | |
+| Static phase error, worst of 10 samples (pfdcp, ps) | | | 28.2 | 38.2 | 60 |
+| Pump mismatch over the window, nominal (pfdcp, %) | 1.10 | 2.63, missed | 1.65 | 2.51, missed | 2 (stretch) |
+| Pump mismatch, worst of 10 samples (pfdcp, %) | | | 9.96 | 7.73 | 2 (stretch) |
+| Largest split of VBN between the sweeps (bias, mV) | 0.012 | below 0.001 | 0.005 | 0.009 | 10 (project row) |
+| Fastest band at VCTRL = 0.35 V, drawn oscillator (ring, MHz) | 1365 | 2360 | 3310 | 1477 | 1000 or more |
+
+The oscillator bench did not run at slow_cold at first. Two of its runs
+stopped on a time step too small, its divider case aimed the ring short of
+10 % above the clamp, and its 1 us ramp case ended before the preset had
+settled there. The bench was mended (failure note "Oscillator bench void at
+ss and -40 C") and run again at tt, slow and fast, where every row was met
+as before, with the temperature hold at 83.0 mV at tt and 71.0 mV at fast
+instead of 83.2 and 71.3 mV. Lock span, divider top and start at slow_cold
+are now rows of `signoff/pitvane.toml`, at the slow corner at -40 C, which
+add one oscillator bench run of about 5 minutes to CI.
+
+Through those rows, each oscillator bench run of `make crossings` also runs
+its crossing at -40 C. At ff, 1.14 V and -40 C with fast passives every row
+was met (fastest band 2356 MHz, lock span 114 mV, hold 59.0 mV, supply
+sensitivity 0.049 %/%, start 70 ns). At ss, 1.14 V and -40 C with fast
+passives one tuning run stopped on a time step too small, so the slow_bcs
+oscillator run of `make crossings` fails until the step of those runs is
+capped and the bench is run again everywhere (`signoff/pending`).
+
+Supply sensitivity at slow_cold misses, 0.161 %/% at N = 10 under the 10 MHz
+sine, where the bias generator's servo no longer follows the supply closely
+enough (failure note "Supply sensitivity at 500 MHz with slow devices at
+-40 C"). Its mend is in the drawn oscillator and was not attempted, so the
+case is on `signoff/pending`. Pump mismatch misses its stretch row at
+fast_hot_low and slow_bcs by as much as at the slow corner.
+
 ## 5. Open items
 
 Every row not yet met or not yet built is on `signoff/pending` with its
@@ -544,8 +625,12 @@ reason, and CI prints it. The ones that bear on the design are these.
   1.21 to 1.93 and crossover 2.32 to 3.51 MHz across corners, N and bands, against
   the plan's 1.1 to 1.35 and 3.0 MHz ± 10 % (doc/failures/loop-damping-spread.md
   records the attempts to retune the loop).
-- The monitor's self-test cases in the model, the logic's flow, the crossings
-  and the datasheet are not built yet.
+- Supply sensitivity misses at the crossing of slow devices and -40 C,
+  0.161 %/% under the 10 MHz sine at N = 10 against 0.15 (section 4.10). The
+  servo of the bias generator needs more gain at 10 MHz there, which is a
+  change of the drawn oscillator.
+- The monitor's self-test cases in the model, the logic's flow and the
+  datasheet are not built yet.
 
 ## 6. Other commands
 
@@ -556,7 +641,9 @@ targets: `make lock CORNER=tt` (the whole transistor lock from the preset),
 `make lock-corners`, `make logic`, `make layout` (the drawn oscillator's GDS
 under `build/layout/`), `make plots` (the four PNGs in `doc/`) and
 `make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
-model's tt fit and committed).
+model's tt fit and committed). `make -j2 crossings` runs each block's
+shortest bench at the four crossings of section 4.10, about an hour of CPU,
+each into its own folder under `build/crossings/`.
 
 ## 7. Tree
 
@@ -572,5 +659,6 @@ The table lists where each part of the design lives.
 | `model/` | Verilog-A oscillator, filter, pumps and preset, and the d_cosim wrapper |
 | `pitvane/` | the model, noise, loop, lock and bias bench commands, their shared runs and their measurement code |
 | `signoff/` | the sign-off configurations, their locked limits and the pending list |
+| `crossings/` | the configurations of the crossings of the ranges, run outside CI |
 | `tests/` | tests of the measurement code, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the design review table, failure notes and plots |

@@ -38,3 +38,12 @@ The bench then ran through at ss and -40 C with a start of 250 ns. At tt,
 slow and fast every row was met again with the same figures, except the
 temperature hold, 83.0 mV at tt and 71.0 mV at fast against 83.2 and
 71.3 mV, because the runs at the other temperatures take other steps.
+
+Still open: the cold rows also ran the mended bench at ss, 1.14 V and -40 C
+with fast passives, where the corner's own tuning run at the window's top in
+band 1 stopped on a time step too small at 10.8 ns (VCTRL). That run alone
+fails the same way with the bench's 0.4 ns steps (about 37 MHz, floored at
+50 MHz for its step) and runs through with 0.2 ns or 0.1 ns steps or with
+gear (runs by hand). A cap on the tuning runs' step would change the runs
+below 100 MHz at tt, slow and fast as well, so it waits for a rerun of the
+bench at every corner and crossing.
