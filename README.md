@@ -601,7 +601,9 @@ sine, where the bias generator's servo no longer follows the supply closely
 enough (failure note "Supply sensitivity at 500 MHz with slow devices at
 -40 C"). Its mend is in the drawn oscillator and was not attempted, so the
 case is on `signoff/pending`. Pump mismatch misses its stretch row at
-fast_hot_low and slow_bcs by as much as at the slow corner.
+fast_hot_low and slow_bcs by about as much as at the slow corner, at the
+window's top, where the pump carries least (failure note "Pump mismatch at
+the window's top when hot").
 
 ## 5. Open items
 
