@@ -268,9 +268,385 @@ although the oscillator in it is the extracted one.
 
 .. rows-begin
 
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 9 9 9 14 12 12
+
+   * - Row
+     - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - From
+     - Status
+   * - range_low
+     - Lowest frequency of the slowest band (oscillator bench) (MHz)
+     - 110.5
+     - 112.4
+     - 163.7
+     - ≤ 500
+     - extracted
+     - met
+   * - range_high
+     - Highest frequency of the fastest band (oscillator bench) (MHz)
+     - 2165
+     - 1452
+     - 3361
+     - ≥ 1000
+     - extracted
+     - met
+   * - band_overlap
+     - Least overlap of adjacent bands (oscillator bench) (%)
+     - 406.1
+     - 214.8
+     - 495.8
+     - ≥ 10
+     - extracted
+     - met
+   * - supply_sensitivity
+     - Supply sensitivity of the oscillator with its bias (oscillator bench) (%/%)
+     - 0.07979
+     - 0.0785
+     - 0.0533
+     - ≤ 0.15
+     - extracted
+     - met
+   * - divider_top
+     - Divider counts right with the ring at its fastest (oscillator bench)
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted
+     - met
+   * - oscillator_start
+     - Start of oscillation after a supply ramp (oscillator bench) (ns)
+     - 85
+     - 130
+     - 55
+     - ≤ 1000
+     - extracted
+     - met
+   * - static_phase_error
+     - Static phase error, untrimmed, with mismatch (PFD-and-pump bench) (ps)
+     - 29.74
+     - 38.84
+     - 29.59
+     - ≤ 60
+     - schematic
+     - met
+   * - pump_mismatch
+     - Largest up and down current mismatch over the control window (PFD-and-pump bench) (%)
+     - 1.947
+     - 2.509
+     - 1.649
+     - ≤ 2 (stretch)
+     - schematic
+     - missed (stretch)
+   * - bandwidth_n10
+     - Closed-loop bandwidth at N = 10 (model) (MHz)
+     - 4.673
+     - 3.306
+     - 4.09
+     - ≤ 5
+     - model
+     - met
+   * - bandwidth_n20
+     - Closed-loop bandwidth at N = 20 (model) (MHz)
+     - 3.816
+     - 3.828
+     - 4.528
+     - ≤ 5
+     - model
+     - met
+   * - peaking_n10
+     - Closed-loop peaking at N = 10 (model) (dB)
+     - 0.5292
+     - 0.7091
+     - 0.813
+     - ≤ 1.5
+     - model
+     - met
+   * - peaking_n20
+     - Closed-loop peaking at N = 20 (model) (dB)
+     - 0.6641
+     - 0.565
+     - 0.8267
+     - ≤ 1.5
+     - model
+     - met
+   * - hop_in_band
+     - Hop within one band, settled to 500 ppm, logic in the loop (model) (us)
+     - 3
+     - 3
+     - 3
+     - ≤ 2
+     - model
+     - missed
+   * - hop_band_change
+     - Hop with a band change, settled to 500 ppm, logic in the loop (model) (us)
+     - 4.985
+     - 4.265
+     - 3.145
+     - ≤ 6
+     - model
+     - met
+   * - hop_overshoot
+     - Peak frequency above the higher target during a hop (model with logic) (%)
+     - 40.66
+     - 24.35
+     - 32.54
+     - ≤ 2 (stretch)
+     - model
+     - missed (stretch)
+   * - supply_jitter
+     - Peak-to-peak jitter at 1.0 GHz from a 10 mV, 10 MHz supply sine (model, bench sensitivity) (ps)
+     - 16.5
+     - 18.25
+     - 2.473
+     - ≤ 50
+     - model
+     - met
+   * - random_jitter
+     - Random jitter, 10 kHz to 25 MHz at 1.0 GHz (model estimate) (ps)
+     - 9.589
+     - 
+     - 
+     - ≤ 12
+     - model
+     - met
+   * - random_jitter_stretch
+     - Random jitter, 10 kHz to 25 MHz at 1.0 GHz (model estimate) (ps)
+     - 9.589
+     - 
+     - 
+     - ≤ 10 (stretch)
+     - model
+     - met (stretch)
+   * - monitor_window_flag
+     - Out-of-window flag trips in its case (model with logic)
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - model
+     - met
+   * - monitor_reference_flag
+     - Missing-reference flag trips in its case (model with logic)
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - model
+     - met
+   * - monitor_quiet
+     - Flags raised in lock where none is due (model with logic)
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - model
+     - met
+   * - cold_start
+     - Reset release to lock flag, band search included (model with logic) (us)
+     - 29.49
+     - 29.49
+     - 29.49
+     - none (stretch)
+     - model
+     - recorded
+   * - lock_typical
+     - Largest phase error over the last 20 reference cycles (transistors) (ps)
+     - 28.75
+     - 
+     - 
+     - ≤ 100
+     - extracted
+     - met
+   * - lock_typical_ratio
+     - Oscillator cycles per reference cycle in lock (transistors)
+     - 19.9996
+     - 
+     - 
+     - ≥ 19.99, ≤ 20.01
+     - extracted
+     - met
+   * - lock_corners
+     - Largest phase error over the last 20 reference cycles (transistors) (ps)
+     - 28.75
+     - 15.19
+     - 27.91
+     - ≤ 100
+     - extracted
+     - met
+   * - lock_corners_ratio
+     - Oscillator cycles per reference cycle in lock (transistors)
+     - 19.9996
+     - 20.0016
+     - 20.0011
+     - ≥ 19.99, ≤ 20.01
+     - extracted
+     - met
+   * - model_agreement
+     - Model against transistors on a reference phase step (%)
+     - 5.453
+     - 5.988
+     - 22.65
+     - ≤ 20
+     - extracted
+     - missed
+   * - power
+     - Supply power at 1.0 GHz (transistors) (mW)
+     - 4.302
+     - 
+     - 
+     - ≤ 14
+     - extracted
+     - met
+   * - reference_spur
+     - Reference spur at 1.0 GHz (transistors) (dBc)
+     - -63.67
+     - 
+     - 
+     - ≤ -35 (stretch)
+     - extracted
+     - met (stretch)
+   * - logic_failures
+     - Failed checks in the self-checking logic bench
+     - 0
+     - 
+     - 
+     - ≤ 0
+     - RTL
+     - met
+   * - logic_cases
+     - Cases run by the self-checking logic bench
+     - 20
+     - 
+     - 
+     - ≥ 8
+     - RTL
+     - met
+   * - logic_reset
+     - Outputs unknown after reset (Icarus)
+     - 0
+     - 
+     - 
+     - ≤ 0
+     - RTL
+     - met
+   * - logic_setup_slack
+     - Worst setup slack, slow and fast corners, 5% derate (ns)
+     - 1.897
+     - 
+     - 
+     - ≥ 0
+     - routed logic
+     - met
+   * - logic_hold_slack
+     - Worst hold slack, slow and fast corners, 5% derate (ns)
+     - 0.09649
+     - 
+     - 
+     - ≥ 0
+     - routed logic
+     - met
+   * - logic_routing
+     - Routing and DRC violations of the routed logic
+     - 0
+     - 
+     - 
+     - ≤ 0
+     - routed logic
+     - met
+   * - logic_derate
+     - Timing derate applied in the flow (%)
+     - 5
+     - 
+     - 
+     - ≥ 5
+     - routed logic
+     - met
+   * - lock_span
+     - Least distance of any lock point (N = 10 to 20, band the search picks) inside the control window (mV)
+     - 138.7
+     - 99.03
+     - 141.2
+     - ≥ 50
+     - extracted
+     - met
+   * - divider_ratios
+     - Divider and clock gate count every N from 10 to 20 at 10 % above the ring's clamped top
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - extracted
+     - met
+   * - band_temperature_hold
+     - Least distance inside the window of a lock point whose band was picked at the other temperature end (mV)
+     - 82.97
+     - 58.86
+     - 71.04
+     - ≥ 50
+     - extracted
+     - met
+   * - bias_single_state
+     - VBN swept up from 0 V against swept down from full supply over the supply range; a split marks a second, zero-current state (mV)
+     - 0.00757
+     - 0.00879
+     - 0.00543
+     - ≤ 10
+     - schematic
+     - met
+   * - search_tile_clock
+     - Output edges that pass the tile clock gate from reset release to LOCK, through the band search (model)
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - model
+     - met
+   * - lock_span_cold
+     - Least distance of any lock point inside the control window, slow process at -40 C (mV)
+     - 
+     - 58.71
+     - 
+     - ≥ 50
+     - extracted
+     - met
+   * - divider_top_cold
+     - Divider counts right with the ring at its fastest and 10 % beyond, slow process at -40 C
+     - 
+     - 1
+     - 
+     - ≥ 1
+     - extracted
+     - met
+   * - oscillator_start_cold
+     - Start of oscillation after a supply ramp, slow process at -40 C (ns)
+     - 
+     - 250
+     - 
+     - ≤ 1000
+     - extracted
+     - met
+   * - drawn_range_high
+     - Top of the fastest band at VCTRL = 0.35 V, drawn oscillator with its replica bias, extracted, loaded as in the loop (MHz)
+     - 2168
+     - 1454
+     - 3364
+     - ≥ 1000
+     - extracted
+     - met
+
 .. rows-end
 
-@@RUN
+The table was written by ``make datasheet`` from the values of
+``signoff run signoff/pitvane.toml --release`` and
+``signoff run signoff/vco.toml --release`` on the blocks of this datasheet
+(section 9).
 
 5. Results by block
 ===================
@@ -297,9 +673,9 @@ Its rows are in section 4. The table adds the figures that no row reads
      - 303, 376, 551, 817
      - 723, 880, 1229, 1698
    * - Clamped top and the rate counted with margin (MHz)
-     - 2413, 2688
+     - 2413, 2696
      - 1703, 1905
-     - 3488, 3874
+     - 3488, 3900
    * - Bands that the search picks for N = 10 to 20
      - 1 (10 to 12), 2 (13 to 18), 3 (19, 20)
      - 2 (10 to 13), 3 (14 to 20)
@@ -322,8 +698,10 @@ bias generator with its loads, once up from 0 V and once down from the corner
 supply, since a second, zero-current state would hold VBN near VSS on the way
 up.
 
-The table gives the divider and bias figures that no row reads (divider and
-bias benches, extracted oscillator, clean-clone CI run).
+The table gives the divider and bias figures that no row reads (clean-clone
+CI run). The divider bench takes the clamped top from the extracted ring, and
+the bias bench holds the bias generator and the stages as schematics, because
+the extraction is one flat subcircuit.
 
 .. list-table::
    :header-rows: 1
@@ -539,10 +917,9 @@ The free-running ring reaches -94.3 dBc/Hz at 1 MHz and its impulse
 sensitivity has an rms of 0.62. The first budget, on the schematic, gave 12.6
 to 13.0 ps, most of it flicker noise of small replica devices, which grew
 (failure note "Replica flicker noise over the random-jitter row"). The
-reference is taken
-as ideal. Its phase noise reaches the output through the closed loop's
-low-pass response multiplied by N (26 dB at N = 20), whose bandwidth and
-peaking are rows of section 4.
+reference is taken as ideal. Its phase noise reaches the output through the
+closed loop's low-pass response multiplied by N (26 dB at N = 20), whose
+bandwidth and peaking are rows of section 4.
 
 .. image:: phase_noise_tt.png
    :alt: Phase noise by source at the typical corner
@@ -675,8 +1052,10 @@ was made by ``make doc/lock_tt.png`` from the run at tt.
 
 The monitor's cases start from lock at N = 20 with the band table loaded, as
 the hop run does, and read the logic's outputs from the event record that
-ngspice writes after each run. Their rows were read from ``signoff sim`` runs
-of the model bench by hand at each corner, not from a clean-clone run.
+ngspice writes after each run. The three rows in section 4 come from the
+release run. The other figures of the table were read from ``signoff sim``
+runs of the model bench by hand at each corner, which gave the same rows. The
+table gives them.
 
 .. list-table::
    :header-rows: 1
@@ -811,7 +1190,8 @@ flow's own extraction and SDC, and gives the worst slack at each corner, the
 nets left unrouted, the cells and the power. It then removes the derates and
 times the worst register paths again, so the derate is the one the timer
 used. The DRC count is the detailed router's last. The table gives the
-figures of ``make flow`` run by hand on two cores.
+figures of the flow bench in the release run, which match those of
+``make flow`` run by hand on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -949,8 +1329,9 @@ corner's.
      - 5
      - 4.53
 
-The flow took 5.7 minutes of wall time and 9.7 core-minutes of CPU (user and
-system time of ``make flow``, from ``/usr/bin/time -v``). Routing converged in
+The flow took 5.7 minutes of wall time and 9.7 core-minutes of CPU in
+``make flow`` on two cores (user and system time, from ``/usr/bin/time -v``),
+and 5.1 and 8.3 in the release run. Routing converged in
 four passes of the detailed router, which took 3.7 minutes of it.
 
 5.10 Power
@@ -991,7 +1372,222 @@ frequency, and the supply is 1.26 V.
 6. Crossings of the ranges
 ==========================
 
-@@CROSS
+The corners pair slow devices with the hot end, the low supply and slow
+passives, and fast devices with the cold end, the high supply and fast
+passives. Each block's shortest bench also ran once, outside CI, at four
+crossings of those ranges, with ``make crossings``. Its configurations,
+``crossings/pitvane.toml`` and ``crossings/vco.toml``, include those of
+``signoff/`` and add the corners below. They stay out of ``signoff/``, because
+CI runs every configuration there whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Passives
+     - Reason
+   * - slow_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+     - slow devices at the cold end, where their threshold is highest
+   * - fast_hot_low
+     - ff
+     - 1.14
+     - 125
+     - bcs
+     - fast devices hot on the low supply
+   * - fast_wcs
+     - ff
+     - 1.26
+     - -40
+     - wcs
+     - slow passives with fast devices
+   * - slow_bcs
+     - ss
+     - 1.14
+     - 125
+     - bcs
+     - fast passives with slow devices
+
+The oscillator bench ran on the extracted oscillator. It picks each band at
+one end of -40 and 125 C and locks it at the other, at the crossing's
+process, supply and passives. At slow_cold the crossing's own search is the
+cold end, so its lock span and its temperature hold are one case, the band
+picked at 125 C and locked at -40 C, which the slow corner reports as its
+hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (oscillator bench, extracted oscillator)
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+     - Limit
+   * - Lowest frequency, slowest band (MHz)
+     - 25.5
+     - 352.7
+     - 140.6
+     - 130.6
+     - 500 or less
+   * - Highest frequency, fastest band (MHz)
+     - 1364
+     - 2363
+     - 3307
+     - 1475
+     - 1000 or more
+   * - Least overlap of adjacent bands (%)
+     - 999
+     - 116
+     - 468
+     - 232
+     - 10 or more
+   * - Supply sensitivity, worst of ±5 % and a 10 MHz sine (%/%)
+     - 0.161, missed
+     - 0.054
+     - 0.044
+     - 0.077
+     - 0.15
+   * - Divider at the ring's clamped top, N = 10, gate on CLK
+     - counts
+     - counts
+     - counts
+     - counts
+     - counts
+   * - Clamped top and the rate counted with margin (MHz)
+     - 1788, 2009
+     - 2550, 2848
+     - 3416, 3820
+     - 1742, 1950
+     - 10 % margin
+   * - Start, worst of 1 us ramp, forced-off release and 1 ms ramp (ns)
+     - 250
+     - 70
+     - 60
+     - 120
+     - 1000
+   * - Least distance of a lock point inside the window (mV)
+     - 58.7
+     - 68.0
+     - 158
+     - 103
+     - 50 (project row)
+   * - Same, band picked at the other temperature end (mV)
+     - 58.7
+     - 59.1
+     - 99.1
+     - 57.6
+     - 50 (project row)
+   * - Band picked at N = 10 and 20
+     - 3, 3
+     - 0, 2
+     - 0, 2
+     - 1, 3
+     -
+
+The other benches ran on the same corners. The divider bench clocks the
+schematic divider from a kit inverter pair at 12 % above the extracted
+ring's clamped top, the pfdcp bench holds schematic blocks only, and the bias
+bench holds the schematic bias generator and stages. The pfdcp bench ran
+nominal at every crossing and with its 10 mismatch samples at the two
+crossings of passives against devices. The table gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs
+     - slow_bcs
+     - Limit
+   * - Clamped top of the ring (divider, MHz)
+     - 1788
+     - 2563
+     - 3440
+     - 1743
+     -
+   * - Input rate, margin over the top (divider, MHz, %)
+     - 2002, 12.0
+     - 2870, 12.0
+     - 3853, 12.0
+     - 1952, 12.0
+     - 10 %
+   * - Every N from 10 to 20 counts right (divider)
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes (project row)
+   * - Static phase error, nominal (pfdcp, ps)
+     - 6.0
+     - 6.6
+     - 20.2
+     - 6.7
+     -
+   * - Static phase error, worst of 10 samples (pfdcp, ps)
+     -
+     -
+     - 28.2
+     - 38.2
+     - 60
+   * - Pump mismatch over the window, nominal (pfdcp, %)
+     - 1.10
+     - 2.63, missed
+     - 1.65
+     - 2.51, missed
+     - 2 (stretch)
+   * - Pump mismatch, worst of 10 samples (pfdcp, %)
+     -
+     -
+     - 9.96
+     - 7.73
+     - 2 (stretch)
+   * - Largest split of VBN between the sweeps (bias, mV)
+     - 0.012
+     - below 0.001
+     - 0.005
+     - 0.009
+     - 10 (project row)
+   * - Fastest band at VCTRL = 0.35 V, drawn oscillator (ring, MHz)
+     - 1365
+     - 2360
+     - 3310
+     - 1477
+     - 1000 or more
+
+The oscillator bench did not run at slow_cold at first. Two of its runs
+stopped on a time step too small, its divider case aimed the ring short of
+10 % above the clamp, and its 1 us ramp case ended before the preset had
+settled there. The bench was mended (failure note "Oscillator bench void at
+ss and -40 C") and run again at tt, slow and fast, where every row was met
+as before, with the temperature hold at 83.0 mV at tt and 71.0 mV at fast
+instead of 83.2 and 71.3 mV. Lock span, divider top and start at slow_cold
+are now rows of ``signoff/pitvane.toml``, at the slow corner at -40 C, which
+add one oscillator bench run of about 5 minutes to CI.
+
+Through those rows, each oscillator bench run of ``make crossings`` also runs
+its crossing at -40 C. At ff, 1.14 V and -40 C with fast passives every row
+was met (fastest band 2356 MHz, lock span 114 mV, hold 59.0 mV, supply
+sensitivity 0.049 %/%, start 70 ns). At ss, 1.14 V and -40 C with fast
+passives one tuning run stopped on a time step too small, so the slow_bcs
+oscillator run of ``make crossings`` fails until the step of those runs is
+capped and the bench is run again everywhere (``signoff/pending``).
+
+Supply sensitivity at slow_cold misses, 0.161 %/% at N = 10 under the 10 MHz
+sine, where the bias generator's servo no longer follows the supply closely
+enough (failure note "Supply sensitivity at 500 MHz with slow devices at
+-40 C"). Its mend is in the drawn oscillator and was not attempted, so the
+case is on ``signoff/pending``. Pump mismatch misses its stretch row at
+fast_hot_low and slow_bcs by about as much as at the slow corner, at the
+window's top, where the pump carries least (failure note "Pump mismatch at
+the window's top when hot").
 
 7. Planted faults
 =================
@@ -1035,9 +1631,110 @@ These figures are estimates and are stated as such wherever they appear:
 9. Rows not met and the release check
 =====================================
 
-@@OPEN
+The items that stand between the project and SIGNOFF PASS are on
+``signoff/pending``, which CI prints, each with its reason. The table gives
+them with their best figures. A missed row names its recorded attempts, and a
+part not yet built says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 10 50
+
+   * - Item
+     - Best figure
+     - Limit
+     - Reason
+   * - hop_in_band
+     - unsettled at 3 us at every corner (this loop); 2.29 us at tt by hand
+       with more pump current, at 1.60 dB of peaking
+     - 2 us
+     - Six attempts are recorded on the pending list. One band holds hops of
+       1.4:1 to 1.6:1, so the integrating pump must slew VCTRL by 62 to 92 mV
+       before the loop can settle. The revised plan presets VCTRL from a
+       calibrated code for every hop, with a 64-tap ladder, a comparator and
+       a divider restart, which are not built yet.
+   * - model_agreement
+     - 22.7 % at fast (5.5 % at tt, 6.0 % at slow); 22.0 % in an earlier run
+     - 20 %
+     - Four attempts are recorded. At fast the three pumps lift VBP about
+       50 mV on the 1 ns step, and the transistor loop takes back about twice
+       as much of the step in its first cycle as the model. A fit of the
+       ring's answer to a step of VBP in a transient is the next attempt.
+   * - supply_slow_cold
+     - 0.161 %/% at N = 10 under the 10 MHz sine
+     - 0.15 %/%
+     - Found at the slow_cold crossing (section 6) and not yet attempted. The
+       bias generator's servo divides the ring's own sensitivity by only about
+       5 at 10 MHz there. Its mend changes the drawn oscillator.
+   * - osc_bench_slow_cold_bcs
+     - bench stops at ss, 1.14 V, -40 C with fast passives
+     -
+     - A tuning run of the oscillator bench stops on a time step too small at
+       this point of the crossings. A cap on its step ran it by hand, and the
+       cap waits for a rerun of the bench at every corner and crossing.
+   * - preset_ladder, comparator, divider_restart
+     - not built
+     -
+     - Parts of the revised hop plan. The preset is still the mid-window
+       switch.
+
+Two stretch rows are missed and gate nothing. Pump mismatch reaches 2.51 %
+nominal at slow (10.0 % in the worst mismatch sample at fast), at the top of
+the window where the pump carries least, and hop overshoot reaches 40.7 %,
+because a hop slews on the integrating pump alone. The loop's plan targets,
+damping of 1.1 to 1.35 and a crossover of 3.0 MHz ± 10 %, are missed across
+corners, N and bands (section 5.4), which no row judges.
+
+The release check ran once on these blocks, outside CI, on eight cores.
+``signoff run signoff/vco.toml --release`` ended SIGNOFF PASS: DRC, LVS,
+extraction, its row at every corner and its layout fault, in 1.0 minute of
+wall time. ``signoff run signoff/pitvane.toml --release`` ended SIGNOFF FAIL,
+because a release admits nothing open: 37 of its 39 rows passed, and
+hop_in_band and model_agreement failed as in every CI run, where the pending
+list holds them. Its three faults were caught. It took 25.9 minutes of wall
+time and 117 core-minutes of CPU. The project's own open items of the table
+above are not rows of the configuration, so the release check does not see
+them.
 
 10. Run time
 ============
 
-@@TIME
+CI builds the Verilog-A models, the drawn oscillator and its extraction,
+passes the measurement tests and runs ``signoff run`` whole on both
+configurations. The release runs of section 9 hold the same benches and
+faults as CI's runs, and took 117 and 2.4 core-minutes of CPU (user and system
+time of every process, from ``/usr/bin/time``). The table gives the longest
+benches of the pitvane release run, by the wall time between the first and
+last file that each command wrote, on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - loop (two-run lock, minutes)
+     - 13.8
+     - 13.6
+     - 14.8
+   * - model (fit, loop rows, hops, monitor, minutes)
+     - 6.6
+     - 3.7
+     - 3.9
+   * - osc (minutes)
+     - 5.8
+     - 5.1
+     - 5.9
+   * - flow (no corners, minutes)
+     - 5.1
+     -
+     -
+
+A run of the last landing's blocks held to two cores took 61 minutes of wall
+time and 109 core-minutes, so a two-core run of these blocks, at about
+120 core-minutes, is expected near 65 minutes, inside the 120 minutes and
+180 core-minutes that CI allows. These blocks were not run on two cores. The
+whole transistor lock (section 5.7), the crossings (section 6) and the
+release check run outside CI.

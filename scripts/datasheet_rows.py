@@ -18,7 +18,7 @@ CORNERS = ("tt", "slow", "fast")
 SOURCES = {
     "osc":     "extracted",
     "divider": "extracted",
-    "bias":    "extracted",
+    "bias":    "schematic",
     "ring":    "extracted",
     "loop":    "extracted",
     "pfdcp":   "schematic",

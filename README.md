@@ -15,8 +15,8 @@ blocks at each corner, runs in ngspice with the logic through d_cosim.
 The oscillator with its replica bias is drawn and passes the kit's DRC and
 LVS, and every bench runs its extracted netlist. The logic is placed and
 routed by the kit's stock OpenROAD flow. The table gives the headline figures
-of the last clean-clone CI run, as the worst of tt, slow and fast unless it
-says otherwise. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+of the sign-off runs of these blocks (the release check of the datasheet's
+section 9), as the worst of tt, slow and fast unless it says otherwise. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
 every figure with its run, the block diagram, the ports and the registers.
 
 | Figure | Value | Limit | From |
@@ -29,16 +29,18 @@ every figure with its run, the block diagram, the ports and the registers.
 | Phase error in lock, transistor loop (ps) | 28.7 | 100 | extracted oscillator |
 | Power at 1.0 GHz, tt, analog core and logic (mW) | 4.30 + 3.27 | 14 | extracted oscillator, flow estimate |
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
-| Logic setup and hold slack, slow and fast, 5 % derate (ns) | @@SETUP, @@HOLD | 0, 0 | routed logic |
+| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.90, 0.096 | 0, 0 | routed logic |
 | Widest in-band hop to 500 ppm (us) | unsettled at 3 | 2 | model, missed |
 
 ## 1. Getting started
 
 The project needs ngspice with its d_cosim bridge, Icarus Verilog, OpenVAF,
 the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3, KLayout's
-Python module (in `$PYTHON_EXE`) and the sign-off command `signoff`, which is
-installed on the project's machines and is not part of this repository. Two
-commands, run from the project's root, show the design at work.
+Python module (in `$PYTHON_EXE`), Yosys, OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command
+`signoff`, which is installed on the project's machines and is not part of
+this repository. Two commands, run from the project's root, show the design
+at work.
 
 1. The fitted model's loop at the typical corner, in about five minutes on two
    cores:
@@ -69,7 +71,27 @@ failing.
 
 ## 2. Sign-off status
 
-@@STATUS
+A clean-clone CI run ends with SIGNOFF OPEN for `signoff/pitvane.toml`, with
+every failed row on `signoff/pending`, and SIGNOFF PASS for
+`signoff/vco.toml`, the drawn oscillator. The release check,
+`signoff run CONFIG --release`, gives SIGNOFF PASS for the oscillator and
+SIGNOFF FAIL for the PLL, whose two missed rows a release does not admit. The
+open items are these, each with its reason and best figure in section 9 of
+the datasheet and on the pending list:
+
+- hop_in_band (model): no in-band hop settles within 2 us, because the
+  integrating pump must slew VCTRL by 62 to 92 mV first. The revised plan
+  presets VCTRL from a calibrated 64-tap ladder with a comparator and a
+  divider restart, which are not built yet.
+- model_agreement (loop bench): 22.7 % at fast against 20 %, where the 1 ns
+  step lifts VBP about 50 mV and the model takes back half as much of it in
+  the first cycle as the transistors.
+- The crossing of slow devices and -40 C misses supply sensitivity
+  (0.161 %/% against 0.15 under the 10 MHz sine), and the oscillator bench
+  stops on a time step at slow devices, -40 C and fast passives.
+- The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
+  wider than the plan's targets across corners, N and bands, which no row
+  judges.
 
 ## 3. Other commands
 

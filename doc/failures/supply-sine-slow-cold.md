@@ -26,3 +26,8 @@ Not fixed. The remedy is more servo gain at 10 MHz, a larger current in the
 servo's input pair or less capacitance on VBN, and the servo is part of the
 drawn oscillator, so it needs the layout (layout/vco.py) as well as the
 schematic and was not attempted. The case stays open on the pending list.
+
+The servo's input pair (XMAC and XMAR) grew to 64 by 1 um for flicker noise,
+which holds the random-jitter row at tt. Any mend of its speed at 10 MHz must
+therefore be weighed against that row, and the noise budget must be run again
+with it. How much of the lost gain the larger pair costs was not analysed.
