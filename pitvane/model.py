@@ -515,7 +515,7 @@ def widest_in_band(found):
 def hop_rows(found, folder):
     """Hops from lock at N = 20 with the band table loaded: 10 and back, then the widest in-band hop both ways.
 
-    Returns the worst figures, the in-band pair and a note for each hop that never settled.
+    Returns the worst figures, the in-band pair, and notes on each hop that never settled and on the flag count.
     """
     low, high = widest_in_band(found)
     writes = [(200e-9, 20)]
@@ -533,7 +533,7 @@ def hop_rows(found, folder):
     result = logic_run(found, folder, writes, at + QUIET_TAIL, "hops")
 
     figures = {"hop_band_us": 0.0, "hop_switch_us": 0.0, "hop_overshoot_pct": 0.0}
-    unsettled = []
+    hop_notes = []
     for start, stop, n, before, kind in hops:
         inside = (result["ends"] > start) & (result["ends"] <= stop)
         ends, frequency, enabled = result["ends"][inside], result["frequency"][inside], result["enabled"][inside]
@@ -546,7 +546,7 @@ def hop_rows(found, folder):
                 settle = model_measure.settling_time(ends, frequency, enabled, n * REF_HZ, start, TOLERANCE)
             except model_measure.NotSettled as error:
                 settle = stop - start
-                unsettled.append(f"N = {before} to {n}: {error} by {settle * 1e6:g} us")
+                hop_notes.append(f"N = {before} to {n}: {error} by {settle * 1e6:g} us")
             key = "hop_band_us" if kind == "band" else "hop_switch_us"
             figures[key] = max(figures[key], settle * 1e6)
 
@@ -554,16 +554,16 @@ def hop_rows(found, folder):
     events, end = result["events"], result["t"][-1]
     figures["false_flags"] = monitor_measure.flag_counts(events, RESET_LOW, end)[0]
     figures["hop_freq_flags"] = monitor_measure.flag_counts(events, hops[0][0], end)[1]
-    unsettled.append(f"flags counted over {(end - RESET_LOW) * 1e6:.4g} us, LOCK high for "
+    hop_notes.append(f"flags counted over {(end - RESET_LOW) * 1e6:.4g} us, LOCK high for "
                      f"{monitor_measure.time_high(events['lock'], RESET_LOW, end) * 1e6:.4g} us of them")
-    return figures, (low, high), unsettled
+    return figures, (low, high), hop_notes
 
 
 def hops(found, folder, notes):
-    figures, pair, unsettled = hop_rows(found, folder)
+    figures, pair, hop_notes = hop_rows(found, folder)
     notes.append(f"widest in-band hop N = {pair[0]} and {pair[1]}, bands "
                  + " ".join(str(model_fit.nearest_band(found, n)[0]) for n in range(10, 21)) + " for N = 10 to 20")
-    notes += unsettled
+    notes += hop_notes
     return figures
 
 

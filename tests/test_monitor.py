@@ -11,12 +11,74 @@ from pitvane import model, model_fit, monitor_measure
 from pitvane.measure import MeasureError
 from test_model import plan
 
-CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ["preset_d", "hold_d", "tclk_en_d", "lock_d", "ref_flag_d", "freq_flag_d", "lol_d", "busy_d"]
+CODES = "!\"#$%&'("
+
+# A made-up record in ngspice's form: a start, a hop, a loss of lock and a
+# stop of REF, with FREQ_FLAG rising in and out of lock
+QUIET_CHANGES = """\
+$dumpvars
+0!
+0"
+0#
+0$
+0%
+0&
+0'
+0(
+$end
+#20
+1!
+1"
+#625031
+0!
+#645031
+0"
+#1405031
+1&
+#2685030
+0&
+#6545021
+1#
+1$
+#8205021
+0$
+#8965030
+1&
+#10245030
+0&
+#14005021
+1$
+#15005030
+1&
+0$
+1'
+#16005030
+1%
+0#
+#16165030
+0%
+#16285030
+0&
+#17005030
+1&
+1$
+#17645030
+0&
+"""
 
 
-def quiet():
-    found = monitor_measure.read_vcd(CASES / "monitor_quiet.vcd", NAMES)
+def record(folder, changes=QUIET_CHANGES, names=NAMES):
+    """Write a record of the given changes under the given names, and return its path."""
+    head = ["$timescale 1 ps $end"]
+    head += [f"$var wire 1 {CODES[index]} {name} $end" for index, name in enumerate(names)]
+    path = folder / "logic.vcd"
+    path.write_text("\n".join(head) + "\n$enddefinitions $end\n" + changes)
+    return path
+
+
+def quiet(folder):
+    found = monitor_measure.read_vcd(record(folder), NAMES)
     return {name[:-2]: trace for name, trace in found.items()}
 
 
@@ -24,8 +86,8 @@ def quiet():
 # Event record
 # ------------------------------------------------------------------------------
 
-def test_record_holds_each_change_in_seconds():
-    events = quiet()
+def test_record_holds_each_change_in_seconds(tmp_path):
+    events = quiet(tmp_path)
     times, levels = events["lock"]
     assert times[1] == pytest.approx(6.545021e-6) and levels[1] == 1
     assert monitor_measure.level_at(events["lock"], 7e-6) == 1
@@ -42,8 +104,8 @@ def test_each_timescale_gives_the_same_times(tmp_path, scale, stamp):
     assert times == pytest.approx([0, 6.54e-6]) and list(levels) == [0, 1]
 
 
-def test_rises_and_falls_of_a_flag():
-    events = quiet()
+def test_rises_and_falls_of_a_flag(tmp_path):
+    events = quiet(tmp_path)
     assert monitor_measure.rises(events["freq_flag"], 0, 20e-6) == pytest.approx([1.405031e-6, 8.96503e-6,
                                                                                 15.00503e-6, 17.00503e-6])
     assert monitor_measure.falls(events["freq_flag"], 0, 20e-6) == pytest.approx([2.68503e-6, 10.24503e-6,
@@ -51,15 +113,25 @@ def test_rises_and_falls_of_a_flag():
     assert monitor_measure.rises(events["freq_flag"], 8.96503e-6, 16e-6) == pytest.approx([15.00503e-6])
 
 
-@pytest.mark.parametrize("name, message", [("monitor_garbled.vcd", "cannot read"), ("monitor_missing.vcd", "busy_d"),
-                                           ("no_such_record.vcd", "No such file")])
-def test_a_garbled_short_or_missing_record_fails(name, message):
-    with pytest.raises(MeasureError, match=message):
-        monitor_measure.read_vcd(CASES / name, NAMES)
+def test_a_garbled_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        monitor_measure.read_vcd(record(tmp_path, QUIET_CHANGES.replace("0(", "1?", 1)), NAMES)
 
 
-def test_an_unknown_level_inside_the_span_fails():
-    found = monitor_measure.read_vcd(CASES / "monitor_unknown.vcd", NAMES)
+def test_a_record_without_a_signal_fails(tmp_path):
+    changes = QUIET_CHANGES.replace("0(\n", "", 1)
+    with pytest.raises(MeasureError, match="busy_d"):
+        monitor_measure.read_vcd(record(tmp_path, changes, NAMES[:-1]), NAMES)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="No such file"):
+        monitor_measure.read_vcd(tmp_path / "no_such_record.vcd", NAMES)
+
+
+def test_an_unknown_level_inside_the_span_fails(tmp_path):
+    changes = QUIET_CHANGES.replace("#8965030\n1&", "#8965030\nx$\n1&", 1)
+    found = monitor_measure.read_vcd(record(tmp_path, changes), NAMES)
     events = {name[:-2]: trace for name, trace in found.items()}
     assert monitor_measure.rises(events["lock"], 0, 8.5e-6).size == 1
     with pytest.raises(MeasureError):
@@ -70,14 +142,14 @@ def test_an_unknown_level_inside_the_span_fails():
 # Quiet run
 # ------------------------------------------------------------------------------
 
-def test_flags_in_and_out_of_lock_are_counted_apart():
+def test_flags_in_and_out_of_lock_are_counted_apart(tmp_path):
     # REF_FLAG once, LOL once, FREQ_FLAG twice with LOCK high on one side, twice with LOCK low
-    assert monitor_measure.flag_counts(quiet(), 1e-7, 18e-6) == (4, 2)
-    assert monitor_measure.flag_counts(quiet(), 8.2e-6, 14e-6) == (0, 1)
+    assert monitor_measure.flag_counts(quiet(tmp_path), 1e-7, 18e-6) == (4, 2)
+    assert monitor_measure.flag_counts(quiet(tmp_path), 8.2e-6, 14e-6) == (0, 1)
 
 
-def test_a_flag_rising_as_lock_falls_counts_in_lock():
-    events = quiet()
+def test_a_flag_rising_as_lock_falls_counts_in_lock(tmp_path):
+    events = quiet(tmp_path)
     events["lock"] = (np.array([0, 6e-6, 9e-6]), np.array([0, 1, 0]))
     events["freq_flag"] = (np.array([0, 9e-6]), np.array([0, 1]))
     assert monitor_measure.flag_counts(events, 1e-7, 18e-6)[0] == 3
@@ -85,14 +157,14 @@ def test_a_flag_rising_as_lock_falls_counts_in_lock():
     assert monitor_measure.flag_counts(events, 1e-7, 18e-6)[0] == 2
 
 
-def test_time_in_lock_sums_each_stretch():
+def test_time_in_lock_sums_each_stretch(tmp_path):
     # LOCK high for 1.66, 1.000009 and 0.99497 us
-    assert monitor_measure.time_high(quiet()["lock"], 1e-7, 18e-6) == pytest.approx(3.654979e-6, abs=1e-12)
-    assert monitor_measure.time_high(quiet()["lock"], 7e-6, 7.5e-6) == pytest.approx(0.5e-6)
+    assert monitor_measure.time_high(quiet(tmp_path)["lock"], 1e-7, 18e-6) == pytest.approx(3.654979e-6, abs=1e-12)
+    assert monitor_measure.time_high(quiet(tmp_path)["lock"], 7e-6, 7.5e-6) == pytest.approx(0.5e-6)
 
 
-def test_a_record_without_lock_fails():
-    events = quiet()
+def test_a_record_without_lock_fails(tmp_path):
+    events = quiet(tmp_path)
     del events["lock"]
     with pytest.raises(MeasureError):
         monitor_measure.flag_counts(events, 1e-7, 18e-6)
