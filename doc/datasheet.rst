@@ -40,14 +40,14 @@ the logic around it.
 
 ::
 
-              HOLD                          PRESET
+              HOLD                   PRESET TRACK C0..C5
                |                              |
-    REF --->+-----+ UP  +-----------+       +--------+
-            | PFD |---->| pump, int |--+----| preset |
-    FB ---->+-----+ DN  +-----------+  |    +--------+
-       ^         |      +-----------+  | VCTRL   |
-       |         +----->| 2-3 pumps,|--|----+    | VBP
-       |                | prop, B1  |  |    |    |
+    REF --->+-----+ UP  +-----------+       +--------+ TAP  +------+
+            | PFD |---->| pump, int |--+----| preset |----->| vcmp |--> CMP
+    FB ---->+-----+ DN  +-----------+  |    +--------+   +->|      |
+       ^         |      +-----------+  | VCTRL   |       |  +------+
+       |         +----->| 2-3 pumps,|--|----+----|-------+     ^ REF and TRACK
+       |                | prop, B1  |  |    |    | VBP
        |                +-----------+  |    |    |
        |                 ^ VBN         v    v    v
        |                 |          +---------------+     +-----+
@@ -59,7 +59,7 @@ the logic around it.
        |      +-----+ CLK   +-----+  +----------------+
        +------| MMD |<------| d2s |<-| ring, 3 stages |<-- B0 B1
               +-----+   |   +-----+  +----------------+
-            P0..P3 EXT  |   +------+
+         P0..P3 EXT DRST |  +------+
                         +-->| gate |--> TCLK, tile clock
                             +------+
                                ^ TCLK_EN
@@ -132,15 +132,27 @@ The top level ``pll`` in ``circuits/pll.spice`` has these ports.
    * - B0, B1
      - in
      - band of the switched ring load
+   * - C0 to C5
+     - in
+     - preset code, the ladder's tap (code 32 at mid-window)
    * - PRESET
      - in
-     - drives VCTRL to mid-window while high
+     - powers the ladder and drives VCTRL to the code's tap while high
+   * - TRACK
+     - in
+     - powers the ladder and clocks the comparator from REF while high
+   * - DRST
+     - in
+     - holds the divider at the start of a count while high
    * - HOLD
      - in
      - holds the PFD in reset, both pumps off
    * - TCLK_EN
      - in
      - tile clock gate enable, synchronised into the CLK domain
+   * - CMP
+     - out
+     - comparator decision, high when VCTRL lies above TAP
    * - VDD, VSS
      - supply
      - 1.2 V ± 5 %

@@ -9,7 +9,8 @@ The plan was reviewed against the specification before any design work, by
 reviewers who had no part in it and who had only the requirements and the
 plan. Each finding below was worked as a concrete case by reading and
 arithmetic, and the loop findings were checked by recomputing the third-order
-response. A second reading of the plan later added the cases of section 3.
+response. A second reading of the plan later added the cases of section 3,
+and the readings of the two revised plans are in sections 4 and 5.
 Nothing in the review was simulated. The column "Exists" says whether the
 covering test or run is in the project now.
 
@@ -248,3 +249,86 @@ lists each finding with its fix.
      - rows hop_in_band and hop_band_change on TCLK (model), logic bench case
        of a hop with a band change
      - yes
+
+5. Findings of the hop from a calibrated preset
+===============================================
+
+The model showed that no hop inside one band settles within 2 us, so the plan
+was revised to take every hop's VCTRL from a preset calibrated for each
+operating point, to track the lock point against drift and to restart the
+divider at the hop's end. One reviewer who had no part in the revision read
+the requirements and the whole plan, looking for failures at limits, errors
+and mode changes. The table lists each finding with its fix. Rows and cases
+marked "no" belong to the calibration and hop logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 20
+     - A hop from N = 13 to 18 holds the divider through the preset, so the
+       64-cycle window that holds it counts 55 to 57. One step of N is about
+       3 counts, so the window flags, LOL starts a search, TCLK_EN falls and
+       the hop takes over 26 us on TCLK.
+     - high
+     - The monitor restarts its window at HOLD's fall, and the lock detector
+       judges only whole windows after it. A loss of lock after that window
+       still starts a search.
+     - logic bench case of back-to-back hops that fails on any LOL,
+       FREQ_FLAG or fall of TCLK_EN; row monitor_quiet (model)
+     - no
+   * - 21
+     - At tt, N = 18 locks in band 2 at 900 MHz with VCTRL near 0.490 V.
+       Switching to band 3 for N = 19 at that VCTRL runs the ring at 1.32 GHz
+       for some 80 output cycles with TCLK_EN high.
+     - high
+     - The band bits change at the end of the preset when the new band is
+       faster and at its start when it is slower, so the ring passes below
+       both targets.
+     - project row on the fastest reference cycle of TCLK in every hop, within
+       5 % of the higher target (model, every corner), with the 10 to 20 and
+       18 to 19 hops among its cases
+     - no
+   * - 22
+     - Landing within 2 mV after a 92 mV move in 160 ns needs 0.52 kohm or
+       less into C1, while a ladder on a 0.3 mW share would show about
+       3.5 kohm at its middle tap and leave 57 % of the step.
+     - medium
+     - The ladder draws 1 mA only while PRESET or TRACK is high, a one-hot
+       selector puts one switch in series, and the preset's hold count is set
+       from the settling that the preset bench measures.
+     - project rows preset_settle, preset_monotonic and preset_leakage
+       (preset bench, every corner), run once at the crossings outside CI
+     - yes
+   * - 23
+     - The taps are fractions of VDD while the ring follows VDD - VCTRL, so a
+       code's lock point moves about 3 % of frequency for 10 mV of supply. A
+       table filled at 1.26 V and used at 1.14 V lands about 36 % off.
+     - medium
+     - While locked, TRACK powers the ladder once every 1024 reference cycles
+       and a clocked comparator finds the live code of VCTRL in six steps. A
+       hop adds the difference between the live code and the table's code to
+       the new N's code.
+     - project rows comparator_offset (10 samples), comparator_kickback and
+       comparator_decision (comparator bench, every corner); model cases that
+       fill the table at one end of the supply and temperature ranges and hop
+       at the other, held to row hop_in_band
+     - comparator bench yes, model cases no
+   * - 24
+     - REF stops in the third cycle of a hop. PRESET, HOLD and DRST stay high,
+       DRST holds FB, so the watchdog clocked by FB never counts its 8 cycles,
+       REF_FLAG stays low and the tile runs open loop on the tap.
+     - medium
+     - DRST holds the divider for the last reference cycle of the preset only,
+       and REF_FLAG ends a hop at once, with TCLK_EN, PRESET and HOLD driven
+       asynchronously as before.
+     - project row divider_restart (divider bench, every N and eight phases
+       of DRST's fall, every corner); logic bench case that stops REF at each
+       cycle of a hop
+     - divider bench yes, logic case no
