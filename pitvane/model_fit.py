@@ -99,7 +99,7 @@ def dc_deck(environ, vdd, grid):
 
     # replica resistance from a test current each way
     # preset switched on, at the swept voltage
-    lines += ["XPS hi vctrl_ps vbpps vdd 0 preset", "VPS vctrl_ps vctrl 0", "XBPS vctrl vbpps vbnps vdd 0 biasgen"]
+    lines += ["XPS hi lo lo lo lo lo lo hi vctrl_ps vbpps tapps vdd 0 preset", "VPS vctrl_ps vctrl 0", "XBPS vctrl vbpps vbnps vdd 0 biasgen"]
 
     for name, current in (("rp", INJECT), ("rn", -INJECT)):
         lines += [f"XB{name} vctrl vbp{name} vbn{name} vdd 0 biasgen", f"I{name} 0 vbp{name} {current:g}"]

@@ -100,7 +100,7 @@ Actrl [preset_d hold_d] [preset_l hold_l] rail
 
 {detector}
 XFILTER vctrl vbp vdd filter
-XPRESET preset vctrl vbp vdd 0 preset
+XPRESET preset 0 0 0 0 0 0 vdd vctrl vbp tap vdd 0 preset
 XBIAS   vctrl vbp vbn vdd 0 biasgen
 XOSC    vctrl vbp vbn b0 b1 p0 p1 p2 p3 ext fb vdd 0 osc_model
 
