@@ -517,12 +517,26 @@ def fit(environ, folder, only=None, supply=True):
 
 
 def fit_preset(dc, low, high, vdd):
-    """The preset as a Thevenin source, I = (V - ratio * VDD) / r, from its current across the window."""
-    inside = (dc["vctrl"] >= low - 0.05) & (dc["vctrl"] <= high + 0.05)
-    slope, offset = np.polyfit(dc["vctrl"][inside], dc["preset"][inside], 1)
-    if slope <= 0:
+    """The preset as a Thevenin source, I = (V - ratio * VDD) / r, from its current across the window.
+
+    ratio * VDD is where the current crosses zero, the tap that the preset holds, and r comes from a
+    fit through that point. The ladder's switches conduct less above their tap than below it, so a
+    free straight line would miss the held voltage by tens of mV.
+    """
+    inside = (dc["vctrl"] >= low) & (dc["vctrl"] <= high)
+    volts, current = dc["vctrl"][inside], dc["preset"][inside]
+    if volts.size < 4 or not np.all(np.isfinite(current)):
+        raise FitError("the preset's current needs four finite points inside the window")
+    rising = np.flatnonzero((current[:-1] < 0) & (current[1:] >= 0))
+    if rising.size != 1 or np.count_nonzero(current[:-1] * current[1:] < 0) != 1:
+        raise FitError("the preset's current does not cross zero once, rising, inside the window")
+    k = rising[0]
+    held = volts[k] - current[k] * (volts[k + 1] - volts[k]) / (current[k + 1] - current[k])
+    offset = volts - held
+    conductance = np.sum(offset * current) / np.sum(offset ** 2)
+    if not conductance > 0:
         raise FitError("the preset draws no current that grows with VCTRL")
-    return {"ratio": float(-offset / slope / vdd), "r": float(1 / slope)}
+    return {"ratio": float(held / vdd), "r": float(1 / conductance)}
 
 
 def offset_fit(dc, low, high, centre, span):

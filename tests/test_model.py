@@ -257,6 +257,36 @@ def test_a_fit_with_too_few_points_fails():
         model_fit.log_polynomial([0.1, 0.2, 0.3], [1.0, np.nan, 2.0], 0.2, 0.1, 2)
 
 
+PRESET_SWEEP = np.arange(0.2, 0.86, 0.01)
+
+
+def test_preset_of_a_straight_line_gives_its_tap_and_resistance():
+    dc = {"vctrl": PRESET_SWEEP, "preset": (PRESET_SWEEP - 0.5266) / 230.0}
+    preset = model_fit.fit_preset(dc, 0.35, 0.70, 1.2)
+    assert preset["ratio"] * 1.2 == pytest.approx(0.5266, abs=1e-9)
+    assert preset["r"] == pytest.approx(230.0, rel=1e-9)
+
+
+def test_preset_that_conducts_less_above_its_tap_holds_at_its_zero():
+    # 200 ohm at the tap, about 140 ohm at 0.35 V and 350 ohm at 0.70 V; a free straight line crosses zero 12 mV higher
+    offset = PRESET_SWEEP - 0.5266
+    dc = {"vctrl": PRESET_SWEEP, "preset": (offset - offset ** 2 / 0.8) / 200.0}
+    preset = model_fit.fit_preset(dc, 0.35, 0.70, 1.2)
+    assert preset["ratio"] * 1.2 == pytest.approx(0.5266, abs=0.5e-3)
+    assert 150.0 < preset["r"] < 300.0
+
+
+@pytest.mark.parametrize("current", [
+    (PRESET_SWEEP - 0.80) / 230.0,                            # no zero inside the window
+    (0.5266 - PRESET_SWEEP) / 230.0,                          # falls through zero
+    np.sin((PRESET_SWEEP - 0.40) * 40.0) / 230.0,             # several zeros
+    np.where(PRESET_SWEEP > 0.6, np.nan, PRESET_SWEEP - 0.5266),
+])
+def test_a_preset_without_one_rising_zero_fails(current):
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_preset({"vctrl": PRESET_SWEEP, "preset": current}, 0.35, 0.70, 1.2)
+
+
 def plan(mids):
     """A fit with bands that run at mids (Hz) at mid-window and fall by e every 0.3 V of VBP."""
     found = {"vdd": 1.2, "mid": 0.525, "tuning": {"vctrl": np.array([0.2, 0.9]), "vbp": np.array([0.2, 0.9])},
