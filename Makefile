@@ -108,7 +108,7 @@ behavioural: build
 # measured fails the target. The cold rows of signoff/pitvane.toml add a run
 # at -40 C to each oscillator bench run here.
 CROSSINGS       := slow_cold fast_hot_low fast_wcs slow_bcs
-CROSSING_BENCH  := osc pfdcp divider bias
+CROSSING_BENCH  := osc pfdcp divider bias preset
 CROSSING_SAMPLE := fast_wcs slow_bcs
 CROSSING_RUNS   := $(foreach bench,$(CROSSING_BENCH) ring,$(foreach corner,$(CROSSINGS),$(bench)-$(corner))) \
                    $(foreach corner,$(CROSSING_SAMPLE),pfdcp_samples-$(corner))
@@ -136,6 +136,7 @@ $(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,osc-$(corner),crossings
 $(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,pfdcp-$(corner),crossings/pitvane.toml,pfdcp,--samples 0)))
 $(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,divider-$(corner),crossings/pitvane.toml,divider,)))
 $(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,bias-$(corner),crossings/pitvane.toml,bias,)))
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,preset-$(corner),crossings/pitvane.toml,preset,)))
 $(foreach corner,$(CROSSINGS),$(eval $(call crossing_run,ring-$(corner),crossings/vco.toml,ring,)))
 $(foreach corner,$(CROSSING_SAMPLE),$(eval $(call crossing_run,pfdcp_samples-$(corner),crossings/pitvane.toml,pfdcp,--samples 10)))
 

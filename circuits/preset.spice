@@ -509,8 +509,8 @@ XMS63   TAP     S63     L63     VSS  sg13_lv_nmos w=224u  l=0.13u ng=28
 * TAP rests at VSS while the ladder is off. One NMOS from TAP would then sit
 * at zero gate voltage and leak tens of nA onto VCTRL at the slow corner, and
 * over 1 uA with fast devices at 125 C. The NMOS path is therefore split, and
-* MIDN is held at VDD, which leaves the NMOS at VCTRL 0.4 V below its source.
-* The PMOS gate lies 0.5 V above VCTRL.
+* MIDN is held at VDD, so the NMOS at VCTRL keeps its gate at least 0.38 V
+* below its source. The PMOS gate lies 0.5 V or more above VCTRL.
 XMPP    VCTRL   PRESETB TAP     VDD  sg13_lv_pmos w=120u  l=0.13u ng=15
 XMPN1   MIDN    PRESETD TAP     VSS  sg13_lv_nmos w=160u  l=0.13u ng=20
 XMPN2   VCTRL   PRESETD MIDN    VSS  sg13_lv_nmos w=160u  l=0.13u ng=20
