@@ -8,16 +8,18 @@
 * Controls
 * ------------------------------------------------------------------------------
 
-XMIP    PRESETB PRESET  VDD     VDD  sg13_lv_pmos w=8u    l=0.13u ng=1
-XMIN    PRESETB PRESET  VSS     VSS  sg13_lv_nmos w=4u    l=0.13u ng=1
-XMDP    PRESETD PRESETB VDD     VDD  sg13_lv_pmos w=16u   l=0.13u ng=2 ; drives 320 um of pass gate
-XMDN    PRESETD PRESETB VSS     VSS  sg13_lv_nmos w=8u    l=0.13u ng=1
+XMIP    PRESETB PRESET  VDD     VDD  sg13_lv_pmos w=16u   l=0.13u ng=2 ; drives 480 um of pass gate
+XMIN    PRESETB PRESET  VSS     VSS  sg13_lv_nmos w=8u    l=0.13u ng=1
+XMDP    PRESETD PRESETB VDD     VDD  sg13_lv_pmos w=8u    l=0.13u ng=1
+XMDN    PRESETD PRESETB VSS     VSS  sg13_lv_nmos w=4u    l=0.13u ng=1
 
-* ladder enable, low while PRESET or TRACK is high
-XMEP1   ENMID   PRESET  VDD     VDD  sg13_lv_pmos w=16u   l=0.13u ng=2
-XMEP2   ENB     TRACK   ENMID   VDD  sg13_lv_pmos w=16u   l=0.13u ng=2
-XMEN1   ENB     PRESET  VSS     VSS  sg13_lv_nmos w=4u    l=0.13u ng=1
-XMEN2   ENB     TRACK   VSS     VSS  sg13_lv_nmos w=4u    l=0.13u ng=1
+* ladder enable, high while PRESET or TRACK is high
+XMEP1   ENMID   PRESET  VDD     VDD  sg13_lv_pmos w=4u    l=0.13u ng=1
+XMEP2   ENB     TRACK   ENMID   VDD  sg13_lv_pmos w=4u    l=0.13u ng=1
+XMEN1   ENB     PRESET  VSS     VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMEN2   ENB     TRACK   VSS     VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMOP    EN      ENB     VDD     VDD  sg13_lv_pmos w=16u   l=0.13u ng=2 ; drives 160 um of switch gate
+XMON    EN      ENB     VSS     VSS  sg13_lv_nmos w=8u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Ladder
@@ -32,11 +34,12 @@ XMEN2   ENB     TRACK   VSS     VSS  sg13_lv_nmos w=4u    l=0.13u ng=1
 * 128 pF, tap to VCTRL must stay near 400 ohm for a hop across the lock span
 * to settle within 2 mV in 320 ns.
 *
-* Off, the switch at the top leaves every tap, and TAP, at VSS.
-XMPW    LTOP    ENB     VDD     VDD  sg13_lv_pmos w=400u  l=0.13u ng=50 ; 5 ohm, 2.5 units
+* Off, the switch at the bottom leaves every tap at VDD. A switch at the top
+* would leave them at VSS while VDD ramps up, and the pass gates would then
+* pull VCTRL to VSS before the ladder conducts.
 
-* top, 136.1 units
-XRT1    LTOP    LT1     VSS  rppd w=10u   l=0.5u
+* top, 138.6 units
+XRT1    VDD     LT1     VSS  rppd w=10u   l=0.5u
 XRT2    LT1     LT2     VSS  rppd w=10u   l=0.5u
 XRT3    LT2     LT3     VSS  rppd w=10u   l=0.5u
 XRT4    LT3     LT4     VSS  rppd w=10u   l=0.5u
@@ -49,7 +52,7 @@ XRT10   LT9     LT10    VSS  rppd w=10u   l=0.5u
 XRT11   LT10    LT11    VSS  rppd w=10u   l=0.5u
 XRT12   LT11    LT12    VSS  rppd w=10u   l=0.5u
 XRT13   LT12    LT13    VSS  rppd w=10u   l=0.5u
-XRT14   LT13    L63     VSS  rppd w=16.39u l=0.5u
+XRT14   LT13    L63     VSS  rppd w=11.63u l=0.5u
 
 * tapped section, one unit a code (2 ohm)
 XRL63   L63     L62     VSS  rppd w=100u  l=0.5u
@@ -116,8 +119,8 @@ XRL3    L3      L2      VSS  rppd w=100u  l=0.5u
 XRL2    L2      L1      VSS  rppd w=100u  l=0.5u
 XRL1    L1      L0      VSS  rppd w=100u  l=0.5u
 
-* bottom, 100.8 units
-XRB0    L0      LB1     VSS  rppd w=125u  l=0.5u
+* bottom, 99 units and the switch
+XRB0    L0      LB1     VSS  rppd w=11.11u l=0.5u
 XRB1    LB1     LB2     VSS  rppd w=10u   l=0.5u
 XRB2    LB2     LB3     VSS  rppd w=10u   l=0.5u
 XRB3    LB3     LB4     VSS  rppd w=10u   l=0.5u
@@ -126,8 +129,8 @@ XRB5    LB5     LB6     VSS  rppd w=10u   l=0.5u
 XRB6    LB6     LB7     VSS  rppd w=10u   l=0.5u
 XRB7    LB7     LB8     VSS  rppd w=10u   l=0.5u
 XRB8    LB8     LB9     VSS  rppd w=10u   l=0.5u
-XRB9    LB9     LB10    VSS  rppd w=10u   l=0.5u
-XRB10   LB10    VSS     VSS  rppd w=10u   l=0.5u
+XRB9    LB9     LBOT    VSS  rppd w=10u   l=0.5u
+XMPW    LBOT    EN      VSS     VSS  sg13_lv_nmos w=160u  l=0.13u ng=20 ; 3.6 ohm at tt, 1.8 units
 
 * ------------------------------------------------------------------------------
 * Code predecoders
@@ -506,15 +509,17 @@ XMS63   TAP     S63     L63     VSS  sg13_lv_nmos w=224u  l=0.13u ng=28
 * Pass gates
 * ------------------------------------------------------------------------------
 
-* TAP rests at VSS while the ladder is off. One NMOS from TAP would then sit
-* at zero gate voltage and leak tens of nA onto VCTRL at the slow corner, and
-* over 1 uA with fast devices at 125 C. The NMOS path is therefore split, and
-* MIDN is held at VDD, so the NMOS at VCTRL keeps its gate at least 0.38 V
-* below its source. The PMOS gate lies 0.5 V or more above VCTRL.
-XMPP    VCTRL   PRESETB TAP     VDD  sg13_lv_pmos w=120u  l=0.13u ng=15
-XMPN1   MIDN    PRESETD TAP     VSS  sg13_lv_nmos w=160u  l=0.13u ng=20
-XMPN2   VCTRL   PRESETD MIDN    VSS  sg13_lv_nmos w=160u  l=0.13u ng=20
-XMPC    MIDN    PRESETD VDD     VDD  sg13_lv_pmos w=2u    l=0.13u ng=1
+* TAP rests about a threshold below VDD while the ladder is off. One PMOS
+* from TAP would then sit near zero gate voltage and leak tens of nA onto
+* VCTRL at the slow corner, and more with fast devices at 125 C. The PMOS
+* path is therefore split, and MIDP is held at VSS, so the PMOS at VCTRL keeps
+* its gate 0.5 V or more above its source. That PMOS is the narrower of the
+* two, because its gate-induced drain leakage still reaches VCTRL (9 nA at
+* the slow corner). The NMOS gate lies at least 0.38 V below VCTRL.
+XMPN    VCTRL   PRESETD TAP     VSS  sg13_lv_nmos w=120u  l=0.13u ng=15
+XMPP1   MIDP    PRESETB TAP     VDD  sg13_lv_pmos w=360u  l=0.13u ng=45
+XMPP2   VCTRL   PRESETB MIDP    VDD  sg13_lv_pmos w=120u  l=0.13u ng=15
+XMPC    MIDP    PRESETB VSS     VSS  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * The bias generator drives VBP from its replica, so this switch is kept weak
 * and only helps VBP off the rail before the replica conducts.
@@ -525,10 +530,10 @@ XMBN    VBP     PRESETD TAP     VSS  sg13_lv_nmos w=0.3u  l=2u    ng=1 ; about 2
 * ------------------------------------------------------------------------------
 
 XCWTAP     TAP     VSS cparasitic c=20f
-XCWMIDN    MIDN    VSS cparasitic c=3f
+XCWMIDP    MIDP    VSS cparasitic c=3f
 XCWPRESETB PRESETB VSS cparasitic c=5f
 XCWPRESETD PRESETD VSS cparasitic c=5f
-XCWENB     ENB     VSS cparasitic c=5f
+XCWEN      EN      VSS cparasitic c=5f
 XCWAN0     AN0     VSS cparasitic c=3f
 XCWAN1     AN1     VSS cparasitic c=3f
 XCWAN2     AN2     VSS cparasitic c=3f

@@ -13,5 +13,5 @@ reaching them. The uneven steps came from the default tolerance (reltol of
 
 Fix: the tap sweep leaves the loads out, since they hold no DC current while
 PRESET is low, and runs at reltol 1e-6. The loads return for the leakage and
-hop runs. Every step now reads 3.970 mV at tt, and the whole bench takes
+hop runs. Every step now reads 3.969 mV at tt, and the whole bench takes
 about 40 s of CPU a corner.
