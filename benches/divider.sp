@@ -105,7 +105,8 @@ REXT   exts  ext   1k
 VCLK   clkin 0     sin({vdd/2} {vdd/2} {fclk})
 XDRVA  clkb  clkin vdd 0 sg13g2_inv_1
 XDRVB  clk   clkb  vdd 0 sg13g2_inv_2
-XDIV   clk   p0 p1 p2 p3 ext fb vddiv 0 mmd
+XDIV   clk   p0 p1 p2 p3 ext drst fb vddiv 0 mmd
+RDRST  drst  0     1k
 CGATE  clk   0     8f
 
 * PFD input and wire loads

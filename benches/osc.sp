@@ -104,6 +104,7 @@ RP1   p1s   p1     1k
 RP2   p2s   p2     1k
 RP3   p3s   p3     1k
 REXT  exts  ext    1k
+RDRST 0     drst   1k
 RPRE  pres  preset 1k
 RUP   0     up     1k
 RUPB  upbs  upb    1k
@@ -147,7 +148,7 @@ CPUMPS  vbn 0 25f
 EEN   ens   0 vddiv 0 1
 REN   ens   en     1k
 .if (withdiv == 1)
-XDIV    clk p0 p1 p2 p3 ext fb vddiv 0 mmd
+XDIV    clk p0 p1 p2 p3 ext drst fb vddiv 0 mmd
 XGATE   clk en tclk vddiv 0 clkgate
 .else
 CDIVIN  clk 0 20f

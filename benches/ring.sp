@@ -37,6 +37,7 @@ RP1   p1    0     1k
 RP2   p2    vddiv 1k
 RP3   p3    0     1k
 REXT  ext   0     1k
+RDRST drst  0     1k
 REN   en    vddiv 1k
 
 * The ring rests at its balance point, so a 20 fC kick starts it
@@ -48,7 +49,7 @@ IKICK outp outn pulse(0 100u 0.3n 50p 50p 200p)
 
 XVCO  vctrl vbp vbn b0 b1 outp outn vdd 0 vco
 XBUF  outp outn clk vdd 0 d2s
-XDIV  clk p0 p1 p2 p3 ext fb vddiv 0 mmd
+XDIV  clk p0 p1 p2 p3 ext drst fb vddiv 0 mmd
 XGATE clk en tclk vddiv 0 clkgate
 
 * Cp on VBP, the pumps' gates on VBN, the tile and the PFD input

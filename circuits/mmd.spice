@@ -4,27 +4,116 @@
 
 .include mmd_cell.spice
 
-.subckt mmd CLK P0 P1 P2 P3 EXT FB VDD VSS
+.subckt mmd CLK P0 P1 P2 P3 EXT DRST FB VDD VSS
 
 * ==============================================================================
-* Input buffer
+* Input buffer and gate
 * ==============================================================================
 
 * TSPC miscounts on slow clock edges, so the first cell gets its own
-* two-inverter buffer instead of the heavily loaded CLK net.
+* two-stage buffer instead of the heavily loaded CLK net. The first stage is
+* a NAND with RSTB0, which changes only while CLK is low, so the gate never
+* cuts a pulse. Its enable device sits at VSS and is wide, which leaves CLK
+* with its former load.
 XP1    CLKB   CLK    VDD    VDD    sg13_lv_pmos  w=2u    l=0.13u  ng=2
-XN1    CLKB   CLK    VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XP8    CLKB   RSTB0  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XN1    CLKB   CLK    NG     VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XN8    NG     RSTB0  VSS    VSS    sg13_lv_nmos  w=4u    l=0.13u  ng=2
 XP2    CLKI   CLKB   VDD    VDD    sg13_lv_pmos  w=5u    l=0.13u  ng=4
 XN2    CLKI   CLKB   VSS    VSS    sg13_lv_nmos  w=2.5u  l=0.13u  ng=2
+
+* ==============================================================================
+* Restart sequencer
+* ==============================================================================
+
+* DRST sets every cell with its clock stopped and FB high. Its fall is taken
+* on a rise of CLK (edge 0) by the synchroniser, whose first stage is the only
+* one that can go metastable. Three latches then release cells 2, 1 and 0
+* half a period apart, each release clocking the cell above once, and the
+* last opens the gate. Edge 2 is the first to reach cell 0, and FB rises
+* after edge N - 1. DRST itself releases cell 3 before cell 2 clocks it.
+XP9    DRSTB  DRST   VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XN9    DRSTB  DRST   VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* The local clock pair stops as if CLK were low once the stages open while
+* CLK is high (XS2 and RST1) and then RST0 are released. RST0 falls while
+* CLK is low, so latch 0 is not cut off as it switches. A stage left set at
+* power-up keeps the pair running until it clears.
+XP10   CLKS   CLK    VDD    VDD    sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XP11   CLKS   RST0   VC1    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XP34   VC1    RST1   VC2    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XP35   VC2    XS2    VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XN10   CLKS   CLK    UC     VSS    sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XN11   UC     RST0   VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XN33   UC     RST1   VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XN34   UC     XS2    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XP12   CLKT   CLKS   VDD    VDD    sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XN12   CLKT   CLKS   VSS    VSS    sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+
+* synchroniser, first stage open while CLK is low, with clocked feedback
+XN13   XS1    CLKS   WS1    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XN14   WS1    DRSTB  VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XP13   XS1    DRSTB  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XP14   QS1    XS1    VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XN15   QS1    XS1    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XP15   US1    QS1    VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XP16   XS1    CLKS   US1    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XN16   XS1    CLKT   VS1    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XN17   VS1    QS1    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* synchroniser, second stage open while CLK is high
+XP17   US2    QS1    VDD    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XP18   XS2    CLKS   US2    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XN18   XS2    CLKT   WS2    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XN19   WS2    QS1    VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XP19   XS2    DRSTB  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XP20   SYNC   XS2    VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XN20   SYNC   XS2    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XN21   XS2    SYNC   VSS    VSS    sg13_lv_nmos  w=0.15u l=0.5u   ng=1
+
+* Each latch holds its inner node at VDD while DRST is high. For latches 2
+* and 1 that node is the RST of the cell, and the output is its RSTB. The
+* stages open while CLK is high are shut while the clock pair is stopped, so
+* a weak device keeps their inner node low once released.
+* latch 2, open while CLK is low, releases cell 2
+XP21   UL2    SYNC   VDD    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XP22   RST2   CLKT   UL2    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XN22   RST2   CLKS   WL2    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XN23   WL2    SYNC   VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XP23   RST2   DRSTB  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XP24   RSTB2  RST2   VDD    VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XN24   RSTB2  RST2   VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* latch 1, open while CLK is high, releases cell 1
+XP25   UL1    RSTB2  VDD    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XP26   RST1   CLKS   UL1    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XN25   RST1   CLKT   WL1    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XN26   WL1    RSTB2  VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XP27   RST1   DRSTB  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XP28   RSTB1  RST1   VDD    VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XN27   RSTB1  RST1   VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XN28   RST1   RSTB1  VSS    VSS    sg13_lv_nmos  w=0.15u l=0.5u   ng=1
+
+* Latch 0, open while CLK is low, releases cell 0 and opens the gate. RSTB0
+* must rise early in the low phase, so its inner node drives one inverter.
+XP29   UL0    RSTB1  VDD    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XP30   XL0    CLKT   UL0    VDD    sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+XN29   XL0    CLKS   WL0    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XN30   WL0    RSTB1  VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XP31   XL0    DRSTB  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XP32   RSTB0  XL0    VDD    VDD    sg13_lv_pmos  w=3u    l=0.13u  ng=2
+XN31   RSTB0  XL0    VSS    VSS    sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
+XP33   RST0   RSTB0  VDD    VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XN32   RST0   RSTB0  VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
 * ==============================================================================
 * Cell chain
 * ==============================================================================
 
-XCELL0 CLKI   F1     MOD1   MOD0   P0     VDD    VSS    mmd_cell
-XCELL1 F1     F2     MOD2   MOD1   P1     VDD    VSS    mmd_cell
-XCELL2 F2     F3     MODX   MOD2   P2     VDD    VSS    mmd_cell
-XCELL3 F3     F4     VDD    MOD3   P3     VDD    VSS    mmd_cell
+XCELL0 CLKI   F1     MOD1   MOD0   P0     RST0   RSTB0  VDD    VSS    mmd_cell
+XCELL1 F1     F2     MOD2   MOD1   P1     RST1   RSTB1  VDD    VSS    mmd_cell
+XCELL2 F2     F3     MODX   MOD2   P2     RST2   RSTB2  VDD    VSS    mmd_cell
+XCELL3 F3     F4     VDD    MOD3   P3     DRST   DRSTB  VDD    VSS    mmd_cell
 
 * ==============================================================================
 * Range extension
@@ -68,5 +157,16 @@ XCW9   MODX   VSS    cparasitic  c=2f
 XCW10  MODXB  VSS    cparasitic  c=0.5f
 XCW11  FBB    VSS    cparasitic  c=1f
 XCW12  FB     VSS    cparasitic  c=5f
+XCW13  DRSTB  VSS    cparasitic  c=1f
+XCW14  CLKS   VSS    cparasitic  c=0.5f
+XCW15  CLKT   VSS    cparasitic  c=1f
+XCW16  XS1    VSS    cparasitic  c=0.5f
+XCW17  XS2    VSS    cparasitic  c=0.5f
+XCW18  SYNC   VSS    cparasitic  c=0.5f
+XCW19  RST2   VSS    cparasitic  c=1f
+XCW20  RST1   VSS    cparasitic  c=1f
+XCW21  XL0    VSS    cparasitic  c=0.5f
+XCW22  RSTB0  VSS    cparasitic  c=1f
+XCW23  RST0   VSS    cparasitic  c=1f
 
 .ends mmd

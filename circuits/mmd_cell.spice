@@ -6,7 +6,7 @@
 * dividers in standard 0.35 um CMOS technology". Its two latch pairs are folded
 * into two TSPC flip-flops on the rising edge of FIN.
 
-.subckt mmd_cell FIN FOUT MODIN MODOUT P VDD VSS
+.subckt mmd_cell FIN FOUT MODIN MODOUT P RST RSTB VDD VSS
 
 * ==============================================================================
 * Output flip-flop, A+ = not A or (M and P)
@@ -68,6 +68,16 @@ XN19   MB     MODOUT VSS    VSS    sg13_lv_nmos  w=0.15u l=0.5u   ng=1
 XP17   MB     MODOUT VDD    VDD    sg13_lv_pmos  w=0.15u l=0.5u   ng=1
 
 * ==============================================================================
+* Restart
+* ==============================================================================
+
+* RST sets A and M high with FOUT held low, so every node of the cell is
+* driven while its clock is stopped. FOUT rises when RST falls, which clocks
+* the next cell once.
+XP19   A      RSTB   VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XN21   MB     RST    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+
+* ==============================================================================
 * Output and control inverters
 * ==============================================================================
 
@@ -75,9 +85,12 @@ XP17   MB     MODOUT VDD    VDD    sg13_lv_pmos  w=0.15u l=0.5u   ng=1
 XN14   AB     A      VSS    VSS    sg13_lv_nmos  w=0.7u  l=0.13u  ng=1
 XP12   AB     A      VDD    VDD    sg13_lv_pmos  w=1.4u  l=0.13u  ng=1
 
-* FOUT clocks the next cell, about 15 fF of gate
+* FOUT clocks the next cell, about 15 fF of gate. RST holds it low, and the
+* series device is wide so that the edge into the next cell stays fast.
 XN15   FOUT   AB     VSS    VSS    sg13_lv_nmos  w=2u    l=0.13u  ng=2
-XP13   FOUT   AB     VDD    VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=2
+XP13   FOUT   AB     UF     VDD    sg13_lv_pmos  w=4u    l=0.13u  ng=2
+XP18   UF     RST    VDD    VDD    sg13_lv_pmos  w=8u    l=0.13u  ng=4
+XN20   FOUT   RST    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
 * MODOUT drives the modulus flip-flop of the previous cell
 XN16   MODOUT MB     VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -101,5 +114,6 @@ XCW7   MB     VSS    cparasitic  c=1f
 XCW8   FOUT   VSS    cparasitic  c=2f
 XCW9   MODOUT VSS    cparasitic  c=2f
 XCW10  PB     VSS    cparasitic  c=0.5f
+XCW11  UF     VSS    cparasitic  c=0.5f
 
 .ends mmd_cell

@@ -439,7 +439,7 @@ def divider_sigma(environ, folder, vdd, band):
     """The divider's FB edge at N = 20 from a 1 GHz clock, from its state with CLK low."""
     period = 1 / CARRIER
     lines = [model_fit.header(environ), model.code_sources(vdd, band, DIVIDE),
-             "XM clk p0 p1 p2 p3 ext fb vdd 0 mmd", "XWFB fb 0 cparasitic c=5f", f"VDD vdd 0 {vdd:g}"]
+             "XM clk p0 p1 p2 p3 ext 0 fb vdd 0 mmd", "XWFB fb 0 cparasitic c=5f", f"VDD vdd 0 {vdd:g}"]
     tran = {"op": ["VCLK clk 0 0 ac 1"],
             "run": [f"VCLK clk 0 PULSE(0 {vdd:g} 0.2n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})"],
             "skip": {"vdd", "clk", "p0", "p1", "p2", "p3", "ext", "b0", "b1"}, "input": "vclk"}

@@ -198,7 +198,7 @@ Cp vbp vdd 2p
 
 XVCO vctrl vbp vbn b0 b1 outp outn vdd 0 vco
 XBUF outp outn clk vdd 0 d2s
-XDIV clk p0 p1 p2 p3 ext fb vdd 0 mmd
+XDIV clk p0 p1 p2 p3 ext 0 fb vdd 0 mmd
 Cclk clk 0 50f
 
 {KICK.format(ring="", vdd=vdd, low=vdd - 0.3)}
