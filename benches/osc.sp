@@ -847,16 +847,37 @@ foreach case 0 1
     let count = mean(edges) * length(edges)
     let fclk = (count - 1) / (tlast - tfirst) / 1e6
   end
-  if fbcount gt 2.5
+  * An FB period is counted between points half a period before the CLK
+  * edges that lead its FB edges as the first one does, and TCLK from its
+  * first edges after those. FB's own crossing can fall within a few ps of a
+  * CLK or TCLK edge, which then counts in either period.
+  let gedges = (gbefore lt 0) & (gafter ge 0) & (tafter gt 10n)
+  let gtotal = mean(gedges) * length(gedges)
+  if fbcount gt 2.5 & fclk gt 0 & gtotal gt 2.5
     let caseok = 1
+    let half = 0.5 / (fclk * 1e6)
+    meas tran tfbfirst when fblevel=0 rise=1 td=10n
+    let tsearch = tfbfirst - 2 * half
+    meas tran tcfirst when level=0 rise=1 td=$&tsearch
+    let lead = tfbfirst - tcfirst + half
     let k = 1
     while k lt fbcount - 1.5
       let kn = k + 1
       meas tran tfbk when fblevel=0 rise=$&k td=10n
       meas tran tfbn when fblevel=0 rise=$&kn td=10n
-      let edges = (before lt 0) & (after ge 0) & (tafter gt tfbk) & (tafter le tfbn)
+      let tfrom = tfbk - lead
+      let tto = tfbn - lead
+      meas tran tck when level=0 rise=1 td=$&tfrom
+      meas tran tcn when level=0 rise=1 td=$&tto
+      let tfrom = tck - half
+      let tto = tcn - half
+      let edges = (before lt 0) & (after ge 0) & (tafter gt tfrom) & (tafter le tto)
       let count = mean(edges) * length(edges)
-      let gedges = (gbefore lt 0) & (gafter ge 0) & (tafter gt tfbk) & (tafter le tfbn)
+      meas tran tgk when gated=0 rise=1 td=$&tck
+      meas tran tgn when gated=0 rise=1 td=$&tcn
+      let tfrom = tgk - half
+      let tto = tgn - half
+      let gedges = (gbefore lt 0) & (gafter ge 0) & (tafter gt tfrom) & (tafter le tto)
       let gcount = mean(gedges) * length(gedges)
       if abs(count - 10) gt 0.5
         let caseok = 0
