@@ -16,5 +16,6 @@ and the parked sine stopped twice on a time step too small.
 Fix: both clocks restart in one run. The clock is a trapezoid written as
 points, whose corners set the time steps, and it rests low for most of each
 hold. Each clock restarts twice at every N, at 22 phases spread evenly over
-one period, 44 restarts in all. The restart run takes 2.6 to 2.9
-CPU-minutes a corner, and the divider bench 3.6 to 4.0 minutes against 1.0.
+one period, 44 restarts in all. The restart run took 2.6 to 2.9
+CPU-minutes a corner by hand, and the whole divider bench takes 3.9 to 4.3
+CPU-minutes against 1.0 before.
