@@ -7,6 +7,7 @@ Pitvane preset bench
 .include ../circuits/filter.spice
 .include ../circuits/pumps.spice
 .include ../circuits/biasgen.spice
+.include ../circuits/vcmp.spice
 .include sg13g2_stdcell.spice
 
 * ------------------------------------------------------------------------------
@@ -105,6 +106,12 @@ XRLOAD3 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 XRLOAD4 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 XRLOAD5 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
 XRLOAD6 vdd vbp vdd vdd sg13_lv_pmos w=20u  l=0.26u ng=4
+
+* The comparator on VCTRL and TAP, clocked only while TRACK is high (REF
+* taken high)
+XCKAND  cmpclk vdd track vdd 0 sg13g2_and2_1
+XCMP    cmpclk vctrl tap cmp vdd 0 vcmp
+CCMP    cmp   0   5f
 
 XWCTRL  vctrl 0 cparasitic c=15f
 XWVBP   vbp   0 cparasitic c=15f

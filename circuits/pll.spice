@@ -10,8 +10,10 @@
 .include d2s.spice
 .include mmd.spice
 .include clkgate.spice
+.include vcmp.spice
 
-.subckt pll REF CLK TCLK FB P0 P1 P2 P3 EXT B0 B1 PRESET HOLD TCLK_EN VDD VSS
+.subckt pll REF CLK TCLK FB P0 P1 P2 P3 EXT B0 B1 C0 C1 C2 C3 C4 C5 PRESET TRACK DRST HOLD
++ TCLK_EN CMP VDD VSS
 
 * phase detector
 XPFD REF FB HOLD UP UPB DN DNB VDD VSS pfd
@@ -21,12 +23,16 @@ XPUMPS UP UPB DN DNB VCTRL VBP VBN B1 VDD VSS pumps
 
 * filter and preset
 XFILTER VCTRL VBP VDD filter
-XPRESET PRESET VCTRL VBP VDD VSS preset
+XPRESET PRESET TRACK C0 C1 C2 C3 C4 C5 VCTRL VBP TAP VDD VSS preset
+
+* comparator of VCTRL against the tap, clocked by REF only while TRACK is high
+XCKAND CMPCLK REF TRACK VDD VSS sg13g2_and2_1
+XCMP CMPCLK VCTRL TAP CMP VDD VSS vcmp
 
 * oscillator, buffer, divider and tile clock gate
 XVCO VCTRL VBP VBN B0 B1 OUTP OUTN VDD VSS vco
 XBUF OUTP OUTN CLK VDD VSS d2s
-XDIV CLK P0 P1 P2 P3 EXT FB VDD VSS mmd
+XDIV CLK P0 P1 P2 P3 EXT DRST FB VDD VSS mmd
 XGATE CLK TCLK_EN TCLK VDD VSS clkgate
 
 * wire loads between blocks
@@ -42,5 +48,8 @@ XWOUTN OUTN  VSS cparasitic c=4f
 XWCLK  CLK   VSS cparasitic c=6f
 XWTCLK TCLK  VSS cparasitic c=4f
 XWFB   FB    VSS cparasitic c=4f
+XWCCK  CMPCLK VSS cparasitic c=3f
+XWTAP  TAP   VSS cparasitic c=10f
+XWCMP  CMP   VSS cparasitic c=3f
 
 .ends pll

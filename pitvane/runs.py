@@ -38,6 +38,9 @@ DRIVER_DELAY = 60e-12
 
 WAVES = ["ref", "fb", "clk", "tclk", "vctrl", "supply"]
 
+# Preset code 32 (mid-window), tracking off and no divider restart
+QUIET = {"c0": 0, "c1": 0, "c2": 0, "c3": 0, "c4": 0, "c5": 1, "track": 0, "drst": 0}
+
 # A symmetric ring rests at its balance point in a noiseless simulation, so
 # each run starts with the ring's outputs apart. A run from the preset starts
 # from these voltages alone (uic), and a run with VCTRL set solves its
@@ -143,7 +146,7 @@ def pll_deck(environ, vdd, band, n, stop, waves, control=None, ref_edges=(), hol
     more than 100 ns from uic; otherwise PRESET holds VCTRL at mid-window until preset_fall, from uic."""
     bits, ext = divider_bits(n)
     levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext,
-              "b0": band & 1, "b1": band >> 1, "tclk_en": 1}
+              "b0": band & 1, "b1": band >> 1, "tclk_en": 1, **QUIET}
     start = filter_start(control) if control is not None else ""
     return f"""* Pitvane transistor loop at N = {n}
 {header(environ)}
@@ -157,9 +160,11 @@ Vdrive vdrive 0 {vdd:g}
 {step_source("hold", vdd, hold_fall)}
 {step_source("preset", vdd, preset_fall if control is None else 0)}
 
-XPLL ref clk tclk fb p0 p1 p2 p3 ext b0 b1 preset hold tclk_en vdd 0 pll
+XPLL ref clk tclk fb p0 p1 p2 p3 ext b0 b1 c0 c1 c2 c3 c4 c5 preset track drst hold
++ tclk_en cmp vdd 0 pll
 Ctile tclk 0 50f
 Cfb fb 0 5f
+Ccmp cmp 0 5f
 
 {KICK.format(ring="xpll.", vdd=vdd, low=vdd - 0.3)}
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}

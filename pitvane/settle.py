@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# settle.py    settling run: fitted oscillator, transistor loop, logic
+# settle.py    settling run: fitted oscillator and preset, transistor loop, logic
 # ------------------------------------------------------------------------------
 
 import sys
@@ -47,8 +47,8 @@ IDLE_DETECTOR = "XPUMPS  0 vdd 0 vdd vctrl vbp vbn b1 vdd 0 pumps"
 
 
 def deck(environ, found, stop, waves, divided, idle=False):
-    """Transistor PFD, pumps, filter, preset and bias generator around the fitted oscillator and
-    divider, with the logic through d_cosim; divided is the divided phase at time 0, in cycles.
+    """Transistor PFD, pumps, filter and bias generator around the fitted oscillator, divider and
+    preset, with the logic through d_cosim; divided is the divided phase at time 0, in cycles.
 
     With idle set, the PFD, which HOLD keeps in reset until it falls, is left out and the pumps'
     inputs rest at its reset levels. Such a run holds the loop open and serves only before HOLD
@@ -100,7 +100,10 @@ Actrl [preset_d hold_d] [preset_l hold_l] rail
 
 {detector}
 XFILTER vctrl vbp vdd filter
-XPRESET preset 0 0 0 0 0 0 vdd vctrl vbp tap vdd 0 preset
+* The preset as fitted (code 32), not its 388-transistor ladder and decoder,
+* which tripled this run's time; the transistor lock run holds the ladder.
+Npre    preset vctrl vdd 0 ppreset
+{model.card("ppreset", "pitvane_preset", found["preset"])}
 XBIAS   vctrl vbp vbn vdd 0 biasgen
 XOSC    vctrl vbp vbn b0 b1 p0 p1 p2 p3 ext fb vdd 0 osc_model
 
