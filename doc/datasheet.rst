@@ -95,6 +95,12 @@ HOLD asynchronously, because no REF edge will come to clock them, so VCTRL is
 held at mid-window and FB keeps running. When REF returns, the loop relocks
 from the preset and TCLK_EN rises only at LOCK.
 
+The preset holds VCTRL at the tap that C5..C0 choose. The comparator (CMP)
+and the divider restart (DRST) are built for hops from a calibrated code per
+operating point, but the logic does not drive C5..C0, TRACK or DRST yet:
+every bench and deck holds them at code 32 (the mid-window tap), low and
+low, so the search, hops and reference-loss preset behave as above.
+
 The control window is 0.35 V to VDD − 0.50 V, with mid-window at
 (VDD − 0.15 V)/2. Every lock point lies in the lock span, 50 mV or more
 inside the window (0.40 V to VDD − 0.55 V).
@@ -1376,10 +1382,161 @@ specification states power.
      -
      -
 
-The row power reads the analog core alone, since the logic has no corner in
+The preset ladder (2.2 mA at fast) and the clocked comparator (0.14 mA)
+draw only while PRESET or TRACK is high. TRACK is planned high for about 6
+reference cycles in 1024, which adds about 16 uW on average at 1.26 V; the
+loop bench's transistor run holds both idle, as in lock between tracking
+spells. The row power reads the analog core alone, since the logic has no corner in
 the loop bench. At fast the ring draws more for the same 1.0 GHz, because the
 search picks band 1 there, whose larger load needs more current at the same
 frequency, and the supply is 1.26 V.
+
+5.11 Preset ladder
+------------------
+
+The preset takes VCTRL to one of 64 taps of an rppd ladder across the lock
+span, 0.40 V to VDD − 0.55 V, chosen by C5..C0. The ladder is powered only
+while PRESET or TRACK is high, through a switch at its bottom, and draws
+2.2 mA then (fast), twice the 1 mA first planned, so that the taps settle
+within the hold. A one-hot selector, one NMOS switch per tap from kit NAND3
+predecoders and a NOR decode, puts the tap on TAP, and NMOS and PMOS pass
+gates join TAP to VCTRL while PRESET is high. Code 32 is mid-window, where
+the band search and the reference-loss preset hold VCTRL. With PRESET and
+TRACK low every switch is off, and TAP feeds only the comparator.
+
+The preset bench (``benches/preset.sp``, ``signoff sim signoff/pitvane.toml
+preset`` at each corner, schematic) loads VCTRL with C1, Cp, the bias
+generator, the idle pumps, the ring's gate loads and the comparator's input.
+It sweeps every code, steps VCTRL across the whole span both ways with PRESET
+high, and reads the leakage onto VCTRL with PRESET and TRACK low at either end
+of the span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (preset bench, schematic)
+     - tt
+     - slow
+     - fast
+   * - Step between taps, least and largest (mV)
+     - 3.97
+     - 3.76
+     - 4.17
+   * - Code 0 to 63 or back, VCTRL within 2 mV of its tap (ns, limit 320)
+     - 151.6
+     - 199.9
+     - 113.6
+   * - Leakage onto VCTRL, PRESET and TRACK low (nA, limit 60)
+     - 0.61
+     - 9.05
+     - 1.57
+
+Every step is positive at every corner (row preset_monotonic), and the least
+and largest steps differ by under 0.01 mV, as a uniform ladder should. At the
+crossings (``make crossings``, one run each) fast_hot_low settled in 107.3 ns
+with 12.7 nA of leakage, and slow_cold missed: the step from code 0 to 63 was
+still 4.7 mV from its tap when the bench's 420 ns ended. A run by hand from
+code 0 to 55, the top of the lock span at that crossing, settled in 336 ns.
+The NMOS selector and pass gates have about 0.55 V of gate drive there, and
+the item stands on the pending list (section 9).
+
+The loop bench's settling run uses the preset as fitted (a Thevenin source
+at the code-32 tap, from the bench's own DC fit), not the 388 transistors of
+the ladder and its decoder, which tripled that run's time. Its transistor run
+and the whole transistor lock hold the preset as drawn in the schematic.
+
+5.12 Comparator
+---------------
+
+The comparator compares VCTRL (INP) with TAP (INN) on each reference edge
+while TRACK is high, through a kit AND of REF and TRACK. A PMOS pair of 64 by
+1 um on rppd loads sets the offset, a second PMOS stage isolates it from a
+PMOS-input StrongARM latch, and a NAND SR latch holds OUT (CMP) for the logic.
+The preamplifier wakes on the first CLK pulse and turns off 40 to 60 ns after
+CLK stops, so the first decision after an idle spell is not valid.
+
+The comparator bench (``benches/vcmp.sp``, ``signoff sim
+signoff/pitvane.toml vcmp`` at each corner, schematic, with 10 mismatch
+samples at each corner) finds the rising and falling trip points by binary
+search at mid-span, then decides 1 mV beyond each trip point at the span's
+ends and middle, reading the delay and the charge through INP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (comparator bench, schematic)
+     - tt
+     - slow
+     - fast
+   * - Offset at mid-span, worst of 10 samples (mV, limit 2)
+     - 1.07
+     - 1.45
+     - 0.96
+   * - Offset at mid-span, no mismatch (mV)
+     - 0.07
+     - 0.07
+     - 0.06
+   * - Net charge onto VCTRL per decision (fC, limit 1)
+     - 0.008
+     - 0.011
+     - 0.029
+   * - Peak charge within a decision (fC)
+     - 0.55
+     - 0.44
+     - 0.70
+   * - CLK rise to OUT at 1 mV of overdrive (ns, limit 5)
+     - 1.85
+     - 2.59
+     - 1.37
+   * - Supply while clocked (uA)
+     - 107
+     - 83
+     - 142
+
+The first pulse after rest draws 41 fC (tt) to 48 fC (fast) from VCTRL as
+the preamplifier's gates charge, which moves VCTRL by under 0.4 mV on C1. The
+idle supply is 6.4 nA at tt and 7.5 nA at fast. The comparator bench did not
+run at the crossings of the ranges.
+
+5.13 Divider restart
+--------------------
+
+While DRST is high the divider rests at the start of a count with FB high; a
+two-stage synchroniser on CLK takes DRST's fall and releases the cells in
+turn, so FB falls about two periods later and rises N periods after the
+CLK edge that took the fall. The divider bench drops DRST at 22 phases spread
+across one CLK period, two at each N from 10 to 20 (44 restarts, each after
+DRST held one reference cycle), at the ring's clamped top and at 500 MHz. It
+does not run every phase at every N: that grid costs about 10 CPU-minutes a
+corner. The figure is the first FB rise after DRST falls, less N periods, in
+periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (divider bench, schematic divider)
+     - tt
+     - slow
+     - fast
+   * - At 500 MHz, least and most (periods, limit ±1)
+     - −0.61, +0.34
+     - −0.49, +0.47
+     - −0.70, +0.25
+   * - At the clamped top, least and most (periods, limit ±1)
+     - +0.70, +1.64
+     - +0.69, +1.63
+     - +0.78, +1.72
+
+No restart lost or corrupted the count. The row divider_restart is missed at
+the clamped top at every corner (three attempts, section 9): FB follows its
+CLK edge by about 0.55 ns at tt, 0.3 periods at 500 MHz but 1.3 at the top,
+so no fixed count holds both clocks within one period. The crossings gave
++0.75 to +1.69 at slow_cold and +0.63 to +1.57 at fast_hot_low at the top,
+and −0.65 to +0.46 at 500 MHz. The loop runs at 500 MHz to 1 GHz, where the
+restart lands within −0.70 to +0.47 periods.
 
 6. Crossings of the ranges
 ==========================
@@ -1664,7 +1821,8 @@ part not yet built says so.
        1.4:1 to 1.6:1, so the integrating pump must slew VCTRL by 62 to 92 mV
        before the loop can settle. The revised plan presets VCTRL from a
        calibrated code for every hop, with a 64-tap ladder, a comparator and
-       a divider restart, which are not built yet.
+       a divider restart. Those three are built (sections 5.11 to 5.13); the
+       logic that calibrates the codes and hops on them is not.
    * - model_agreement
      - 22.7 % at fast (5.5 % at tt, 6.0 % at slow); 22.0 % in an earlier run
      - 20 %
@@ -1684,11 +1842,19 @@ part not yet built says so.
      - A tuning run of the oscillator bench stops on a time step too small at
        this point of the crossings. A cap on its step ran it by hand, and the
        cap waits for a rerun of the bench at every corner and crossing.
-   * - preset_ladder, comparator, divider_restart
-     - not built
-     -
-     - Parts of the revised hop plan. The preset is still the mid-window
-       switch.
+   * - divider_restart
+     - +0.69 to +1.63 periods at the clamped top at slow (best corner);
+       −0.70 to +0.47 at 500 MHz at every corner
+     - ±1 period
+     - Three attempts are recorded (section 5.13). FB follows its CLK edge
+       by 1.3 periods at the top and 0.3 at 500 MHz, so no fixed count holds
+       both.
+   * - preset_settle_slow_cold
+     - unsettled at 420 ns from code 0 to 63; 336 ns from code 0 to 55
+     - 320 ns
+     - Found at the slow_cold crossing (section 5.11), one run, not yet
+       attempted. The selector and pass gates have about 0.55 V of gate
+       drive there.
 
 Two stretch rows are missed and gate nothing. Pump mismatch reaches 2.51 %
 nominal at slow (10.0 % in the worst mismatch sample at fast), at the top of

@@ -300,7 +300,7 @@ marked "no" belong to the calibration and hop logic, which is not built yet.
        less into C1, while a ladder on a 0.3 mW share would show about
        3.5 kohm at its middle tap and leave 57 % of the step.
      - medium
-     - The ladder draws 1 mA only while PRESET or TRACK is high, a one-hot
+     - The ladder draws 1 mA (2.2 mA as built) only while PRESET or TRACK is high, a one-hot
        selector puts one switch in series, and the preset's hold count is set
        from the settling that the preset bench measures.
      - project rows preset_settle, preset_monotonic and preset_leakage
@@ -328,7 +328,8 @@ marked "no" belong to the calibration and hop logic, which is not built yet.
      - DRST holds the divider for the last reference cycle of the preset only,
        and REF_FLAG ends a hop at once, with TCLK_EN, PRESET and HOLD driven
        asynchronously as before.
-     - project row divider_restart (divider bench, every N and eight phases
-       of DRST's fall, every corner); logic bench case that stops REF at each
-       cycle of a hop
+     - project row divider_restart (divider bench, every corner: 22 phases
+       of DRST's fall across one CLK period, two at each N, not eight at
+       every N; missed at the clamped top); logic bench case that stops REF
+       at each cycle of a hop
      - divider bench yes, logic case no

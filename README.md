@@ -82,7 +82,13 @@ the datasheet and on the pending list:
 - hop_in_band (model): no in-band hop settles within 2 us, because the
   integrating pump must slew VCTRL by 62 to 92 mV first. The revised plan
   presets VCTRL from a calibrated 64-tap ladder with a comparator and a
-  divider restart, which are not built yet.
+  divider restart. Those three are built; the logic that calibrates and
+  hops on them is not.
+- divider_restart (divider bench): at the ring's clamped top the first FB
+  rise after DRST falls lands up to 1.72 periods late against one period,
+  while 500 MHz holds at every corner.
+- The preset misses its 320 ns settling at slow devices and -40 C, one run
+  at that crossing.
 - model_agreement (loop bench): 22.7 % at fast against 20 %, where the 1 ns
   step lifts VBP about 50 mV and the model takes back half as much of it in
   the first cycle as the transistors.
@@ -114,7 +120,7 @@ The table lists where each part of the design lives.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `pll.spice`, the top level |
-| `benches/` | ngspice decks of the oscillator, the drawn ring's top, the divider and the PFD with its pumps |
+| `benches/` | ngspice decks of the oscillator, the drawn ring's top, the divider, the PFD with its pumps, the preset ladder and the comparator |
 | `layout/` | the layout script of the drawn oscillator |
 | `rtl/` | the logic, one module a file |
 | `tb/` | the logic bench, its behavioural loop and generated tuning table |
