@@ -663,8 +663,13 @@ although the oscillator in it is the extracted one.
 
 The table was written by ``make datasheet`` from the values of
 ``signoff run signoff/pitvane.toml --release`` and
-``signoff run signoff/vco.toml --release`` on the blocks of this datasheet
-(section 9).
+``signoff run signoff/vco.toml --release`` on the blocks as they stood before
+the preset ladder, the comparator and the divider restart were added (section
+9). It has not been written again since: it holds none of their rows, which
+sections 5.11 to 5.13 give from ``signoff sim`` runs, and the ladder and the
+restart moved some figures of other rows slightly (section 5.11 names the
+oscillator's start at tt, 85 to 90 ns). The clean-clone CI run prints every
+row at every corner.
 
 5. Results by block
 ===================
@@ -1446,6 +1451,11 @@ at the code-32 tap, from the bench's own DC fit), not the 388 transistors of
 the ladder and its decoder, which tripled that run's time. Its transistor run
 and the whole transistor lock hold the preset as drawn in the schematic.
 
+The ladder moved figures of other benches, which hold the preset as a load.
+The oscillator bench's start after a supply ramp (extracted oscillator,
+``signoff sim`` at tt and slow) moved from 85 to 90 ns at tt and, in its
+run at -40 C, from 250 to 300 ns at slow; its other figures held.
+
 5.12 Comparator
 ---------------
 
@@ -1863,7 +1873,9 @@ because a hop slews on the integrating pump alone. The loop's plan targets,
 damping of 1.1 to 1.35 and a crossover of 3.0 MHz ± 10 %, are missed across
 corners, N and bands (section 5.4), which no row judges.
 
-The release check ran once on these blocks, outside CI, on eight cores.
+The release check ran once, outside CI, on eight cores, on the blocks as they
+stood before the preset ladder, the comparator and the divider restart, and
+was not run again after them.
 ``signoff run signoff/vco.toml --release`` ended SIGNOFF PASS: DRC, LVS,
 extraction, its row at every corner and its layout fault, in 1.0 minute of
 wall time. ``signoff run signoff/pitvane.toml --release`` ended SIGNOFF FAIL,

@@ -38,8 +38,13 @@ DRIVER_DELAY = 60e-12
 
 WAVES = ["ref", "fb", "clk", "tclk", "vctrl", "supply"]
 
-# Preset code 32 (mid-window), tracking off and no divider restart
-QUIET = {"c0": 0, "c1": 0, "c2": 0, "c3": 0, "c4": 0, "c5": 1, "track": 0, "drst": 0}
+# Preset code 32 (mid-window) and tracking off
+QUIET = {"c0": 0, "c1": 0, "c2": 0, "c3": 0, "c4": 0, "c5": 1, "track": 0}
+
+# DRST is high for the first 2 ns of every run, as the logic holds it at
+# reset: from a DC solution with DRST low, the divider's release latches came
+# up holding its cells at slow and fast, and FB never rose.
+DRST_FALL = 2e-9
 
 # A symmetric ring rests at its balance point in a noiseless simulation, so
 # each run starts with the ring's outputs apart. A run from the preset starts
@@ -158,6 +163,7 @@ Vdrive vdrive 0 {vdd:g}
 {clock_source("ref", vdd, ref_edges)}
 {level_sources(vdd, levels)}
 {step_source("hold", vdd, hold_fall)}
+{step_source("drst", vdd, DRST_FALL)}
 {step_source("preset", vdd, preset_fall if control is None else 0)}
 
 XPLL ref clk tclk fb p0 p1 p2 p3 ext b0 b1 c0 c1 c2 c3 c4 c5 preset track drst hold
