@@ -1866,6 +1866,17 @@ part not yet built says so.
        attempted. The selector and pass gates have about 0.55 V of gate
        drive there.
 
+   * - divider_powerup_reset
+     - FB never rose at slow and fast from a DC start with DRST low
+     -
+     - Every top-level run raises DRST for its first 2 ns, and the logic's
+       reset must raise it; the logic does not drive DRST yet.
+   * - ci_cpu_budget
+     - 179.6 core-minutes with the loop bench stopped early at slow and
+       fast; about 205 estimated whole
+     - 180
+     - Section 10. Not yet cut.
+
 Two stretch rows are missed and gate nothing. Pump mismatch reaches 2.51 %
 nominal at slow (10.0 % in the worst mismatch sample at fast), at the top of
 the window where the pump carries least, and hop overshoot reaches 40.7 %,
@@ -1921,6 +1932,15 @@ last file that each command wrote, on eight cores.
      - 5.1
      -
      -
+
+The clean-clone CI run on the blocks with the preset ladder, the comparator
+and the divider restart took 36.1 minutes of wall time on eight cores and
+179.6 core-minutes (``/usr/bin/time``), but its loop bench stopped in its
+first trim run at slow and at fast, before the divider's power-up reset was
+added to the decks. The loop bench took 22 CPU-minutes at tt in its own run
+(``signoff sim``), so a whole CI run is estimated near 205 core-minutes, over
+the 180 that CI allows; this stands on the pending list. The figures below
+are from the earlier release run.
 
 A run of the last landing's blocks held to two cores took 61 minutes of wall
 time and 109 core-minutes, so a two-core run of these blocks, at about
