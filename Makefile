@@ -80,9 +80,17 @@ lock-%:
 # target fails when there are none, and otherwise lists the rows and exits 0.
 MODEL_TABLE := build/model_tt/spec/table.md
 
+MODEL_PROGRESS := build/model_tt/spec/model/tt/progress.log
+
+# signoff sim prints the bench's output only at its end, so the bench's
+# progress log is followed while it runs
 behavioural: build
 	@rm -rf build/model_tt/spec; status=0; \
-	signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt || status=$$?; \
+	echo "behavioural: model bench at tt, one line as each run starts and ends"; \
+	signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt > build/model_tt.log 2>&1 & sim=$$!; \
+	tail -n +1 -F --pid=$$sim $(MODEL_PROGRESS) 2>/dev/null; \
+	wait $$sim || status=$$?; \
+	cat build/model_tt.log; \
 	if [ $$status -gt 1 ] || ! grep -Eq '\| (met|missed|measured) [^|]*\|$$' $(MODEL_TABLE) 2>/dev/null; then \
 		echo "behavioural: the model bench did not finish (signoff sim exit $$status)"; \
 		[ $$status -gt 1 ] && exit $$status; exit 1; \

@@ -13,14 +13,42 @@ from pitvane.model_fit import FitError
 # The random-jitter rows hold at the typical corner alone
 NOISE_CORNER = "tt"
 
+# signoff prints a bench's output only when it ends, so make behavioural
+# follows this file instead
+PROGRESS = "progress.log"
+
+
+class Progress:
+    """One line as each run starts and ends, with its time, appended to the run folder's PROGRESS."""
+
+    def __init__(self, folder):
+        self.path = Path(folder) / PROGRESS
+        self.path.write_text("")
+
+    def line(self, text):
+        with open(self.path, "a") as out:
+            out.write(f"{time.strftime('%H:%M:%S')}  {text}\n")
+
+    def run(self, name, work):
+        self.line(f"{name}: started")
+        began = time.monotonic()
+        try:
+            result = work()
+        except Exception as error:
+            self.line(f"{name}: failed after {time.monotonic() - began:.0f} s ({type(error).__name__})")
+            raise
+        self.line(f"{name}: done in {time.monotonic() - began:.0f} s")
+        return result
+
 
 def main():
     environ = dict(os.environ)
     folder = Path(environ["SIGNOFF_DIR"])
     began = time.monotonic()
     notes, failed = [], []
+    progress = Progress(folder)
 
-    found = model.fit(environ, folder)
+    found = progress.run("fit", lambda: model.fit(environ, folder))
     notes.append(f"fit {time.monotonic() - began:.0f} s; bands at mid-window "
                  + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found)) + " MHz, at the preset "
                  + ", ".join(f"{f / 1e6:.1f}" for f in model_fit.mid_frequencies(found, model_fit.search_point(found)))
@@ -39,7 +67,7 @@ def main():
         groups.append(("noise", lambda: noise.budget(environ, folder, found)))
     for name, group in groups:
         try:
-            figures.update(group())
+            figures.update(progress.run(name, group))
         except (model.ModelError, FitError, measure.MeasureError, noise.NoiseBudgetError, noise_measure.NoiseError) as error:
             failed.append(f"{name}: {error}")
         notes.append(f"{name} done at {time.monotonic() - began:.0f} s")
@@ -47,7 +75,7 @@ def main():
     # A start that never locks is a result of the stretch row, not a failed run,
     # so it leaves start_us unprinted and the row reads as not measured
     try:
-        found_start, no_lock = model.start_rows(found, folder)
+        found_start, no_lock = progress.run("start", lambda: model.start_rows(found, folder))
         figures.update(found_start)
         if no_lock:
             notes.append(f"start: {no_lock}")
