@@ -42,11 +42,15 @@ set_output_delay -clock PCLK -min 0.0 $apb_outputs
 # Analog controls, REF domain
 # ------------------------------------------------------------------------------
 
-set analog_outputs [get_ports {P[*] EXT B[*] PRESET HOLD TCLK_EN LOCK}]
+set analog_outputs [get_ports {P[*] EXT B[*] C[*] PRESET HOLD DRST TRACK TCLK_EN LOCK}]
 set analog_delay   4.0
 
 set_output_delay -clock REF -max $analog_delay $analog_outputs
 set_output_delay -clock REF -min 0.0 $analog_outputs
+
+# the comparator decides on REF's rise
+set_input_delay -clock REF -max $analog_delay [get_ports CMP]
+set_input_delay -clock REF -min 0.0 [get_ports CMP]
 
 # ------------------------------------------------------------------------------
 # Reset
@@ -96,7 +100,7 @@ crossing 10.0 [get_clocks PCLK] [get_pins {u_registers.u_snap_ack_sync.stage*/D}
 crossing 5.0 [get_clocks FB] [get_pins {u_registers.u_ref_flag_sync.stage*/D}]
 crossing 5.0 [get_clocks FB] [get_pins {u_ref_lost.stage*/RESET_B u_ref_lost.rst_n*/RESET_B}]
 
-# REF_FLAG also drives PRESET, HOLD, TCLK_EN and LOCK without a REF edge.
+# REF_FLAG also drives PRESET, HOLD, DRST, TCLK_EN and LOCK without a REF edge.
 # The timer takes the output delay out of a bound to a port, so it is added
 # back to leave 5 ns inside the block.
-crossing [expr {$analog_delay + 5.0}] [get_cells {u_watchdog.ref_flag*}] [get_ports {PRESET HOLD TCLK_EN LOCK}]
+crossing [expr {$analog_delay + 5.0}] [get_cells {u_watchdog.ref_flag*}] [get_ports {PRESET HOLD DRST TCLK_EN LOCK}]

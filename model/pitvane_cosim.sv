@@ -31,6 +31,8 @@ module pitvane_cosim #(
     logic [3:0]  p;
     logic        ext, preset, hold, tclk_en, lock;
     logic [1:0]  b;
+    logic [5:0]  code;
+    logic        drst, track;
 
     pitvane_logic #(
         .BAND_TABLE  (BAND_TABLE),
@@ -51,8 +53,12 @@ module pitvane_cosim #(
         .P       (p),
         .EXT     (ext),
         .B       (b),
+        .C       (code),
         .PRESET  (preset),
         .HOLD    (hold),
+        .DRST    (drst),
+        .TRACK   (track),
+        .CMP     (1'b0),
         .TCLK_EN (tclk_en),
         .LOCK    (lock)
     );

@@ -5,8 +5,10 @@
 `timescale 1ns / 1ps
 
 module pitvane_logic #(
-    parameter logic [21:0] BAND_TABLE  = '0,     // bits [2k+1:2k] hold the band for N = 10 + k
-    parameter bit          TABLE_VALID = 1'b0    // 1: the first start needs no search
+    parameter logic [21:0] BAND_TABLE        = '0,            // bits [2k+1:2k] hold the band for N = 10 + k
+    parameter logic [65:0] CODE_TABLE        = {11{6'd32}},   // bits [6k+5:6k] hold the preset code for N = 10 + k
+    parameter bit          TABLE_VALID       = 1'b0,          // 1: the first start needs no search
+    parameter int          HOP_PRESET_CYCLES = 18             // REF cycles of PRESET in a hop
 ) (
     input  logic        RESETN,
     input  logic        REF,
@@ -25,8 +27,12 @@ module pitvane_logic #(
     output logic [3:0]  P,
     output logic        EXT,
     output logic [1:0]  B,
+    output logic [5:0]  C,
     output logic        PRESET,
     output logic        HOLD,
+    output logic        DRST,
+    output logic        TRACK,
+    input  logic        CMP,
     output logic        TCLK_EN,
     output logic        LOCK
 );
@@ -83,13 +89,16 @@ module pitvane_logic #(
 
     logic        request, request_recal;
     logic [4:0]  request_n;
-    logic        preset, hold, tclk_en, lock, lol, cal_fail, busy, table_valid;
+    logic        preset, hold, drst, tclk_en, lock, lol, cal_fail, busy, table_valid;
     logic [21:0] table_bands;
+    logic [65:0] table_codes;
 
     pitvane_sequencer #(
-        .BAND_TABLE  (BAND_TABLE),
-        .TABLE_VALID (TABLE_VALID),
-        .FREQ_TOL    (FREQ_TOL)
+        .BAND_TABLE    (BAND_TABLE),
+        .CODE_TABLE    (CODE_TABLE),
+        .TABLE_VALID   (TABLE_VALID),
+        .PRESET_CYCLES (HOP_PRESET_CYCLES),
+        .FREQ_TOL      (FREQ_TOL)
     ) u_sequencer (
         .clk           (REF),
         .rst_n         (ref_rst_n),
@@ -103,22 +112,30 @@ module pitvane_logic #(
         .p             (P),
         .ext           (EXT),
         .band          (B),
+        .code          (C),
         .preset        (preset),
         .hold          (hold),
+        .drst          (drst),
         .tclk_en       (tclk_en),
         .lock          (lock),
         .lol           (lol),
         .cal_fail      (cal_fail),
         .busy          (busy),
         .table_bands   (table_bands),
+        .table_codes   (table_codes),
         .table_valid   (table_valid)
     );
 
     // REF_FLAG acts on these without a REF edge, since none may come
     assign PRESET  = preset  || ref_flag;
     assign HOLD    = hold    || ref_flag;
+    assign DRST    = drst    && !ref_flag;
     assign TCLK_EN = tclk_en && !ref_flag;
     assign LOCK    = lock    && !ref_flag;
+
+    // Tracking is not built yet, so the ladder is never powered for it and
+    // the comparator's result is not read.
+    assign TRACK = 1'b0;
 
     // ---------------------------------------------------------------------------
     // Registers
@@ -146,8 +163,10 @@ module pitvane_logic #(
         .freq_flag     (freq_flag),
         .busy          (busy),
         .band          (B),
+        .code          (C),
         .count         (window_count),
         .table_bands   (table_bands),
+        .table_codes   (table_codes),
         .table_valid   (table_valid),
         .ref_flag      (ref_flag)
     );

@@ -29,8 +29,10 @@ module pitvane_registers (
     input  logic        freq_flag,
     input  logic        busy,
     input  logic [1:0]  band,
+    input  logic [5:0]  code,
     input  logic [11:0] count,
     input  logic [21:0] table_bands,
+    input  logic [65:0] table_codes,
     input  logic        table_valid,
 
     // FB domain
@@ -44,6 +46,10 @@ module pitvane_registers (
     //                [2] CAL_FAIL   [3] FREQ_FLAG   [4] REF_FLAG   [5] BUSY   [9:8] BAND
     //   0x2  COUNT   [11:0] FB edges in the last 64-cycle window
     //   0x3  BANDS   [2k+1:2k] band for N = 10 + k   [31] table valid
+    //   0x4  CODES0  [8j+5:8j] preset code for N = 10 + j, j = 0 to 3
+    //   0x5  CODES1  the same for N = 14 to 17
+    //   0x6  CODES2  the same for N = 18 to 20
+    //   0x7  TRACK   [5:0] live code, the preset's own until tracking is built   [8] valid, 0
     //
     // PSLVERR is raised for an unmapped register, a write to a read-only one,
     // N outside 10 to 20, and START or RECAL while the last request is still
@@ -52,8 +58,12 @@ module pitvane_registers (
     localparam logic [3:0] STATUS = 4'h1;
     localparam logic [3:0] COUNT  = 4'h2;
     localparam logic [3:0] BANDS  = 4'h3;
+    localparam logic [3:0] CODES0 = 4'h4;
+    localparam logic [3:0] CODES1 = 4'h5;
+    localparam logic [3:0] CODES2 = 4'h6;
+    localparam logic [3:0] TRACK  = 4'h7;
 
-    localparam int SNAP_WIDTH = 42;
+    localparam int SNAP_WIDTH = 114;
 
     // ---------------------------------------------------------------------------
     // Access decode
@@ -75,7 +85,7 @@ module pitvane_registers (
 
     always_comb begin
         error = 1'b0;
-        if (paddr > BANDS)
+        if (paddr > TRACK)
             error = 1'b1;
         else if (pwrite && paddr != CTRL)
             error = 1'b1;
@@ -148,7 +158,8 @@ module pitvane_registers (
             snap_ref    <= '0;
             snap_toggle <= 1'b0;
         end else if (snap_toggle == snap_ack_synced) begin
-            snap_ref    <= {table_valid, table_bands, count, band, busy, freq_flag, cal_fail, lol, lock};
+            snap_ref    <= {code, table_codes, table_valid, table_bands, count, band, busy, freq_flag, cal_fail, lol,
+                            lock};
             snap_toggle <= !snap_toggle;
         end
     end
@@ -196,8 +207,18 @@ module pitvane_registers (
     logic [1:0]  s_band;
     logic [11:0] s_count;
     logic [21:0] s_bands;
+    logic [65:0] s_codes;
+    logic [5:0]  s_code;
 
-    assign {s_valid, s_bands, s_count, s_band, s_busy, s_freq_flag, s_cal_fail, s_lol, s_lock} = snap_pclk;
+    assign {s_code, s_codes, s_valid, s_bands, s_count, s_band, s_busy, s_freq_flag, s_cal_fail, s_lol,
+            s_lock} = snap_pclk;
+
+    // four codes a register, one in each byte
+    logic [31:0] s_codes0, s_codes1, s_codes2;
+
+    assign s_codes0 = {2'd0, s_codes[23:18], 2'd0, s_codes[17:12], 2'd0, s_codes[11:6],  2'd0, s_codes[5:0]};
+    assign s_codes1 = {2'd0, s_codes[47:42], 2'd0, s_codes[41:36], 2'd0, s_codes[35:30], 2'd0, s_codes[29:24]};
+    assign s_codes2 = {8'd0,                 2'd0, s_codes[65:60], 2'd0, s_codes[59:54], 2'd0, s_codes[53:48]};
 
     always_comb begin
         prdata = '0;
@@ -208,6 +229,10 @@ module pitvane_registers (
                                         s_cal_fail, s_lol, s_lock && !ref_flag_synced};
                 COUNT:   prdata      = {20'd0, s_count};
                 BANDS:   prdata      = {s_valid, 9'd0, s_bands};
+                CODES0:  prdata      = s_codes0;
+                CODES1:  prdata      = s_codes1;
+                CODES2:  prdata      = s_codes2;
+                TRACK:   prdata      = {26'd0, s_code};
                 default: prdata      = '0;
             endcase
         end

@@ -6,8 +6,9 @@
 
 module pitvane_sequencer #(
     parameter logic [21:0] BAND_TABLE      = '0,
+    parameter logic [65:0] CODE_TABLE      = {11{6'd32}},
     parameter bit          TABLE_VALID     = 1'b0,
-    parameter int          PRESET_CYCLES   = 16,     // 0.32 us of preset before each count and release
+    parameter int          PRESET_CYCLES   = 18,     // 0.36 us of preset before each count and release
     parameter int          SEARCH_CYCLES   = 256,
     parameter int          LOCK_TOL        = 1,      // counts from 64 for lock
     parameter int          FREQ_TOL        = 2,      // counts from 64 before lock is lost
@@ -36,8 +37,10 @@ module pitvane_sequencer #(
     output logic [3:0]  p,
     output logic        ext,
     output logic [1:0]  band,
+    output logic [5:0]  code,
     output logic        preset,
     output logic        hold,
+    output logic        drst,
     output logic        tclk_en,
 
     // status
@@ -46,8 +49,11 @@ module pitvane_sequencer #(
     output logic        cal_fail,
     output logic        busy,
     output logic [21:0] table_bands,
+    output logic [65:0] table_codes,
     output logic        table_valid
 );
+
+    localparam logic [5:0] MID_CODE = 6'd32;
 
     // ---------------------------------------------------------------------------
     // States
@@ -112,6 +118,12 @@ module pitvane_sequencer #(
         return bands[2*index +: 2];
     endfunction
 
+    function automatic logic [5:0] table_code(input logic [65:0] codes, input logic [4:0] n);
+        logic [3:0] index;
+        index = 4'(n - 5'd10);
+        return codes[6*index +: 6];
+    endfunction
+
     function automatic logic table_fail(input logic [10:0] bits, input logic [4:0] n);
         return bits[4'(n - 5'd10)];
     endfunction
@@ -150,8 +162,10 @@ module pitvane_sequencer #(
             divide         <= 5'd20;
             band           <= 2'd0;
             next_band      <= 2'd0;
+            code           <= MID_CODE;
             preset         <= 1'b1;
             hold           <= 1'b1;
+            drst           <= 1'b1;
             tclk_en        <= 1'b0;
             lock           <= 1'b0;
             lol            <= 1'b0;
@@ -167,6 +181,7 @@ module pitvane_sequencer #(
             best_band      <= '0;
             fail_bits      <= '0;
             table_bands    <= BAND_TABLE;
+            table_codes    <= CODE_TABLE;
             table_valid    <= TABLE_VALID;
             after_search   <= 1'b0;
             skip_window    <= 1'b0;
@@ -177,6 +192,7 @@ module pitvane_sequencer #(
             pending_recal  <= 1'b0;
             pending_n      <= 5'd20;
         end else begin
+            drst <= 1'b0;
 
             // a request is held until the reference is back
             if (request) begin
@@ -214,7 +230,7 @@ module pitvane_sequencer #(
                     wait_for_lock(1'b0);
                 end else begin
                     // band change, start from the table or relock; TCLK_EN is kept
-                    start_preset(table_band(table_bands, pending_n));
+                    start_preset(pending_n);
                 end
 
             end else begin
@@ -228,7 +244,7 @@ module pitvane_sequencer #(
                         else if (cal_fail)
                             enter_fail();
                         else if (table_valid)
-                            start_preset(table_band(table_bands, target));
+                            start_preset(target);
                         else
                             start_search(target);
                     end
@@ -267,6 +283,7 @@ module pitvane_sequencer #(
                         fill_band <= fill_band + 1'b1;
                         if (fill_band == 2'd3) begin
                             table_bands[2*fill_index +: 2] <= (fill_distance < best_distance) ? fill_band : best_band;
+                            table_codes[6*fill_index +: 6] <= MID_CODE;
                             fail_bits[fill_index]          <= fill_fails;
                             fill_index                     <= fill_index + 1'b1;
                             if (fill_index == 4'd10) begin
@@ -284,6 +301,7 @@ module pitvane_sequencer #(
                                 enter_fail();
                             end else begin
                                 next_band <= table_band(table_bands, target);
+                                code      <= table_code(table_codes, target);
                                 timer     <= timer + 1'b1;
                             end
                         end else begin
@@ -354,6 +372,7 @@ module pitvane_sequencer #(
         divide       <= n;
         tclk_en      <= 1'b0;
         lock         <= 1'b0;
+        code         <= MID_CODE;
         preset       <= 1'b1;
         hold         <= 1'b1;
         table_valid  <= 1'b0;
@@ -363,9 +382,10 @@ module pitvane_sequencer #(
         after_search <= 1'b1;
     endtask
 
-    task automatic start_preset(input logic [1:0] new_band);
+    task automatic start_preset(input logic [4:0] n);
         state        <= PRESETTING;
-        next_band    <= new_band;
+        next_band    <= table_band(table_bands, n);
+        code         <= table_code(table_codes, n);
         preset       <= 1'b1;
         hold         <= 1'b1;
         timer        <= '0;

@@ -7,14 +7,17 @@
 module tb_logic;
 
     // 0: cases that start with a band search; 1: cases on the table from the parameter
-    parameter bit TABLE_VALID = 1'b0;
+    parameter bit          TABLE_VALID = 1'b0;
+    parameter logic [65:0] CODE_TABLE  = {11{6'd32}};
 
 `include "tuning_tt.svh"
 
-    localparam logic [3:0] CTRL   = 4'h0;
-    localparam logic [3:0] STATUS = 4'h1;
-    localparam logic [3:0] COUNT  = 4'h2;
-    localparam logic [3:0] BANDS  = 4'h3;
+    localparam logic [3:0] CTRL      = 4'h0;
+    localparam logic [3:0] STATUS    = 4'h1;
+    localparam logic [3:0] COUNT     = 4'h2;
+    localparam logic [3:0] BANDS     = 4'h3;
+    localparam logic [3:0] CODES0    = 4'h4;
+    localparam logic [3:0] TRACK_REG = 4'h7;
 
     localparam int START = 8;
     localparam int RECAL = 9;
@@ -36,13 +39,15 @@ module tb_logic;
     logic        PSEL, PENABLE, PWRITE, PREADY, PSLVERR;
     logic [3:0]  PADDR, P;
     logic [31:0] PWDATA, PRDATA;
-    logic        EXT, PRESET, HOLD, TCLK_EN, LOCK;
+    logic        EXT, PRESET, HOLD, DRST, TRACK, CMP, TCLK_EN, LOCK;
     logic [1:0]  B;
+    logic [5:0]  C;
     bit          ref_running;
 
     initial begin
         REF         = 1'b0;
         PCLK        = 1'b0;
+        CMP         = 1'b0;
         ref_running = 1'b1;
     end
 
@@ -51,6 +56,7 @@ module tb_logic;
 
     pitvane_logic #(
         .BAND_TABLE  (TUNING_BAND_TABLE),
+        .CODE_TABLE  (CODE_TABLE),
         .TABLE_VALID (TABLE_VALID)
     ) dut (
         .RESETN  (RESETN),
@@ -68,8 +74,12 @@ module tb_logic;
         .P       (P),
         .EXT     (EXT),
         .B       (B),
+        .C       (C),
         .PRESET  (PRESET),
         .HOLD    (HOLD),
+        .DRST    (DRST),
+        .TRACK   (TRACK),
+        .CMP     (CMP),
         .TCLK_EN (TCLK_EN),
         .LOCK    (LOCK)
     );
@@ -435,8 +445,8 @@ module tb_logic;
         check(PRESET === 1'b1 && HOLD === 1'b1 && TCLK_EN === 1'b0, "not searching 8 us after START");
         RESETN = 1'b0;
         #1;
-        check(PRESET === 1'b1 && HOLD === 1'b1 && TCLK_EN === 1'b0 && LOCK === 1'b0 && B == 2'd0,
-              "outputs not at reset values while RESETN is low");
+        check(PRESET === 1'b1 && HOLD === 1'b1 && DRST === 1'b1 && TCLK_EN === 1'b0 && LOCK === 1'b0
+              && B == 2'd0 && C == 6'd32 && TRACK === 1'b0, "outputs not at reset values while RESETN is low");
         #100;
         RESETN = 1'b1;
         #300;
@@ -555,12 +565,12 @@ module tb_logic;
         apb_read(CTRL, data, error);
         check(data == 32'd12, "a refused write changed CTRL");
 
-        for (int a = 1; a <= 3; a++) begin
+        for (int a = 1; a <= 7; a++) begin
             apb_write(4'(a), 32'hffff_ffff, error);
             check(error, $sformatf("write to read-only 0x%0h taken", a));
         end
-        apb_read(4'h4, data, error);
-        check(error && data == 0, "read of 0x4 gave no error");
+        apb_read(4'h8, data, error);
+        check(error && data == 0, "read of 0x8 gave no error");
         apb_read(4'hf, data, error);
         check(error && data == 0, "read of 0xf gave no error");
         check(PREADY === 1'b1, "PREADY low");
@@ -571,6 +581,17 @@ module tb_logic;
         check(!error && data >= 63 && data <= 65, $sformatf("COUNT reads %0d", data));
         apb_read(BANDS, data, error);
         check(!error && data == {1'b1, 9'd0, TUNING_BAND_TABLE}, $sformatf("BANDS reads 0x%0h", data));
+        for (int r = 0; r < 3; r++) begin
+            apb_read(CODES0 + 4'(r), data, error);
+            for (int j = 0; j < 4; j++)
+                if (4 * r + j <= 10)
+                    check(!error && data[8*j +: 8] == {2'd0, CODE_TABLE[6*(4*r+j) +: 6]},
+                          $sformatf("CODES%0d reads 0x%0h", r, data));
+                else
+                    check(!error && data[8*j +: 8] == 8'd0, $sformatf("CODES%0d reads 0x%0h", r, data));
+        end
+        apb_read(TRACK_REG, data, error);
+        check(!error && data == {26'd0, C}, $sformatf("TRACK reads 0x%0h with C = %0d", data, C));
         #1500;
         check(LOCK === 1'b1 && TCLK_EN === 1'b1 && ratio() == n, "register accesses disturbed the loop");
     endtask

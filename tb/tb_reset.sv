@@ -22,14 +22,18 @@ module tb_reset;
     logic [3:0]  p        [2];
     logic        ext      [2];
     logic [1:0]  b        [2];
+    logic [5:0]  c        [2];
     logic        preset   [2];
     logic        hold     [2];
+    logic        drst     [2];
+    logic        track    [2];
     logic        tclk_en  [2];
     logic        lock     [2];
 
     for (genvar k = 0; k < 2; k++) begin : g_dut
         pitvane_logic #(
             .BAND_TABLE  (22'h3ea950),
+            .CODE_TABLE  (66'h2_0928_a3c8_0517_3a2c),
             .TABLE_VALID (k)
         ) dut (
             .RESETN  (RESETN),
@@ -47,8 +51,12 @@ module tb_reset;
             .P       (p[k]),
             .EXT     (ext[k]),
             .B       (b[k]),
+            .C       (c[k]),
             .PRESET  (preset[k]),
             .HOLD    (hold[k]),
+            .DRST    (drst[k]),
+            .TRACK   (track[k]),
+            .CMP     (1'b0),
             .TCLK_EN (tclk_en[k]),
             .LOCK    (lock[k])
         );
@@ -74,13 +82,14 @@ module tb_reset;
     // ---------------------------------------------------------------------------
 
     // An output bit counts once however often it is seen unknown
-    localparam int BITS = 32 + 1 + 1 + 4 + 1 + 2 + 1 + 1 + 1 + 1;
+    localparam int BITS = 32 + 1 + 1 + 4 + 1 + 2 + 6 + 1 + 1 + 1 + 1 + 1 + 1;
 
     logic [BITS-1:0] unknown [2];
     integer          samples;
 
     function automatic logic [BITS-1:0] outputs(input int k);
-        return {prdata[k], pready[k], pslverr[k], p[k], ext[k], b[k], preset[k], hold[k], tclk_en[k], lock[k]};
+        return {prdata[k], pready[k], pslverr[k], p[k], ext[k], b[k], c[k], preset[k], hold[k], drst[k], track[k],
+                tclk_en[k], lock[k]};
     endfunction
 
     task automatic sample();
@@ -122,7 +131,7 @@ module tb_reset;
             #10;
             sample();
         end
-        for (int a = 0; a < 4; a++) begin
+        for (int a = 0; a < 8; a++) begin
             @(posedge PCLK);
             PSEL  <= 1'b1;
             PADDR <= 4'(a);
