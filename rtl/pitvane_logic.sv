@@ -53,6 +53,7 @@ module pitvane_logic #(
 
     logic [11:0] fb_count, window_count;
     logic        window_ready, freq_flag, ref_flag;
+    logic        preset, hold, drst, tclk_en, lock, lol, cal_fail, busy, table_valid;
 
     // counts of a 64-cycle window that FREQ_FLAG and loss of lock allow either side
     localparam int FREQ_TOL = 2;
@@ -62,6 +63,7 @@ module pitvane_logic #(
         .fb_rst_n     (fb_rst_n),
         .ref_clk      (REF),
         .ref_rst_n    (ref_rst_n),
+        .hold         (hold),
         .fb_count     (fb_count),
         .window_ready (window_ready),
         .window_count (window_count),
@@ -89,7 +91,6 @@ module pitvane_logic #(
 
     logic        request, request_recal;
     logic [4:0]  request_n;
-    logic        preset, hold, drst, tclk_en, lock, lol, cal_fail, busy, table_valid;
     logic [21:0] table_bands;
     logic [65:0] table_codes;
 

@@ -12,6 +12,7 @@ module pitvane_monitor #(
     input  logic             fb_rst_n,
     input  logic             ref_clk,
     input  logic             ref_rst_n,
+    input  logic             hold,          // sequencer's HOLD, REF domain
     output logic [WIDTH-1:0] fb_count,      // FB edges seen, REF domain
     output logic             window_ready,  // window_count has just been renewed
     output logic [WIDTH-1:0] window_count,
@@ -69,8 +70,12 @@ module pitvane_monitor #(
     // Windows
     // ---------------------------------------------------------------------------
 
+    // A window that HOLD overlaps is not judged. The window after HOLD's fall
+    // starts three REF edges after the release edge, when fb_count has just
+    // caught up with the FB edges before it. DRST leaves no FB edge in the
+    // cycle before that edge, so the boundary lies clear of any edge.
     logic [5:0]       tick;
-    logic             window_done;
+    logic             window_done, hold_last, restart_1, restart_2, judged;
     logic [WIDTH-1:0] window_start, count_now;
 
     assign window_done = (tick == 6'd63);
@@ -79,17 +84,38 @@ module pitvane_monitor #(
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             tick         <= '0;
+            hold_last    <= 1'b1;
+            restart_1    <= 1'b0;
+            restart_2    <= 1'b0;
+            judged       <= 1'b0;
             window_ready <= 1'b0;
             window_start <= '0;
             window_count <= '0;
             freq_flag    <= 1'b0;
         end else begin
-            tick         <= tick + 1'b1;
-            window_ready <= window_done;
-            if (window_done) begin
+            hold_last    <= hold;
+            restart_1    <= hold_last && !hold;
+            restart_2    <= restart_1;
+            window_ready <= 1'b0;
+
+            if (hold)
+                judged <= 1'b0;
+            else if (restart_2)
+                judged <= 1'b1;
+
+            if (restart_2) begin
+                tick         <= '0;
                 window_start <= fb_count;
-                window_count <= count_now;
-                freq_flag    <= (count_now > WIDTH'(64 + FREQ_TOL)) || (count_now < WIDTH'(64 - FREQ_TOL));
+            end else begin
+                tick <= tick + 1'b1;
+                if (window_done) begin
+                    window_start <= fb_count;
+                    if (judged && !hold) begin
+                        window_ready <= 1'b1;
+                        window_count <= count_now;
+                        freq_flag    <= (count_now > WIDTH'(64 + FREQ_TOL)) || (count_now < WIDTH'(64 - FREQ_TOL));
+                    end
+                end
             end
         end
     end

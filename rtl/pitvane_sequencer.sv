@@ -8,7 +8,7 @@ module pitvane_sequencer #(
     parameter logic [21:0] BAND_TABLE      = '0,
     parameter logic [65:0] CODE_TABLE      = {11{6'd32}},
     parameter bit          TABLE_VALID     = 1'b0,
-    parameter int          PRESET_CYCLES   = 18,     // 0.36 us of preset before each count and release
+    parameter int          PRESET_CYCLES   = 18,     // 0.36 us of preset before each count and hop release
     parameter int          SEARCH_CYCLES   = 256,
     parameter int          LOCK_TOL        = 1,      // counts from 64 for lock
     parameter int          FREQ_TOL        = 2,      // counts from 64 before lock is lost
@@ -64,8 +64,8 @@ module pitvane_sequencer #(
         SEARCH_SETTLE,
         SEARCH_COUNT,
         FILL,
+        CHOOSE,
         PRESETTING,
-        RELEASE,
         WAIT_LOCK,
         LOCKED,
         FAIL,
@@ -87,7 +87,6 @@ module pitvane_sequencer #(
     logic [1:0]  best_band;
     logic [10:0] fail_bits;
     logic        after_search;
-    logic        skip_window;
     logic [2:0]  good_windows;
     logic [4:0]  waited_windows;
     logic        started;
@@ -184,7 +183,6 @@ module pitvane_sequencer #(
             table_codes    <= CODE_TABLE;
             table_valid    <= TABLE_VALID;
             after_search   <= 1'b0;
-            skip_window    <= 1'b0;
             good_windows   <= '0;
             waited_windows <= '0;
             started        <= 1'b0;
@@ -201,6 +199,7 @@ module pitvane_sequencer #(
                 pending_recal <= request_recal;
             end
 
+            // REF_FLAG has forced the outputs already; this ends a hop or search
             if (ref_lost) begin
                 state   <= REF_LOST;
                 preset  <= 1'b1;
@@ -223,14 +222,9 @@ module pitvane_sequencer #(
                     start_search(pending_n);
                 end else if (table_fail(fail_bits, pending_n)) begin
                     enter_fail();
-                end else if (tclk_en && (state == LOCKED || state == WAIT_LOCK)
-                             && table_band(table_bands, pending_n) == band) begin
-                    // in-band hop: the divider alone changes, the loop stays closed
-                    divide <= pending_n;
-                    wait_for_lock(1'b0);
                 end else begin
-                    // band change, start from the table or relock; TCLK_EN is kept
-                    start_preset(pending_n);
+                    // a hop from the table, in one band or across bands; TCLK_EN is kept
+                    start_preset(pending_n, 1'b0);
                 end
 
             end else begin
@@ -244,7 +238,7 @@ module pitvane_sequencer #(
                         else if (cal_fail)
                             enter_fail();
                         else if (table_valid)
-                            start_preset(target);
+                            start_preset(target, 1'b0);
                         else
                             start_search(target);
                     end
@@ -288,65 +282,61 @@ module pitvane_sequencer #(
                             fill_index                     <= fill_index + 1'b1;
                             if (fill_index == 4'd10) begin
                                 table_valid <= 1'b1;
-                                state       <= PRESETTING;
-                                timer       <= '0;
+                                state       <= CHOOSE;
                             end
                         end
                     end
 
+                    // the table has just been filled
+                    CHOOSE: begin
+                        if (table_fail(fail_bits, target))
+                            enter_fail();
+                        else
+                            start_preset(target, 1'b1);
+                    end
+
+                    // DRST holds the divider in the last cycle only, so FB runs
+                    // for the watchdog through the rest of the preset
                     PRESETTING: begin
-                        // the band search ends here with its table just filled
-                        if (after_search && timer == '0) begin
-                            if (fail_bits[4'(target - 5'd10)]) begin
-                                enter_fail();
-                            end else begin
-                                next_band <= table_band(table_bands, target);
-                                code      <= table_code(table_codes, target);
-                                timer     <= timer + 1'b1;
-                            end
-                        end else begin
-                            timer <= timer + 1'b1;
-                            if (timer == 9'(PRESET_CYCLES - 1)) begin
-                                band   <= next_band;
-                                divide <= target;
-                                preset <= 1'b0;
-                                state  <= RELEASE;
-                            end
+                        timer <= timer + 1'b1;
+                        if (timer == 9'(PRESET_CYCLES - 2)) begin
+                            drst <= 1'b1;
+                            band <= next_band;
+                        end
+                        if (timer == 9'(PRESET_CYCLES - 1)) begin
+                            preset <= 1'b0;
+                            hold   <= 1'b0;
+                            wait_for_lock(after_search);
                         end
                     end
 
-                    RELEASE: begin
-                        hold <= 1'b0;
-                        wait_for_lock(after_search);
-                    end
-
+                    // the monitor gives whole windows from HOLD's fall only
                     WAIT_LOCK: begin
-                        if (window_ready) begin
-                            if (skip_window) begin
-                                skip_window <= 1'b0;
+                        if (window_ready && window_count == '0) begin
+                            start_search(target);
+                        end else if (window_ready) begin
+                            if (waited_windows != 5'(TIMEOUT_WINDOWS - 1))
+                                waited_windows <= waited_windows + 1'b1;
+                            if (in_lock_window) begin
+                                good_windows <= good_windows + 1'b1;
+                                if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
+                                    lock    <= 1'b1;
+                                    tclk_en <= 1'b1;
+                                    state   <= LOCKED;
+                                end
                             end else begin
-                                if (waited_windows != 5'(TIMEOUT_WINDOWS - 1))
-                                    waited_windows <= waited_windows + 1'b1;
-                                if (in_lock_window) begin
-                                    good_windows <= good_windows + 1'b1;
-                                    if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
-                                        lock    <= 1'b1;
-                                        tclk_en <= 1'b1;
-                                        state   <= LOCKED;
-                                    end
-                                end else begin
-                                    good_windows <= '0;
-                                end
-                                if (!in_lock_window && waited_windows == 5'(TIMEOUT_WINDOWS - 1)) begin
-                                    if (after_search)
-                                        enter_fail();
-                                    else
-                                        start_search(target);
-                                end
+                                good_windows <= '0;
+                            end
+                            if (!in_lock_window && waited_windows == 5'(TIMEOUT_WINDOWS - 1)) begin
+                                if (after_search)
+                                    enter_fail();
+                                else
+                                    start_search(target);
                             end
                         end
                     end
 
+                    // a window with no FB edge at all is out of it too
                     LOCKED: begin
                         if (window_ready && !in_freq_window) begin
                             lol <= 1'b1;
@@ -375,6 +365,7 @@ module pitvane_sequencer #(
         code         <= MID_CODE;
         preset       <= 1'b1;
         hold         <= 1'b1;
+        drst         <= 1'b1;
         table_valid  <= 1'b0;
         search_band  <= 2'd0;
         band         <= 2'd0;
@@ -382,20 +373,25 @@ module pitvane_sequencer #(
         after_search <= 1'b1;
     endtask
 
-    task automatic start_preset(input logic [4:0] n);
+    // A slower band is taken at once and a faster one with DRST, so the ring
+    // never runs in the faster band from the old VCTRL.
+    task automatic start_preset(input logic [4:0] n, input logic searched);
         state        <= PRESETTING;
-        next_band    <= table_band(table_bands, n);
+        divide       <= n;
         code         <= table_code(table_codes, n);
+        next_band    <= table_band(table_bands, n);
+        if (table_band(table_bands, n) < band)
+            band <= table_band(table_bands, n);
         preset       <= 1'b1;
         hold         <= 1'b1;
+        lock         <= 1'b0;
         timer        <= '0;
-        after_search <= 1'b0;
+        after_search <= searched;
     endtask
 
     task automatic wait_for_lock(input logic searched);
         state          <= WAIT_LOCK;
         lock           <= 1'b0;
-        skip_window    <= 1'b1;
         good_windows   <= '0;
         waited_windows <= '0;
         after_search   <= searched;

@@ -3,6 +3,7 @@
 # logic_bench.py    logic bench: compile, run and count under Icarus
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -27,6 +28,10 @@ class Run:
     parameters: dict = field(default_factory=dict)
 
 
+# The bench's code table comes from its own loop, so a new tuning table
+# brings its codes along
+CODES = Run("codes", "tb_codes", ["tb/tb_codes.sv", "tb/pitvane_loop.sv"])
+
 RUNS = [
     Run("search", "tb_logic", ["tb/tb_logic.sv", "tb/pitvane_loop.sv"], {"tb_logic.TABLE_VALID": "0"}),
     Run("table",  "tb_logic", ["tb/tb_logic.sv", "tb/pitvane_loop.sv"], {"tb_logic.TABLE_VALID": "1"}),
@@ -43,6 +48,7 @@ PLAN    = re.compile(r"^plan((?: \S+)+)\s*$")
 RESULT  = re.compile(r"^case (\S+) failures = (\d+)\s*$")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$")
 CHECK   = re.compile(r"^check fail:")
+CODE    = re.compile(r"^code_table = (66'h[0-9a-f]{17})\s*$")
 DONE    = "bench done"
 
 
@@ -103,6 +109,16 @@ def summarise(logs):
     return failures, cases, unknown[0]
 
 
+def code_table(text):
+    """The CODE_TABLE value that the codes run printed, as a Verilog literal."""
+    found = [match.group(1) for line in text.splitlines() if (match := CODE.match(line.rstrip()))]
+    if len(found) != 1:
+        raise BenchError(f"expected one code_table line from the codes run, found {len(found)}")
+    if DONE not in text.splitlines():
+        raise BenchError(f"codes run ended before '{DONE}'")
+    return found[0]
+
+
 # ------------------------------------------------------------------------------
 # Icarus
 # ------------------------------------------------------------------------------
@@ -138,8 +154,12 @@ def main():
     scratch = None if folder else tempfile.TemporaryDirectory(prefix="logic_bench_")
     work = Path(folder) if folder else Path(scratch.name)
     try:
+        codes = code_table(simulate(CODES, compile_run(CODES, work), work))
+        print(f"code table {codes}", file=sys.stderr)
         logs = {}
         for run in RUNS:
+            if run.top == "tb_logic":
+                run = dataclasses.replace(run, parameters={**run.parameters, "tb_logic.CODE_TABLE": codes})
             image = compile_run(run, work)
             text = simulate(run, image, work)
             for line in text.splitlines():

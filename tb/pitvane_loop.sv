@@ -9,10 +9,14 @@ module pitvane_loop (
     input  logic [3:0] P,
     input  logic       EXT,
     input  logic [1:0] B,
+    input  logic [5:0] C,
     input  logic       PRESET,
     input  logic       HOLD,
+    input  logic       DRST,
+    input  logic       TRACK,
     input  logic       TCLK_EN,
-    output logic       FB
+    output logic       FB,
+    output logic       CMP
 );
 
 `include "tuning_tt.svh"
@@ -21,13 +25,20 @@ module pitvane_loop (
     localparam real PFD_RESET_NS = 0.2;
     localparam real PRESET_NS    = 40.0;     // preset settles 80 pF to 10 mV in 0.15 us
 
+    // ladder taps across the lock span, 50 mV inside the control window
+    localparam real SPAN_LOW = TUNING_WINDOW_LOW + 0.05;
+    localparam real SPAN_TOP = TUNING_WINDOW_TOP - 0.05;
+
+    // the divider ends a restart by itself this many clock cycles after DRST rises
+    localparam real RESTART_LIMIT = 32.0;
+
     // ---------------------------------------------------------------------------
     // State, and knobs that the cases turn
     // ---------------------------------------------------------------------------
 
     real    vctrl, vprop, f_mhz, clock_phase, divider_phase;
     real    band_scale [0:3];
-    bit     stuck;
+    bit     stuck, divider_stuck;
     integer divide, tile_cycles, clock_cycles;
     integer point;
 
@@ -38,11 +49,13 @@ module pitvane_loop (
         clock_phase   = 0.0;
         divider_phase = 0.0;
         stuck         = 1'b0;
+        divider_stuck = 1'b0;
         divide        = 20;
         tile_cycles   = 0;
         clock_cycles  = 0;
         point         = 0;
         FB            = 1'b0;
+        CMP           = 1'b0;
         for (int b = 0; b < 4; b++)
             band_scale[b] = 1.0;
     end
@@ -66,9 +79,40 @@ module pitvane_loop (
              * (tuning_mhz[band * TUNING_POINTS + point + 1] - tuning_mhz[band * TUNING_POINTS + point]);
     endfunction
 
-    function automatic real mid_window_mhz(input integer band);
-        return tuning(band, TUNING_MID_WINDOW) * band_scale[band];
+    function automatic real tap_volts(input integer code);
+        return SPAN_LOW + code * (SPAN_TOP - SPAN_LOW) / 63.0;
     endfunction
+
+    // at code 32, where the search counts
+    function automatic real mid_window_mhz(input integer band);
+        return tuning(band, tap_volts(32)) * band_scale[band];
+    endfunction
+
+    // Code of the tap nearest the lock point of N in a band, by bisection,
+    // since the frequency falls as VCTRL rises
+    function automatic integer lock_code(input integer band, input integer n);
+        real low, high, middle;
+        integer code;
+        low  = SPAN_LOW;
+        high = SPAN_TOP;
+        for (int k = 0; k < 30; k++) begin
+            middle = (low + high) / 2.0;
+            if (tuning(band, middle) * band_scale[band] > 50.0 * n)
+                low = middle;
+            else
+                high = middle;
+        end
+        code = $rtoi((low - SPAN_LOW) / (SPAN_TOP - SPAN_LOW) * 63.0 + 0.5);
+        return code < 0 ? 0 : (code > 63 ? 63 : code);
+    endfunction
+
+    // ---------------------------------------------------------------------------
+    // Comparator, clocked by REF while TRACK is high
+    // ---------------------------------------------------------------------------
+
+    always @(posedge REF)
+        if (TRACK)
+            CMP <= vctrl > tap_volts(C);
 
     // ---------------------------------------------------------------------------
     // Tri-state PFD
@@ -98,6 +142,54 @@ module pitvane_loop (
     end
 
     // ---------------------------------------------------------------------------
+    // Divider restart
+    // ---------------------------------------------------------------------------
+
+    // The top level retimes DRST's fall to REF's rise. A fall on the REF edge
+    // itself (the logic's own) ends the restart there; any other waits for the
+    // next rise. The divider rests with FB high at the start of a count, and
+    // the rise clears a divider that was stuck.
+    bit  restarting, release_pending;
+    real restart_clock, ref_rise_ns;
+
+    initial begin
+        restarting      = 1'b0;
+        release_pending = 1'b0;
+        restart_clock   = 0.0;
+        ref_rise_ns     = -1.0;
+    end
+
+    task automatic end_restart();
+        restarting      = 1'b0;
+        release_pending = 1'b0;
+        divider_phase   = 0.0;
+        divide          = ratio(P, EXT);
+    endtask
+
+    always @(posedge DRST) begin
+        restarting      = 1'b1;
+        release_pending = 1'b0;
+        restart_clock   = 0.0;
+        divider_stuck   = 1'b0;
+        // after any FB edge already placed within the last step
+        FB <= #(STEP_NS + 0.05) 1'b1;
+    end
+
+    always @(negedge DRST)
+        if (restarting) begin
+            if ($realtime == ref_rise_ns)
+                end_restart();
+            else
+                release_pending = 1'b1;
+        end
+
+    always @(posedge REF) begin
+        ref_rise_ns = $realtime;
+        if (restarting && release_pending)
+            end_restart();
+    end
+
+    // ---------------------------------------------------------------------------
     // Pumps, filter, oscillator and divider
     // ---------------------------------------------------------------------------
 
@@ -117,7 +209,7 @@ module pitvane_loop (
         vctrl   = vctrl + current * STEP_NS * 1.0e-9 / c1_f;
         vprop   = vprop * prop_decay + current * TUNING_R_OHM * (1.0 - prop_decay);
         if (PRESET) begin
-            vctrl = vctrl + (TUNING_MID_WINDOW - vctrl) * preset_pull;
+            vctrl = vctrl + (tap_volts(C) - vctrl) * preset_pull;
             vprop = vprop * prop_decay;
         end
         if (vctrl < 0.0)
@@ -138,7 +230,11 @@ module pitvane_loop (
         end
 
         // FB edges placed inside the step; the divider takes its ratio once a cycle
-        if (advance > 0.0) begin
+        if (restarting) begin
+            restart_clock = restart_clock + advance;
+            if (restart_clock >= RESTART_LIMIT)
+                end_restart();
+        end else if (advance > 0.0 && !divider_stuck) begin
             if (divider_phase < divide / 2.0 && divider_phase + advance >= divide / 2.0) begin
                 edge_ns = (divide / 2.0 - divider_phase) / advance * STEP_NS;
                 FB <= #(edge_ns) 1'b0;

@@ -13,7 +13,7 @@ module tb_cosim;
     logic        resetn, ref_clock, pclk, write, recal;
     logic [4:0]  n;
     logic [15:0] out;
-    logic        fb;
+    logic        fb, cmp;
 
     initial begin
         ref_clock = 1'b0;
@@ -31,15 +31,21 @@ module tb_cosim;
         .out (out)
     );
 
+    // The wrapper does not bring C and DRST out yet, so the loop presets to
+    // code 32, which the logic's default table holds for every N.
     pitvane_loop loop (
         .REF     (ref_clock),
         .P       (out[15:12]),
         .EXT     (out[11]),
         .B       (out[10:9]),
+        .C       (6'd32),
         .PRESET  (out[8]),
         .HOLD    (out[7]),
+        .DRST    (1'b0),
+        .TRACK   (1'b0),
         .TCLK_EN (out[6]),
-        .FB      (fb)
+        .FB      (fb),
+        .CMP     (cmp)
     );
 
     // ---------------------------------------------------------------------------

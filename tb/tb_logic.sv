@@ -10,6 +10,8 @@ module tb_logic;
     parameter bit          TABLE_VALID = 1'b0;
     parameter logic [65:0] CODE_TABLE  = {11{6'd32}};
 
+    localparam int HOP_CYCLES = 18;
+
 `include "tuning_tt.svh"
 
     localparam logic [3:0] CTRL      = 4'h0;
@@ -47,7 +49,6 @@ module tb_logic;
     initial begin
         REF         = 1'b0;
         PCLK        = 1'b0;
-        CMP         = 1'b0;
         ref_running = 1'b1;
     end
 
@@ -55,9 +56,10 @@ module tb_logic;
     always #15 PCLK = !PCLK;                    // 33 MHz, unrelated to REF
 
     pitvane_logic #(
-        .BAND_TABLE  (TUNING_BAND_TABLE),
-        .CODE_TABLE  (CODE_TABLE),
-        .TABLE_VALID (TABLE_VALID)
+        .BAND_TABLE        (TUNING_BAND_TABLE),
+        .CODE_TABLE        (CODE_TABLE),
+        .TABLE_VALID       (TABLE_VALID),
+        .HOP_PRESET_CYCLES (HOP_CYCLES)
     ) dut (
         .RESETN  (RESETN),
         .REF     (REF),
@@ -89,10 +91,14 @@ module tb_logic;
         .P       (P),
         .EXT     (EXT),
         .B       (B),
+        .C       (C),
         .PRESET  (PRESET),
         .HOLD    (HOLD),
+        .DRST    (DRST),
+        .TRACK   (TRACK),
         .TCLK_EN (TCLK_EN),
-        .FB      (FB)
+        .FB      (FB),
+        .CMP     (CMP)
     );
 
     // ---------------------------------------------------------------------------
@@ -133,36 +139,119 @@ module tb_logic;
         check(LOCK === 1'b1, "TCLK_EN rose without LOCK");
     end
 
-    integer seen_lock, seen_tclk_high, seen_tclk_low, seen_preset, seen_hold, band_changes;
+    integer seen_lock, seen_tclk_high, seen_tclk_low, seen_preset, seen_hold, seen_lol, seen_freq_flag;
+    integer band_changes, drst_pulses;
     real    preset_rise_ns, preset_fall_ns;
 
+    // REF edge of the last change of each output, numbered from the start of
+    // the run; -1 when it has not changed since the watch was cleared
+    integer ref_edge = 0;
+    real    ref_rise_ns = 0.0;
+    integer preset_rise_edge, preset_fall_edge, hold_rise_edge, hold_fall_edge;
+    integer drst_rise_edge, drst_fall_edge, band_edge, divider_edge, code_edge, lock_fall_edge;
+    real    hold_fall_ns, drst_rise_ns, drst_fall_ns;
+    bit     drst_off_edge, release_off_edge;
+    real    first_fb_ns;        // first FB rise after HOLD fell
+    integer fb_in_restart;      // FB rises while DRST held the divider
+
     task automatic clear_watch();
-        seen_lock      = 0;
-        seen_tclk_high = 0;
-        seen_tclk_low  = 0;
-        seen_preset    = 0;
-        seen_hold      = 0;
-        band_changes   = 0;
-        preset_rise_ns = -1.0;
-        preset_fall_ns = -1.0;
+        seen_lock        = 0;
+        seen_tclk_high   = 0;
+        seen_tclk_low    = 0;
+        seen_preset      = 0;
+        seen_hold        = 0;
+        seen_lol         = 0;
+        seen_freq_flag   = 0;
+        band_changes     = 0;
+        drst_pulses      = 0;
+        preset_rise_ns   = -1.0;
+        preset_fall_ns   = -1.0;
+        hold_fall_ns     = -1.0;
+        drst_rise_ns     = -1.0;
+        drst_fall_ns     = -1.0;
+        preset_rise_edge = -1;
+        preset_fall_edge = -1;
+        hold_rise_edge   = -1;
+        hold_fall_edge   = -1;
+        drst_rise_edge   = -1;
+        drst_fall_edge   = -1;
+        band_edge        = -1;
+        divider_edge     = -1;
+        code_edge        = -1;
+        lock_fall_edge   = -1;
+        drst_off_edge    = 1'b0;
+        release_off_edge = 1'b0;
+        first_fb_ns      = -1.0;
+        fb_in_restart    = 0;
     endtask
 
     initial clear_watch();
 
     always #5 begin
-        if (LOCK === 1'b1)    seen_lock      = seen_lock + 1;
-        if (TCLK_EN === 1'b1) seen_tclk_high = seen_tclk_high + 1;
-        if (TCLK_EN !== 1'b1) seen_tclk_low  = seen_tclk_low + 1;
-        if (PRESET !== 1'b0)  seen_preset    = seen_preset + 1;
-        if (HOLD !== 1'b0)    seen_hold      = seen_hold + 1;
+        if (LOCK === 1'b1)           seen_lock      = seen_lock + 1;
+        if (TCLK_EN === 1'b1)        seen_tclk_high = seen_tclk_high + 1;
+        if (TCLK_EN !== 1'b1)        seen_tclk_low  = seen_tclk_low + 1;
+        if (PRESET !== 1'b0)         seen_preset    = seen_preset + 1;
+        if (HOLD !== 1'b0)           seen_hold      = seen_hold + 1;
+        if (dut.lol !== 1'b0)        seen_lol       = seen_lol + 1;
+        if (dut.freq_flag !== 1'b0)  seen_freq_flag = seen_freq_flag + 1;
     end
 
     integer fb_edges = 0;
 
-    always @(posedge FB)     fb_edges       = fb_edges + 1;
-    always @(B)             band_changes   = band_changes + 1;
-    always @(posedge PRESET) preset_rise_ns = $realtime;
-    always @(negedge PRESET) preset_fall_ns = $realtime;
+    always @(posedge REF) begin
+        ref_edge    = ref_edge + 1;
+        ref_rise_ns = $realtime;
+    end
+
+    // the divider rests with FB high, which may add one rise as DRST rises
+    always @(posedge FB) begin
+        fb_edges = fb_edges + 1;
+        if (DRST === 1'b1 && $realtime > drst_rise_ns + 1.0)
+            fb_in_restart = fb_in_restart + 1;
+        if (first_fb_ns < 0.0 && hold_fall_ns >= 0.0 && $realtime > hold_fall_ns)
+            first_fb_ns = $realtime;
+    end
+
+    always @(negedge LOCK)   lock_fall_edge = ref_edge;
+    always @(P or EXT)       divider_edge = ref_edge;
+    always @(C)              code_edge = ref_edge;
+    always @(posedge HOLD)   hold_rise_edge = ref_edge;
+
+    always @(B) begin
+        band_changes = band_changes + 1;
+        band_edge    = ref_edge;
+    end
+
+    always @(posedge PRESET) begin
+        preset_rise_ns   = $realtime;
+        preset_rise_edge = ref_edge;
+    end
+
+    always @(negedge PRESET) begin
+        preset_fall_ns   = $realtime;
+        preset_fall_edge = ref_edge;
+        if ($realtime != ref_rise_ns)
+            release_off_edge = 1'b1;
+    end
+
+    always @(negedge HOLD) begin
+        hold_fall_ns   = $realtime;
+        hold_fall_edge = ref_edge;
+    end
+
+    always @(posedge DRST) begin
+        drst_pulses    = drst_pulses + 1;
+        drst_rise_ns   = $realtime;
+        drst_rise_edge = ref_edge;
+        if ($realtime != ref_rise_ns)
+            drst_off_edge = 1'b1;
+    end
+
+    always @(negedge DRST) begin
+        drst_fall_ns   = $realtime;
+        drst_fall_edge = ref_edge;
+    end
 
     // ---------------------------------------------------------------------------
     // APB3 transfers
@@ -302,6 +391,21 @@ module tb_logic;
               $sformatf("%0d clock cycles in 2 us at N = %0d", cycles, n));
     endtask
 
+    task automatic check_code_registers(input logic [65:0] codes);
+        logic [31:0] data;
+        bit          error;
+        for (int r = 0; r < 3; r++) begin
+            apb_read(CODES0 + 4'(r), data, error);
+            for (int j = 0; j < 4; j++)
+                if (4 * r + j <= 10)
+                    check(!error && data[8*j +: 8] == {2'd0, codes[6*(4*r+j) +: 6]},
+                          $sformatf("CODES%0d reads 0x%0h, byte %0d should be %0d", r, data, j,
+                                    codes[6*(4*r+j) +: 6]));
+                else
+                    check(!error && data[8*j +: 8] == 8'd0, $sformatf("CODES%0d reads 0x%0h", r, data));
+        end
+    endtask
+
     task automatic check_locked(input integer n);
         logic [31:0] status, count;
         bit          error;
@@ -332,8 +436,11 @@ module tb_logic;
         check(loop.tile_cycles - tile_before <= 1, "tile clock ran before lock");
         check(band_changes >= 3, "no band search seen");
         check(band_right(n, B), $sformatf("band %0d picked at N = %0d", B, n));
+        check(drst_pulses == 2 && !drst_off_edge,
+              $sformatf("%0d DRST pulses in the search and release, not 2", drst_pulses));
         if (locked) begin
             check_locked(n);
+            check_code_registers({11{6'd32}});
             apb_read(BANDS, bands, error);
             check(bands[31] === 1'b1, "BANDS not valid after the search");
             for (int k = 10; k <= 20; k++)
@@ -358,12 +465,65 @@ module tb_logic;
         check(PRESET === 1'b1 && HOLD === 1'b1, "PRESET and HOLD not held after CAL_FAIL");
     endtask
 
+    // the table that hops take, from the parameters or from the last search
+    logic [21:0] hop_bands;
+    logic [65:0] hop_codes;
+    bit          codes_fitted = 1'b0;     // hop_codes hold the loop's own lock points
+    integer      in_band_from, in_band_to, change_from, change_to;
+
+    function automatic integer table_code(input integer n);
+        return hop_codes[6*(n-10) +: 6];
+    endfunction
+
+    // The edges of one hop from edge h, where PRESET rose, to the release
+    // edge, HOP_CYCLES later
+    task automatic check_hop_edges(input integer n, input integer band_before, input integer code_before,
+                                   input integer n_before);
+        integer h, release_edge, new_band;
+        h            = preset_rise_edge;
+        release_edge = h + HOP_CYCLES;
+        new_band     = table_entry(hop_bands, n);
+        check(h >= 0, "PRESET did not rise");
+        check(hold_rise_edge == h, $sformatf("HOLD rose at edge %0d, PRESET at %0d", hold_rise_edge, h));
+        check(lock_fall_edge == h, $sformatf("LOCK fell at edge %0d, PRESET rose at %0d", lock_fall_edge, h));
+        check(n == n_before || divider_edge == h,
+              $sformatf("divider took N at edge %0d, PRESET rose at %0d", divider_edge, h));
+        check(table_code(n) == code_before || code_edge == h,
+              $sformatf("code changed at edge %0d, PRESET rose at %0d", code_edge, h));
+        check(C == table_code(n), $sformatf("code %0d after the hop, table holds %0d", C, table_code(n)));
+        check(preset_fall_edge == release_edge,
+              $sformatf("PRESET fell %0d edges after it rose, not %0d", preset_fall_edge - h, HOP_CYCLES));
+        check(hold_fall_edge == release_edge && drst_fall_edge == release_edge
+              && hold_fall_ns == preset_fall_ns && drst_fall_ns == preset_fall_ns,
+              "PRESET, DRST and HOLD did not fall on one REF edge");
+        check(!release_off_edge, "PRESET fell away from a REF rise");
+        check(drst_pulses == 1 && drst_rise_edge == release_edge - 1 && !drst_off_edge,
+              $sformatf("%0d DRST pulses, last from edge %0d to %0d", drst_pulses, drst_rise_edge, drst_fall_edge));
+        check(drst_fall_ns - drst_rise_ns == 20.0,
+              $sformatf("DRST high for %0.1f ns, not one REF cycle", drst_fall_ns - drst_rise_ns));
+        check(fb_in_restart == 0, $sformatf("%0d FB rises while DRST was high", fb_in_restart));
+        // N periods after the release, which the preset sets within a code step
+        if (codes_fitted)
+            check(first_fb_ns - hold_fall_ns > 19.0 && first_fb_ns - hold_fall_ns < 21.0,
+                  $sformatf("first FB rise %0.2f ns after the release", first_fb_ns - hold_fall_ns));
+        if (new_band < band_before)
+            check(band_changes == 1 && band_edge == h,
+                  $sformatf("slower band taken at edge %0d, PRESET rose at %0d", band_edge, h));
+        else if (new_band > band_before)
+            check(band_changes == 1 && band_edge == release_edge - 1,
+                  $sformatf("faster band taken at edge %0d, DRST rose at %0d", band_edge, drst_rise_edge));
+        else
+            check(band_changes == 0, "band changed on an in-band hop");
+        check(B == new_band, $sformatf("band %0d after the hop to N = %0d, table holds %0d", B, n, new_band));
+    endtask
+
     // A hop from the table, with TCLK_EN high all through
     task automatic hop(input integer n, input bit band_change);
         bit     locked;
-        integer band_before, tile_before;
-        real    preset_ns;
+        integer band_before, code_before, n_before;
         band_before = B;
+        code_before = C;
+        n_before    = ratio();
         clear_watch();
         write_ctrl(n, 1'b1, 1'b0);
         wait_unlock(locked);
@@ -371,16 +531,11 @@ module tb_logic;
         wait_lock(locked);
         check(locked, $sformatf("no lock after the hop to N = %0d", n));
         check(seen_tclk_low == 0, "TCLK_EN fell during the hop");
-        if (band_change) begin
-            preset_ns = preset_fall_ns - preset_rise_ns;
-            check(B != band_before && band_changes == 1, "band not changed exactly once");
-            check(preset_rise_ns > 0.0 && preset_ns >= 250.0 && preset_ns <= 500.0,
-                  $sformatf("preset lasted %0.1f ns", preset_ns));
-        end else begin
-            check(B == band_before && band_changes == 0, "band changed on an in-band hop");
-            check(seen_preset == 0 && seen_hold == 0, "PRESET or HOLD raised on an in-band hop");
-        end
-        check(band_right(n, B), $sformatf("band %0d after the hop to N = %0d", B, n));
+        check(seen_lol == 0 && seen_freq_flag == 0, "LOL or FREQ_FLAG rose in the hop");
+        check(band_change == (table_entry(hop_bands, n) != band_before), "hop picked in the wrong band");
+        check_hop_edges(n, band_before, code_before, n_before);
+        $display("note: %s: N = %0d to %0d, first FB rise %0.2f ns after the release, LOCK %0.2f us after PRESET",
+                 case_name, n_before, n, first_fb_ns - hold_fall_ns, ($realtime - preset_rise_ns) / 1000.0);
         if (locked)
             check_locked(n);
     endtask
@@ -418,8 +573,8 @@ module tb_logic;
         cycles_before = loop.clock_cycles;
         #2000;
         check(loop.clock_cycles - cycles_before > 500, "the ring stopped without a reference");
-        check(loop.vctrl > TUNING_MID_WINDOW - 0.01 && loop.vctrl < TUNING_MID_WINDOW + 0.01,
-              $sformatf("VCTRL at %0.3f V, not held at mid-window", loop.vctrl));
+        check(loop.vctrl > loop.tap_volts(C) - 0.002 && loop.vctrl < loop.tap_volts(C) + 0.002,
+              $sformatf("VCTRL at %0.4f V, not held at code %0d", loop.vctrl, C));
 
         clear_watch();
         cycles_before = loop.tile_cycles;
@@ -450,6 +605,7 @@ module tb_logic;
         #100;
         RESETN = 1'b1;
         #300;
+        check(DRST === 1'b0, "DRST still high after reset");
         read_status(status);
         check(status == 32'd0, $sformatf("STATUS 0x%0h after reset", status));
         clear_watch();
@@ -581,15 +737,7 @@ module tb_logic;
         check(!error && data >= 63 && data <= 65, $sformatf("COUNT reads %0d", data));
         apb_read(BANDS, data, error);
         check(!error && data == {1'b1, 9'd0, TUNING_BAND_TABLE}, $sformatf("BANDS reads 0x%0h", data));
-        for (int r = 0; r < 3; r++) begin
-            apb_read(CODES0 + 4'(r), data, error);
-            for (int j = 0; j < 4; j++)
-                if (4 * r + j <= 10)
-                    check(!error && data[8*j +: 8] == {2'd0, CODE_TABLE[6*(4*r+j) +: 6]},
-                          $sformatf("CODES%0d reads 0x%0h", r, data));
-                else
-                    check(!error && data[8*j +: 8] == 8'd0, $sformatf("CODES%0d reads 0x%0h", r, data));
-        end
+        check_code_registers({11{6'd32}});
         apb_read(TRACK_REG, data, error);
         check(!error && data == {26'd0, C}, $sformatf("TRACK reads 0x%0h with C = %0d", data, C));
         #1500;
@@ -615,11 +763,155 @@ module tb_logic;
             check_locked(n);
     endtask
 
+    // N in the highest or lowest band of the table, for a hop to a faster or slower band
+    function automatic integer n_in_band(input bit highest);
+        integer best;
+        best = 20;
+        for (int n = 20; n >= 10; n--)
+            if (highest ? table_entry(hop_bands, n) > table_entry(hop_bands, best)
+                        : table_entry(hop_bands, n) < table_entry(hop_bands, best))
+                best = n;
+        return best;
+    endfunction
+
+    // Hops taken as soon as the last one locks, one written in a preset and one
+    // while the lock windows run. None may raise LOL or FREQ_FLAG or close the
+    // tile clock.
+    task automatic case_back_to_back();
+        integer targets [0:3];
+        bit     locked;
+        targets  = '{in_band_to, n_in_band(1'b1), n_in_band(1'b0), in_band_from};
+        clear_watch();
+        foreach (targets[k]) begin
+            write_ctrl(targets[k], 1'b1, 1'b0);
+            wait_unlock(locked);
+            wait_lock(locked);
+            check(locked && ratio() == targets[k], $sformatf("no lock at N = %0d", targets[k]));
+        end
+
+        write_ctrl(n_in_band(1'b1), 1'b1, 1'b0);
+        @(posedge PRESET);
+        repeat (6) @(posedge REF);
+        write_ctrl(in_band_to, 1'b1, 1'b0);
+        wait_lock(locked);
+        check(locked && ratio() == in_band_to, "no lock after a hop written in a preset");
+
+        write_ctrl(n_in_band(1'b0), 1'b1, 1'b0);
+        @(negedge HOLD);
+        repeat (40) @(posedge REF);
+        check(LOCK === 1'b0 && PRESET === 1'b0, "lock windows not running");
+        write_ctrl(n_in_band(1'b1), 1'b1, 1'b0);
+        wait_lock(locked);
+        check(locked && ratio() == n_in_band(1'b1), "no lock after a hop written in the lock windows");
+
+        check(seen_tclk_low == 0, "TCLK_EN fell");
+        check(seen_lol == 0, "LOL rose");
+        check(seen_freq_flag == 0, "FREQ_FLAG rose");
+        if (locked)
+            check_locked(n_in_band(1'b1));
+    endtask
+
+    // REF stops in each cycle of a hop in turn, DRST's last. The flag must end
+    // the hop at once, and the loop relocks from the preset once REF is back.
+    task automatic case_ref_stop_in_hop();
+        bit     locked;
+        integer n, fb_before;
+        real    stop_ns;
+        for (int k = 0; k < HOP_CYCLES; k++) begin
+            n = (ratio() == n_in_band(1'b1)) ? n_in_band(1'b0) : n_in_band(1'b1);
+            clear_watch();
+            write_ctrl(n, 1'b1, 1'b0);
+            @(posedge PRESET);
+            repeat (k) @(posedge REF);
+            #1;
+            if (k == HOP_CYCLES - 1)
+                check(DRST === 1'b1, "DRST low in the hop's last cycle");
+            else
+                check(DRST === 1'b0, $sformatf("DRST high in cycle %0d of the hop", k));
+            if (k % 2)
+                @(negedge REF);
+            ref_running = 1'b0;
+            stop_ns     = $realtime;
+            fb_edges    = 0;
+
+            // up to 32 clock cycles of a restart, then the watchdog's count
+            while ((TCLK_EN !== 1'b0 || PRESET !== 1'b1 || HOLD !== 1'b1 || DRST !== 1'b0 || LOCK !== 1'b0)
+                   && fb_edges <= 20)
+                #1;
+            check(TCLK_EN === 1'b0 && PRESET === 1'b1 && HOLD === 1'b1 && DRST === 1'b0 && LOCK === 1'b0,
+                  $sformatf("REF stopped in cycle %0d: TCLK_EN, PRESET, HOLD, DRST or LOCK did not act", k));
+            check(dut.ref_flag === 1'b1, $sformatf("REF stopped in cycle %0d: no REF_FLAG", k));
+            fb_before = fb_edges;
+            #1000;
+            check(fb_edges - fb_before > 10, $sformatf("REF stopped in cycle %0d: FB stopped too", k));
+            check(TCLK_EN === 1'b0 && PRESET === 1'b1 && HOLD === 1'b1 && DRST === 1'b0,
+                  $sformatf("REF stopped in cycle %0d: the hop went on", k));
+
+            ref_running = 1'b1;
+            wait_lock(locked);
+            check(locked && ratio() == n, $sformatf("REF stopped in cycle %0d: no relock at N = %0d", k, n));
+            check(B == table_entry(hop_bands, n) && C == table_code(n),
+                  $sformatf("REF stopped in cycle %0d: band or code wrong after the relock", k));
+            check(seen_lol == 0, $sformatf("REF stopped in cycle %0d: LOL rose", k));
+        end
+        if (locked)
+            check_locked(n);
+    endtask
+
+    // The divider stuck after a hop's release counts nothing in the first
+    // window, which must raise DRST and start a search. Stuck in lock, the
+    // short window is a loss of lock, and the search's own DRST frees it.
+    task automatic case_fb_stuck();
+        logic [31:0] status;
+        bit          locked;
+        integer      n, release_edge;
+        n = (ratio() == in_band_from) ? in_band_to : in_band_from;
+        clear_watch();
+        write_ctrl(n, 1'b1, 1'b0);
+        @(negedge HOLD);
+        release_edge       = ref_edge;
+        loop.divider_stuck = 1'b1;
+        drst_pulses        = 0;
+        fork
+            wait (DRST === 1'b1);
+            #3000;
+        join_any
+        disable fork;
+        #1;
+        check(DRST === 1'b1 && !drst_off_edge, "DRST did not rise on a REF edge with FB stuck");
+        check(ref_edge - release_edge <= 64 + 8,
+              $sformatf("DRST rose %0d REF cycles after the release", ref_edge - release_edge));
+        check(PRESET === 1'b1 && HOLD === 1'b1 && TCLK_EN === 1'b0 && B == 2'd0, "no search started");
+        check(!loop.divider_stuck, "divider still stuck after DRST");
+        wait_lock(locked);
+        check(locked, "no lock after the search");
+        check(band_changes >= 3, "no band search seen");
+        read_status(status);
+        check(!status[ST_LOL], "LOL set although the loop had not locked");
+        if (locked)
+            check_locked(n);
+
+        clear_watch();
+        loop.divider_stuck = 1'b1;
+        fork
+            wait (DRST === 1'b1);
+            #4000;
+        join_any
+        disable fork;
+        #1;
+        check(DRST === 1'b1 && TCLK_EN === 1'b0 && PRESET === 1'b1, "no DRST and search with FB stuck in lock");
+        check(!loop.divider_stuck, "divider still stuck after DRST");
+        wait_lock(locked);
+        check(locked, "no lock after the search");
+        read_status(status);
+        check(status[ST_LOL], "LOL not set after FB stuck in lock");
+        if (locked)
+            check_locked(n);
+    endtask
+
     // ---------------------------------------------------------------------------
     // Hop pairs from the table
     // ---------------------------------------------------------------------------
-
-    integer in_band_from, in_band_to, change_from, change_to;
 
     task automatic pick_hops(input logic [21:0] bands);
         integer span;
@@ -658,7 +950,9 @@ module tb_logic;
 
             begin_case("hop_band_change_searched");
             apb_read(BANDS, searched_bands, unused_error);
-            pick_hops(searched_bands[21:0]);
+            hop_bands = searched_bands[21:0];
+            hop_codes = {11{6'd32}};
+            pick_hops(hop_bands);
             hop(change_to, 1'b1);
             end_case();
 
@@ -710,22 +1004,40 @@ module tb_logic;
             end_case();
 
         end else begin
-            plan("table_start hop_in_band hop_band_change ref_stop_high ref_stop_low loss_of_lock registers");
-            pick_hops(TUNING_BAND_TABLE);
+            plan("table_start code_table hop_in_band hop_in_band_back hop_band_faster hop_band_slower");
+            plan("back_to_back ref_stop_high ref_stop_low ref_stop_in_hop fb_stuck loss_of_lock registers");
+            hop_bands    = TUNING_BAND_TABLE;
+            hop_codes    = CODE_TABLE;
+            codes_fitted = 1'b1;
+            pick_hops(hop_bands);
 
             begin_case("table_start");
             case_table_start(in_band_from);
+            end_case();
+
+            begin_case("code_table");
+            check_code_registers(CODE_TABLE);
+            check(C == table_code(in_band_from), $sformatf("code %0d at N = %0d", C, in_band_from));
             end_case();
 
             begin_case("hop_in_band");
             hop(in_band_to, 1'b0);
             end_case();
 
-            begin_case("hop_band_change");
-            if (table_entry(TUNING_BAND_TABLE, in_band_to) == table_entry(TUNING_BAND_TABLE, 20))
-                hop(10, 1'b1);
-            else
-                hop(20, 1'b1);
+            begin_case("hop_in_band_back");
+            hop(in_band_from, 1'b0);
+            end_case();
+
+            begin_case("hop_band_faster");
+            hop(n_in_band(1'b1), 1'b1);
+            end_case();
+
+            begin_case("hop_band_slower");
+            hop(n_in_band(1'b0), 1'b1);
+            end_case();
+
+            begin_case("back_to_back");
+            case_back_to_back();
             end_case();
 
             begin_case("ref_stop_high");
@@ -734,6 +1046,14 @@ module tb_logic;
 
             begin_case("ref_stop_low");
             reference_loss(1'b0);
+            end_case();
+
+            begin_case("ref_stop_in_hop");
+            case_ref_stop_in_hop();
+            end_case();
+
+            begin_case("fb_stuck");
+            case_fb_stuck();
             end_case();
 
             begin_case("loss_of_lock");

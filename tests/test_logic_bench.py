@@ -72,6 +72,24 @@ def test_an_empty_log_fails():
 
 
 # ------------------------------------------------------------------------------
+# Code table of the bench's loop
+# ------------------------------------------------------------------------------
+
+def test_code_table_is_passed_on_whole():
+    table = bench.code_table((CASES / "logic_codes.txt").read_text())
+    assert table == "66'h259d869d8249da7a2"
+    value = int(table.split("'h")[1], 16)
+    assert [(value >> (6 * k)) & 63 for k in (0, 10)] == [34, 37]       # N = 10 and N = 20
+
+
+@pytest.mark.parametrize("name", ["logic_codes_short.txt", "logic_codes_twice.txt", "logic_codes_unfinished.txt",
+                                  "logic_reset.txt"])
+def test_a_missing_or_garbled_code_table_fails(name):
+    with pytest.raises(bench.BenchError):
+        bench.code_table((CASES / name).read_text())
+
+
+# ------------------------------------------------------------------------------
 # Tuning table
 # ------------------------------------------------------------------------------
 
