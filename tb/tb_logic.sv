@@ -815,8 +815,7 @@ module tb_logic;
     // the hop at once, and the loop relocks from the preset once REF is back.
     task automatic case_ref_stop_in_hop();
         bit     locked;
-        integer n, fb_before;
-        real    stop_ns;
+        integer n, fb_before, waited;
         for (int k = 0; k < HOP_CYCLES; k++) begin
             n = (ratio() == n_in_band(1'b1)) ? n_in_band(1'b0) : n_in_band(1'b1);
             clear_watch();
@@ -831,13 +830,15 @@ module tb_logic;
             if (k % 2)
                 @(negedge REF);
             ref_running = 1'b0;
-            stop_ns     = $realtime;
             fb_edges    = 0;
+            waited      = 0;
 
             // up to 32 clock cycles of a restart, then the watchdog's count
             while ((TCLK_EN !== 1'b0 || PRESET !== 1'b1 || HOLD !== 1'b1 || DRST !== 1'b0 || LOCK !== 1'b0)
-                   && fb_edges <= 20)
+                   && fb_edges <= 20 && waited < 5000) begin
                 #1;
+                waited = waited + 1;
+            end
             check(TCLK_EN === 1'b0 && PRESET === 1'b1 && HOLD === 1'b1 && DRST === 1'b0 && LOCK === 1'b0,
                   $sformatf("REF stopped in cycle %0d: TCLK_EN, PRESET, HOLD, DRST or LOCK did not act", k));
             check(dut.ref_flag === 1'b1, $sformatf("REF stopped in cycle %0d: no REF_FLAG", k));
