@@ -6,20 +6,21 @@
 
 module pitvane_cosim #(
     parameter logic [21:0] BAND_TABLE  = '0,
+    parameter logic [65:0] CODE_TABLE  = {11{6'd32}},
     parameter bit          TABLE_VALID = 1'b0
 ) (
-    input  logic [10:0] in,
-    output logic [15:0] out
+    input  logic [11:0] in,
+    output logic [23:0] out
 );
 
     // ---------------------------------------------------------------------------
     // Inputs
     // ---------------------------------------------------------------------------
 
-    logic       resetn, ref_clock, fb, pclk, write, recal;
+    logic       resetn, ref_clock, fb, pclk, write, recal, cmp;
     logic [4:0] n;
 
-    assign {resetn, ref_clock, fb, pclk, write, recal, n} = in;
+    assign {resetn, ref_clock, fb, pclk, write, recal, n, cmp} = in;
 
     // ---------------------------------------------------------------------------
     // Logic
@@ -36,6 +37,7 @@ module pitvane_cosim #(
 
     pitvane_logic #(
         .BAND_TABLE  (BAND_TABLE),
+        .CODE_TABLE  (CODE_TABLE),
         .TABLE_VALID (TABLE_VALID)
     ) u_logic (
         .RESETN  (resetn),
@@ -58,7 +60,7 @@ module pitvane_cosim #(
         .HOLD    (hold),
         .DRST    (drst),
         .TRACK   (track),
-        .CMP     (1'b0),
+        .CMP     (cmp),
         .TCLK_EN (tclk_en),
         .LOCK    (lock)
     );
@@ -100,6 +102,7 @@ module pitvane_cosim #(
     // ---------------------------------------------------------------------------
 
     assign out = {p, ext, b, preset, hold, tclk_en, lock,
-                  u_logic.ref_flag, u_logic.freq_flag, u_logic.cal_fail, u_logic.busy, u_logic.lol};
+                  u_logic.ref_flag, u_logic.freq_flag, u_logic.cal_fail, u_logic.busy, u_logic.lol,
+                  code, drst, track};
 
 endmodule

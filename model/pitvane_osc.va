@@ -7,9 +7,12 @@
 
 `include "pitvane_fit.vams"
 
-module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb);
-    inout vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
-    electrical vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, fb;
+module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, drst, ph, dph, fb);
+    inout vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, drst, ph, dph, fb;
+    electrical vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, drst, ph, dph, fb;
+
+    // 1 while the divider is held, decaying to -1 over its first count after
+    electrical blank;
 
     // ln(f) of each band at DC against the normalised VCTRL
     parameter real vcentre = 0.55;
@@ -39,12 +42,20 @@ module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, f
     parameter real sharp = 140  from (0:inf);
     parameter real edgestep = 0.5e-12 from (0:inf);
 
+    // Restart: the first CLK rise setup or more after DRST falls takes the
+    // fall, and FB rises delay after the CLK rise n - 1 later
+    parameter real setup = 0.1e-9  from [-1e-9:1e-9];
+    parameter real delay = 0.55e-9 from [0:inf);
+    parameter real rate  = 5e10    from (0:inf);
+    parameter real holdstep = 10e-12 from (0:inf);
+
     // Phases are counted in cycles, 1 V a cycle, less the reference ramps
     // fnom*t and fref*t, so the integrators hold small numbers. The 1 pF
     // scale keeps their currents near those of a circuit node.
     parameter real scale = 1e-12 from (0:inf);
 
     real supply, u, uc, kick, logf, slope, share, bend, f, n, half, divided, before;
+    real held, clock, start, pulled, high, open;
     integer band;
 
     analog begin
@@ -95,17 +106,37 @@ module pitvane_osc(vctrl, vbp, vdd, vss, b0, b1, p0, p1, p2, p3, ext, ph, dph, f
         logf = logf + share * slope * kick * (1 + bend * kick);
         f = exp(logf) * (1 + sens * (supply - vdd0) / vdd0);
 
-        I(ph)  <+ scale * (ddt(V(ph)) - (f - fnom));
-        I(dph) <+ scale * (ddt(V(dph)) - (f / n - fref));
+        I(ph) <+ scale * (ddt(V(ph)) - (f - fnom));
 
-        // FB rises where the divided phase passes a whole cycle
+        // While DRST holds the divider, its phase is pulled to where the
+        // count would start from the present CLK phase, so that after the
+        // fall FB rises as the transistor divider's does.
+        held = V(drst, vss) > half ? 1 : 0;
         divided = fref * $abstime + V(dph);
-        V(fb, vss) <+ half * (1 + tanh(sharp * sin(`M_TWO_PI * divided)));
+        clock = fnom * $abstime + V(ph) + f * setup;
+        start = (clock - floor(clock) - f * (setup + delay)) / n;
+        pulled = rate * sin(`M_TWO_PI * (divided - start)) / `M_TWO_PI;
+        I(dph) <+ scale * (ddt(V(dph)) - (f / n - fref) + held * pulled);
+        I(blank) <+ scale * (ddt(V(blank)) - held * rate * (1 - V(blank)) + (1 - held) * (f / n) * (1 + V(blank)));
+
+        // FB rises where the divided phase passes a whole cycle. It is high
+        // while the divider is held, as the transistor divider's, then low
+        // for about 0.7 of the first count, which hides the whole cycle
+        // that the pull above can leave just before the real first edge.
+        high = 0.5 * (1 + tanh(40 * (V(blank) - 0.9)));
+        open = 0.5 * (1 - tanh(40 * V(blank)));
+        V(fb, vss) <+ supply * (high + (1 - high) * open * 0.5 * (1 + tanh(sharp * sin(`M_TWO_PI * divided))));
 
         // A logic input sees an edge only at a time point, so the steps close
         // in on each rising edge of FB, to avoid up to one step of false
         // phase error at the detector.
+        // The pull has an unstable balance half a cycle from its target,
+        // which large implicit steps would hold, so the steps stay short
+        // while the divider is held.
         before = (1 - (divided - floor(divided))) / max(f / n, 1.0);
-        $bound_step(max(edgestep, before / 4));
+        if (held > 0)
+            $bound_step(holdstep);
+        else
+            $bound_step(max(edgestep, before / 4));
     end
 endmodule

@@ -4,6 +4,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -52,15 +53,27 @@ def card(name, kind, values):
     return f".model {name} {kind}\n" + "\n".join(f"+ {row}" for row in rows)
 
 
+PRESET_CARD = ["t0", "t1", "t2", "t3", "vcentre", "vspan", "vdd0", *[f"a{k}" for k in range(6)],
+               *[f"b{k}" for k in range(6)], "rbp"]
+
+
+def preset_parameters(found):
+    return {name: found["preset"][name] for name in PRESET_CARD}
+
+
+def oscillator_parameters(found, fnom):
+    sharp = 2.2 / (2 * np.pi * REF_HZ * FB_EDGE)
+    return {**found["osc"], "fnom": fnom, "sharp": sharp, **found["restart"]}
+
+
 def cards(found, fnom):
     """Model cards of the fitted oscillator, filter, pumps and preset; fnom is the oscillator's phase reference."""
-    sharp = 2.2 / (2 * np.pi * REF_HZ * FB_EDGE)
     return "\n".join([
-        card("posc", "pitvane_osc", {**found["osc"], "fnom": fnom, "sharp": sharp}),
+        card("posc", "pitvane_osc", oscillator_parameters(found, fnom)),
         card("pfilter", "pitvane_filter", found["filter"]),
         card("ppump", "pitvane_pump", found["pump"]),
         card("ppumplow", "pitvane_pump", {**found["pump"], "low": 1}),
-        card("ppreset", "pitvane_preset", found["preset"]),
+        card("ppreset", "pitvane_preset", preset_parameters(found)),
     ])
 
 
@@ -124,7 +137,7 @@ def linear_deck(found, n, band, control, waves, supply=False):
 Nint  refph dph vctrl vctrl vdd vdd ppump
 {proportional_pumps("refph dph")}
 Nfilt vctrl vbp vdd pfilter
-Nosc  vctrl vbp vdd 0 b0 b1 p0 p1 p2 p3 ext ph dph fb posc
+Nosc  vctrl vbp vdd 0 b0 b1 p0 p1 p2 p3 ext 0 ph dph fb posc
 Cring vbp vdd {found["loads"]["vbp"]:.4g}
 
 * The phases have no DC solution of their own; these tie them down.
@@ -285,11 +298,12 @@ Apump [up dn] [upa dna] level
 """
 
 
-def analog_core(found, bands="b0 b1"):
-    """Pumps, filter, preset and oscillator; bands names the oscillator's own band inputs."""
+def analog_core(found, bands="b0 b1", codes="c0 c1 c2 c3 c4 c5", restart="drst_div"):
+    """Pumps, filter, preset and oscillator; bands names the oscillator's own band inputs, codes the preset's
+    C0..C5 and restart the divider's retimed DRST."""
     return "\n".join(["Nint  upa dna vctrl vctrl vdd vdd ppump", proportional_pumps("upa dna"),
-                      "Nfilt vctrl vbp vdd pfilter", "Npre  preset vctrl vdd 0 ppreset",
-                      f"Nosc  vctrl vbp vdd 0 {bands} p0 p1 p2 p3 ext ph dph fb posc",
+                      "Nfilt vctrl vbp vdd pfilter", f"Npre  preset vctrl vbp vdd 0 {codes} ppreset",
+                      f"Nosc  vctrl vbp vdd 0 {bands} p0 p1 p2 p3 ext {restart} ph dph fb posc",
                       f"Cring vbp vdd {found['loads']['vbp']:.4g}"])
 
 
@@ -305,7 +319,7 @@ Vref ref 0 PWL({pwl_clock(ref_rises, vdd, stop)})
 Asense [ref fb] [refd fbd] sense
 Ahold holdd low
 {detector()}
-{analog_core(found)}
+{analog_core(found, codes="0 0 0 0 0 0", restart="0")}
 
 {cards(found, n * REF_HZ)}
 {digital_models(found)}
@@ -376,11 +390,11 @@ SEARCH_WAIT = 32e-6     # four 256-cycle counts, then the lock
 LOGIC_STEP  = 250e-12
 
 LOGIC_OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
-                 "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
+                 "ref_flag", "freq_flag", "cal_fail", "busy", "lol", "c5", "c4", "c3", "c2", "c1", "c0", "drst", "track"]
 
 # Logic outputs kept as events. ngspice writes them after the run, which
 # leaves the analog steps as they were.
-EVENTS = ["preset", "hold", "tclk_en", "lock", "ref_flag", "freq_flag", "lol", "busy"]
+EVENTS = ["preset", "hold", "tclk_en", "lock", "ref_flag", "freq_flag", "lol", "busy", "drst"]
 
 
 def band_table(found):
@@ -391,23 +405,43 @@ def band_table(found):
     return table
 
 
-def compile_logic(found, folder, table_valid):
-    """design.vvp in folder, the logic wrapped for d_cosim with the band table of this fit."""
+def lock_code(found, n):
+    """The preset code whose tap lies nearest N's lock point in the band the search picks, as a calibration finds it."""
+    band = model_fit.nearest_band(found, n)[0]
+    return model_fit.nearest_code(found, model_fit.lock_point(found, band, n * REF_HZ))
+
+
+def code_table(codes):
+    """CODE_TABLE for the logic from the codes of N = 10 to 20: bits [6k+5:6k] hold the code for N = 10 + k."""
+    if len(codes) != 11 or any(not 0 <= code < 64 for code in codes):
+        raise ModelError(f"a code table needs eleven codes from 0 to 63, not {codes}")
+    return sum(int(code) << (6 * k) for k, code in enumerate(codes))
+
+
+def compile_logic(found, folder, table_valid, codes=None):
+    """design.vvp in folder, the logic wrapped for d_cosim with the band table of this fit and the codes of N = 10
+    to 20, by default those of lock_code."""
+    codes = [lock_code(found, n) for n in range(10, 21)] if codes is None else codes
     sources = [ROOT / "model" / "pitvane_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing or len(sources) < 2:
         raise ModelError(f"the logic sources are missing: {', '.join(missing) or 'rtl/*.sv'}")
     command = ["iverilog", "-g2012", "-s", "pitvane_cosim", "-o", "design.vvp",
                "-P", f"pitvane_cosim.BAND_TABLE=22'd{band_table(found)}",
+               "-P", f"pitvane_cosim.CODE_TABLE=66'd{code_table(codes)}",
                "-P", f"pitvane_cosim.TABLE_VALID={int(table_valid)}", *map(str, sources)]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"iverilog failed:\n{done.stderr}")
 
 
-def band_force(at, band, vdd):
-    """Lines that hand the oscillator's band inputs (osc_b0, osc_b1) from the logic's B to band at a time."""
-    return [f"Vfault fault 0 PWL({pwl_levels([(at, 1)], vdd)})", "Afault [fault] [fault_d] sense",
+def band_force(band):
+    """Lines that hand the oscillator's band inputs (osc_b0, osc_b1) from the logic's B to band as LOCK first rises.
+
+    LOCK rises one reference cycle into a monitor window, so the count that the loop loses before it
+    pulls the ring back falls in one window, whatever the logic's latency.
+    """
+    return ["Afault one lock_d zero zero fault_d fault_b flop",
             *[f"Aforce{bit} [b{bit}_d fault_d] osc_b{bit}_d force_high" if band >> bit & 1
               else f"Aforce{bit} [b{bit}_d ~fault_d] osc_b{bit}_d force_low" for bit in range(2)],
             "Aoscband [osc_b0_d osc_b1_d] [osc_b0 osc_b1] rail",
@@ -419,16 +453,16 @@ def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
     """The loop from reset with the logic through d_cosim; writes is a list of (time, N) CTRL writes.
 
     With ref_gap as (start, end), REF has no rising edge from start to end and stays low. With
-    band_fault as (time, band), the oscillator alone runs in that band from then on, while the
-    pumps' gate keeps the logic's B1.
+    band_fault set to a band, the oscillator alone runs in that band from LOCK's first rise
+    (band_force), while the pumps' gate keeps the logic's B1.
     """
     vdd = found["vdd"]
     rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)
     if ref_gap:
         rises = rises[(rises < ref_gap[0]) | (rises >= ref_gap[1])]
     fault, bands = [], "b0 b1"
-    if band_fault:
-        fault, bands = band_force(*band_fault, vdd), "osc_b0 osc_b1"
+    if band_fault is not None:
+        fault, bands = band_force(band_fault), "osc_b0 osc_b1"
     n_levels = {bit: [] for bit in range(5)}
     write_levels = []
     for at, n in writes:
@@ -436,7 +470,7 @@ def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
             n_levels[bit].append((at - 50e-9, (n >> bit) & 1))
         write_levels += [(at, 1), (at + 100e-9, 0)]
     inputs = "resetn_d refd fbd pclk_d write_d recal_d n4_d n3_d n2_d n1_d n0_d"
-    preset = found["preset"]["ratio"] * vdd
+    preset = model_fit.preset_tap(found, model_fit.MID_CODE)
     lines = [
         f"* Pitvane behavioural loop with the logic",
         f"VDD vdd 0 {vdd:g}",
@@ -447,10 +481,15 @@ def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
         "Vrecal recal 0 0",
         *[f"Vn{bit} n{bit} 0 PWL({pwl_levels(n_levels[bit], vdd)})" for bit in range(5)],
         f"Asense [resetn ref fb pclk write recal n4 n3 n2 n1 n0] [{inputs}] sense",
-        "Alogic [" + inputs + "] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic",
+        "Acmp cmp_d low",
+        "Alogic [" + inputs + " cmp_d] [" + " ".join(f"{name}_d" for name in LOGIC_OUTPUTS) + "] logic",
         "Ahold hold_d holdd buffer",
-        "Acodes [p3_d p2_d p1_d p0_d ext_d b1_d b0_d preset_d tclk_en_d lock_d cal_fail_d]"
-        " [p3 p2 p1 p0 ext b1 b0 preset tclk_en lock cal_fail] rail",
+        "Acodes [p3_d p2_d p1_d p0_d ext_d b1_d b0_d preset_d tclk_en_d lock_d cal_fail_d c5_d c4_d c3_d c2_d c1_d c0_d]"
+        " [p3 p2 p1 p0 ext b1 b0 preset tclk_en lock cal_fail c5 c4 c3 c2 c1 c0] rail",
+        "",
+        "* The top level holds the divider with DRST AND NOT REF, so its fall follows REF's rise",
+        "Aretime [drst_d ~refd] drst_div_d retime",
+        "Arestart [drst_div_d] [drst_div] rail",
         *fault,
         detector(),
         analog_core(found, bands),
@@ -458,6 +497,7 @@ def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
         digital_models(found),
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"design.vvp\"] delay={GATE_DELAY:g}",
         f".model buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model retime d_and(rise_delay={GATE_DELAY:g} fall_delay={GATE_DELAY:g})",
         f".model rail dac_bridge(out_low=0 out_high={vdd:g} t_rise=50e-12 t_fall=50e-12)",
         "",
         "* PRESET holds VCTRL at mid-window from reset, and FB starts low",
@@ -473,7 +513,7 @@ def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
         f"tran 1n {stop:.6g} 0 {LOGIC_STEP:g} uic",
         "linearize v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
         f"wrdata {waves} v(ph) v(tclk_en) v(lock) v(vctrl) v(b0) v(b1) v(preset) v(cal_fail)",
-        "eprvcd " + " ".join(f"{name}_d" for name in EVENTS) + " > logic.vcd",
+        "eprvcd " + " ".join(f"{name}_d" for name in EVENTS) + " fbd > logic.vcd",
         ".endc",
         ".end",
         "",
@@ -487,7 +527,7 @@ def logic_run(found, folder, writes, stop, name, table_valid=True, ref_gap=None,
     compile_logic(found, place, table_valid)
     deck, rises = logic_deck(found, writes, stop, "waves.txt", ref_gap, band_fault)
     run(deck, place, name)
-    events = monitor_measure.read_vcd(place / "logic.vcd", [f"{name}_d" for name in EVENTS])
+    events = monitor_measure.read_vcd(place / "logic.vcd", [f"{name}_d" for name in EVENTS] + ["fbd"])
     data = measure.read_wrdata(place / "waves.txt", ["ph", "tclk_en", "lock", "vctrl", "b0", "b1", "preset", "cal_fail"])
     t, phase = data["ph"]
     rises = rises[(rises >= t[0]) & (rises <= t[-1])]
@@ -500,7 +540,7 @@ def logic_run(found, folder, writes, stop, name, table_valid=True, ref_gap=None,
     return {"ends": ends, "frequency": frequency, "enabled": enabled, "t": t, "phase": phase,
             "tclk_en": data["tclk_en"][1], "lock": data["lock"][1] > vdd / 2, "cal_fail": data["cal_fail"][1] > vdd / 2,
             "vctrl": data["vctrl"][1], "rises": rises,
-            "events": {name: events[f"{name}_d"] for name in EVENTS}}
+            "events": {name: events[f"{name}_d"] for name in EVENTS}, "fb": events["fbd"]}
 
 
 def widest_in_band(found):
@@ -512,18 +552,49 @@ def widest_in_band(found):
     return max(pairs, key=lambda pair: pair[1] / pair[0])
 
 
-def hop_rows(found, folder):
-    """Hops from lock at N = 20 with the band table loaded: 10 and back, then the widest in-band hop both ways.
-
-    Returns the worst figures, the in-band pair, and notes on each hop that never settled and on the flag count.
-    """
+def hop_plan(found):
+    """The hops after lock at N = 20 as (N, window, row): 10 and back, the widest in-band hop both ways, then 18
+    to 19, with hops between them that no row but the peak reads."""
     low, high = widest_in_band(found)
-    writes = [(200e-9, 20)]
-    at = 200e-9 + LOCK_WAIT
     plan = [(10, HOP_SWITCH, "switch"), (20, HOP_SWITCH, "switch")]
     if high != 20:
         plan.append((high, HOP_BAND, None))
     plan += [(low, HOP_BAND, "band"), (high, HOP_BAND, "band")]
+    if high != 18:
+        plan.append((18, HOP_BAND, None))
+    plan.append((19, HOP_BAND, None))
+    return plan, (low, high)
+
+
+def rises_of(trace):
+    times, levels = trace
+    return times[1:][(levels[1:] == 1) & (levels[:-1] == 0)]
+
+
+def hop_landing(found, result, start, stop, n):
+    """Landing of one hop at its release edge: (codes, share of frequency, restart error in s), or a note why not."""
+    times, levels = result["events"]["hold"]
+    falls = times[1:][(levels[1:] == 0) & (levels[:-1] == 1) & (times[1:] > start) & (times[1:] <= stop)]
+    if falls.size == 0:
+        return None, "HOLD never fell"
+    release = result["rises"][np.argmin(np.abs(result["rises"] - falls[0]))]
+    taps = found["preset"]["taps"]
+    lock = model_fit.lock_point(found, model_fit.nearest_band(found, n)[0], n * REF_HZ)
+    codes = model_measure.landing_codes(result["t"], result["vctrl"], release, lock, (taps[-1] - taps[0]) / (len(taps) - 1))
+    share = model_measure.release_error(result["ends"], result["frequency"], release, n * REF_HZ, REF_PERIOD)
+    error = model_measure.restart_error(rises_of(result["fb"]), result["rises"], release, REF_PERIOD)
+    return (codes, share, error), None
+
+
+def hop_rows(found, folder):
+    """Hops from lock at N = 20 with the band and code tables loaded (hop_plan).
+
+    Returns the worst figures, the in-band pair, and a line on each hop: its landing at the release
+    edge in codes and in frequency, the first FB edge against REF, the time to 500 ppm and the peak.
+    """
+    plan, pair = hop_plan(found)
+    writes = [(200e-9, 20)]
+    at = 200e-9 + LOCK_WAIT
     hops = []
     previous = 20
     for n, length, kind in plan:
@@ -539,16 +610,27 @@ def hop_rows(found, folder):
         ends, frequency, enabled = result["ends"][inside], result["frequency"][inside], result["enabled"][inside]
         overshoot = model_measure.overshoot_pct(ends, frequency, enabled, max(n, before) * REF_HZ, start, stop)
         figures["hop_overshoot_pct"] = max(figures["hop_overshoot_pct"], overshoot)
+
+        # A hop still unsettled at the end of its window, which is longer than the row allows,
+        # reads as the window: a bound that fails the row rather than no figure at all
+        try:
+            settle = model_measure.settling_time(ends, frequency, enabled, n * REF_HZ, start, TOLERANCE)
+            settled = f"500 ppm in {settle * 1e6:.3f} us"
+        except model_measure.NotSettled:
+            settle = stop - start
+            settled = f"not within 500 ppm by {settle * 1e6:g} us"
         if kind:
-            # A hop still unsettled at the end of its window, which is longer than the row allows,
-            # reads as the window: a bound that fails the row rather than no figure at all
-            try:
-                settle = model_measure.settling_time(ends, frequency, enabled, n * REF_HZ, start, TOLERANCE)
-            except model_measure.NotSettled as error:
-                settle = stop - start
-                hop_notes.append(f"N = {before} to {n}: {error} by {settle * 1e6:g} us")
             key = "hop_band_us" if kind == "band" else "hop_switch_us"
             figures[key] = max(figures[key], settle * 1e6)
+
+        peak, _ = model_measure.hop_peak_pct(ends, frequency, enabled, [(start, stop, max(n, before) * REF_HZ)])
+        landing, why = hop_landing(found, result, start, stop, n)
+        landed = (f"landing {landing[0]:+.2f} codes and {landing[1] * 100:+.2f} % at the release, "
+                  f"first FB {landing[2] * 1e9:+.2f} ns from REF" if landing else why)
+        hop_notes.append(f"N = {before} to {n}: {landed}, {settled}, peak {peak:+.2f} %")
+
+    windows = [(start, stop, max(n, before) * REF_HZ) for start, stop, n, before, _ in hops]
+    figures["hop_peak_pct"] = model_measure.hop_peak_pct(result["ends"], result["frequency"], result["enabled"], windows)[0]
 
     # flags with REF present, from reset release and then through the hops
     events, end = result["events"], result["t"][-1]
@@ -556,13 +638,16 @@ def hop_rows(found, folder):
     figures["hop_freq_flags"] = monitor_measure.flag_counts(events, hops[0][0], end)[1]
     hop_notes.append(f"flags counted over {(end - RESET_LOW) * 1e6:.4g} us, LOCK high for "
                      f"{monitor_measure.time_high(events['lock'], RESET_LOW, end) * 1e6:.4g} us of them")
-    return figures, (low, high), hop_notes
+    return figures, pair, hop_notes
 
 
 def hops(found, folder, notes):
     figures, pair, hop_notes = hop_rows(found, folder)
     notes.append(f"widest in-band hop N = {pair[0]} and {pair[1]}, bands "
-                 + " ".join(str(model_fit.nearest_band(found, n)[0]) for n in range(10, 21)) + " for N = 10 to 20")
+                 + " ".join(str(model_fit.nearest_band(found, n)[0]) for n in range(10, 21)) + ", codes "
+                 + " ".join(str(lock_code(found, n)) for n in range(10, 21)) + " for N = 10 to 20")
+    for line in hop_notes[:-1]:
+        print(f"model: {line}", file=sys.stderr)
     notes += hop_notes
     return figures
 
@@ -596,13 +681,19 @@ def window_case(found, folder):
     """Lock at N = 20, then the oscillator alone runs in the farthest band; returns the failures and the figures.
 
     The bands overlap so widely that the loop pulls an adjacent band back to the target through VBP
-    within a window, so only a band that needs a long slew of VCTRL pulls it off.
+    within a window, so only a band that needs a long slew of VCTRL pulls it off. Even that costs
+    only about three counts at tt, so the band changes as LOCK rises (band_force), at the start of a
+    window.
     """
     band = farthest_band(found, 20)
     end = FAULT_AT + WINDOW_LIMIT + 4 * REF_PERIOD
-    result = logic_run(found, folder, [(200e-9, 20)], end, "window", band_fault=(FAULT_AT, band))
-    failures, figures = monitor_measure.window_verdict(result["events"], FAULT_AT, WINDOW_LIMIT, result["t"][-1])
-    return failures, {"band": band, **figures}
+    result = logic_run(found, folder, [(200e-9, 20)], end, "window", band_fault=band)
+    locked = monitor_measure.rises(result["events"]["lock"], RESET_LOW, end)
+    if locked.size == 0:
+        return ["LOCK never rose, so the band was never forced"], {"band": band}
+    fault = locked[0] + GATE_DELAY
+    failures, figures = monitor_measure.window_verdict(result["events"], fault, WINDOW_LIMIT, result["t"][-1])
+    return failures, {"band": band, "fault_us": fault * 1e6, **figures}
 
 
 def refloss_case(found, folder):
@@ -614,7 +705,7 @@ def refloss_case(found, folder):
     resume = rises[rises >= gap[1]][0]
     t = result["t"]
     cycles = (20 * REF_HZ * t + result["phase"]) / 20
-    preset = found["preset"]["ratio"] * found["vdd"]
+    preset = model_fit.preset_tap(found, lock_code(found, 20))
     return monitor_measure.refloss_verdict(result["events"], (t, result["vctrl"]), (t, cycles), stop, resume, t[-1],
                                            preset, PRESET_TOLERANCE, PRESET_SETTLE, REF_PERIOD)
 
@@ -671,12 +762,12 @@ def osc_model_text(found, instance, divided=-0.25):
     loads = found["loads"]
     netlist = f"""
 .subckt osc_model VCTRL VBP VBN B0 B1 P0 P1 P2 P3 EXT FB VDD VSS
-Nosc VCTRL VBP VDD VSS B0 B1 P0 P1 P2 P3 EXT ph dph FB posc_sub
+Nosc VCTRL VBP VDD VSS B0 B1 P0 P1 P2 P3 EXT VSS ph dph FB posc_sub
 Cvbp VBP VDD {loads["vbp"]:.4g}
 Cvbn VBN VSS {loads["vbn"]:.4g}
 .ends osc_model
 
-{card("posc_sub", "pitvane_osc", {**found["osc"], "fnom": 20 * REF_HZ, "sharp": 2.2 / (2 * np.pi * REF_HZ * FB_EDGE)})}
+{card("posc_sub", "pitvane_osc", oscillator_parameters(found, 20 * REF_HZ))}
 
 .ic v({instance}.ph)=0 v({instance}.dph)={divided:.9g}
 """

@@ -25,6 +25,28 @@ PROP_POINTS = 3         # across the lock span, for the answer to VBP
 SUPPLY_STOP = 24e-9
 INJECT      = 200e-9    # test current for the replica and stage resistances
 
+# Preset ladder
+CODES              = 64
+CURRENT_CODES      = (0, 63)        # codes whose current is swept against VCTRL
+LADDER_CODE        = 0              # whose ladder nodes give every tap
+MID_CODE           = 32             # mid-window, where the search counts
+TAP_DEGREE         = 3
+TAP_RESIDUE        = 0.25e-3        # farthest tap from the cubic
+GAP                = 15e-3          # closest point to a tap in the resistance fit
+HELD_TOLERANCE     = 2e-3
+RESISTANCE_DEGREE  = 4
+RESISTANCE_ERROR   = 0.03
+
+# Divider restart. At 500 MHz FB follows its own CLK edge within one period
+# at every corner, so the edge is known.
+RESTART_HZ     = 500e6
+RESTART_N      = 10
+RESTART_START  = 2e-9
+RESTART_SLOT   = 12             # CLK periods from one fall of DRST to the next
+RESTART_LEADS  = (0.3e-9, 0.18e-9, 0.1e-9, 0.03e-9)
+SETUP_BRACKET  = 0.2e-9
+DELAY_SPREAD   = 30e-12
+
 
 class FitError(RuntimeError):
     pass
@@ -97,10 +119,13 @@ def dc_deck(environ, vdd, grid):
         lines += [f"XB{name} vctrl vbp{name} vbn{name} vdd 0 biasgen", f"XR{name} vbn{name} {bias} vdd 0 pumpref",
                   f"XP{name} {inputs} out{name} {bias} vdd 0 chargepump", f"VO{name} out{name} vctrl 0"]
 
-    # replica resistance from a test current each way
-    # preset switched on, at the swept voltage
-    lines += ["XPS hi lo lo lo lo lo lo hi vctrl_ps vbpps tapps vdd 0 preset", "VPS vctrl_ps vctrl 0", "XBPS vctrl vbpps vbnps vdd 0 biasgen"]
+    # preset switched on at both ends of the ladder, at the swept voltage, each VBP on its own bias generator
+    for code in CURRENT_CODES:
+        bits = " ".join("hi" if level else "lo" for level in code_levels(code))
+        lines += [f"XPS{code} hi lo {bits} vps{code} vbpps{code} tapps{code} vdd 0 preset", f"VPS{code} vps{code} vctrl 0",
+                  f"VPB{code} vbpps{code} vbpb{code} 0", f"XBPS{code} vctrl vbpb{code} vbnps{code} vdd 0 biasgen"]
 
+    # replica resistance from a test current each way
     for name, current in (("rp", INJECT), ("rn", -INJECT)):
         lines += [f"XB{name} vctrl vbp{name} vbn{name} vdd 0 biasgen", f"I{name} 0 vbp{name} {current:g}"]
 
@@ -111,7 +136,9 @@ def dc_deck(environ, vdd, grid):
                   f"VT{name} t{name} 0 0", f"I{name} 0 o{name} {current:g}"]
 
     lines += [".control", "set num_threads=1", f"dc VC {grid[0]:g} {grid[-1] + 1e-6:g} {grid[1] - grid[0]:g}",
-              "wrdata dc.txt i(vou) i(vod) v(vbprp) v(vbprn) v(vbnrp) v(osp) v(osn) i(vtsp) v(vbpu) i(vps)",
+              "wrdata dc.txt i(vou) i(vod) v(vbprp) v(vbprn) v(vbnrp) v(osp) v(osn) i(vtsp) v(vbpu) "
+              + " ".join(f"i(vps{code})" for code in CURRENT_CODES) + f" i(vpb{LADDER_CODE}) v(vbpb{LADDER_CODE}) "
+              + " ".join(f"v(xps{LADDER_CODE}.l{code})" for code in range(CODES)),
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -119,7 +146,10 @@ def dc_deck(environ, vdd, grid):
 def fit_dc(environ, folder, vdd):
     grid = dc_grid(vdd)
     simulate(dc_deck(environ, vdd, grid), folder, "fit_dc", environ)
-    control, data = read_table(Path(folder) / "dc.txt", ["up", "down", "vbp_p", "vbp_n", "vbn", "out_p", "out_n", "tail", "vbp", "preset"])
+    codes = [f"preset{code}" for code in CURRENT_CODES]
+    control, data = read_table(Path(folder) / "dc.txt", ["up", "down", "vbp_p", "vbp_n", "vbn", "out_p", "out_n", "tail", "vbp",
+                                                         *codes, "preset_vbp", "preset_vbp_level",
+                                                         *[f"ladder{code}" for code in range(CODES)]])
     if control.size != grid.size:
         raise FitError(f"the DC sweep gave {control.size} points, expected {grid.size}")
     return {
@@ -132,7 +162,11 @@ def fit_dc(environ, folder, vdd):
         "r_ohm": (data["vbp_p"] - data["vbp_n"]) / (2 * INJECT),
         "id": np.abs(data["tail"]),
         "gm": 2 * INJECT / (data["out_p"] - data["out_n"]),
-        "preset": -data["preset"],
+        # current into the preset's VCTRL and VBP pins
+        "preset": {code: -data[f"preset{code}"] for code in CURRENT_CODES},
+        "preset_vbp": -data["preset_vbp"],
+        "preset_vbp_level": data["preset_vbp_level"],
+        "ladder": np.array([data[f"ladder{code}"] for code in range(CODES)]),
     }
 
 
@@ -443,6 +477,7 @@ def fit(environ, folder, only=None, supply=True):
 
     dc = fit_dc(environ, folder, vdd)
     found["preset"] = fit_preset(dc, low, high, vdd)
+    found["restart"] = fit_restart(environ, folder, vdd)
     tuning = fit_tuning(environ, folder, vdd)
     tuning["vbp"] = np.interp(tuning["vctrl"], dc["vctrl"], dc["vbp"])
     found["dc"], found["tuning"] = dc, tuning
@@ -516,27 +551,166 @@ def fit(environ, folder, only=None, supply=True):
     return found
 
 
-def fit_preset(dc, low, high, vdd):
-    """The preset as a Thevenin source, I = (V - ratio * VDD) / r, from its current across the window.
-
-    ratio * VDD is where the current crosses zero, the tap that the preset holds, and r comes from a
-    fit through that point. The ladder's switches conduct less above their tap than below it, so a
-    free straight line would miss the held voltage by tens of mV.
-    """
-    inside = (dc["vctrl"] >= low) & (dc["vctrl"] <= high)
-    volts, current = dc["vctrl"][inside], dc["preset"][inside]
-    if volts.size < 4 or not np.all(np.isfinite(current)):
+def held_voltage(volts, current):
+    """VCTRL at which the preset's current crosses zero, rising, by interpolation."""
+    volts, current = np.asarray(volts, float), np.asarray(current, float)
+    if volts.size < 4 or volts.shape != current.shape or not np.all(np.isfinite(current)):
         raise FitError("the preset's current needs four finite points inside the window")
     rising = np.flatnonzero((current[:-1] < 0) & (current[1:] >= 0))
     if rising.size != 1 or np.count_nonzero(current[:-1] * current[1:] < 0) != 1:
         raise FitError("the preset's current does not cross zero once, rising, inside the window")
     k = rising[0]
-    held = volts[k] - current[k] * (volts[k + 1] - volts[k]) / (current[k + 1] - current[k])
-    offset = volts - held
-    conductance = np.sum(offset * current) / np.sum(offset ** 2)
-    if not conductance > 0:
-        raise FitError("the preset draws no current that grows with VCTRL")
-    return {"ratio": float(held / vdd), "r": float(1 / conductance)}
+    return float(volts[k] - current[k] * (volts[k + 1] - volts[k]) / (current[k + 1] - current[k]))
+
+
+def fit_preset(dc, low, high, vdd):
+    """The preset as the tap of its code behind a resistance, I = (V - tap) / R(V, code), and a weak path to VBP.
+
+    Every tap is read from the ladder of the preset at LADDER_CODE where its current crosses zero,
+    so that no current loads the ladder, and the taps, shares of VDD, are a cubic in the code. The
+    switches conduct less as VCTRL or the tap rises towards VDD, so ln R is fitted against VCTRL at
+    both ends of the ladder (CURRENT_CODES), leaving out points within GAP of the tap, and the model
+    takes it between them in proportion to the code. A straight Thevenin line would miss the held
+    voltage by tens of mV.
+    """
+    inside = (dc["vctrl"] >= low - 0.05) & (dc["vctrl"] <= high + 0.05)
+    volts = dc["vctrl"][inside]
+    held = {code: held_voltage(volts, dc["preset"][code][inside]) for code in CURRENT_CODES}
+    taps = np.array([np.interp(held[LADDER_CODE], volts, row[inside]) for row in dc["ladder"]])
+    if not np.all(np.isfinite(taps)) or np.any(np.diff(taps) <= 0):
+        raise FitError("the preset's taps do not rise with every code")
+    scaled = np.arange(CODES) / (CODES - 1)
+    shares = np.polynomial.polynomial.polyfit(scaled, taps / vdd, TAP_DEGREE)
+    residue = float(np.max(np.abs(np.polynomial.polynomial.polyval(scaled, shares) * vdd - taps)))
+    if residue > TAP_RESIDUE:
+        raise FitError(f"a tap lies {residue * 1e3:.2f} mV off the cubic through the taps")
+
+    # The pass gates carry no DC current, so each code holds VCTRL at its tap
+    for code, voltage in held.items():
+        if abs(voltage - taps[code]) > HELD_TOLERANCE:
+            raise FitError(f"the preset holds VCTRL at {voltage:.4f} V at code {code}, its tap lies at {taps[code]:.4f} V")
+
+    # resistance from the tap to VCTRL at each end of the ladder
+    centre, span = float((volts[0] + volts[-1]) / 2), float((volts[-1] - volts[0]) / 2)
+    curves, errors = {}, []
+    for code in CURRENT_CODES:
+        apart = np.abs(volts - taps[code]) > GAP
+        current = dc["preset"][code][inside][apart]
+        resistance = (volts[apart] - taps[code]) / current
+        if np.any(resistance <= 0):
+            raise FitError(f"the preset's current at code {code} flows against VCTRL's offset from its tap")
+        curves[code], error = log_polynomial(volts[apart], resistance, centre, span, RESISTANCE_DEGREE)
+        errors.append(error)
+    if max(errors) > RESISTANCE_ERROR:
+        raise FitError(f"the preset's resistance lies up to {max(errors) * 100:.1f} % off its fit")
+
+    # weak switch from TAP to VBP, a straight line inside the window; its offset is leakage
+    window = (dc["vctrl"] >= low) & (dc["vctrl"] <= high)
+    slope = np.polyfit(dc["preset_vbp_level"][window] - taps[LADDER_CODE], dc["preset_vbp"][window], 1)[0]
+    if not slope > 0:
+        raise FitError("the preset's path to VBP carries no current that grows with VBP")
+
+    return {"ratio": float(taps[MID_CODE] / vdd), "taps": [float(value) for value in taps], "tap_residue": residue,
+            **{f"t{k}": float(value) for k, value in enumerate(shares)},
+            "vcentre": centre, "vspan": span, "vdd0": vdd,
+            **{f"a{k}": float(value) for k, value in enumerate([*curves[CURRENT_CODES[0]], 0.0])},
+            **{f"b{k}": float(value) for k, value in enumerate([*curves[CURRENT_CODES[1]], 0.0])},
+            "resistance_error": max(errors), "rbp": float(1 / slope)}
+
+
+def preset_tap(found, code):
+    """VCTRL at which the fitted preset holds a code."""
+    return found["preset"]["taps"][int(code)]
+
+
+def nearest_code(found, control):
+    """The preset code whose tap lies nearest a control voltage."""
+    return int(np.argmin(np.abs(np.asarray(found["preset"]["taps"]) - control)))
+
+
+def code_levels(code):
+    """C0..C5 of a preset code."""
+    if not 0 <= code < CODES:
+        raise FitError(f"no preset code {code}")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+# ------------------------------------------------------------------------------
+# Divider restart
+# ------------------------------------------------------------------------------
+
+def restart_deck(environ, vdd):
+    """The divider at N = RESTART_N on a clock through kit inverters, DRST falling once a slot at each of RESTART_LEADS
+    ahead of a clock rise at the sources, and rising again before the next slot."""
+    period = 1 / RESTART_HZ
+    points = [(0.0, vdd)]
+    for slot, lead in enumerate(RESTART_LEADS):
+        start = RESTART_START + slot * RESTART_SLOT * period
+        fall = start + period - lead
+        points += [(fall, vdd), (fall + 50e-12, 0), (start + (RESTART_SLOT - 0.3) * period, 0),
+                   (start + (RESTART_SLOT - 0.3) * period + 50e-12, vdd)]
+    stop = RESTART_START + len(RESTART_LEADS) * RESTART_SLOT * period
+    bits, ext = runs.divider_bits(RESTART_N)
+    levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext}
+    lines = [f"* Pitvane model fit, divider restart", runs.header(environ), f"VDD vdd 0 {vdd:g}",
+             f"VDIV vddiv 0 pwl(0 0 1n {vdd:g})",
+             f"VCLK clkin 0 PULSE(0 {vdd:g} {RESTART_START - 25e-12:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})",
+             "VDRST drstin 0 PWL(" + " ".join(f"{at:.12g} {level:g}" for at, level in points) + ")",
+             *[f"V{name} {name}in 0 {vdd * level:g}\nR{name} {name}in {name} 1k" for name, level in levels.items()],
+             runs.driver("clk", "clkin", "clk", "vdd"), runs.driver("drst", "drstin", "drst", "vdd"),
+             "XDIV clk p0 p1 p2 p3 ext drst fb vddiv 0 mmd",
+             "* the clock gate's pins and the PFD's input",
+             "CGATE clk 0 8f", "CFB fb 0 5f",
+             "XWCLK clk 0 cparasitic c=6f", "XWFB fb 0 cparasitic c=4f", "XWDRST drst 0 cparasitic c=4f",
+             "* Plain trapezoidal steps stalled on a program input at tt; a little damping runs through",
+             ".control", "set num_threads=1", "option method=trap xmu=0.45",
+             f"tran 5p {stop:.6g} 0 {period / 25:.4g}", "wrdata restart.txt v(clk) v(drst) v(fb)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def restart_timing(t, clock, drst, fb, vdd, n, period):
+    """Delay from a CLK rise to the FB rise that it makes, and the synchroniser's setup, from restarts of the divider.
+
+    The first FB rise after each fall of DRST follows CLK edge n - 1 after the edge that took the
+    fall, by the delay, which must be under one period. An edge takes the fall when it comes
+    setup or more after it, so the setup lies between the latest edge that missed a fall and the
+    earliest that took one. Returns (delay, setup, spread of the delays).
+    """
+    rises = measure.crossings(t, clock, vdd / 2)
+    falls = measure.crossings(t, drst, vdd / 2, rising=False)
+    fb_rises = measure.crossings(t, fb, vdd / 2)
+    delays, taken, missed = [], [], []
+    for fall in falls:
+        after = fb_rises[fb_rises > fall]
+        if after.size == 0:
+            raise FitError(f"FB never rose after DRST fell at {fall * 1e9:.3g} ns")
+        last = np.flatnonzero(rises < after[0])
+        if last.size == 0 or last[-1] < n:
+            raise FitError(f"too few CLK edges before the FB rise at {after[0] * 1e9:.3g} ns")
+        delay = after[0] - rises[last[-1]]
+        first = last[-1] - (n - 1)
+        if not 0 < delay < period or not -period < rises[first] - fall < 2 * period:
+            raise FitError(f"the FB rise at {after[0] * 1e9:.3g} ns follows no CLK edge of a count of {n} from the fall")
+        delays.append(delay)
+        taken.append(rises[first] - fall)
+        missed.append(rises[first - 1] - fall)
+    if len(delays) < 3:
+        raise FitError("fewer than three restarts of the divider")
+    low, high = max(missed), min(taken)
+    if not low < high or high - low > SETUP_BRACKET:
+        raise FitError(f"the setup lies between {low * 1e12:.0f} and {high * 1e12:.0f} ps, which no restart brackets")
+    return float(np.mean(delays)), float((low + high) / 2), float(np.ptp(delays))
+
+
+def fit_restart(environ, folder, vdd):
+    """The divider's CLK-to-FB delay and its synchroniser's setup (restart_timing), as the oscillator model takes them."""
+    simulate(restart_deck(environ, vdd), folder, "fit_restart", environ)
+    data = measure.read_wrdata(Path(folder) / "restart.txt", ["clk", "drst", "fb"])
+    t = data["clk"][0]
+    delay, setup, spread = restart_timing(t, data["clk"][1], data["drst"][1], data["fb"][1], vdd, RESTART_N, 1 / RESTART_HZ)
+    if spread > DELAY_SPREAD:
+        raise FitError(f"the divider's CLK-to-FB delay spreads by {spread * 1e12:.0f} ps over its restarts")
+    return {"delay": delay, "setup": setup}
 
 
 def offset_fit(dc, low, high, centre, span):
@@ -643,7 +817,7 @@ def write_json(found, path):
                  "bend_per_v": [[round(float(b), 3) for b in row] for row in found["prop"]["bend"]]},
         "loads_ff": {node: value * 1e15 for node, value in found["loads"].items()},
         "osc": found["osc"], "pump": found["pump"], "filter": found["filter"],
-        "preset": found["preset"], "pfd_reset_ps": found["pfd"]["reset"] * 1e12,
+        "preset": found["preset"], "restart": found["restart"], "pfd_reset_ps": found["pfd"]["reset"] * 1e12,
         "fit_error": {"tuning": found["tuning_fit_error"], "dc": found["dc_fit_error"]},
     }
     Path(path).write_text(json.dumps(record, indent=1) + "\n")

@@ -157,3 +157,65 @@ def peak_to_peak(edges):
     slope, offset = np.polyfit(index, edges, 1)
     error = edges - (slope * index + offset)
     return float(error.max() - error.min())
+
+
+# ------------------------------------------------------------------------------
+# Hops
+# ------------------------------------------------------------------------------
+
+def hop_peak_pct(ends, frequency, enabled, hops):
+    """Fastest enabled cycle of each hop against its higher target, in %, and the index of the hop that holds the
+    highest; hops is a list of (start, stop, higher target in Hz).
+
+    A hop whose fastest cycle stays below its higher target reads negative.
+    """
+    ends, frequency, enabled = np.asarray(ends, float), np.asarray(frequency, float), np.asarray(enabled, bool)
+    if not ends.shape == frequency.shape == enabled.shape or not hops:
+        raise MeasureError("a hop peak needs hops and one frequency and one enable for each cycle")
+    peaks = []
+    for start, stop, higher in hops:
+        inside = (ends > start) & (ends <= stop) & enabled
+        if not np.any(inside) or not higher > 0:
+            raise MeasureError(f"no enabled cycle in the hop from {start * 1e6:g} us, or no target")
+        if not np.all(np.isfinite(frequency[inside])):
+            raise MeasureError("a cycle frequency is not a number")
+        peaks.append((np.max(frequency[inside]) / higher - 1) * 100)
+    worst = int(np.argmax(peaks))
+    return float(peaks[worst]), worst
+
+
+def release_error(ends, frequency, release, target, period):
+    """Mean frequency over the reference cycle that ends at the release edge, as a share of target less one.
+
+    The preset still holds VCTRL through that cycle, so it gives the landing before the loop acts.
+    """
+    ends, frequency = np.asarray(ends, float), np.asarray(frequency, float)
+    if ends.shape != frequency.shape or ends.size == 0 or not target > 0:
+        raise MeasureError("a landing needs cycle frequencies and a target")
+    k = int(np.argmin(np.abs(ends - release)))
+    if abs(ends[k] - release) > period / 4 or not np.isfinite(frequency[k]):
+        raise MeasureError(f"no reference cycle ends at the release edge at {release * 1e6:.4g} us")
+    return float(frequency[k] / target - 1)
+
+
+def landing_codes(t, vctrl, release, lock, step):
+    """VCTRL at the release edge less the lock point, in preset code steps."""
+    t, vctrl = np.asarray(t, float), np.asarray(vctrl, float)
+    if t.shape != vctrl.shape or t.size < 2 or not step > 0:
+        raise MeasureError("a landing needs a VCTRL waveform and a code step")
+    if not t[0] <= release <= t[-1] or not np.all(np.isfinite(vctrl)):
+        raise MeasureError(f"the release edge at {release * 1e6:.4g} us lies outside VCTRL's waveform")
+    return float((np.interp(release, t, vctrl) - lock) / step)
+
+
+def restart_error(fb_rises, ref_rises, release, period):
+    """First FB rise after the release edge less the next REF rise, in s; positive when FB comes late.
+
+    The release edge is itself a REF rise, so the next one is looked for from half a period after it.
+    """
+    fb_rises, ref_rises = np.asarray(fb_rises, float), np.asarray(ref_rises, float)
+    following = fb_rises[fb_rises > release]
+    references = ref_rises[ref_rises > release + period / 2]
+    if following.size == 0 or references.size == 0:
+        raise MeasureError(f"no FB or REF rise after the release edge at {release * 1e6:.4g} us")
+    return float(following[0] - references[0])

@@ -651,7 +651,7 @@ def fit_from_json(path):
     try:
         return {"corner": record["corner"], "vdd": record["vdd"], "temp": record["temp"], "window": record["window"],
                 "mid": model_fit.mid_window(record["vdd"]), "osc": record["osc"], "filter": record["filter"],
-                "pump": record["pump"], "preset": record["preset"],
+                "pump": record["pump"], "preset": record["preset"], "restart": record["restart"],
                 "loads": {node: value * 1e-15 for node, value in record["loads_ff"].items()},
                 "pfd": {"reset": record["pfd_reset_ps"] * 1e-12}}
     except KeyError as error:

@@ -28,9 +28,12 @@ TAIL_FROM  = 1e-9       # the fitted tail stays below this phase error
 START_ERR  = 2e-9
 
 WAVES = ["ref", "fb", "hold", "vctrl", "ph", "tclk_en", "lock"]
-INPUTS = ["resetn", "refl", "fbl", "pclk", "write", "recal", "n4", "n3", "n2", "n1", "n0"]
+INPUTS = ["resetn", "refl", "fbl", "pclk", "write", "recal", "n4", "n3", "n2", "n1", "n0", "cmp"]
 OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en", "lock",
-           "ref_flag", "freq_flag", "cal_fail", "busy", "lol"]
+           "ref_flag", "freq_flag", "cal_fail", "busy", "lol", "c5", "c4", "c3", "c2", "c1", "c0", "drst", "track"]
+
+# The preset stays at code 32, so the logic's table holds 32 for every N
+MID_CODES = [32] * 11
 
 DETECTOR = """XPFD    ref fb hold up upb dn dnb vdd 0 pfd
 XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
@@ -83,13 +86,15 @@ Vwrite write 0 PWL({model.pwl_levels([(WRITE_AT, 1), (WRITE_AT + 100e-9, 0)], vd
 Vrecal recal 0 0
 {chr(10).join(f"V{name} {name} 0 {vdd * level:g}" for name, level in levels.items())}
 
-Asense [resetn ref fb pclk write recal n4 n3 n2 n1 n0] [{logic_in}] sense
+Asense [resetn ref fb pclk write recal n4 n3 n2 n1 n0] [{" ".join(f"{name}_d" for name in INPUTS[:-1])}] sense
+Acmp cmp_d cmp_low
 Alogic [{logic_in}] [{logic_out}] logic
 Acodes [p3_d p2_d p1_d p0_d ext_d b1_d b0_d tclk_en_d lock_d] [p3 p2 p1 p0 ext b1 b0 tclk_en lock] rail
 Actrl [preset_d hold_d] [preset_l hold_l] rail
 {runs.driver("preset", "preset_l", "preset", "vdrive")}
 {runs.driver("hold", "hold_l", "hold", "vdrive")}
 
+.model cmp_low d_pulldown(load=0)
 .model sense adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)
 .model rail dac_bridge(out_low=0 out_high={vdd:g} t_rise=50e-12 t_fall=50e-12)
 .model logic d_cosim simulation="ivlng" sim_args=["design.vvp"] delay={model.GATE_DELAY:g}
@@ -102,8 +107,8 @@ Actrl [preset_d hold_d] [preset_l hold_l] rail
 XFILTER vctrl vbp vdd filter
 * The preset as fitted (code 32), not its 388-transistor ladder and decoder,
 * which tripled this run's time; the transistor lock run holds the ladder.
-Npre    preset vctrl vdd 0 ppreset
-{model.card("ppreset", "pitvane_preset", found["preset"])}
+Npre    preset vctrl vbp vdd 0 0 0 0 0 0 vdd ppreset
+{model.card("ppreset", "pitvane_preset", model.preset_parameters(found))}
 XBIAS   vctrl vbp vbn vdd 0 biasgen
 XOSC    vctrl vbp vbn b0 b1 p0 p1 p2 p3 ext fb vdd 0 osc_model
 
@@ -136,7 +141,7 @@ wrdata {waves} v(ref) v(fb) v(hold) v(vctrl) v(xosc.ph) v(tclk_en) v(lock)
 def run(environ, folder, found, stop, name, divided, idle=False):
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
-    model.compile_logic(found, place, table_valid=True)
+    model.compile_logic(found, place, table_valid=True, codes=MID_CODES)
     runs.simulate(deck(environ, found, stop, "waves.txt", divided, idle), place, name, environ)
     return measure.read_wrdata(place / "waves.txt", WAVES)
 

@@ -258,33 +258,124 @@ def test_a_fit_with_too_few_points_fails():
 
 
 PRESET_SWEEP = np.arange(0.2, 0.86, 0.01)
+LADDER = (100.8 + np.arange(64)) / 302.4 * 1.2                   # 0.400 to 0.650 V
 
 
-def test_preset_of_a_straight_line_gives_its_tap_and_resistance():
-    dc = {"vctrl": PRESET_SWEEP, "preset": (PRESET_SWEEP - 0.5266) / 230.0}
-    preset = model_fit.fit_preset(dc, 0.35, 0.70, 1.2)
-    assert preset["ratio"] * 1.2 == pytest.approx(0.5266, abs=1e-9)
-    assert preset["r"] == pytest.approx(230.0, rel=1e-9)
+def resistance(volts, scale=1.0):
+    """200 ohm at 0.5 V, rising by e every 0.25 V, as the switches lose drive towards VDD."""
+    return scale * 200.0 * np.exp((np.asarray(volts) - 0.5) / 0.25)
 
 
-def test_preset_that_conducts_less_above_its_tap_holds_at_its_zero():
-    # 200 ohm at the tap, about 140 ohm at 0.35 V and 350 ohm at 0.70 V; a free straight line crosses zero 12 mV higher
-    offset = PRESET_SWEEP - 0.5266
-    dc = {"vctrl": PRESET_SWEEP, "preset": (offset - offset ** 2 / 0.8) / 200.0}
-    preset = model_fit.fit_preset(dc, 0.35, 0.70, 1.2)
-    assert preset["ratio"] * 1.2 == pytest.approx(0.5266, abs=0.5e-3)
-    assert 150.0 < preset["r"] < 300.0
+def preset_sweep(ladder=LADDER, held=None, current=None):
+    """The DC sweep of the preset at codes 0 and 63. The ladder of code 0 sags with the current that
+    code 0 draws through its selector, so the taps hold only where that current is zero."""
+    held = {0: ladder[0], 63: ladder[63], **(held or {})}
+    currents = {0: (PRESET_SWEEP - held[0]) / resistance(PRESET_SWEEP),
+                63: (PRESET_SWEEP - held[63]) / resistance(PRESET_SWEEP, 1.3)}
+    currents.update(current or {})
+    sag = np.outer(1 - np.arange(64) / 63, currents[0] * 150.0)
+    vbp = PRESET_SWEEP + 0.01
+    return {"vctrl": PRESET_SWEEP, "preset": currents, "ladder": ladder[:, None] + sag,
+            "preset_vbp": (vbp - ladder[0]) / 700e3 + 5e-9, "preset_vbp_level": vbp}
+
+
+def test_preset_taps_come_from_the_unloaded_ladder():
+    preset = model_fit.fit_preset(preset_sweep(), 0.35, 0.70, 1.2)
+    assert preset["taps"][0] == pytest.approx(0.400, abs=1e-6)
+    assert preset["taps"][63] == pytest.approx(0.650, abs=1e-6)
+    assert preset["ratio"] * 1.2 == pytest.approx(LADDER[32], abs=1e-6)
+    share = np.polynomial.polynomial.polyval(32 / 63, [preset[f"t{k}"] for k in range(4)])
+    assert share * 1.2 == pytest.approx(LADDER[32], abs=1e-6)
+
+
+def test_preset_resistance_at_both_ends_of_the_ladder():
+    preset = model_fit.fit_preset(preset_sweep(), 0.35, 0.70, 1.2)
+    for name, scale in (("a", 1.0), ("b", 1.3)):
+        coefficients = [preset[f"{name}{k}"] for k in range(6)]
+        for volts in (0.35, 0.5, 0.7):
+            fitted = model_fit.evaluate(coefficients, preset["vcentre"], preset["vspan"], volts)
+            assert fitted == pytest.approx(resistance(volts, scale), rel=0.01)
+    assert preset["rbp"] == pytest.approx(700e3, rel=0.01)
+
+
+def test_a_ladder_that_falls_at_one_code_fails():
+    ladder = LADDER.copy()
+    ladder[40] = ladder[38]
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_preset(preset_sweep(ladder), 0.35, 0.70, 1.2)
+
+
+def test_a_preset_held_off_its_tap_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_preset(preset_sweep(held={63: LADDER[63] + 5e-3}), 0.35, 0.70, 1.2)
 
 
 @pytest.mark.parametrize("current", [
     (PRESET_SWEEP - 0.80) / 230.0,                            # no zero inside the window
-    (0.5266 - PRESET_SWEEP) / 230.0,                          # falls through zero
+    (0.400 - PRESET_SWEEP) / 230.0,                           # falls through zero
     np.sin((PRESET_SWEEP - 0.40) * 40.0) / 230.0,             # several zeros
-    np.where(PRESET_SWEEP > 0.6, np.nan, PRESET_SWEEP - 0.5266),
+    np.where(PRESET_SWEEP > 0.6, np.nan, PRESET_SWEEP - 0.400),
 ])
 def test_a_preset_without_one_rising_zero_fails(current):
     with pytest.raises(model_fit.FitError):
-        model_fit.fit_preset({"vctrl": PRESET_SWEEP, "preset": current}, 0.35, 0.70, 1.2)
+        model_fit.fit_preset(preset_sweep(current={0: current}), 0.35, 0.70, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Divider restart
+# ------------------------------------------------------------------------------
+
+RESTART_PERIOD = 2e-9
+
+
+def restart_waves(falls, delay=0.6e-9, setup=0.1e-9, n=10, stop=200e-9):
+    """CLK at 500 MHz rising at whole periods, DRST falling at falls, and FB rising delay after CLK edge n - 1
+    from the first edge that comes setup or more after each fall."""
+    t = np.arange(0, stop, 5e-12)
+    clock = np.where((t % RESTART_PERIOD) < RESTART_PERIOD / 2, 1.2, 0.0)
+    drst = np.full(t.size, 1.2)
+    fb = np.zeros(t.size)
+    for fall in falls:
+        drst[(t >= fall) & (t < fall + 20e-9)] = 0.0
+        first = np.ceil((fall + setup) / RESTART_PERIOD) * RESTART_PERIOD
+        rise = first + (n - 1) * RESTART_PERIOD + delay
+        fb[(t >= rise) & (t < rise + 2 * RESTART_PERIOD)] = 1.2
+    return t, clock, drst, fb
+
+
+# falls 0.28, 0.16, 0.08 and 0.01 ns ahead of a CLK rise
+FALLS = [8e-9 - 0.28e-9, 38e-9 - 0.16e-9, 68e-9 - 0.08e-9, 98e-9 - 0.01e-9]
+
+
+def test_restart_gives_the_delay_and_brackets_the_setup():
+    delay, setup, spread = model_fit.restart_timing(*restart_waves(FALLS), 1.2, 10, RESTART_PERIOD)
+    assert delay == pytest.approx(0.6e-9, abs=10e-12)
+    assert 0.08e-9 < setup <= 0.16e-9
+    assert spread < 10e-12
+
+
+def test_restart_brackets_the_same_setup_in_either_order():
+    later = [8e-9 - 0.01e-9, 38e-9 - 0.08e-9, 68e-9 - 0.16e-9, 98e-9 - 0.28e-9]
+    first = model_fit.restart_timing(*restart_waves(FALLS), 1.2, 10, RESTART_PERIOD)
+    second = model_fit.restart_timing(*restart_waves(later), 1.2, 10, RESTART_PERIOD)
+    assert second[:2] == pytest.approx(first[:2], abs=6e-12)
+
+
+def test_a_restart_whose_fb_never_rises_fails():
+    t, clock, drst, _ = restart_waves(FALLS)
+    with pytest.raises(model_fit.FitError):
+        model_fit.restart_timing(t, clock, drst, np.zeros(t.size), 1.2, 10, RESTART_PERIOD)
+
+
+def test_a_restart_that_counts_one_edge_more_fails():
+    with pytest.raises(model_fit.FitError):
+        model_fit.restart_timing(*restart_waves(FALLS, delay=0.6e-9 + RESTART_PERIOD), 1.2, 10, RESTART_PERIOD)
+
+
+def test_restarts_that_bracket_no_setup_fail():
+    falls = [8e-9 - 0.9e-9, 38e-9 - 0.8e-9, 68e-9 - 0.85e-9]
+    with pytest.raises(model_fit.FitError):
+        model_fit.restart_timing(*restart_waves(falls), 1.2, 10, RESTART_PERIOD)
 
 
 def plan(mids):

@@ -217,7 +217,8 @@ def test_fault_takes_the_band_farthest_from_the_target(mids, used, farthest):
 @pytest.mark.parametrize("band, gates", [(0, ["force_low", "force_low"]), (2, ["force_low", "force_high"]),
                                          (1, ["force_high", "force_low"])])
 def test_forced_band_drives_each_bit_of_the_oscillator(band, gates):
-    lines = model.band_force(8.2e-6, band, 1.2)
+    lines = model.band_force(band)
+    assert any(line.startswith("Afault one lock_d ") for line in lines)
     for bit, gate in enumerate(gates):
         line = next(line for line in lines if line.startswith(f"Aforce{bit} "))
         assert line.endswith(f"osc_b{bit}_d {gate}")

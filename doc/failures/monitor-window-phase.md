@@ -17,7 +17,10 @@ Before the restart the windows ran from reset, the fault landed 0.885 us
 before a window's end, and one window held the whole deficit. The monitor
 measured the frequency right both times.
 
-Fix: none in the logic. The case must place the fault at a set phase of the
-window (a set time after LOCK's rise, which now falls on a window's end), or
-force a band whose frequency the loop cannot reach inside the window. Both
-are changes to the model bench's case, which is not part of the logic.
+Fix: the model bench's case now forces the band as LOCK first rises, which
+is one reference cycle into a window, so the whole deficit lands in one
+window whatever the logic's latency. FREQ_FLAG then rose 1.26 us after the
+fault at tt, at the end of that window (model bench at tt, fitted model with
+the logic's hop sequence). A fault at another phase of the window can still
+go unflagged at tt, because even the farthest band costs the monitor's
+tolerance and only about one count more.
