@@ -538,7 +538,8 @@ def logic_run(found, folder, writes, stop, name, table_valid=True, ref_gap=None,
     starts = rises[:-1]
     enabled = np.array([np.all(data["tclk_en"][1][(t >= begin) & (t <= end)] > vdd / 2) for begin, end in zip(starts, ends)])
     return {"ends": ends, "frequency": frequency, "enabled": enabled, "t": t, "phase": phase,
-            "tclk_en": data["tclk_en"][1], "lock": data["lock"][1] > vdd / 2, "cal_fail": data["cal_fail"][1] > vdd / 2,
+            "tclk_en": data["tclk_en"][1], "lock": data["lock"][1] > vdd / 2, "lock_level": data["lock"][1],
+            "cal_fail": data["cal_fail"][1] > vdd / 2,
             "vctrl": data["vctrl"][1], "rises": rises,
             "events": {name: events[f"{name}_d"] for name in EVENTS}, "fb": events["fbd"]}
 
@@ -729,7 +730,11 @@ def start_rows(found, folder):
     Returns the figures and, when LOCK never came, a note; the gate is then counted to the end of the run.
     """
     result = logic_run(found, folder, [(200e-9, 20)], SEARCH_WAIT, "start", table_valid=False)
-    t, locked = result["t"], result["t"][result["lock"]]
+
+    # LOCK and TCLK_EN rise together, so the count ends where LOCK crosses half supply, not at the
+    # next sample of the waveform, which an output edge just after that crossing precedes
+    t = result["t"]
+    locked = measure.crossings(t, result["lock_level"], found["vdd"] / 2)
     end = locked[0] if locked.size else t[-1]
     _, edges = model_measure.edge_times(t, result["phase"], 20 * REF_HZ, RESET_LOW, end)
     figures = {"search_tclk_edges": model_measure.gated_edges(edges, t, result["tclk_en"], found["vdd"] / 2,
