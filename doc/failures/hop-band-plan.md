@@ -41,3 +41,8 @@ Fix: none in the loop's own parameters within the peaking row. The hop needs
 help from outside the loop, for example a preset of VCTRL to the lock point
 that the band table predicts for the new N, or more bands. Both change the
 architecture, so hop_in_band stays on the pending list with these attempts.
+
+With the preset ladder, the calibrated code table, the divider restart and
+the logic's hop sequence in the model, the widest in-band hop settles to
+500 ppm in 1.085 us at tt, 0.625 us at slow and 0.665 us at fast (model bench
+by signoff sim at each corner).

@@ -19,9 +19,11 @@ checked through the selector and the pass gates, where each holds VCTRL at its
 own tap. The taps rise by 3.763 mV a code at slow, and a cubic in the code
 holds them within 1 nV.
 
-The restart run with seven falls of DRST at 40 steps a period took 57 s of CPU
-at slow. It now restarts four times at 25 steps a period, as the divider bench
-steps, in 12 s. The CLK-to-FB delay then reads 0.888 ns at slow against 0.850 ns
-at 80 steps a period. At tt the run stopped with a time step too small on a
-program input under the trapezoidal rule, and a little damping (xmu = 0.45)
-runs it through at both corners, giving 0.624 ns and 0.045 ns of setup at tt.
+The restart run with seven falls of DRST at 80 steps a period took 57 s of
+CPU at slow. It now restarts four times at 25 steps a period, as the divider
+bench steps, in about 12 s, and the CLK-to-FB delay at slow moved from
+0.850 ns to 0.888 ns with the coarser step. At tt the run then stopped with a
+time step too small on a program input under the trapezoidal rule. A little
+damping (xmu = 0.45) runs it through at every corner, and the model bench's
+fits give a delay of 0.624, 0.881 and 0.450 ns and a setup of 0.045, 0.123
+and 0.044 ns at tt, slow and fast.

@@ -18,3 +18,8 @@ as well.
 
 Fix: not made, because the deck belongs to the model bench. Its solver
 setting must be chosen again and checked at every corner.
+
+With the ladder preset and the divider restart in the model, the hop and
+reference-loss runs ran through at tt, slow and fast with abstol unchanged
+(model bench by signoff sim at each corner). The setting was not changed, so
+the margin it leaves is not known.
