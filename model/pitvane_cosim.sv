@@ -6,20 +6,21 @@
 
 module pitvane_cosim #(
     parameter logic [21:0] BAND_TABLE  = '0,
+    parameter logic [65:0] CODE_TABLE  = {11{6'd32}},
     parameter bit          TABLE_VALID = 1'b0
 ) (
-    input  logic [10:0] in,
-    output logic [15:0] out
+    input  logic [11:0] in,
+    output logic [23:0] out
 );
 
     // ---------------------------------------------------------------------------
     // Inputs
     // ---------------------------------------------------------------------------
 
-    logic       resetn, ref_clock, fb, pclk, write, recal;
+    logic       resetn, ref_clock, fb, pclk, write, recal, cmp;
     logic [4:0] n;
 
-    assign {resetn, ref_clock, fb, pclk, write, recal, n} = in;
+    assign {resetn, ref_clock, fb, pclk, write, recal, n, cmp} = in;
 
     // ---------------------------------------------------------------------------
     // Logic
@@ -31,9 +32,12 @@ module pitvane_cosim #(
     logic [3:0]  p;
     logic        ext, preset, hold, tclk_en, lock;
     logic [1:0]  b;
+    logic [5:0]  code;
+    logic        drst, track;
 
     pitvane_logic #(
         .BAND_TABLE  (BAND_TABLE),
+        .CODE_TABLE  (CODE_TABLE),
         .TABLE_VALID (TABLE_VALID)
     ) u_logic (
         .RESETN  (resetn),
@@ -51,8 +55,12 @@ module pitvane_cosim #(
         .P       (p),
         .EXT     (ext),
         .B       (b),
+        .C       (code),
         .PRESET  (preset),
         .HOLD    (hold),
+        .DRST    (drst),
+        .TRACK   (track),
+        .CMP     (cmp),
         .TCLK_EN (tclk_en),
         .LOCK    (lock)
     );
@@ -94,6 +102,7 @@ module pitvane_cosim #(
     // ---------------------------------------------------------------------------
 
     assign out = {p, ext, b, preset, hold, tclk_en, lock,
-                  u_logic.ref_flag, u_logic.freq_flag, u_logic.cal_fail, u_logic.busy, u_logic.lol};
+                  u_logic.ref_flag, u_logic.freq_flag, u_logic.cal_fail, u_logic.busy, u_logic.lol,
+                  code, drst, track};
 
 endmodule
