@@ -12,7 +12,7 @@ module tb_cosim;
 
     logic        resetn, ref_clock, pclk, write, recal;
     logic [4:0]  n;
-    logic [15:0] out;
+    logic [23:0] out;
     logic        fb, cmp;
 
     initial begin
@@ -27,23 +27,21 @@ module tb_cosim;
         .BAND_TABLE  (TUNING_BAND_TABLE),
         .TABLE_VALID (1'b1)
     ) wrapper (
-        .in  ({resetn, ref_clock, fb, pclk, write, recal, n}),
+        .in  ({resetn, ref_clock, fb, pclk, write, recal, n, cmp}),
         .out (out)
     );
 
-    // The wrapper does not bring C and DRST out yet, so the loop presets to
-    // code 32, which the logic's default table holds for every N.
     pitvane_loop loop (
         .REF     (ref_clock),
-        .P       (out[15:12]),
-        .EXT     (out[11]),
-        .B       (out[10:9]),
-        .C       (6'd32),
-        .PRESET  (out[8]),
-        .HOLD    (out[7]),
-        .DRST    (1'b0),
-        .TRACK   (1'b0),
-        .TCLK_EN (out[6]),
+        .P       (out[23:20]),
+        .EXT     (out[19]),
+        .B       (out[18:17]),
+        .C       (out[7:2]),
+        .PRESET  (out[16]),
+        .HOLD    (out[15]),
+        .DRST    (out[1]),
+        .TRACK   (out[0]),
+        .TCLK_EN (out[14]),
         .FB      (fb),
         .CMP     (cmp)
     );
@@ -69,7 +67,7 @@ module tb_cosim;
         recal  = 1'b0;
         n      = 5'(N);
         #100;
-        check(out[8] === 1'b1 && out[7] === 1'b1 && out[6] === 1'b0 && out[5] === 1'b0,
+        check(out[16] === 1'b1 && out[15] === 1'b1 && out[14] === 1'b0 && out[13] === 1'b0,
               "PRESET, HOLD, TCLK_EN or LOCK wrong in reset");
         resetn = 1'b1;
         #300;
@@ -77,15 +75,15 @@ module tb_cosim;
         #500;
         write = 1'b0;
         fork
-            wait (out[5] === 1'b1);
+            wait (out[13] === 1'b1);
             #40000;
         join_any
         disable fork;
         #1;
-        check(out[5] === 1'b1, "no LOCK within 40 us");
-        check(out[6] === 1'b1 && out[8] === 1'b0 && out[7] === 1'b0, "TCLK_EN, PRESET or HOLD wrong in lock");
-        check(out[10:9] == TUNING_BAND_TABLE[2*(N-10) +: 2], "band not taken from the table");
-        check(out[4:0] == 5'd0, $sformatf("flags 0x%0h in lock", out[4:0]));
+        check(out[13] === 1'b1, "no LOCK within 40 us");
+        check(out[14] === 1'b1 && out[16] === 1'b0 && out[15] === 1'b0, "TCLK_EN, PRESET or HOLD wrong in lock");
+        check(out[18:17] == TUNING_BAND_TABLE[2*(N-10) +: 2], "band not taken from the table");
+        check(out[12:8] == 5'd0, $sformatf("flags 0x%0h in lock", out[12:8]));
         $display("case cosim_start failures = %0d", failures);
         $display("bench done");
         $finish;
