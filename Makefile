@@ -169,7 +169,7 @@ tb/tuning_tt.svh: tb/make_tuning_table.py $(wildcard circuits/*.spice pitvane/*.
 # Plots (generated; doc/*.png are committed with these targets)
 # ------------------------------------------------------------------------------
 
-plots: doc/tuning_tt.png doc/lock_tt.png doc/phase_noise_tt.png doc/layout_vco.png
+plots: doc/tuning_tt.png doc/lock_tt.png doc/phase_noise_tt.png doc/hop_tt.png doc/layout_vco.png
 
 doc/tuning_tt.png: setup
 	signoff sim signoff/pitvane.toml tuning --corner tt --out build/tuning
@@ -183,6 +183,11 @@ doc/lock_tt.png:
 doc/phase_noise_tt.png: build
 	-signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt
 	$(PYTHON) scripts/plot_phase_noise.py build/model_tt/spec/model/tt $@
+
+# The model bench's hop run leaves its waves and schedule behind
+doc/hop_tt.png: build
+	-signoff sim signoff/pitvane.toml model --corner tt --out build/model_tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_hop.py build/model_tt/spec/model/tt $@
 
 doc/layout_vco.png: build/layout/vco.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/vco.gds $@

@@ -603,6 +603,7 @@ def hop_rows(found, folder):
         hops.append((at, at + length, n, previous, kind))
         at, previous = at + length, n
     result = logic_run(found, folder, writes, at + QUIET_TAIL, "hops")
+    write_schedule(Path(folder) / "hops" / SCHEDULE, hops)
 
     figures = {"hop_band_us": 0.0, "hop_switch_us": 0.0, "hop_overshoot_pct": 0.0}
     hop_notes = []
@@ -640,6 +641,17 @@ def hop_rows(found, folder):
     hop_notes.append(f"flags counted over {(end - RESET_LOW) * 1e6:.4g} us, LOCK high for "
                      f"{monitor_measure.time_high(events['lock'], RESET_LOW, end) * 1e6:.4g} us of them")
     return figures, pair, hop_notes
+
+
+# The hop run's schedule beside its waves, for scripts/plot_hop.py
+SCHEDULE = "schedule.csv"
+
+
+def write_schedule(path, hops):
+    """One line a hop: its window in seconds, N after and before it, and the row it counts for."""
+    lines = ["start_s,stop_s,n,before,row"]
+    lines += [f"{start:.9g},{stop:.9g},{n},{before},{kind or ''}" for start, stop, n, before, kind in hops]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def hops(found, folder, notes):
