@@ -12,6 +12,10 @@ Pitvane oscillator bench
 .include ../circuits/clkgate.spice
 .include sg13g2_stdcell.spice
 
+* Sparse 1.3, not the KLU of the other benches: with KLU the 1 ms ramp of the
+* bias generator took over 3.5 minutes at tt instead of 16 s
+.options sparse
+
 * ------------------------------------------------------------------------------
 * Bench settings
 * ------------------------------------------------------------------------------
