@@ -4,7 +4,7 @@
 
 .include mmd_cell.spice
 
-.subckt mmd CLK P0 P1 P2 P3 EXT DRST FB VDD VSS
+.subckt mmd CLK P0 P1 P2 P3 EXT RESTART FB VDD VSS
 
 * ==============================================================================
 * Input buffer and gate
@@ -26,14 +26,20 @@ XN2    CLKI   CLKB   VSS    VSS    sg13_lv_nmos  w=2.5u  l=0.13u  ng=2
 * Restart sequencer
 * ==============================================================================
 
-* DRST sets every cell with its clock stopped and FB high. Its fall is taken
-* on a rise of CLK (edge 0) by the synchroniser, whose first stage is the only
-* one that can go metastable. Three latches then release cells 2, 1 and 0
-* half a period apart, each release clocking the cell above once, and the
-* last opens the gate. Edge 2 is the first to reach cell 0, and FB rises
-* after edge N - 1. DRST itself releases cell 3 before cell 2 clocks it.
-XP9    DRSTB  DRST   VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
-XN9    DRSTB  DRST   VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+* DRST sets every cell with its clock stopped and FB high. It is RESTART,
+* which the top level retimes to REF, cut short by the bounded count below.
+* Its fall is taken on a rise of CLK (edge 0) by the synchroniser, whose first
+* stage is the only one that can go metastable. Three latches then release
+* cells 2, 1 and 0 half a period apart, each release clocking the cell above
+* once, and the last opens the gate. Edge 2 is the first to reach cell 0, and
+* FB rises after edge N - 1. DRST itself releases cell 3 before cell 2 clocks
+* it.
+XP9    DRSTB  RESTART VDD   VDD    sg13_lv_pmos  w=1.2u  l=0.13u  ng=1  ; release edge, timed into the synchroniser
+XP36   DRSTB  DONEB  VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ; untimed, as the former inverter
+XN9    DRSTB  RESTART WD    VSS    sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  ; stack of two, twice the inverter's
+XN35   WD     DONEB  VSS    VSS    sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  ; as XN9
+XP37   DRST   DRSTB  VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ; light on DRSTB, whose rise is timed
+XN36   DRST   DRSTB  VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ; as XP37
 
 * The local clock pair stops as if CLK were low once the stages open while
 * CLK is high (XS2 and RST1) and then RST0 are released. RST0 falls while
@@ -50,15 +56,25 @@ XN34   UC     XS2    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XP12   CLKT   CLKS   VDD    VDD    sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XN12   CLKT   CLKS   VSS    VSS    sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
 
+* The first stage closes two gates after the pair's edge, on CLKSD and
+* CLKTD, while the second opens on the edge itself. A fall of DRSTB in that
+* gap passes both at once, so the synchroniser takes the fall that much
+* later and FB comes that much sooner after it. The gap grows at slow
+* devices, where FB's own delay from CLK is longest.
+XP47   CLKSD  CLKT   VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ; delay stage, light on CLKT
+XN44   CLKSD  CLKT   VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ; minimum useful size
+XP48   CLKTD  CLKSD  VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ; as XP47
+XN45   CLKTD  CLKSD  VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ; as XN44
+
 * synchroniser, first stage open while CLK is low, with clocked feedback
-XN13   XS1    CLKS   WS1    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+XN13   XS1    CLKSD  WS1    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XN14   WS1    DRSTB  VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XP13   XS1    DRSTB  VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
 XP14   QS1    XS1    VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XN15   QS1    XS1    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XP15   US1    QS1    VDD    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XP16   XS1    CLKS   US1    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XN16   XS1    CLKT   VS1    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XP16   XS1    CLKSD  US1    VDD    sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XN16   XS1    CLKTD  VS1    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XN17   VS1    QS1    VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 
 * synchroniser, second stage open while CLK is high
@@ -105,6 +121,33 @@ XP32   RSTB0  XL0    VDD    VDD    sg13_lv_pmos  w=3u    l=0.13u  ng=2
 XN31   RSTB0  XL0    VSS    VSS    sg13_lv_nmos  w=1.5u  l=0.13u  ng=1
 XP33   RST0   RSTB0  VDD    VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XN32   RST0   RSTB0  VSS    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1
+
+* ==============================================================================
+* Bounded restart
+* ==============================================================================
+
+* A switched-capacitor count of CLK ends DRST about 32 cycles after RESTART
+* rises, so FB returns even when the REF edge that ends a restart never comes.
+* RESTART low fills COUNT to VDD. In a restart the clock pair runs, and each
+* CLK cycle shares COUNT with PUMP, emptied while CLK is low. The share needs
+* CLK and CLKT both high, so it never overlaps the emptying, which CLKS
+* starts a gate after CLK falls. The NMOS share stops PUMP a threshold below
+* VDD, so COUNT falls by a near-constant step and crosses half supply on
+* about the 32nd cycle. DONE then rises, latches COUNT low and ends DRST,
+* which stops the count. A ripple counter of six TSPC stages would add 76
+* transistors and slow every divider run by a quarter.
+XP38   COUNT  RESTART VDD   VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1  ; fills COUNT in 1 ns, overcomes XN42
+XN37   COUNT  DRST   WC1    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1  ; stack of three, shares in 30 ps
+XN38   WC1    CLKT   WC2    VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1  ; as XN37
+XN39   WC2    CLK    PUMP   VSS    sg13_lv_nmos  w=1u    l=0.13u  ng=1  ; as XN37, 1 fF on CLK
+XN40   PUMP   CLKS   VSS    VSS    sg13_lv_nmos  w=0.6u  l=0.13u  ng=1  ; empties PUMP in 20 ps
+XCP    PUMP   VSS    cap_cmim  w=1.8u  l=1.8u                         ; 4.9 fF, about 6 fF with the switches
+XCC    COUNT  VSS    cap_cmim  w=9.8u  l=9.8u                         ; 144 fF, 32 cycles at tt
+XP39   DONE   COUNT  VDD    VDD    sg13_lv_pmos  w=0.6u  l=0.13u  ng=1  ; 2:1, trips near half supply
+XN41   DONE   COUNT  VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ; minimum useful size
+XN42   COUNT  DONE   VSS    VSS    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1  ; latch, minimum useful size
+XP40   DONEB  DONE   VDD    VDD    sg13_lv_pmos  w=1u    l=0.13u  ng=1  ; DRSTB's gates, 2:1
+XN43   DONEB  DONE   VSS    VSS    sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  ; as XP40
 
 * ==============================================================================
 * Cell chain
@@ -168,5 +211,10 @@ XCW20  RST1   VSS    cparasitic  c=1f
 XCW21  XL0    VSS    cparasitic  c=0.5f
 XCW22  RSTB0  VSS    cparasitic  c=1f
 XCW23  RST0   VSS    cparasitic  c=1f
+XCW24  DRST   VSS    cparasitic  c=1f
+XCW25  PUMP   VSS    cparasitic  c=0.5f
+XCW26  COUNT  VSS    cparasitic  c=1f
+XCW27  DONE   VSS    cparasitic  c=0.5f
+XCW28  DONEB  VSS    cparasitic  c=1f
 
 .ends mmd

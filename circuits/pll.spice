@@ -29,10 +29,16 @@ XPRESET PRESET TRACK C0 C1 C2 C3 C4 C5 VCTRL VBP TAP VDD VSS preset
 XCKAND CMPCLK REF TRACK VDD VSS sg13g2_and2_1
 XCMP CMPCLK VCTRL TAP CMP VDD VSS vcmp
 
+* Divider restart retimed to REF. The logic raises DRST one reference cycle
+* before the release edge and drops it just after, so the divider sees DRST
+* only in that cycle's low half, and the restart ends on REF's rise by one
+* gate delay. With REF stopped low DRST passes straight through.
+XRETIME RESTART REF DRST VDD VSS sg13g2_nor2b_2
+
 * oscillator, buffer, divider and tile clock gate
 XVCO VCTRL VBP VBN B0 B1 OUTP OUTN VDD VSS vco
 XBUF OUTP OUTN CLK VDD VSS d2s
-XDIV CLK P0 P1 P2 P3 EXT DRST FB VDD VSS mmd
+XDIV CLK P0 P1 P2 P3 EXT RESTART FB VDD VSS mmd
 XGATE CLK TCLK_EN TCLK VDD VSS clkgate
 
 * wire loads between blocks
@@ -51,5 +57,6 @@ XWFB   FB    VSS cparasitic c=4f
 XWCCK  CMPCLK VSS cparasitic c=3f
 XWTAP  TAP   VSS cparasitic c=10f
 XWCMP  CMP   VSS cparasitic c=3f
+XWRST  RESTART VSS cparasitic c=4f
 
 .ends pll

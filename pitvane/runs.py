@@ -43,7 +43,8 @@ QUIET = {"c0": 0, "c1": 0, "c2": 0, "c3": 0, "c4": 0, "c5": 1, "track": 0}
 
 # DRST is high for the first 2 ns of every run, as the logic holds it at
 # reset: from a DC solution with DRST low, the divider's release latches came
-# up holding its cells at slow and fast, and FB never rose.
+# up holding its cells at slow and fast, and FB never rose. REF idles low
+# until its first edge, so the top level's retiming passes DRST straight on.
 DRST_FALL = 2e-9
 
 # A symmetric ring rests at its balance point in a noiseless simulation, so
