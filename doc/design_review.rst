@@ -327,9 +327,14 @@ marked "no" belong to the calibration and hop logic, which is not built yet.
      - medium
      - DRST holds the divider for the last reference cycle of the preset only,
        and REF_FLAG ends a hop at once, with TCLK_EN, PRESET and HOLD driven
-       asynchronously as before.
-     - project row divider_restart (divider bench, every corner: 22 phases
-       of DRST's fall across one CLK period, two at each N, not eight at
-       every N; missed at the clamped top); logic bench case that stops REF
-       at each cycle of a hop
-     - divider bench yes, logic case no
+       asynchronously as before. The divider ends a restart by itself about
+       32 CLK cycles after DRST rises, so FB returns if REF stops in DRST's
+       own cycle.
+     - project rows divider_restart (restart bench, every corner: the REF
+       edge that ends a restart at eleven phases across one CLK period, one
+       at each N, not eight at every N, at 500, 750, 1000 and 1050 MHz),
+       divider_restart_count (counts after a restart at the clamped top) and
+       divider_restart_release (held divider released by a DRST pulse and by
+       the bounded count); logic bench case that stops REF at each cycle of
+       a hop
+     - restart bench yes, logic case no

@@ -14,3 +14,20 @@ by hand then gave FB edges every 20.03 ns from 22.7 ns. The divider itself
 still does not leave the held state without a DRST pulse, so the logic's reset
 must raise DRST; that belongs to the logic that drives DRST, which is not
 built yet.
+
+## Release on a pulse and on the bounded count
+
+The restart bench forces the held state with .ic on the synchroniser and
+release latches (XS2, RST2, RST1 and XL0 high, XS1 low) with DRST low and
+CLK stopped low. Its first restart is one DRST pulse from that state, and
+FB then rose within one period of N periods after REF's edge at tt, slow
+and fast. A second run raises DRST for good with REF stopped low, and the
+bounded count released the divider 31 to 36 CLK periods after DRST's rise,
+less N, with every FB period after it N periods (schematic divider).
+
+The forced state holds only while CLK is still. From it with DRST low and
+CLK running at 1 GHz, the old divider's first FB rose at 7.8 ns (by hand,
+tt). Operating points of the divider alone and of the whole top level
+(extracted oscillator, N = 20, band 2, VCTRL at 0.55 V) at slow and fast
+found the latches released, so the state that the loop bench met is not
+reproduced here.

@@ -19,3 +19,29 @@ hold. Each clock restarts twice at every N, at 22 phases spread evenly over
 one period, 44 restarts in all. The restart run took 2.6 to 2.9
 CPU-minutes a corner by hand, and the whole divider bench takes 3.9 to 4.3
 CPU-minutes against 1.0 before.
+
+## Restart bench
+
+The restart left the divider bench for a bench of its own, which must run
+within 4 CPU-minutes a corner and now measures from REF's edge at four
+clocks and counts at the top. A divider CLK cycle costs about 120 Newton
+iterations, and an iteration about 1.6 ms of CPU with the bounded count in
+the divider, so a restart at N costs about N + 3 cycles of clock and one or
+two reference cycles of rest. Eleven restarts at each of four clocks and
+eleven at the top with a second count came to 294 CPU-seconds at tt in the
+bench's first version.
+
+| Change | Effect |
+|---|---|
+| One transient for every clock, from one operating point | about 2,000 iterations of gmin stepping saved for each clock |
+| CLK starts a phase before REF's edge, not a period and a phase | one cycle a restart |
+| Source edges of 250 ps on CLK, or a quarter period, against 50 ps | 11 to 17 % fewer iterations at 500 MHz and 1050 MHz (four restarts) |
+| One kit inverter on each of REF, DRST and CLK | three fewer inverters |
+| reltol 2e-3 and trtol 15, dropped | 20 % fewer iterations, but every restart moved about 25 ps late and one took its fall a period later (slow, 1050 MHz, 22 restarts) |
+
+A triangle clock, whose only corners are its peaks, let the step grow to
+1 ns across a ramp, and at 500 MHz the solution went to nan at tt and fast.
+A sine gated at its troughs by a behavioural source saved only 6 % at 1 GHz
+against the triangle. The bench keeps the trapezoid. Eight phases at every
+N would take eight times as many restarts, so each clock restarts once at
+every N, at eleven phases spread over one period.
