@@ -301,7 +301,7 @@ wrdata restart v(ref) v(drst) v(clk) v(fb) v(p0) v(p1) v(p2) v(ext)
 setplot const
 let tp = 1 / (1.12 * ftop)
 let tstop = 1n + 60 * tp
-let clockpoints = 0 * vector(8 * 64)
+let clockpoints = 0 * vector(8 * floor(tstop / tp + 2) + 4)
 let nclock = 2
 let cedge = tp / 4
 let tm = 0.5 * tp

@@ -46,6 +46,18 @@ passes both at once and the fall is taken later by those two delays. The
 gap grows at slow devices, where FB's own delay is longest. The pull-up of
 DRSTB was doubled and the retiming gate is the kit's nor2b_2. At slow and
 1050 MHz the largest deviation then fell to 0.89 periods over 22 phases of
-REF's edge (by hand, schematic divider). A window of 2 delays is under half
-a period at 1.1 times the fast top, where the counts after a restart still
-hold.
+REF's edge (by hand, schematic divider). The gap of two delays stays under
+half a period at 1.1 times the fast top, where the counts after a restart
+still hold. Note that a fall at the gap's end can leave the second stage
+rather than the first at its decision, which a simulation does not show.
+
+The restart bench then gave these worst deviations from N periods, early
+and late, over eleven phases at each clock (schematic divider, extracted
+oscillator).
+
+| Clock | tt | slow | fast |
+|---|---|---|---|
+| 500 MHz | -0.61, +0.28 | -0.49, +0.41 | -0.71, +0.20 |
+| 750 MHz | -0.44, +0.47 | -0.28, +0.64 | -0.61, +0.30 |
+| 1000 MHz | -0.30, +0.61 | -0.12, +0.76 | -0.48, +0.43 |
+| 1050 MHz | -0.28, +0.64 | -0.09, +0.79 | -0.47, +0.44 |

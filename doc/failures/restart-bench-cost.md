@@ -45,3 +45,9 @@ A sine gated at its troughs by a behavioural source saved only 6 % at 1 GHz
 against the triangle. The bench keeps the trapezoid. Eight phases at every
 N would take eight times as many restarts, so each clock restarts once at
 every N, at eleven phases spread over one period.
+
+Not met. The bench as built took 276.6, 259.5 and 250.3 CPU-seconds at tt,
+slow and fast (`/usr/bin/time` on `signoff sim`, one run at a time), and
+the same work took 235.6 s at tt and 234.9 s at slow an hour earlier. The
+host's speed moved by that much, since a fixed divider run took 7.5 s at
+the start and 9.3 s later.
