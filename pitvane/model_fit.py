@@ -43,7 +43,10 @@ RESTART_HZ     = 500e6
 RESTART_N      = 10
 RESTART_START  = 2e-9
 RESTART_SLOT   = 12             # CLK periods from one fall of DRST to the next
-RESTART_LEADS  = (0.3e-9, 0.18e-9, 0.1e-9, 0.03e-9)
+RESTART_LEADS  = (0.1e-9, 0.0, -0.07e-9, -0.14e-9, -0.21e-9, -0.28e-9)
+# The first restart after the supply ramp lands two periods early with the
+# bounded count, so one slot before the measured ones is not read
+RESTART_WARM   = 1
 SETUP_BRACKET  = 0.2e-9
 DELAY_SPREAD   = 30e-12
 
@@ -644,12 +647,12 @@ def restart_deck(environ, vdd):
     ahead of a clock rise at the sources, and rising again before the next slot."""
     period = 1 / RESTART_HZ
     points = [(0.0, vdd)]
-    for slot, lead in enumerate(RESTART_LEADS):
+    for slot, lead in enumerate(RESTART_LEADS[:1] * RESTART_WARM + RESTART_LEADS):
         start = RESTART_START + slot * RESTART_SLOT * period
         fall = start + period - lead
         points += [(fall, vdd), (fall + 50e-12, 0), (start + (RESTART_SLOT - 0.3) * period, 0),
                    (start + (RESTART_SLOT - 0.3) * period + 50e-12, vdd)]
-    stop = RESTART_START + len(RESTART_LEADS) * RESTART_SLOT * period
+    stop = RESTART_START + (RESTART_WARM + len(RESTART_LEADS)) * RESTART_SLOT * period
     bits, ext = runs.divider_bits(RESTART_N)
     levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext}
     lines = [f"* Pitvane model fit, divider restart", runs.header(environ), f"VDD vdd 0 {vdd:g}",
@@ -707,7 +710,9 @@ def fit_restart(environ, folder, vdd):
     simulate(restart_deck(environ, vdd), folder, "fit_restart", environ)
     data = measure.read_wrdata(Path(folder) / "restart.txt", ["clk", "drst", "fb"])
     t = data["clk"][0]
-    delay, setup, spread = restart_timing(t, data["clk"][1], data["drst"][1], data["fb"][1], vdd, RESTART_N, 1 / RESTART_HZ)
+    read = t >= RESTART_START + RESTART_WARM * RESTART_SLOT / RESTART_HZ
+    delay, setup, spread = restart_timing(t[read], data["clk"][1][read], data["drst"][1][read], data["fb"][1][read],
+                                          vdd, RESTART_N, 1 / RESTART_HZ)
     if spread > DELAY_SPREAD:
         raise FitError(f"the divider's CLK-to-FB delay spreads by {spread * 1e12:.0f} ps over its restarts")
     return {"delay": delay, "setup": setup}
