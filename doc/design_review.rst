@@ -259,7 +259,7 @@ operating point, to track the lock point against drift and to restart the
 divider at the hop's end. One reviewer who had no part in the revision read
 the requirements and the whole plan, looking for failures at limits, errors
 and mode changes. The table lists each finding with its fix. Rows and cases
-marked "no" belong to the calibration and hop logic, which is not built yet.
+marked "no" belong to the calibration, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +282,7 @@ marked "no" belong to the calibration and hop logic, which is not built yet.
        still starts a search.
      - logic bench case of back-to-back hops that fails on any LOL,
        FREQ_FLAG or fall of TCLK_EN; row monitor_quiet (model)
-     - no
+     - yes
    * - 21
      - At tt, N = 18 locks in band 2 at 900 MHz with VCTRL near 0.490 V.
        Switching to band 3 for N = 19 at that VCTRL runs the ring at 1.32 GHz
@@ -294,7 +294,7 @@ marked "no" belong to the calibration and hop logic, which is not built yet.
      - project row on the fastest reference cycle of TCLK in every hop, within
        5 % of the higher target (model, every corner), with the 10 to 20 and
        18 to 19 hops among its cases
-     - no
+     - yes, row hop_peak
    * - 22
      - Landing within 2 mV after a 92 mV move in 160 ns needs 0.52 kohm or
        less into C1, while a ladder on a 0.3 mW share would show about
@@ -337,4 +337,105 @@ marked "no" belong to the calibration and hop logic, which is not built yet.
        divider_restart_release (held divider released by a DRST pulse and by
        the bounded count); logic bench case that stops REF at each cycle of
        a hop
-     - restart bench yes, logic case no
+     - yes
+
+6. Findings of the preset ladder, comparator and divider restart as built
+=========================================================================
+
+The ladder, the comparator and the divider restart were built with their
+benches and placed in the top level with their inputs at rest. One reviewer
+who had no part in them read the netlists and benches against the plan,
+looking for faults between the blocks in a hop, a tracking burst,
+calibration, power-up and reference loss, and ran the case of finding 25 as a
+transient of the landed ladder, comparator and kit AND gate on 128 pF at tt.
+The table lists each finding with its fix. The tracking burst and the
+calibration are not built yet, so their rows and cases read "no".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 25
+     - The comparator's input pair rests unbiased and TAP idles near 0.9 to
+       1.05 V, so a burst from rest at code 32 draws 40.6 fC from C1, another
+       18 fC as TAP rises at TRACK's fall, and leaves 4 fC: VCTRL moves 0.32
+       to 0.47 mV every 20.48 us.
+     - high
+     - VCTRL reaches the comparator through a path that a burst does not
+       disturb, so a whole burst from rest displaces 5 fC or less.
+     - burst bench with a project row on the largest charge displaced from
+       VCTRL, every corner
+     - no
+   * - 26
+     - The first clock of a burst comes while TAP still falls from its idle
+       level, the comparator's first decision after rest is not valid, and a
+       code stepped by the REF rise that clocks the latch is judged a cycle
+       late, so a wrong first bit can put a hop 15 % or more off.
+     - high
+     - A burst is seven reference cycles, the first dropped, with the code
+       stepping on one REF edge and the decision on the other.
+     - burst bench codes 5, 31, 33 and 58 within one code; logic bench
+       cases with a comparator model whose first decision is random
+     - no
+   * - 27
+     - VCTRL follows the supply through C1 while a tap is a fraction of VDD,
+       so a 10 mV, 10 MHz supply sine reads up to 1.2 to 1.7 codes off, and a
+       droop on every REF edge biases every burst alike.
+     - high
+     - The live code is the median of the last three bursts. Where the droop
+       case still reads more than one code off, the ladder hangs from VDD.
+     - burst bench cases under the supply sine at 16 phases and a 20 mV droop
+       on every REF rise
+     - no
+   * - 28
+     - A second hop within about 25 us of the first finds a live code taken at
+       the N before the first hop, 16 to 23 codes off.
+     - high
+     - The logic keeps the offset between the live code and the table code of
+       the N where it was taken, carries it across hops and runs a burst as
+       soon as each hop locks.
+     - logic bench cases of two in-band hops 10 us apart and of a hop after a
+       band change; a model case of back-to-back hops with the table filled at
+       the other supply end
+     - no
+   * - 29
+     - HOLD fell one reference cycle after PRESET and DRST, so the first FB
+       rise could meet a REF edge that HOLD still masked, and DRST reached
+       the divider late by the logic's clock-to-output delay. The restart was
+       measured only from DRST's own pin, at 500 MHz and at the clamped top.
+     - high
+     - PRESET, DRST and HOLD fall on one REF edge, and the top level retimes
+       DRST's fall to REF. The restart is measured from that REF edge at 500,
+       750, 1000 and 1050 MHz, and at the clamped top the divider must count
+       N exactly after a restart.
+     - rows divider_restart and restart_count (restart bench, every corner);
+       logic bench case of the three falling on one edge; project row
+       hop_peak (model, every corner)
+     - restart bench yes, one phase at each N and not eight; logic case
+       yes; hop_peak yes
+   * - 30
+     - A power-up DC solution left the divider held with DRST low, and REF
+       lost in DRST's cycle of a hop held FB, so the watchdog never counted
+       and REF_FLAG never rose.
+     - medium
+     - The logic raises DRST at reset, at the start of every search and after
+       a monitor window with no FB edge, and the divider ends a restart by
+       itself about 32 CLK cycles after DRST rises.
+     - restart bench case from the held state; logic bench cases of a stuck
+       FB and of REF stopped in each cycle of a hop
+     - yes
+   * - 31
+     - The ladder's bottom switch opens about 70 ps before the NMOS pass gate
+       shuts, and the gates' channel charge leaves 0.5 to 1 mV on C1 at
+       PRESET's fall, which calibration never sees.
+     - medium
+     - The pass gates open before the ladder's switch, and the preset bench
+       reads VCTRL after PRESET falls at both ends and the middle of the span.
+     - preset bench row on the release step, 0.5 mV or less, every corner
+     - no
