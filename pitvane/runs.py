@@ -177,6 +177,9 @@ Ccmp cmp 0 5f
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}
 {start}
 
+* KLU found no operating point for the first trim run at fast with the
+* bounded restart in the divider, where Sparse 1.3 solved it
+.options sparse
 .tran 5p {stop:.12g} 0 {MAX_STEP:g}{"" if control is not None else " uic"}
 .save v(ref) v(fb) v(clk) v(tclk) v(xpll.vctrl) i(vdd) v(ref_in)
 
