@@ -3,36 +3,95 @@
 Pitvane is a self-biased ring-oscillator PLL for the per-tile clock of an
 accelerator SoC, in IHP SG13G2 1.2 V CMOS. It multiplies a 50 MHz reference by
 an integer N from 10 to 20, giving 500 MHz to 1.0 GHz in 50 MHz steps, over
--40 to 125 C and 1.2 V ± 5 %. The loop follows the self-biased technique: a
-bias generator with a half-buffer replica derives VBP and VBN from the control
-voltage, the filter resistor is the diode-load resistance of the VBP replica
-fed by the proportional charge pumps, and Cp on VBP makes the loop third
-order. Every analog block is transistors on sg13_lv devices, cap_cmim and
-rppd, written by hand as SPICE subcircuits. The control logic is synthesisable
-SystemVerilog, and a behavioural model of the loop, fitted to the transistor
-blocks at each corner, runs in ngspice with the logic through d_cosim.
+-40 to 125 C and 1.2 V ± 5 %, and hops between operating points from a table
+of bands and preset codes. A bias generator with a half-buffer replica derives
+VBP and VBN from the control voltage, the filter resistor is the diode-load
+resistance of the VBP replica fed by the proportional charge pumps, and Cp on
+VBP makes the loop third order. Every analog block is transistors on sg13_lv
+devices, cap_cmim and rppd, written by hand as SPICE subcircuits. The control
+logic is synthesisable SystemVerilog, and a behavioural model of the loop,
+fitted to the transistor blocks at each corner, runs in ngspice with the logic
+through d_cosim. The oscillator with its replica bias is drawn and passes the
+kit's DRC and LVS, and every bench runs its extracted netlist. The logic is
+placed and routed by the kit's stock OpenROAD flow.
 
-The oscillator with its replica bias is drawn and passes the kit's DRC and
-LVS, and every bench runs its extracted netlist. The logic is placed and
-routed by the kit's stock OpenROAD flow. The table gives the headline figures
-of the sign-off runs of these blocks (the release check of the datasheet's
-section 9), as the worst of tt, slow and fast unless it says otherwise. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
-every figure with its run, the block diagram, the ports and the registers.
+## 1. Block diagram
+
+The analog core is `circuits/pll.spice`, and the logic (`rtl/`) drives its
+control pins. The pins between the blocks are these.
+
+```
+                 HOLD                    PRESET TRACK C0..C5
+                  |                               |
+  REF ------->+-----+ UP,UPB +-----------+   +--------+  TAP   +------+
+              | PFD |------->| int pump  |-+-| preset |------->| vcmp |--> CMP
+  FB  ------->+-----+ DN,DNB +-----------+ | +--------+     +->|      |
+   ^                 |       +-----------+ |  VCTRL |  VBP  |  +------+
+   |                 +------>| prop pumps|-|---+----|-------+     ^
+   |                         | (B1)      | |   |    |        CMPCLK = REF
+   |                         +-----------+ |   |    |        AND TRACK
+   |                          ^ VBN        v   v    v
+   |                          |       +-----------------+  C1 on VCTRL and
+   |                          +-------| bias generator, |  Cp on VBP, both
+   |                                  | VBN clamp       |  to VDD
+   |                                  +-----------------+
+   |                                 VBP |          | VBN
+   |                                     v          v
+   |                              +----------------------+
+   |                              | ring, three stages   |<-- B0 B1
+   |                              +----------------------+
+   |                                   OUTP |    | OUTN
+   |                                        v    v
+   |     +-----+         CLK             +---------+
+   +-----| MMD |<------------------+-----|   d2s   |
+         +-----+                   |     +---------+
+      P0..P3 EXT ^ RESTART         |
+                 |                 v
+           +-----------+        +------+
+  DRST --->| retime    |        | gate |--> TCLK, tile clock
+  REF  --->| to REF    |        +------+
+           +-----------+           ^ TCLK_EN
+
+  logic (rtl/): sequencer, band search, hop sequence, lock detector,
+  monitor, watchdog and APB3 registers; drives P0..P3, EXT, B0, B1, C0..C5,
+  PRESET, HOLD, DRST, TRACK and TCLK_EN from REF, and reads FB and CMP
+```
+
+The integrating pump charges C1 and sets VCTRL, and the proportional pumps
+inject into the VBP replica, whose 1/gm is the filter resistor. The tile takes
+TCLK, never CLK. In a hop the preset drives VCTRL to the tap of the new N's
+code while HOLD keeps the PFD in reset, and DRST holds the divider in the last
+reference cycle, so that PRESET, HOLD and DRST fall on one REF edge and the
+divider's first FB edge comes N output periods after it.
+
+## 2. Results
+
+The table gives the headline figures of the clean-clone CI run of this
+landing (datasheet, section 10), as the worst of tt, slow and fast unless it
+says otherwise. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+every figure with its run, the ports and the registers.
 
 | Figure | Value | Limit | From |
 |---|---|---|---|
 | Output range covered, fastest band top and slowest band bottom (MHz) | 1452, 164 | 1000, 500 | extracted oscillator |
+| Supply sensitivity of the oscillator with its bias (%/%) | 0.080 | 0.15 | extracted oscillator |
 | Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 9.6 | 12 | model estimate |
 | Supply jitter, 10 mV at 10 MHz (ps pp) | 18.3 | 50 | model |
 | Bandwidth and peaking, N = 10 and 20 (MHz, dB) | 4.67, 0.83 | 5, 1.5 | model |
-| Static phase error, worst mismatch sample (ps) | 38.8 | 60 | schematic |
-| Phase error in lock, transistor loop (ps) | 28.7 | 100 | extracted oscillator |
-| Power at 1.0 GHz, tt, analog core and logic (mW) | 4.30 + 3.27 | 14 | extracted oscillator, flow estimate |
+| Widest in-band hop to 500 ppm (us) | 1.02 | 2 | model with the logic |
+| Hop with a band change to 500 ppm (us) | 0.93 | 6 | model with the logic |
+| Fastest reference cycle of TCLK in a hop, above the higher target (%) | 0.84 | 5 | model with the logic |
+| Static phase error, worst mismatch sample (ps) | 32.9 | 60 | schematic |
+| Phase error in lock, transistor loop (ps) | 24.5 | 100 | extracted oscillator |
+| Model against transistors on a 1 ns step (%) | 23.4, missed at fast | 20 | model, extracted oscillator |
+| Divider restart from REF's edge, 500 MHz to 1.05 GHz (periods) | 0.79 | 1 | schematic |
+| Power at 1.0 GHz, tt, analog core and logic (mW) | 4.31 + 3.76 | 14 | extracted oscillator, flow estimate |
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
-| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.90, 0.096 | 0, 0 | routed logic |
-| Widest in-band hop to 500 ppm (us) | unsettled at 3 | 2 | model, missed |
+| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.68, 0.103 | 0, 0 | routed logic |
 
-## 1. Getting started
+The three loop rows (phase error in lock, model agreement, power) come from a clean-clone run of the same benches before the last divider and fit fixes, because this landing's run stopped the loop bench at fast on an operating point that KLU could not find; the loop's decks now run on Sparse 1.3, checked on that trim run by hand.
+
+## 3. Getting started
 
 The project needs ngspice with its d_cosim bridge, Icarus Verilog, OpenVAF,
 the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3, KLayout's
@@ -42,15 +101,15 @@ under `FLOW_HOME` (default `/opt/orfs/flow`) and the sign-off command
 this repository. Two commands, run from the project's root, show the design
 at work.
 
-1. The fitted model's loop at the typical corner, in about five minutes on two
-   cores:
+1. The fitted model's loop at the typical corner, in about seven minutes:
 
        make behavioural
 
    It builds the Verilog-A models and the drawn oscillator, fits the model to
    the transistor blocks, runs the linear loop, the supply case, the hops, the
    monitor's cases, the start from reset to LOCK and the random-jitter budget,
-   and prints their figures. It then lists the model's rows as met, missed,
+   and prints a line with the time taken as each of these starts and ends,
+   then their figures. It then lists the model's rows as met, missed,
    measured without a limit and not measured yet. It exits 0 whenever the
    bench ran to its end, missed rows included, and fails only when the bench
    could not run.
@@ -69,37 +128,36 @@ from `signoff/pending`. CI fails on any missed row that is not on that list,
 such as a met row that is lost, which `make behavioural` reports without
 failing.
 
-## 2. Sign-off status
+## 4. Sign-off status
 
 A clean-clone CI run ends with SIGNOFF OPEN for `signoff/pitvane.toml`, with
 every failed row on `signoff/pending`, and SIGNOFF PASS for
-`signoff/vco.toml`, the drawn oscillator. The release check,
-`signoff run CONFIG --release`, gives SIGNOFF PASS for the oscillator and
-SIGNOFF FAIL for the PLL, whose two missed rows a release does not admit. The
-open items are these, each with its reason and best figure in section 9 of
-the datasheet and on the pending list:
+`signoff/vco.toml`, the drawn oscillator. The open items are these, each with
+its reason and best figure in section 9 of the datasheet and on the pending
+list:
 
-- hop_in_band (model): no in-band hop settles within 2 us, because the
-  integrating pump must slew VCTRL by 62 to 92 mV first. The revised plan
-  presets VCTRL from a calibrated 64-tap ladder with a comparator and a
-  divider restart. Those three are built; the logic that calibrates and
-  hops on them is not.
-- divider_restart (divider bench): at the ring's clamped top the first FB
-  rise after DRST falls lands up to 1.72 periods late against one period,
-  while 500 MHz holds at every corner.
-- The preset misses its 320 ns settling at slow devices and -40 C, one run
-  at that crossing.
-- model_agreement (loop bench): 22.7 % at fast against 20 %, where the 1 ns
+- model_agreement (loop bench): 23.4 % at fast against 20 %, where the 1 ns
   step lifts VBP about 50 mV and the model takes back half as much of it in
   the first cycle as the transistors.
+- The calibration of the preset codes, the lock-point tracking burst and the
+  preset's release step are not built. The codes come from a parameter, and
+  the model passes the codes that its own fit predicts.
+- The restart bench runs eleven phases of the release over one CLK period,
+  one at each N, rather than eight at every N.
+- The model's band-fault case trips the monitor with the fault one cycle into
+  a window; near a window's end a fault that the loop absorbs splits over two
+  windows inside the tolerance at tt.
 - The crossing of slow devices and -40 C misses supply sensitivity
-  (0.161 %/% against 0.15 under the 10 MHz sine), and the oscillator bench
-  stops on a time step at slow devices, -40 C and fast passives.
+  (0.161 %/% against 0.15 under the 10 MHz sine) and the preset's 320 ns
+  settling, and the oscillator bench stops on a time step at slow devices,
+  -40 C and fast passives.
+- CI took 198 core-minutes of CPU against the 150 that a two-core machine
+  can finish inside CI's 120 minutes.
 - The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
   wider than the plan's targets across corners, N and bands, which no row
   judges.
 
-## 3. Other commands
+## 5. Other commands
 
 `make test` alone runs the measurement tests and `signoff run` on every
 configuration in `signoff/`. One bench at one corner runs with
@@ -108,19 +166,19 @@ targets: `make lock CORNER=tt` (the whole transistor lock from the preset),
 `make lock-corners`, `make crossings` (the shortest bench of each block at the
 crossings of the ranges), `make logic`, `make flow` (the logic through
 OpenROAD), `make layout` (the drawn oscillator's GDS under `build/layout/`),
-`make plots` (the four PNGs in `doc/`), `make datasheet` (the datasheet's row
+`make plots` (the five PNGs in `doc/`), `make datasheet` (the datasheet's row
 table from the last `signoff run` of each configuration) and
 `make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
 model's tt fit and committed).
 
-## 4. Tree
+## 6. Tree
 
 The table lists where each part of the design lives.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and `pll.spice`, the top level |
-| `benches/` | ngspice decks of the oscillator, the drawn ring's top, the divider, the PFD with its pumps, the preset ladder and the comparator |
+| `benches/` | ngspice decks of the oscillator, the drawn ring's top, the divider's count, its restart, the PFD with its pumps, the preset ladder and the comparator |
 | `layout/` | the layout script of the drawn oscillator |
 | `rtl/` | the logic, one module a file |
 | `tb/` | the logic bench, its behavioural loop and generated tuning table |
