@@ -1,0 +1,20 @@
+# KLU solver in two benches
+
+KLU in place of Sparse 1.3 gave the loop, model and preset benches the same
+figures in 12 to 29 % less CPU (100 ns of the loop's transistor deck at slow:
+105 s against 120 s of CPU, FB edges equal to 1e-5 ps; model bench at tt
+530 s against 749 s; preset bench at tt 38.8 s against 44.0 s; each by
+`signoff sim` or by hand on one deck). Two benches failed on it.
+
+- Oscillator bench: the 1 ms ramp of the bias generator, at 0.5 us steps,
+  ran over 3.5 minutes at tt where Sparse took 16 s, and all four oscillator
+  runs of a clean-clone CI run passed signoff's 30-minute time-out. The other
+  sections of the deck ran 5 % faster on KLU.
+- Loop bench: in the clean-clone CI run after the divider gained its bounded
+  restart, KLU found no operating point for the first trim run at fast
+  (singular matrix, then "timestep too small"), and the bench stopped.
+
+Fix: the oscillator deck and the transistor loop's decks set `.options
+sparse`, which wins over the configuration's KLU. The trim deck at fast then
+ran through by hand. The noise decks kept Sparse already, because KLU breaks
+.noise.
