@@ -138,10 +138,11 @@ def dc_deck(environ, vdd, grid):
                   f"XS{name} hi lo p{name} o{name} o{name} vbn{name} lo lo vdd t{name} vco_stage",
                   f"VT{name} t{name} 0 0", f"I{name} 0 o{name} {current:g}"]
 
-    lines += [".control", "set num_threads=1", f"dc VC {grid[0]:g} {grid[-1] + 1e-6:g} {grid[1] - grid[0]:g}",
-              "wrdata dc.txt i(vou) i(vod) v(vbprp) v(vbprn) v(vbnrp) v(osp) v(osn) i(vtsp) v(vbpu) "
-              + " ".join(f"i(vps{code})" for code in CURRENT_CODES) + f" i(vpb{LADDER_CODE}) v(vbpb{LADDER_CODE}) "
-              + " ".join(f"v(xps{LADDER_CODE}.l{code})" for code in range(CODES)),
+    vectors = ("i(vou) i(vod) v(vbprp) v(vbprn) v(vbnrp) v(osp) v(osn) i(vtsp) v(vbpu) "
+               + " ".join(f"i(vps{code})" for code in CURRENT_CODES) + f" i(vpb{LADDER_CODE}) v(vbpb{LADDER_CODE}) "
+               + " ".join(f"v(xps{LADDER_CODE}.l{code})" for code in range(CODES)))
+    lines += [f".save {vectors}", ".control", "set num_threads=1",
+              f"dc VC {grid[0]:g} {grid[-1] + 1e-6:g} {grid[1] - grid[0]:g}", f"wrdata dc.txt {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -207,7 +208,7 @@ def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
         lines.append(f"VP vbpr 0 {vbp:.6g}")
 
     # The ring starts from its outputs apart, because it rests at balance otherwise
-    lines += [f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}", ".control", "set num_threads=1",
+    lines += [f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}", ".save v(pr) v(nr)", ".control", "set num_threads=1",
               f"tran 5p {stop:.4g} 0 {step:.4g}", "wrdata tune.txt v(pr)-v(nr)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -340,7 +341,8 @@ def supply_deck(environ, vdd, band, control):
         lines.append(f".ic v(p{name})={supply:g} v(n{name})={supply - 0.3:g}")
         names.append(name)
     vectors = " ".join(f"v(p{name})-v(n{name})" for name in names)
-    lines += [".control", "set num_threads=1", f"tran 5p {SUPPLY_STOP:g} 0 {TUNE_STEP / 2:g}",
+    lines += [".save " + " ".join(f"v(p{name}) v(n{name})" for name in names), ".control", "set num_threads=1",
+              f"tran 5p {SUPPLY_STOP:g} 0 {TUNE_STEP / 2:g}",
               f"wrdata supply.txt {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -380,7 +382,8 @@ def pfd_deck(environ, vdd):
              f"VREF ref 0 {pulse}", f"VFB fb 0 {pulse}", "VHOLD hold 0 0",
              "XPFD ref fb hold up upb dn dnb vdd 0 pfd"]
     lines += [f"XW{name} {name} 0 cparasitic c=20f" for name in ("up", "upb", "dn", "dnb")]
-    lines += [".control", "set num_threads=1", "tran 1p 50n 0 10p", "wrdata pfd.txt v(up) v(dn)", ".endc", ".end", ""]
+    lines += [".save v(up) v(dn)", ".control", "set num_threads=1", "tran 1p 50n 0 10p", "wrdata pfd.txt v(up) v(dn)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -665,6 +668,7 @@ def restart_deck(environ, vdd):
              "* the clock gate's pins and the PFD's input",
              "CGATE clk 0 8f", "CFB fb 0 5f",
              "XWCLK clk 0 cparasitic c=6f", "XWFB fb 0 cparasitic c=4f", "XWDRST drst 0 cparasitic c=4f",
+             ".save v(clk) v(drst) v(fb)",
              "* Plain trapezoidal steps stalled on a program input at tt; a little damping runs through",
              ".control", "set num_threads=1", "option method=trap xmu=0.45",
              f"tran 5p {stop:.6g} 0 {period / 25:.4g}", "wrdata restart.txt v(clk) v(drst) v(fb)", ".endc", ".end", ""]

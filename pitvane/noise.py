@@ -124,6 +124,7 @@ def kick_deck(environ, vdd, band, control, times, charge, stop, waves):
         "",
         "* The ring starts from its outputs apart, because it rests at balance otherwise",
         f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}",
+        f".save v(pr) v(nr) {inner} v(vbpr) v(vbnr)",
         ".control", "set num_threads=1",
         f"tran 1p {stop:.6g} 0 {KICK_STEP:g}",
         f"wrdata {waves} v(pr)-v(nr) v(pr) v(nr) {inner} v(vbpr) v(vbnr)",
@@ -386,7 +387,7 @@ def edge_sigma(environ, folder, name, lines, tran, stop, window, vdd):
     nodes = sorted(settled)
     saved = " ".join(f"v({node})" for node in nodes)
     model_fit.simulate("\n".join([
-        f"* Pitvane noise budget, {name} edges", *lines, *tran["run"],
+        f"* Pitvane noise budget, {name} edges", *lines, *tran["run"], f".save {saved}",
         ".control", "set num_threads=1", f"tran 1p {stop:.6g} {stop / 2:.6g} 2p uic",
         f"wrdata {name}_edges.txt {saved}", ".endc", ".end", ""]), folder, f"{name}_edges", environ)
     data = measure.read_wrdata(Path(folder) / f"{name}_edges.txt", nodes)
@@ -435,6 +436,12 @@ def pfd_sigma(environ, folder, vdd):
     return edge_sigma(environ, folder, "pfd", lines, tran, 8e-9, window, vdd)
 
 
+# The divider's first FB rise after power-up, near 19 ns at tt, switches the
+# same nodes at the same slews as the next one 20 ns later, within 1e-5, so
+# the run ends after it
+DIVIDER_STOP = 24e-9
+
+
 def divider_sigma(environ, folder, vdd, band):
     """The divider's FB edge at N = 20 from a 1 GHz clock, from its state with CLK low."""
     period = 1 / CARRIER
@@ -450,7 +457,7 @@ def divider_sigma(environ, folder, vdd, band):
             raise noise_measure.NoiseError("the divider gave no FB edge")
         return rises[-1] - period, rises[-1]
 
-    return edge_sigma(environ, folder, "divider", lines, tran, 50e-9, window, vdd)
+    return edge_sigma(environ, folder, "divider", lines, tran, DIVIDER_STOP, window, vdd)
 
 
 # ------------------------------------------------------------------------------
