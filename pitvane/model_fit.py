@@ -196,15 +196,14 @@ def run_length(guess, long=False):
 
 def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
     """One ring and its buffer at VCTRL = control; with vbp given, VBP is forced there and VBN alone
-    follows VCTRL.
-
-    Each offset of VBP in the fit of the answer to VBP takes a deck of its own, because rings that
-    share a deck share its time steps, which costs about a fifth more.
+    follows VCTRL. vbp is a level, or a list of (time, level) for a PWL source.
     """
     lines = [f"* Pitvane model fit, band {band} at VCTRL = {control:g} V", header(environ),
              f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
     lines += ring_lines("r", band, "vctrl")
-    if vbp is not None:
+    if isinstance(vbp, (list, tuple)):
+        lines.append("VP vbpr 0 PWL(" + " ".join(f"{at:.6g} {level:.6g}" for at, level in vbp) + ")")
+    elif vbp is not None:
         lines.append(f"VP vbpr 0 {vbp:.6g}")
 
     # The ring starts from its outputs apart, because it rests at balance otherwise
@@ -217,6 +216,14 @@ def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
 # loop bench's 1 ns step at fast. Rings at 10 and 30 mV either way gave the
 # model 26 % against the transistor step there, these 22 %.
 PROP_RINGS = {"m3": -3 * PROP_STEP, "m1": -PROP_STEP, "p2": 2 * PROP_STEP, "p6": 6 * PROP_STEP}
+
+# One run holds VBP at each offset in turn. A ring started from its operating
+# point drifts by up to 0.3 % over its first twenty periods, while a step of
+# VBP from a running ring settles within two, so every offset is read after a
+# step. Periods are those of the guess.
+PROP_SETTLE = 20        # before the first offset is read
+PROP_SKIP   = 2         # after each step
+PROP_READ   = 4         # read at each offset
 
 
 def kick_curve(offsets, logs):
@@ -270,19 +277,50 @@ def tune_band(environ, folder, vdd, band, grid):
     return found
 
 
+def prop_schedule(guess, levels):
+    """VBP's PWL points and the read window of each level, for one run that holds the levels in turn.
+
+    The first level is held PROP_SETTLE periods of guess and then read for PROP_READ; every later
+    level is stepped to in 20 ps, left for PROP_SKIP periods and read for PROP_READ.
+    """
+    period = 1 / guess
+    ends = [2e-9 + (PROP_SETTLE + PROP_READ) * period]
+    for _ in levels[1:]:
+        ends.append(ends[-1] + (PROP_SKIP + PROP_READ) * period)
+    points = [(0.0, levels[0])]
+    for end, before, after in zip(ends, levels, levels[1:]):
+        points += [(end, before), (end + 20e-12, after)]
+    return points, [(end - PROP_READ * period, end) for end in ends]
+
+
+def window_frequencies(t, wave, windows):
+    """Mean frequency inside each (start, end) window from its first to its last rising crossing, nan where
+    fewer than three fall inside."""
+    try:
+        edges = measure.crossings(t, wave, 0.0)
+    except measure.MeasureError:
+        return [float("nan")] * len(windows)
+    found = []
+    for start, end in windows:
+        inside = edges[(edges >= start) & (edges <= end)]
+        found.append(measure.frequency(inside) if inside.size >= 3 and end <= t[-1] else float("nan"))
+    return found
+
+
 def prop_point(environ, folder, vdd, band, control, vbp, guess):
     """Gain and bend of one band's answer to VBP with VBN held (kick_curve), at one control voltage
     and DC level of VBP, from the frequency expected there."""
     place = Path(folder) / f"prop{band}_{control:g}"
     place.mkdir(exist_ok=True)
-    stop, step = run_length(0.8 * guess)
-    hz = {}
-    for name, offset in PROP_RINGS.items():
-        simulate(tuning_deck(environ, vdd, band, control, stop, step, vbp + offset), place, f"fit_prop_{name}", environ)
-        hz[name] = ring_frequency(*measure.read_wrdata(place / "tune.txt", ["ring"])["ring"])
-    if not all(np.isfinite(value) and value > 0 for value in hz.values()):
+    guess = 0.8 * guess
+    points, windows = prop_schedule(guess, [vbp + offset for offset in PROP_RINGS.values()])
+    step = max(TUNE_STEP, 1 / (TUNE_CYCLES * guess))
+    stop = windows[-1][1] + 0.5 / guess
+    simulate(tuning_deck(environ, vdd, band, control, stop, step, points), place, "fit_prop", environ)
+    hz = window_frequencies(*measure.read_wrdata(place / "tune.txt", ["ring"])["ring"], windows)
+    if not all(np.isfinite(value) and value > 0 for value in hz):
         raise FitError(f"a ring of band {band} stopped with VBP forced at VCTRL = {control:g} V")
-    return kick_curve(list(PROP_RINGS.values()), [math.log(hz[name]) for name in PROP_RINGS])
+    return kick_curve(list(PROP_RINGS.values()), [math.log(value) for value in hz])
 
 
 def fit_tuning(environ, folder, vdd):

@@ -501,3 +501,73 @@ def test_band_table_packs_two_bits_for_each_n():
     bands = [(table >> (2 * k)) & 3 for k in range(11)]
     assert bands[0] == 0 and bands[10] == 3                 # N = 10 at 500 MHz, N = 20 at 1.0 GHz
     assert bands == sorted(bands)
+
+
+# ------------------------------------------------------------------------------
+# Answer to VBP from one run
+# ------------------------------------------------------------------------------
+
+def test_prop_schedule_steps_after_each_read_window():
+    points, windows = model_fit.prop_schedule(1e9, [0.50, 0.52, 0.55, 0.59])
+    settle, skip, read = model_fit.PROP_SETTLE, model_fit.PROP_SKIP, model_fit.PROP_READ
+    first = 2e-9 + (settle + read) * 1e-9
+    ends = [first + k * (skip + read) * 1e-9 for k in range(4)]
+    assert np.array(windows) == pytest.approx(np.array([(end - read * 1e-9, end) for end in ends]), rel=1e-12)
+    assert points[0] == (0.0, 0.50)
+    assert np.array(points[1:]) == pytest.approx(np.array([(ends[0], 0.50), (ends[0] + 20e-12, 0.52), (ends[1], 0.52),
+                                                           (ends[1] + 20e-12, 0.55), (ends[2], 0.55),
+                                                           (ends[2] + 20e-12, 0.59)]), rel=1e-12)
+
+
+def piecewise_ring(spans, step=2e-12):
+    """Time and a ring's differential output that runs at each (end, frequency) of spans in turn."""
+    t = np.arange(0.0, spans[-1][0], step)
+    frequency = np.select([t < end for end, _ in spans], [hz for _, hz in spans])
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * step)])
+    return t, np.sin(2 * np.pi * phase + 0.3)
+
+
+def test_window_frequencies_read_each_span_alone():
+    t, wave = piecewise_ring([(10e-9, 1.2e9), (20e-9, 0.8e9), (30e-9, 1.0e9)])
+    found = model_fit.window_frequencies(t, wave, [(6e-9, 10e-9), (25.5e-9, 29.9e-9), (15e-9, 20e-9)])
+    assert found == pytest.approx([1.2e9, 1.0e9, 0.8e9], rel=1e-4)
+
+
+def test_window_frequencies_give_nan_for_a_short_window_or_garbled_wave():
+    t, wave = piecewise_ring([(10e-9, 1e9)])
+    short, past = model_fit.window_frequencies(t, wave, [(5e-9, 6.5e-9), (8e-9, 12e-9)])
+    assert math.isnan(short) and math.isnan(past)
+    wave[100] = float("nan")
+    assert all(math.isnan(value) for value in model_fit.window_frequencies(t, wave, [(5e-9, 10e-9)]))
+
+
+def fake_prop_run(gain, bend, level, hz):
+    """A stand-in for simulate that writes tune.txt of a ring following the deck's PWL on VBP."""
+    def simulate(deck, folder, name, environ):
+        values = [float(value) for value in re.search(r"(?m)^VP vbpr 0 PWL\((.*)\)$", deck).group(1).split()]
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck).group(1))
+        t = np.arange(0.0, stop, 2e-12)
+        offset = np.interp(t, values[0::2], values[1::2]) - level
+        frequency = hz * np.exp(gain * offset * (1 + bend * offset))
+        phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * 2e-12)])
+        np.savetxt(Path(folder) / "tune.txt", np.column_stack([t, np.sin(2 * np.pi * phase)]))
+        return ""
+    return simulate
+
+
+@pytest.mark.parametrize("gain, bend", [(-2.0, -25.0), (-1.2, -60.0)])
+def test_prop_point_reads_each_offset_in_its_own_window(tmp_path, monkeypatch, gain, bend):
+    monkeypatch.setattr(model_fit, "simulate", fake_prop_run(gain, bend, 0.52, 1e9))
+    environ = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    found = model_fit.prop_point(environ, tmp_path, 1.2, 3, 0.5, 0.52, 1e9)
+    assert found == pytest.approx((gain, bend), rel=2e-3)
+
+
+def test_prop_point_fails_when_the_ring_stops(tmp_path, monkeypatch):
+    def stopped(deck, folder, name, environ):
+        t = np.linspace(0.0, 50e-9, 1000)
+        np.savetxt(Path(folder) / "tune.txt", np.column_stack([t, np.full(t.size, 0.3)]))
+        return ""
+    monkeypatch.setattr(model_fit, "simulate", stopped)
+    with pytest.raises(model_fit.FitError):
+        model_fit.prop_point({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, tmp_path, 1.2, 3, 0.5, 0.52, 1e9)
