@@ -138,10 +138,11 @@ def dc_deck(environ, vdd, grid):
                   f"XS{name} hi lo p{name} o{name} o{name} vbn{name} lo lo vdd t{name} vco_stage",
                   f"VT{name} t{name} 0 0", f"I{name} 0 o{name} {current:g}"]
 
-    lines += [".control", "set num_threads=1", f"dc VC {grid[0]:g} {grid[-1] + 1e-6:g} {grid[1] - grid[0]:g}",
-              "wrdata dc.txt i(vou) i(vod) v(vbprp) v(vbprn) v(vbnrp) v(osp) v(osn) i(vtsp) v(vbpu) "
-              + " ".join(f"i(vps{code})" for code in CURRENT_CODES) + f" i(vpb{LADDER_CODE}) v(vbpb{LADDER_CODE}) "
-              + " ".join(f"v(xps{LADDER_CODE}.l{code})" for code in range(CODES)),
+    vectors = ("i(vou) i(vod) v(vbprp) v(vbprn) v(vbnrp) v(osp) v(osn) i(vtsp) v(vbpu) "
+               + " ".join(f"i(vps{code})" for code in CURRENT_CODES) + f" i(vpb{LADDER_CODE}) v(vbpb{LADDER_CODE}) "
+               + " ".join(f"v(xps{LADDER_CODE}.l{code})" for code in range(CODES)))
+    lines += [f".save {vectors}", ".control", "set num_threads=1",
+              f"dc VC {grid[0]:g} {grid[-1] + 1e-6:g} {grid[1] - grid[0]:g}", f"wrdata dc.txt {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -195,19 +196,18 @@ def run_length(guess, long=False):
 
 def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
     """One ring and its buffer at VCTRL = control; with vbp given, VBP is forced there and VBN alone
-    follows VCTRL.
-
-    Each offset of VBP in the fit of the answer to VBP takes a deck of its own, because rings that
-    share a deck share its time steps, which costs about a fifth more.
+    follows VCTRL. vbp is a level, or a list of (time, level) for a PWL source.
     """
     lines = [f"* Pitvane model fit, band {band} at VCTRL = {control:g} V", header(environ),
              f"VDD vdd 0 {vdd:g}", f"VC vctrl 0 {control:g}", f"VHI hi 0 {vdd:g}", "VLO lo 0 0"]
     lines += ring_lines("r", band, "vctrl")
-    if vbp is not None:
+    if isinstance(vbp, (list, tuple)):
+        lines.append("VP vbpr 0 PWL(" + " ".join(f"{at:.6g} {level:.6g}" for at, level in vbp) + ")")
+    elif vbp is not None:
         lines.append(f"VP vbpr 0 {vbp:.6g}")
 
     # The ring starts from its outputs apart, because it rests at balance otherwise
-    lines += [f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}", ".control", "set num_threads=1",
+    lines += [f".ic v(pr)={vdd:g} v(nr)={vdd - 0.3:g}", ".save v(pr) v(nr)", ".control", "set num_threads=1",
               f"tran 5p {stop:.4g} 0 {step:.4g}", "wrdata tune.txt v(pr)-v(nr)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -216,6 +216,14 @@ def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
 # loop bench's 1 ns step at fast. Rings at 10 and 30 mV either way gave the
 # model 26 % against the transistor step there, these 22 %.
 PROP_RINGS = {"m3": -3 * PROP_STEP, "m1": -PROP_STEP, "p2": 2 * PROP_STEP, "p6": 6 * PROP_STEP}
+
+# One run holds VBP at each offset in turn. A ring started from its operating
+# point drifts by up to 0.3 % over its first twenty periods, while a step of
+# VBP from a running ring settles within two, so every offset is read after a
+# step. Periods are those of the guess.
+PROP_SETTLE = 20        # before the first offset is read
+PROP_SKIP   = 2         # after each step
+PROP_READ   = 4         # read at each offset
 
 
 def kick_curve(offsets, logs):
@@ -269,19 +277,50 @@ def tune_band(environ, folder, vdd, band, grid):
     return found
 
 
+def prop_schedule(guess, levels):
+    """VBP's PWL points and the read window of each level, for one run that holds the levels in turn.
+
+    The first level is held PROP_SETTLE periods of guess and then read for PROP_READ; every later
+    level is stepped to in 20 ps, left for PROP_SKIP periods and read for PROP_READ.
+    """
+    period = 1 / guess
+    ends = [2e-9 + (PROP_SETTLE + PROP_READ) * period]
+    for _ in levels[1:]:
+        ends.append(ends[-1] + (PROP_SKIP + PROP_READ) * period)
+    points = [(0.0, levels[0])]
+    for end, before, after in zip(ends, levels, levels[1:]):
+        points += [(end, before), (end + 20e-12, after)]
+    return points, [(end - PROP_READ * period, end) for end in ends]
+
+
+def window_frequencies(t, wave, windows):
+    """Mean frequency inside each (start, end) window from its first to its last rising crossing, nan where
+    fewer than three fall inside."""
+    try:
+        edges = measure.crossings(t, wave, 0.0)
+    except measure.MeasureError:
+        return [float("nan")] * len(windows)
+    found = []
+    for start, end in windows:
+        inside = edges[(edges >= start) & (edges <= end)]
+        found.append(measure.frequency(inside) if inside.size >= 3 and end <= t[-1] else float("nan"))
+    return found
+
+
 def prop_point(environ, folder, vdd, band, control, vbp, guess):
     """Gain and bend of one band's answer to VBP with VBN held (kick_curve), at one control voltage
     and DC level of VBP, from the frequency expected there."""
     place = Path(folder) / f"prop{band}_{control:g}"
     place.mkdir(exist_ok=True)
-    stop, step = run_length(0.8 * guess)
-    hz = {}
-    for name, offset in PROP_RINGS.items():
-        simulate(tuning_deck(environ, vdd, band, control, stop, step, vbp + offset), place, f"fit_prop_{name}", environ)
-        hz[name] = ring_frequency(*measure.read_wrdata(place / "tune.txt", ["ring"])["ring"])
-    if not all(np.isfinite(value) and value > 0 for value in hz.values()):
+    guess = 0.8 * guess
+    points, windows = prop_schedule(guess, [vbp + offset for offset in PROP_RINGS.values()])
+    step = max(TUNE_STEP, 1 / (TUNE_CYCLES * guess))
+    stop = windows[-1][1] + 0.5 / guess
+    simulate(tuning_deck(environ, vdd, band, control, stop, step, points), place, "fit_prop", environ)
+    hz = window_frequencies(*measure.read_wrdata(place / "tune.txt", ["ring"])["ring"], windows)
+    if not all(np.isfinite(value) and value > 0 for value in hz):
         raise FitError(f"a ring of band {band} stopped with VBP forced at VCTRL = {control:g} V")
-    return kick_curve(list(PROP_RINGS.values()), [math.log(hz[name]) for name in PROP_RINGS])
+    return kick_curve(list(PROP_RINGS.values()), [math.log(value) for value in hz])
 
 
 def fit_tuning(environ, folder, vdd):
@@ -340,7 +379,8 @@ def supply_deck(environ, vdd, band, control):
         lines.append(f".ic v(p{name})={supply:g} v(n{name})={supply - 0.3:g}")
         names.append(name)
     vectors = " ".join(f"v(p{name})-v(n{name})" for name in names)
-    lines += [".control", "set num_threads=1", f"tran 5p {SUPPLY_STOP:g} 0 {TUNE_STEP / 2:g}",
+    lines += [".save " + " ".join(f"v(p{name}) v(n{name})" for name in names), ".control", "set num_threads=1",
+              f"tran 5p {SUPPLY_STOP:g} 0 {TUNE_STEP / 2:g}",
               f"wrdata supply.txt {vectors}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -380,7 +420,8 @@ def pfd_deck(environ, vdd):
              f"VREF ref 0 {pulse}", f"VFB fb 0 {pulse}", "VHOLD hold 0 0",
              "XPFD ref fb hold up upb dn dnb vdd 0 pfd"]
     lines += [f"XW{name} {name} 0 cparasitic c=20f" for name in ("up", "upb", "dn", "dnb")]
-    lines += [".control", "set num_threads=1", "tran 1p 50n 0 10p", "wrdata pfd.txt v(up) v(dn)", ".endc", ".end", ""]
+    lines += [".save v(up) v(dn)", ".control", "set num_threads=1", "tran 1p 50n 0 10p", "wrdata pfd.txt v(up) v(dn)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -665,6 +706,7 @@ def restart_deck(environ, vdd):
              "* the clock gate's pins and the PFD's input",
              "CGATE clk 0 8f", "CFB fb 0 5f",
              "XWCLK clk 0 cparasitic c=6f", "XWFB fb 0 cparasitic c=4f", "XWDRST drst 0 cparasitic c=4f",
+             ".save v(clk) v(drst) v(fb)",
              "* Plain trapezoidal steps stalled on a program input at tt; a little damping runs through",
              ".control", "set num_threads=1", "option method=trap xmu=0.45",
              f"tran 5p {stop:.6g} 0 {period / 25:.4g}", "wrdata restart.txt v(clk) v(drst) v(fb)", ".endc", ".end", ""]
