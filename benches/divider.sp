@@ -161,7 +161,11 @@ if ftop gt 0
   alterparam ratios=1
   alterparam fclk=$&fset
   reset
-  let tstep = 0.04 / fset
+
+  * At most 12.5 steps a cycle. The counts are whole numbers and the clock
+  * is read from its crossings, so 25 steps a cycle gave the same figures at
+  * twice the cost.
+  let tstep = 0.08 / fset
   let tstop = @vp0[pwl][42]
   tran $&tstep $&tstop
 

@@ -11,3 +11,7 @@ N is counted over two whole FB periods after the period in which the change
 lands and the one after it. The range bit reaches the divider one count
 after the program bits when EXT falls, so the first whole period after a
 change can hold eight counts. The bench takes 2.3 to 2.4 CPU-minutes.
+
+The run was later allowed 12.5 steps a cycle. Every count and the margin
+came out the same at tt, slow and fast, and the bench took 80 s of CPU at
+tt against 138 s (`signoff sim`, one corner at a time).
