@@ -305,7 +305,11 @@ reset
 alter VLEVEL dc = $&middle
 alter VPRE dc = 0
 alter VPROBE dc = 0
-tran 100p 400n
+
+* Steps of up to 1 ns, against 100 ps in the clocked runs, because this run
+* only wakes and settles. Its figures moved by under 0.3 % at tt, slow and
+* fast.
+tran 100p 400n 0 1n
 let charge = integ(i(vkick))
 meas tran qwake find charge at=21n
 let isupply = -i(vddc)
