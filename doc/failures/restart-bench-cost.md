@@ -51,3 +51,12 @@ slow and fast (`/usr/bin/time` on `signoff sim`, one run at a time), and
 the same work took 235.6 s at tt and 234.9 s at slow an hour earlier. The
 host's speed moved by that much, since a fixed divider run took 7.5 s at
 the start and 9.3 s later.
+
+A later try drove CLK from one behavioural source, a sine sharpened by tanh
+to the trapezoid's slope at its crossings, with its clock, first crossing
+and gate held on three point lists that change only while the clock rests.
+The restart run at tt (by hand) then took 26,237 time points against 37,096
+in the clean-clone run, but every deviation moved, by up to 0.15 periods at
+500 MHz and 0.1 at the clamped top (restart_top_min 0.599 against 0.499).
+The deviations follow the shape of the clock edge, so the bench keeps the
+trapezoid.
