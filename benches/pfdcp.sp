@@ -34,35 +34,16 @@ XREFB   ref     refa   vdd 0 sg13g2_inv_2
 XFBA    fba     fbin   vdd 0 sg13g2_inv_1
 XFBB    fb      fba    vdd 0 sg13g2_inv_2
 
-* The step control does not shorten its steps around the pump pulses (trtol
-* changes nothing), so with a 50 ps maximum step the charge a cycle was off
-* by up to 100 ps of pump current. These sources put a time point every 20 ps
-* from just before each rising edge until the pumps are off, 1.2 ns later,
-* since at slow the pump switches still move 1 ns after the edge. This landed
-* within 0.5 ps of a run at a 5 ps maximum step at tt.
-VSTEPA  stepa   0   pwl(0 0 9.90n 0 9.92n 1 9.94n 0 9.96n 1 9.98n 0 10.00n 1
-+                       10.02n 0 10.04n 1 10.06n 0 10.08n 1 10.10n 0 10.12n 1
-+                       10.14n 0 10.16n 1 10.18n 0 10.20n 1 10.22n 0 10.24n 1
-+                       10.26n 0 10.28n 1 10.30n 0 10.32n 1 10.34n 0 10.36n 1
-+                       10.38n 0 10.40n 1 10.42n 0 10.44n 1 10.46n 0 10.48n 1
-+                       10.50n 0 10.52n 1 10.54n 0 10.56n 1 10.58n 0 10.60n 1
-+                       10.62n 0 10.64n 1 10.66n 0 10.68n 1 10.70n 0 10.72n 1
-+                       10.74n 0 10.76n 1 10.78n 0 10.80n 1 10.82n 0 10.84n 1
-+                       10.86n 0 10.88n 1 10.90n 0 10.92n 1 10.94n 0 10.96n 1
-+                       10.98n 0 11.00n 1 11.02n 0 11.04n 1 11.06n 0 11.08n 1
-+                       11.10n 0 11.12n 1 11.14n 0 11.16n 1 11.18n 0 11.20n 1)
-VSTEPB  stepb   0   pwl(0 0 29.90n 0 29.92n 1 29.94n 0 29.96n 1 29.98n 0
-+                       30.00n 1 30.02n 0 30.04n 1 30.06n 0 30.08n 1 30.10n 0
-+                       30.12n 1 30.14n 0 30.16n 1 30.18n 0 30.20n 1 30.22n 0
-+                       30.24n 1 30.26n 0 30.28n 1 30.30n 0 30.32n 1 30.34n 0
-+                       30.36n 1 30.38n 0 30.40n 1 30.42n 0 30.44n 1 30.46n 0
-+                       30.48n 1 30.50n 0 30.52n 1 30.54n 0 30.56n 1 30.58n 0
-+                       30.60n 1 30.62n 0 30.64n 1 30.66n 0 30.68n 1 30.70n 0
-+                       30.72n 1 30.74n 0 30.76n 1 30.78n 0 30.80n 1 30.82n 0
-+                       30.84n 1 30.86n 0 30.88n 1 30.90n 0 30.92n 1 30.94n 0
-+                       30.96n 1 30.98n 0 31.00n 1 31.02n 0 31.04n 1 31.06n 0
-+                       31.08n 1 31.10n 0 31.12n 1 31.14n 0 31.16n 1 31.18n 0
-+                       31.20n 1)
+* The step control does not shorten its steps around the pump pulses, so an
+* 18 GHz sine on a capacitor holds them near 7 ps through its truncation
+* error, from just before each rising edge until the pumps are off 1.3 ns
+* later (at slow the pump switches still move 1 ns after the edge). A point
+* list every 20 ps read up to 3.5 ps low, because ngspice drops to first
+* order at every breakpoint.
+BSTEPA  stepa   0   V = u(time - 9.9n) * u(11.2n - time) * sin(2 * pi * 18e9 * (time - 9.9n))
+BSTEPB  stepb   0   V = u(time - 29.9n) * u(31.2n - time) * sin(2 * pi * 18e9 * (time - 29.9n))
+CSTEPA  stepa   0   1p
+CSTEPB  stepb   0   1p
 RSTEPA  stepa   0   1k
 RSTEPB  stepb   0   1k
 
