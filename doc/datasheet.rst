@@ -2177,9 +2177,10 @@ passes the measurement tests and runs ``signoff run`` whole on both
 configurations. The transients run on the KLU solver, which gave the loop,
 model and preset benches the same figures in 12 to 29 % less CPU, except the
 oscillator bench, where KLU took the bias generator's 1 ms ramp over 3.5
-minutes at tt instead of 16 s, the noise decks, where KLU breaks .noise, and
-the transistor loop's decks, where KLU found no operating point for the
-first trim run at fast in the run below.
+minutes at tt instead of 16 s, and the noise decks, where KLU breaks .noise.
+In the run below KLU found no operating point for the transistor loop's first
+trim run at fast, so the loop bench now starts on KLU and keeps to Sparse 1.3
+from the first run that fails on it.
 The clean-clone CI run of this landing (``bash .ci/run`` in a fresh clone
 with ``/usr/bin/time``, eight cores) took 198
 minutes of wall time and 198 core-minutes of CPU (user and system time of

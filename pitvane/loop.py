@@ -17,8 +17,6 @@ from pitvane.runs import DIVIDE, REF_HZ, TARGET_HZ, WAVES, LoopError, pll_deck, 
 # Run plan
 # ------------------------------------------------------------------------------
 
-# From its operating point the ring's first whole FB period after 20 ns
-# lies within 10 ppm of the later ones (tt), so one period serves the trim.
 SETTLE     = 20e-9      # ring and divider start with HOLD high
 TRIM_SPAN  = 50e-9      # whole FB periods counted over this span after SETTLE
 TRIM_LIMIT = 5e-4       # FB within 0.05 % of the reference
@@ -26,6 +24,7 @@ TRIM_RUNS  = 6
 LOCKED     = 10         # reference cycles in lock before the step
 STEP       = 1e-9       # reference phase step, REF later
 AFTER      = 26         # reference cycles after the step
+TAIL       = 2e-9       # run past the last REF edge, for the FB edge beside it
 
 
 # ------------------------------------------------------------------------------
@@ -51,20 +50,61 @@ def driver_delay(waves, vdd):
     return float(np.mean(delays))
 
 
-def trim_run(environ, folder, vdd, band, control, index):
+def ring_frequency(fb, clk, start, stop):
+    """Mean CLK frequency over the whole FB periods between start and stop.
+
+    The span runs from the CLK edge before the first FB edge to the one before the last. FB's own
+    edges wander some 10 ps against CLK at a 40 ps step, which is 500 ppm on one FB period, so they
+    only mark the periods.
+    """
+    fb, clk = measure.edges_between(fb, start, stop), np.asarray(clk, float)
+    if fb.size < 2:
+        raise LoopError(f"only {fb.size} FB edges between {start * 1e9:g} and {stop * 1e9:g} ns")
+    ends = np.searchsorted(clk, fb[[0, -1]]) - 1
+    if ends[0] < 0:
+        raise LoopError("no CLK edge before the first FB edge")
+    cycles = ends[1] - ends[0]
+    if abs(cycles - DIVIDE * (fb.size - 1)) > 1:
+        raise LoopError(f"{cycles} CLK cycles in {fb.size - 1} FB periods")
+    return cycles / (clk[ends[1]] - clk[ends[0]])
+
+
+def solve(make_deck, folder, name, environ, solvers):
+    """Run a loop deck on the first of solvers, and drop that solver for good if the run fails.
+
+    Every run after a failure keeps to the next solver, so the transistor run always solves the
+    operating point of its last trim run on the same solver. The failed run's log is kept.
+    """
+    while True:
+        try:
+            simulate(make_deck(solvers[0]), folder, name, environ)
+            return
+        except LoopError:
+            if len(solvers) == 1:
+                raise
+            log = folder / f"{name}.log"
+            if log.exists():
+                log.rename(folder / f"{name}_{solvers[0]}.log")
+            solvers.pop(0)
+
+
+def trim_run(environ, folder, vdd, band, control, index, solvers):
     """FB and CLK with HOLD high and VCTRL held by C1, REF idling so its driver delay is known."""
     name = f"trim{index}"
     waves = folder / f"{name}.txt"
     stop = SETTLE + TRIM_SPAN
     idle = 20e-9 + np.arange(int((stop - 20e-9) * REF_HZ)) / REF_HZ
-    deck = pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control, ref_edges=idle)
-    simulate(deck, folder, name, environ)
+    solve(lambda solver: pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
+                                  ref_edges=idle, solver=solver),
+          folder, name, environ, solvers)
     # Whole FB periods, because the divider's load pulls the ring within each one
-    fb = measure.crossings(*measure.read_wrdata(waves, WAVES)["fb"], vdd / 2)
-    return DIVIDE * measure.frequency(measure.edges_between(fb, SETTLE, stop)), fb, driver_delay(waves, vdd)
+    data = measure.read_wrdata(waves, WAVES)
+    fb = measure.crossings(*data["fb"], vdd / 2)
+    found = ring_frequency(fb, measure.crossings(*data["clk"], vdd / 2), SETTLE, stop)
+    return found, fb, driver_delay(waves, vdd)
 
 
-def trim(environ, folder, vdd, band, guess, slope):
+def trim(environ, folder, vdd, band, guess, slope, solvers):
     """VCTRL for FB within TRIM_LIMIT of the reference, by Newton's step on log frequency, then secants.
 
     slope is the fit's d ln(f) / dVCTRL at guess (negative, as frequency falls while VCTRL rises).
@@ -76,7 +116,7 @@ def trim(environ, folder, vdd, band, guess, slope):
     tried = []
     control = guess
     for index in range(TRIM_RUNS):
-        found, fb, delay = trim_run(environ, folder, vdd, band, control, index)
+        found, fb, delay = trim_run(environ, folder, vdd, band, control, index, solvers)
         error = found / TARGET_HZ - 1
         tried.append((control, math.log(found)))
         if abs(error) < TRIM_LIMIT:
@@ -98,15 +138,15 @@ def reference_edges(first):
     return first + count / REF_HZ + STEP * (count > LOCKED)
 
 
-def transistor_run(environ, folder, vdd, band, control, fb, delay):
+def transistor_run(environ, folder, vdd, band, control, fb, delay, solvers):
     """REF starts on an FB edge after SETTLE, HOLD falls 5 ns before it."""
     first = fb[fb > SETTLE][0]
     edges = reference_edges(first)
-    stop = edges[-1] + 0.5 / REF_HZ
+    stop = edges[-1] + TAIL
     waves = folder / "transistor.txt"
-    deck = pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
-                    ref_edges=edges - delay, hold_fall=first - 5e-9)
-    simulate(deck, folder, "transistor", environ)
+    solve(lambda solver: pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
+                                  ref_edges=edges - delay, hold_fall=first - 5e-9, solver=solver),
+          folder, "transistor", environ, solvers)
     return measure.read_wrdata(waves, WAVES), first
 
 
@@ -165,8 +205,11 @@ def main():
     # Transistor run, started in lock, and the model's run of the same step
     guess = model_fit.lock_point(found, band, TARGET_HZ)
     slope = model_fit.gain(found, band, guess) / TARGET_HZ
-    control, fb, delay, error, runs = trim(environ, folder, vdd, band, guess, slope)
-    data, first = transistor_run(environ, folder, vdd, band, control, fb, delay)
+    # KLU steps these decks about 7 % sooner than Sparse 1.3, but found no
+    # operating point for a trim run at fast, where Sparse 1.3 did
+    solvers = ["klu", "sparse"]
+    control, fb, delay, error, runs = trim(environ, folder, vdd, band, guess, slope, solvers)
+    data, first = transistor_run(environ, folder, vdd, band, control, fb, delay, solvers)
     ref, errors = step_errors(data, vdd, first)
     figures.update(window_figures(data, vdd, ref[:LOCKED + 1]))
     figures["trim_error_ppm"] = error * 1e6
@@ -176,6 +219,7 @@ def main():
     figures["model_error_pct"] = step_disagreement(errors[LOCKED + 1:] - errors[LOCKED], fitted)
 
     notes += [f"VCTRL {control:.4f} V after {runs} trim runs, REF driver {delay * 1e12:.1f} ps",
+              f"transistor run on {solvers[0]}",
               "transistor FB less REF (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors),
               "model FB less REF after the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in fitted),
               f"run time {(time.monotonic() - began) / 60:.1f} minutes"]

@@ -146,7 +146,8 @@ def filter_start(control, prefix="xpll."):
     return "\n".join(".ic " + " ".join(nodes[k:k + 4]) for k in range(0, len(nodes), 4))
 
 
-def pll_deck(environ, vdd, band, n, stop, waves, control=None, ref_edges=(), hold_fall=None, preset_fall=0.0):
+def pll_deck(environ, vdd, band, n, stop, waves, control=None, ref_edges=(), hold_fall=None, preset_fall=0.0,
+             solver="sparse"):
     """The transistor loop. With control set, VCTRL and VBP start there with HOLD high and PRESET low,
     from an operating point with the ring's outputs held apart, which settles in about 30 ns against
     more than 100 ns from uic; otherwise PRESET holds VCTRL at mid-window until preset_fall, from uic."""
@@ -154,6 +155,11 @@ def pll_deck(environ, vdd, band, n, stop, waves, control=None, ref_edges=(), hol
     levels = {"p0": bits[0], "p1": bits[1], "p2": bits[2], "p3": bits[3], "ext": ext,
               "b0": band & 1, "b1": band >> 1, "tclk_en": 1, **QUIET}
     start = filter_start(control) if control is not None else ""
+
+    # Sparse 1.3 unless asked otherwise, since KLU found no operating point
+    # for the first trim run at fast with the bounded restart in the divider
+    if solver not in ("sparse", "klu"):
+        raise LoopError(f"no solver named {solver}")
     return f"""* Pitvane transistor loop at N = {n}
 {header(environ)}
 {pll_text()}
@@ -177,9 +183,7 @@ Ccmp cmp 0 5f
 .ic v(vdd)={vdd:g} v(vdrive)={vdd:g}
 {start}
 
-* KLU found no operating point for the first trim run at fast with the
-* bounded restart in the divider, where Sparse 1.3 solved it
-.options sparse
+.options {solver}
 .tran 5p {stop:.12g} 0 {MAX_STEP:g}{"" if control is not None else " uic"}
 .save v(ref) v(fb) v(clk) v(tclk) v(xpll.vctrl) i(vdd) v(ref_in)
 

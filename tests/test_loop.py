@@ -167,15 +167,59 @@ def test_filter_start_sets_every_capacitor_of_the_filter():
     assert lines.count(".1)=0.5") == 65
 
 
+ENVIRON = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+@pytest.mark.parametrize("solver", ["sparse", "klu"])
+def test_loop_deck_names_its_solver(solver):
+    deck = runs.pll_deck(ENVIRON, 1.2, 3, 20, 1e-7, "run.txt", control=0.5, solver=solver)
+    assert f"\n.options {solver}\n" in deck and deck.count(".options") == 1
+
+
+def test_loop_deck_solves_on_sparse_unless_asked():
+    assert "\n.options sparse\n" in runs.pll_deck(ENVIRON, 1.2, 3, 20, 1e-7, "run.txt", control=0.5)
+
+
+def test_loop_deck_fails_on_an_unknown_solver():
+    with pytest.raises(runs.LoopError):
+        runs.pll_deck(ENVIRON, 1.2, 3, 20, 1e-7, "run.txt", control=0.5, solver="gear")
+
+
 # ------------------------------------------------------------------------------
 # Trim
 # ------------------------------------------------------------------------------
+
+def divided(clk_hz, wander, count=80):
+    """CLK edges and every 20th as FB, 500 ps late and later by wander each period."""
+    clk = 0.3e-9 + np.arange(count) / clk_hz
+    fb = clk[5::20] + 500e-12 + wander * np.arange(clk[5::20].size)
+    return fb, clk
+
+
+@pytest.mark.parametrize("clk_hz", [0.998e9, 1.0004e9])
+def test_ring_frequency_ignores_the_wander_of_fb(clk_hz):
+    fb, clk = divided(clk_hz, 10e-12)
+    assert loop.ring_frequency(fb, clk, 10e-9, 70e-9) == pytest.approx(clk_hz, rel=1e-9)
+    assert 20 * measure.frequency(measure.edges_between(fb, 10e-9, 70e-9)) != pytest.approx(clk_hz, rel=1e-4)
+
+
+def test_ring_frequency_needs_two_fb_edges():
+    fb, clk = divided(1e9, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.ring_frequency(fb, clk, 10e-9, 20e-9)
+
+
+def test_ring_frequency_fails_on_a_lost_clk_edge():
+    fb, clk = divided(1e9, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.ring_frequency(fb, clk[::2], 0.0, 70e-9)
+
 
 def fake_ring(monkeypatch, lock, slope):
     """trim_run on a ring whose ln(f) falls by slope a volt and crosses the target at lock."""
     tried = []
 
-    def trim_run(environ, folder, vdd, band, control, index):
+    def trim_run(environ, folder, vdd, band, control, index, solvers):
         tried.append(control)
         return loop.TARGET_HZ * math.exp(slope * (control - lock)), np.array([1e-7]), 60e-12
 
@@ -185,18 +229,65 @@ def fake_ring(monkeypatch, lock, slope):
 
 def test_trim_takes_one_newton_step_on_an_exact_slope(monkeypatch):
     tried = fake_ring(monkeypatch, 0.512, -5.0)
-    control, _, _, error, count = loop.trim({}, None, 1.2, 3, 0.525, -5.0)
+    control, _, _, error, count = loop.trim({}, None, 1.2, 3, 0.525, -5.0, ["sparse"])
     assert count == 2 and control == pytest.approx(0.512, abs=1e-9) and abs(error) < 1e-9
     assert tried[0] == 0.525
 
 
 def test_trim_moves_vctrl_up_when_the_ring_runs_fast(monkeypatch):
     tried = fake_ring(monkeypatch, 0.540, -5.0)
-    control, _, _, _, _ = loop.trim({}, None, 1.2, 3, 0.525, -2.5)
+    control, _, _, _, _ = loop.trim({}, None, 1.2, 3, 0.525, -2.5, ["sparse"])
     assert tried[1] > tried[0] and control == pytest.approx(0.540, abs=1e-4)
 
 
 def test_trim_fails_on_a_slope_of_the_wrong_sign(monkeypatch):
     fake_ring(monkeypatch, 0.512, -5.0)
     with pytest.raises(loop.LoopError):
-        loop.trim({}, None, 1.2, 3, 0.525, 5.0)
+        loop.trim({}, None, 1.2, 3, 0.525, 5.0, ["sparse"])
+
+
+# ------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------
+
+def fake_simulator(monkeypatch, failing):
+    """simulate that fails on the named solvers and records the name and solver of every run."""
+    runs_seen = []
+
+    def simulate(deck, folder, name, environ):
+        solver = deck.split("\n.options ")[1].split("\n")[0]
+        runs_seen.append((name, solver))
+        (folder / f"{name}.sp").write_text(deck)
+        (folder / f"{name}.log").write_text(solver)
+        if solver in failing:
+            raise runs.LoopError(f"ngspice failed in {name}")
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: {"path": path})
+    return runs_seen
+
+
+FB = np.array([5e-9, 25e-9, 45e-9])
+
+
+def test_transistor_run_starts_on_the_first_fb_edge_after_settling(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, [])
+    data, first = loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, ["klu", "sparse"])
+    assert first == pytest.approx(25e-9) and data["path"].name == "transistor.txt"
+    stop = loop.reference_edges(25e-9)[-1] + loop.TAIL
+    assert f".tran 5p {stop:.12g} " in (tmp_path / "transistor.sp").read_text()
+
+
+def test_a_failed_solver_is_dropped_for_every_later_run(monkeypatch, tmp_path):
+    seen = fake_simulator(monkeypatch, ["klu"])
+    solvers = ["klu", "sparse"]
+    loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, solvers)
+    loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, solvers)
+    assert seen == [("transistor", "klu"), ("transistor", "sparse"), ("transistor", "sparse")]
+    assert solvers == ["sparse"] and (tmp_path / "transistor_klu.log").read_text() == "klu"
+
+
+def test_a_run_that_no_solver_solves_fails(monkeypatch, tmp_path):
+    fake_simulator(monkeypatch, ["klu", "sparse"])
+    with pytest.raises(runs.LoopError):
+        loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, ["klu", "sparse"])

@@ -89,7 +89,7 @@ every figure with its run, the ports and the registers.
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
 | Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.68, 0.103 | 0, 0 | routed logic |
 
-The three loop rows (phase error in lock, model agreement, power) come from a clean-clone run of the same benches before the last divider and fit fixes, because this landing's run stopped the loop bench at fast on an operating point that KLU could not find; the loop's decks now run on Sparse 1.3, checked on that trim run by hand.
+The three loop rows (phase error in lock, model agreement, power) come from a clean-clone run of the same benches before the last divider and fit fixes, because this landing's run stopped the loop bench at fast on an operating point that KLU could not find; the loop bench now moves to Sparse 1.3 from the first run that fails on KLU.
 
 ## 3. Getting started
 

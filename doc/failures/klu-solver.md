@@ -18,3 +18,23 @@ Fix: the oscillator deck and the transistor loop's decks set `.options
 sparse`, which wins over the configuration's KLU. The trim deck at fast then
 ran through by hand. The noise decks kept Sparse already, because KLU breaks
 .noise.
+
+## Loop bench on KLU again
+
+In 100 ns of the transistor run at tt, the device models took 92 % of the
+CPU time and the matrix factor and solve 5 % on KLU and 10 % on Sparse 1.3,
+so KLU ran the same 2,722 time points in 137.5 s of CPU against 147.5 s
+(both at once, by hand). The trim run at tt gave the same FB and CLK edges
+on either solver to within 0.001 ps, and KLU again found no operating point
+for the first trim run at fast, after 52 s of CPU.
+
+The transistor run must start from the same operating point as its last
+trim run, since REF is placed on that run's FB edge. At fast, KLU found the
+transistor run's operating point by its transient ramp where Sparse 1.3 had
+used source stepping, so the two solvers need not land on the same state of
+the divider and detector latches.
+
+Fix: the loop bench's runs start on KLU, and once a run fails on it the run
+and every later one go to Sparse 1.3. The trim runs and the transistor run
+therefore always share a solver. At fast this costs the failed first trim
+run.
