@@ -17,14 +17,15 @@ from pitvane.runs import DIVIDE, REF_HZ, TARGET_HZ, WAVES, LoopError, pll_deck, 
 # Run plan
 # ------------------------------------------------------------------------------
 
-SETTLE     = 20e-9      # ring and divider start with HOLD high
-TRIM_SPAN  = 50e-9      # whole FB periods counted over this span after SETTLE
-TRIM_LIMIT = 5e-4       # FB within 0.05 % of the reference
-TRIM_RUNS  = 6
-LOCKED     = 10         # reference cycles in lock before the step
-STEP       = 1e-9       # reference phase step, REF later
-AFTER      = 26         # reference cycles after the step
-TAIL       = 2e-9       # run past the last REF edge, for the FB edge beside it
+SETTLE      = 20e-9     # ring and divider start with HOLD high
+TRIM_SPAN   = 50e-9     # whole FB periods counted over this span after SETTLE
+TRIM_LIMIT  = 5e-4      # FB within 0.05 % of the reference
+TRIM_RUNS   = 6
+LOCKED      = 10        # reference cycles in lock before the step
+STEP        = 1e-9      # reference phase step, REF later
+AFTER       = 26        # reference cycles after the step
+TAIL        = 2e-9      # run past the last REF edge, for the FB edge beside it
+START_LIMIT = 1e-3      # VCTRL at the first time point against its set value
 
 
 # ------------------------------------------------------------------------------
@@ -69,16 +70,22 @@ def ring_frequency(fb, clk, start, stop):
     return cycles / (clk[ends[1]] - clk[ends[0]])
 
 
-def solve(make_deck, folder, name, environ, solvers):
-    """Run a loop deck on the first of solvers, and drop that solver for good if the run fails.
+def solve(make_deck, folder, name, environ, solvers, control):
+    """Run a loop deck on the first of solvers and return its waves; drop that solver for good if it fails.
 
-    Every run after a failure keeps to the next solver, so the transistor run always solves the
-    operating point of its last trim run on the same solver. The failed run's log is kept.
+    A run also fails when VCTRL starts more than START_LIMIT from control, which KLU's transient
+    ramp did at fast. Every run after a failure keeps to the next solver, so the transistor run
+    always solves the operating point of its last trim run on the same solver. The failed run's
+    log is kept.
     """
     while True:
         try:
             simulate(make_deck(solvers[0]), folder, name, environ)
-            return
+            data = measure.read_wrdata(folder / f"{name}.txt", WAVES)
+            start = data["vctrl"][1][0]
+            if abs(start - control) > START_LIMIT:
+                raise LoopError(f"{name} started with VCTRL at {start:.4f} V, not {control:.4f} V")
+            return data
         except LoopError:
             if len(solvers) == 1:
                 raise
@@ -94,11 +101,10 @@ def trim_run(environ, folder, vdd, band, control, index, solvers):
     waves = folder / f"{name}.txt"
     stop = SETTLE + TRIM_SPAN
     idle = 20e-9 + np.arange(int((stop - 20e-9) * REF_HZ)) / REF_HZ
-    solve(lambda solver: pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
-                                  ref_edges=idle, solver=solver),
-          folder, name, environ, solvers)
+    data = solve(lambda solver: pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
+                                         ref_edges=idle, solver=solver),
+                 folder, name, environ, solvers, control)
     # Whole FB periods, because the divider's load pulls the ring within each one
-    data = measure.read_wrdata(waves, WAVES)
     fb = measure.crossings(*data["fb"], vdd / 2)
     found = ring_frequency(fb, measure.crossings(*data["clk"], vdd / 2), SETTLE, stop)
     return found, fb, driver_delay(waves, vdd)
@@ -143,11 +149,10 @@ def transistor_run(environ, folder, vdd, band, control, fb, delay, solvers):
     first = fb[fb > SETTLE][0]
     edges = reference_edges(first)
     stop = edges[-1] + TAIL
-    waves = folder / "transistor.txt"
-    solve(lambda solver: pll_deck(environ, vdd, band, DIVIDE, stop, waves.name, control=control,
-                                  ref_edges=edges - delay, hold_fall=first - 5e-9, solver=solver),
-          folder, "transistor", environ, solvers)
-    return measure.read_wrdata(waves, WAVES), first
+    data = solve(lambda solver: pll_deck(environ, vdd, band, DIVIDE, stop, "transistor.txt", control=control,
+                                         ref_edges=edges - delay, hold_fall=first - 5e-9, solver=solver),
+                 folder, "transistor", environ, solvers, control)
+    return data, first
 
 
 def step_errors(data, vdd, first):

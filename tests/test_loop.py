@@ -250,8 +250,8 @@ def test_trim_fails_on_a_slope_of_the_wrong_sign(monkeypatch):
 # Transistor run
 # ------------------------------------------------------------------------------
 
-def fake_simulator(monkeypatch, failing):
-    """simulate that fails on the named solvers and records the name and solver of every run."""
+def fake_simulator(monkeypatch, failing, start=0.5):
+    """simulate that fails on the named solvers, VCTRL starting at start, and records every run."""
     runs_seen = []
 
     def simulate(deck, folder, name, environ):
@@ -262,8 +262,12 @@ def fake_simulator(monkeypatch, failing):
         if solver in failing:
             raise runs.LoopError(f"ngspice failed in {name}")
 
+    def read_wrdata(path, names):
+        t = np.array([0.0, 1e-9])
+        return {"path": path, "vctrl": (t, np.full(2, start))}
+
     monkeypatch.setattr(loop, "simulate", simulate)
-    monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: {"path": path})
+    monkeypatch.setattr(loop.measure, "read_wrdata", read_wrdata)
     return runs_seen
 
 
@@ -291,3 +295,17 @@ def test_a_run_that_no_solver_solves_fails(monkeypatch, tmp_path):
     fake_simulator(monkeypatch, ["klu", "sparse"])
     with pytest.raises(runs.LoopError):
         loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, ["klu", "sparse"])
+
+
+@pytest.mark.parametrize("start", [0.5 + 2e-3, 0.5 - 2e-3, 0.86])
+def test_a_run_that_starts_away_from_its_vctrl_fails(monkeypatch, tmp_path, start):
+    seen = fake_simulator(monkeypatch, [], start=start)
+    with pytest.raises(runs.LoopError):
+        loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, ["klu", "sparse"])
+    assert seen == [("transistor", "klu"), ("transistor", "sparse")]
+
+
+def test_a_start_within_the_limit_stands(monkeypatch, tmp_path):
+    seen = fake_simulator(monkeypatch, [], start=0.5 + 0.5e-3)
+    loop.transistor_run(ENVIRON, tmp_path, 1.2, 3, 0.5, FB, 60e-12, ["klu", "sparse"])
+    assert seen == [("transistor", "klu")]

@@ -29,12 +29,15 @@ on either solver to within 0.001 ps, and KLU again found no operating point
 for the first trim run at fast, after 52 s of CPU.
 
 The transistor run must start from the same operating point as its last
-trim run, since REF is placed on that run's FB edge. At fast, KLU found the
-transistor run's operating point by its transient ramp where Sparse 1.3 had
-used source stepping, so the two solvers need not land on the same state of
-the divider and detector latches.
+trim run, since REF is placed on that run's FB edge. In a run of the bench
+with only the transistor run on KLU, KLU at fast found that run's operating
+point by its transient ramp, where Sparse 1.3 had used source stepping for
+the trim runs. The ramp did not hold the set voltages: VCTRL started at
+0.863 V instead of 0.527 V, the ring nearly stopped, and the bench failed
+with no FB edge within half a period of any of the 37 REF edges.
 
 Fix: the loop bench's runs start on KLU, and once a run fails on it the run
-and every later one go to Sparse 1.3. The trim runs and the transistor run
-therefore always share a solver. At fast this costs the failed first trim
-run.
+and every later one go to Sparse 1.3, so the trim runs and the transistor
+run always share a solver. A run also fails when VCTRL at its first time
+point lies more than 1 mV from its set value (the good runs start within
+1 uV). At fast this costs the failed first trim run.
