@@ -37,7 +37,7 @@ Pitvane oscillator bench
 .param lvp3    = 0
 .param lvext   = 1
 .param withdiv = 0
-.param full    = 1
+.param full    = 0
 .param ikick   = 100u
 .param fboost  = 0
 .param vboost  = 0.5
@@ -233,9 +233,8 @@ end
 * runs four times faster at 125 C than at -40 C, and a run stepped for the
 * cold frequency stopped on a time step too small.
 * The band, VCTRL and temperature change by alter and option, because a
-* reset parses the netlist again, which takes about as long as a run.
-alterparam full=0
-reset
+* reset parses the netlist again, which takes about as long as a run. The
+* deck is parsed without the filter, preset and pumps (full = 0) for them.
 foreach tidx 0 1 2
   if $tidx = 1
     option temp=-40
@@ -601,7 +600,17 @@ alterparam ikick=0
 alterparam vinit=0
 alterparam tramp=1u
 reset
+
+* Up to 0.5 us VDD is below 0.65 V, VBN below 0.11 V and the ring still, so
+* that part runs without the 100 ps limit, on the truncation error's steps.
+* The resume reads the limit again and keeps it to the end. The stop is
+* deleted first, or the run would stop again at its next point.
+set nostepsizelimit
+stop when time > 0.5u
 tran 100p 1.6u
+unset nostepsizelimit
+delete all
+resume
 
 * Settled frequency from the last 100 ns, then 20 ns windows from the end of
 * the ramp. Start is the end of the last window outside 10 %. At ss, 1.14 V

@@ -1,0 +1,33 @@
+# Oscillator bench spent half its time on the start ramp
+
+The oscillator bench took 750 CPU-seconds for one run at fast (by hand,
+with `rusage` after every run). The start after the 1 us supply ramp took
+354 s of it, 19,431 points of about 18 ms, and the forced start 115 s. The
+tuning points took about 100 s, the supply runs 57 s, the divider case 95 s
+and the 1 ms ramp of the bias generator 17 s. Both start cases carry the
+filter, the preset and the pumps, whose devices make a point six times as
+dear as in the tuning runs. Matrix load took 83 % of the ramp's time and
+factoring 7 % (2,955 equations), so no solver can gain much there.
+
+Two cuts moved figures and were dropped.
+
+- The ramp case ended at 1.3 us whenever the ring had kept within 10 % for
+  100 ns before a settled window of 1.2 to 1.3 us. At tt that window read
+  427.1 MHz against 419.9 MHz from 1.5 to 1.6 us. Its 20 ns windows read 422
+  to 433 MHz between 1.21 and 1.29 us and 419 to 421 MHz after 1.3 us,
+  while VCTRL, VBP and VBN stayed within 0.3 mV. At ss, 1.14 V and -40 C the
+  ring ran at 265 MHz about 1.25 us and settled at 176 MHz.
+- The forced start without the filter, preset and pumps (full = 0) read
+  35 ns against 55 ns at fast, because their devices load VBP, which the
+  replica slews from VDD.
+
+A run that is stopped and resumed does not repeat an uninterrupted one
+point for point. With four stops the ramp case at fast took 19,984 points
+against 19,431 and settled at 720.7 MHz against 721.1 MHz.
+
+Fix: the ramp case runs its first 0.5 us without the 100 ps step limit,
+where VDD is below 0.65 V, VBN below 0.11 V and the ring still. That part
+took 73 to 79 points instead of about 5,000. The run stops at 0.5 us and
+resumes with the limit, which ngspice reads again at the resume. The stop
+must be deleted before the resume, or the run stops again at its next
+point.
