@@ -20,7 +20,6 @@ Three cuts moved figures and were dropped.
 - The forced start without the filter, preset and pumps (full = 0) read
   35 ns against 55 ns at fast, because their devices load VBP, which the
   replica slews from VDD.
-
 - The ramp case ran its first 0.7 us without the step limit, where VBN is
   still below 0.15 V. start_ramp_ns read 30 ns against 0 ns at tt, and the
   settled frequency 718.7 MHz against 721.1 MHz at fast.
