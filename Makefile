@@ -201,6 +201,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet_rows.py doc/datasheet.rst \
 		signoff/pitvane.toml build/signoff/pitvane/spec/values.csv \
 		signoff/vco.toml build/signoff/vco/spec/values.csv
+	$(PYTHON) scripts/run_time.py doc/datasheet.rst build/signoff/pitvane
 
 clean:
 	rm -rf build

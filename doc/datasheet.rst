@@ -2190,70 +2190,9 @@ run is one simulation after another on one thread, except the fits of the
 model and loop benches, which run two at once, so the table reads low for
 those two.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
+.. runtime-begin
 
-   * - Bench (runs a corner)
-     - tt
-     - slow
-     - fast
-     - All (minutes)
-   * - loop
-     - 24.1 (1)
-     - 22.4 (1)
-     - 7.9 (1)
-     - 54.5
-   * - osc
-     - 10.4 (1)
-     - 18.0 (2)
-     - 11.7 (1)
-     - 40.2
-   * - pfdcp
-     - 10.4 (11)
-     - 10.1 (11)
-     - 9.3 (11)
-     - 29.7
-   * - model
-     - 7.6 (1)
-     - 4.2 (1)
-     - 4.7 (1)
-     - 16.5
-   * - restart
-     - 4.2 (1)
-     - 4.2 (1)
-     - 4.5 (1)
-     - 12.9
-   * - vcmp
-     - 2.7 (11)
-     - 2.9 (11)
-     - 2.8 (11)
-     - 8.4
-   * - flow
-     - 7.0 (1)
-     - 
-     - 
-     - 7.0
-   * - divider
-     - 1.5 (1)
-     - 1.5 (1)
-     - 1.6 (1)
-     - 4.5
-   * - preset
-     - 0.6 (1)
-     - 0.5 (1)
-     - 0.5 (1)
-     - 1.6
-   * - logic
-     - 0.5 (1)
-     - 
-     - 
-     - 0.5
-   * - bias
-     - 0.1 (1)
-     - 0.1 (1)
-     - 0.1 (1)
-     - 0.2
+.. runtime-end
 
 198 core-minutes is over the 150 that leave a two-core machine inside CI's
 120 minutes, and stands on the pending list as ci_cpu_budget. The largest
