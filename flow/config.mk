@@ -51,7 +51,8 @@ export SETUP_SLACK_MARGIN = 0.05
 # Routing and fill
 # ------------------------------------------------------------------------------
 
-export FASTROUTE_TCL = $(PITVANE_FLOW)/fastroute.tcl
+export FASTROUTE_TCL        = $(PITVANE_FLOW)/fastroute.tcl
+export PRE_DETAIL_ROUTE_TCL = $(PITVANE_FLOW)/pin_access.tcl
 
 # no decap cells in the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
