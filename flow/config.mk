@@ -32,8 +32,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
+# Placement spreads the cells at 0.50 rather than packing them at 0.60, since
+# the router mends fewer Metal2 conflicts beside the pins, for the same core
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(PITVANE_FLOW)/make_tracks.tcl
 
 # ------------------------------------------------------------------------------
