@@ -61,3 +61,11 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # detailed routing seed
 export OR_SEED = 7
+
+# ------------------------------------------------------------------------------
+# Final report
+# ------------------------------------------------------------------------------
+
+# No IR drop analysis of the rails, which no figure reads
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
