@@ -19,7 +19,7 @@ DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 DESIGN            = "pitvane_logic"
 PLATFORM          = "ihp-sg13g2"
 FLOW_SECONDS      = 1500
-CORES             = 2
+CORES             = 1
 SCENES            = ("slow", "fast")
 
 
@@ -136,6 +136,7 @@ def run_logged(command, log, environ):
         raise FlowError(f"{' '.join(command[:3])} exited with {done.returncode}, see {log}")
 
 
+# One thread, because two give the same routed layout for more CPU
 def run_flow(work, environ):
     flow_home = Path(environ["FLOW_HOME"])
     command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
