@@ -32,8 +32,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
+# Placement spreads the cells at 0.50 rather than packing them at 0.60, since
+# the router mends fewer Metal2 conflicts beside the pins, for the same core
 export CORE_UTILIZATION = 45
-export PLACE_DENSITY    = 0.60
+export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(PITVANE_FLOW)/make_tracks.tcl
 
 # ------------------------------------------------------------------------------
@@ -51,10 +53,19 @@ export SETUP_SLACK_MARGIN = 0.05
 # Routing and fill
 # ------------------------------------------------------------------------------
 
-export FASTROUTE_TCL = $(PITVANE_FLOW)/fastroute.tcl
+export FASTROUTE_TCL        = $(PITVANE_FLOW)/fastroute.tcl
+export PRE_DETAIL_ROUTE_TCL = $(PITVANE_FLOW)/pin_access.tcl
 
 # no decap cells in the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # detailed routing seed
 export OR_SEED = 7
+
+# ------------------------------------------------------------------------------
+# Final report
+# ------------------------------------------------------------------------------
+
+# No IR drop analysis of the rails, which no figure reads
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
