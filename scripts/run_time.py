@@ -71,7 +71,7 @@ def table(times, faults):
         cells = [f"{found[corner][0]:.1f} ({found[corner][1]})" if corner in found else "" for corner in CORNERS]
         whole = sum(minutes for minutes, _ in found.values())
         total += whole
-        lines += [f"   * - {name}", *[f"     - {cell}" for cell in cells], f"     - {whole:.1f}"]
+        lines += [f"   * - {name}", *[f"     - {cell}".rstrip() for cell in cells], f"     - {whole:.1f}"]
     lines += ["   * - All benches", "     -", "     -", "     -", f"     - {total:.1f}"]
     return lines
 

@@ -77,19 +77,17 @@ every figure with its run, the ports and the registers.
 | Supply sensitivity of the oscillator with its bias (%/%) | 0.080 | 0.15 | extracted oscillator |
 | Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 9.6 | 12 | model estimate |
 | Supply jitter, 10 mV at 10 MHz (ps pp) | 18.3 | 50 | model |
-| Bandwidth and peaking, N = 10 and 20 (MHz, dB) | 4.67, 0.83 | 5, 1.5 | model |
-| Widest in-band hop to 500 ppm (us) | 1.02 | 2 | model with the logic |
+| Bandwidth and peaking, N = 10 and 20 (MHz, dB) | 4.68, 0.83 | 5, 1.5 | model |
+| Widest in-band hop to 500 ppm (us) | 1.00 | 2 | model with the logic |
 | Hop with a band change to 500 ppm (us) | 0.93 | 6 | model with the logic |
 | Fastest reference cycle of TCLK in a hop, above the higher target (%) | 0.84 | 5 | model with the logic |
-| Static phase error, worst mismatch sample (ps) | 32.9 | 60 | schematic |
-| Phase error in lock, transistor loop (ps) | 24.5 | 100 | extracted oscillator |
-| Model against transistors on a 1 ns step (%) | 23.4, missed at fast | 20 | model, extracted oscillator |
+| Static phase error, worst mismatch sample (ps) | 33.1 | 60 | schematic |
+| Phase error in lock, transistor loop (ps) | 26.4 | 100 | extracted oscillator |
+| Model against transistors on a 1 ns step (%) | 23.0, missed at fast | 20 | model, extracted oscillator |
 | Divider restart from REF's edge, 500 MHz to 1.05 GHz (periods) | 0.79 | 1 | schematic |
 | Power at 1.0 GHz, tt, analog core and logic (mW) | 4.31 + 3.76 | 14 | extracted oscillator, flow estimate |
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
-| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.68, 0.103 | 0, 0 | routed logic |
-
-The three loop rows (phase error in lock, model agreement, power) come from a clean-clone run of the same benches before the last divider and fit fixes, because this landing's run stopped the loop bench at fast on an operating point that KLU could not find; the loop bench now moves to Sparse 1.3 from the first run that fails on KLU.
+| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.61, 0.117 | 0, 0 | routed logic |
 
 ## 3. Getting started
 
@@ -136,7 +134,7 @@ every failed row on `signoff/pending`, and SIGNOFF PASS for
 its reason and best figure in section 9 of the datasheet and on the pending
 list:
 
-- model_agreement (loop bench): 23.4 % at fast against 20 %, where the 1 ns
+- model_agreement (loop bench): 23.0 % at fast against 20 %, where the 1 ns
   step lifts VBP about 50 mV and the model takes back half as much of it in
   the first cycle as the transistors.
 - The calibration of the preset codes, the lock-point tracking burst and the
@@ -151,7 +149,7 @@ list:
   (0.161 %/% against 0.15 under the 10 MHz sine) and the preset's 320 ns
   settling, and the oscillator bench stops on a time step at slow devices,
   -40 C and fast passives.
-- CI took 198 core-minutes of CPU against the 150 that a two-core machine
+- CI took 234 core-minutes of CPU against the 150 that a two-core machine
   can finish inside CI's 120 minutes.
 - The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
   wider than the plan's targets across corners, N and bands, which no row
