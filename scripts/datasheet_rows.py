@@ -143,13 +143,13 @@ def table(rows, values):
     return lines
 
 
-def splice(document, lines):
+def splice(document, lines, begin=BEGIN, end=END):
     text = Path(document).read_text()
-    if BEGIN not in text or END not in text:
-        raise RowsError(f"{document} has no {BEGIN} and {END} markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail
+    if begin not in text or end not in text:
+        raise RowsError(f"{document} has no {begin} and {end} markers")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
 
 
 def main(arguments):

@@ -5,6 +5,8 @@
 import sys
 from pathlib import Path
 
+import datasheet_rows
+
 BEGIN = ".. runtime-begin"
 END   = ".. runtime-end"
 
@@ -77,12 +79,10 @@ def table(times, faults):
 
 
 def splice(document, lines):
-    text = Path(document).read_text()
-    if BEGIN not in text or END not in text:
-        raise RunTimeError(f"{document} has no {BEGIN} and {END} markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail
+    try:
+        return datasheet_rows.splice(document, lines, BEGIN, END)
+    except datasheet_rows.RowsError as error:
+        raise RunTimeError(str(error))
 
 
 def main(arguments):
