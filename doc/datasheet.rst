@@ -2157,7 +2157,7 @@ part not yet built says so.
      - The preset bench does not yet read VCTRL after PRESET falls, and the
        model's hop leaves the step out.
    * - ci_cpu_budget
-     - 234 core-minutes in the clean-clone CI run
+     - 208.5 core-minutes in the clean-clone CI run
      - 150 core-minutes
      - Section 10.
 
@@ -2195,16 +2195,30 @@ KLU found no operating point for the transistor loop's first trim run at
 fast, so the loop bench starts on KLU and keeps to Sparse 1.3 from the first
 run that fails on it.
 
+The fits of the model and loop benches go through a store of runs under
+build/memo. A run is kept by a hash of all that ngspice reads for it (the
+deck, the project files that it includes without their comment lines and
+unused subcircuits, the kit's model files, the compiled models, a
+co-simulated logic image and the simulator's version), and a later run with
+the same hash gets the kept files instead of simulating again. The loop
+bench's fit at each corner is the model bench's, so whichever reaches a run
+second waits for the first and copies its files, and the planted pump fault
+simulates again only the runs that hold the pump reference. By hand at tt
+the model bench took 391 CPU-seconds from an empty store and 34 s from a
+full one, the loop bench 16.5 CPU-minutes with its fit kept, and the model
+bench under the pump fault 38 s.
+
 The clean-clone CI run of this landing (``bash .ci/run`` in a fresh clone at
-commit 0bc6554 with ``/usr/bin/time``, eight cores, nothing else running)
-took 50.5 minutes of wall time and 234 core-minutes of CPU (user and system
+commit 7432c4f with ``/usr/bin/time``, eight cores, nothing else running)
+took 42.8 minutes of wall time and 208.5 core-minutes of CPU (user and system
 time of every process), with SIGNOFF OPEN for pitvane and SIGNOFF PASS for
 vco. The table gives each bench's share, as the sum of the wall time of its
 runs from the first to the last file that each run wrote (``make datasheet``
 writes it with ``scripts/run_time.py``). Each run is one simulation after
-another on one thread, except the fits of the model and loop benches, which
-run two at once, so the table reads low for those two. The vco configuration
-took 3.6 core-minutes in a run by hand.
+another on one thread, except the model bench's fit, which runs two at once,
+so the table reads low for it, and the loop bench's fit, which mostly waits
+for the model bench's runs, so the table reads high for the loop. The vco
+configuration took 3.6 core-minutes in a run by hand.
 
 .. runtime-begin
 
@@ -2218,70 +2232,70 @@ took 3.6 core-minutes in a run by hand.
      - fast
      - All (minutes)
    * - loop
-     - 26.5 (1)
-     - 24.3 (1)
-     - 32.5 (1)
-     - 83.2
+     - 25.2 (1)
+     - 23.6 (1)
+     - 31.1 (1)
+     - 79.9
    * - osc
-     - 11.6 (1)
-     - 18.2 (2)
-     - 12.7 (1)
-     - 42.5
+     - 10.1 (1)
+     - 18.3 (2)
+     - 11.3 (1)
+     - 39.7
    * - pfdcp
-     - 10.5 (11)
-     - 10.7 (11)
+     - 10.6 (11)
      - 10.4 (11)
-     - 31.7
-   * - model
-     - 7.4 (1)
-     - 4.2 (1)
-     - 5.0 (1)
-     - 16.6
+     - 9.8 (11)
+     - 30.8
    * - restart
-     - 4.8 (1)
-     - 4.5 (1)
+     - 4.9 (1)
      - 5.0 (1)
-     - 14.3
-   * - model under fault pump_mirror_double
-     - 6.6 (1)
-     - 3.5 (1)
+     - 5.3 (1)
+     - 15.3
+   * - model
+     - 6.3 (1)
+     - 3.2 (1)
      - 3.7 (1)
-     - 13.8
+     - 13.2
    * - vcmp
-     - 2.7 (11)
-     - 2.7 (11)
-     - 2.7 (11)
-     - 8.1
+     - 3.0 (11)
+     - 3.2 (11)
+     - 3.1 (11)
+     - 9.3
    * - flow
      - 6.1 (1)
      -
      -
      - 6.1
    * - divider
-     - 1.3 (1)
-     - 1.3 (1)
      - 1.2 (1)
-     - 3.7
+     - 1.2 (1)
+     - 1.2 (1)
+     - 3.6
    * - divider under fault divider_program_bit
-     - 1.2 (1)
-     - 1.2 (1)
-     - 1.2 (1)
-     - 3.7
+     - 1.0 (1)
+     - 1.0 (1)
+     - 1.0 (1)
+     - 2.9
+   * - model under fault pump_mirror_double
+     - 1.0 (1)
+     - 0.9 (1)
+     - 0.9 (1)
+     - 2.8
    * - preset
      - 0.5 (1)
      - 0.5 (1)
      - 0.4 (1)
      - 1.4
    * - logic
-     - 0.6 (1)
-     -
-     -
-     - 0.6
-   * - logic under fault tclk_en_synchronous
      - 0.5 (1)
      -
      -
      - 0.5
+   * - logic under fault tclk_en_synchronous
+     - 0.4 (1)
+     -
+     -
+     - 0.4
    * - bias
      - 0.1 (1)
      - 0.1 (1)
@@ -2291,31 +2305,22 @@ took 3.6 core-minutes in a run by hand.
      -
      -
      -
-     - 226.5
+     - 206.2
 
 .. runtime-end
 
-234 core-minutes is over the 150 that leave a two-core machine inside CI's
-120 minutes, and stands on the pending list as ci_cpu_budget. The run before
-these cuts took 198 core-minutes with the loop bench stopped at fast after 8
-of its 33 minutes, so about 223 in all. The cuts of this landing were each
-measured by hand on a busy machine, where they gave the oscillator bench
-21 %, the divider bench 36 %, the preset bench 16 to 32 %, the comparator
-bench 10 to 19 %, the PFD-and-pump bench 4 to 7 %, the model bench 10 to
-25 % and the logic flow 50 % less CPU. The restart bench, whose decks did
-not change, took 11 % longer in this run than in the one before, so the two
-runs differ by about that much in the speed of the machine, and the cuts
-bought about 5 % in all. The failure notes on each bench's cost give the
-cuts that moved a figure and were dropped.
+208.5 core-minutes is over the 150 that leave a two-core machine inside CI's
+120 minutes, and stands on the pending list as ci_cpu_budget after three
+attempts: the KLU solver (about 223 core-minutes), cheaper decks in every
+bench (234 on a slower day) and the store of fit runs (208.5). The failure
+note on the budget gives each attempt with its figures.
 
-The largest shares are the three transistor benches that hold the
-410-device preset ladder idle on VCTRL. It took 39 % of the loop's
-transistor run (100 ns of the run at slow by hand took 105 s of CPU, and 64 s
-with the ladder and the comparator left out), it is over half of the devices
-of the PFD-and-pump bench's deck, and it is attached in the oscillator
-bench's two start cases, which took 469 of that bench's 750 s at fast (by
-hand). In the loop's transistor run 92 % of the CPU goes to device
-evaluation, and the 40 ps step limit sets nine time points in ten. The next
-candidate is a ladder with fewer devices, a two-level selector whose taps
-are switched by the row lines alone. The whole transistor lock (section
-5.7), the crossings (section 6) and the release check run outside CI.
+What is left is mostly transistor simulation that every row reads. In the
+loop's transistor run 92 % of the CPU goes to device evaluation, at about
+five Newton iterations a time point, and the 40 ps step limit sets nine
+points in ten. The preset ladder's 384 transistors and 87 resistors are
+about 70 % of the devices of the PFD-and-pump deck and of the oscillator's
+start cases, and 39 % of the loop's transistor run, but with one switch in
+series to TAP the ladder can lose about a fifth of them, some 11
+core-minutes. The whole transistor lock (section 5.7), the crossings
+(section 6) and the release check run outside CI.

@@ -149,8 +149,8 @@ list:
   (0.161 %/% against 0.15 under the 10 MHz sine) and the preset's 320 ns
   settling, and the oscillator bench stops on a time step at slow devices,
   -40 C and fast passives.
-- CI took 234 core-minutes of CPU against the 150 that a two-core machine
-  can finish inside CI's 120 minutes.
+- CI took 208.5 core-minutes of CPU against the 150 that a two-core machine
+  can finish inside CI's 120 minutes, after three attempts.
 - The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
   wider than the plan's targets across corners, N and bands, which no row
   judges.
@@ -168,6 +168,11 @@ OpenROAD), `make layout` (the drawn oscillator's GDS under `build/layout/`),
 table from the last `signoff run` of each configuration) and
 `make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
 model's tt fit and committed).
+
+The model and loop benches keep their fit runs under `build/memo`, by a hash
+of everything that ngspice reads for a run, so a run that another bench or an
+earlier command has made is copied rather than simulated again. `make clean`
+empties it with the rest of `build/`.
 
 ## 6. Tree
 
