@@ -2196,9 +2196,9 @@ fast, so the loop bench starts on KLU and keeps to Sparse 1.3 from the first
 run that fails on it.
 
 The fits of the model and loop benches go through a store of runs under
-build/memo. A run is kept by a hash of all that ngspice reads for it (the
-deck, the project files that it includes without their comment lines and
-unused subcircuits, the kit's model files, the compiled models, a
+build/memo. A run is kept by a hash of what ngspice reads for it (the deck,
+the project files that it includes without their comment lines and unused
+subcircuits, the kit files that it names, the compiled models, a
 co-simulated logic image and the simulator's version), and a later run with
 the same hash gets the kept files instead of simulating again. The loop
 bench's fit at each corner is the model bench's, so whichever reaches a run

@@ -4,10 +4,11 @@
 #
 # The model and loop benches fit the same blocks at each corner, and a planted
 # fault's copy of the project fits them again. A run is kept under
-# build/memo by a hash of everything that ngspice reads for it: the deck, the
+# build/memo by a hash of what ngspice reads for it: the deck, the project
 # files that it includes (with their comments and the subcircuits that it
-# never instantiates left out), the start-up file's compiled models, the kit's
-# model files and the simulator's version. A run whose hash is kept gets its
+# never instantiates left out), the start-up file's compiled models, the kit
+# files that it names and the simulator's version. The kit is taken as fixed,
+# so the files that a kit file includes in turn are not read. A run whose hash is kept gets its
 # output files copied back instead of simulating again; any change to a block
 # that the run holds changes the hash, so that run is simulated anew.
 

@@ -170,7 +170,7 @@ table from the last `signoff run` of each configuration) and
 model's tt fit and committed).
 
 The model and loop benches keep their fit runs under `build/memo`, by a hash
-of everything that ngspice reads for a run, so a run that another bench or an
+of what ngspice reads for a run, so a run that another bench or an
 earlier command has made is copied rather than simulated again. `make clean`
 empties it with the rest of `build/`.
 

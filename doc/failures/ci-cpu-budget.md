@@ -15,9 +15,9 @@ clean clone with `/usr/bin/time` around `bash .ci/run` on eight cores.
 The model bench and the loop bench fit the same blocks at each corner, and
 the planted pump fault runs the model bench again on a copy of the project.
 Those runs were byte for byte the same decks, and gave the same output
-files. Each fit run is now kept under build/memo by a hash of all that
-ngspice reads for it: the deck, the project files it includes with their
-comment lines and unused subcircuits left out, the kit's model files, the
+files. Each fit run is now kept under build/memo by a hash of what ngspice
+reads for it: the deck, the project files it includes with their comment
+lines and unused subcircuits left out, the kit files that it names, the
 compiled models of the start-up file, a co-simulated logic image and the
 simulator's version. A second bench at the corner waits on a lock for the
 first and copies its files. Under the pump fault only the runs that hold
