@@ -2195,18 +2195,8 @@ KLU found no operating point for the transistor loop's first trim run at
 fast, so the loop bench starts on KLU and keeps to Sparse 1.3 from the first
 run that fails on it.
 
-The fits of the model and loop benches go through a store of runs under
-build/memo. A run is kept by a hash of what ngspice reads for it (the deck,
-the project files that it includes without their comment lines and unused
-subcircuits, the kit files that it names, the compiled models, a
-co-simulated logic image and the simulator's version), and a later run with
-the same hash gets the kept files instead of simulating again. The loop
-bench's fit at each corner is the model bench's, so whichever reaches a run
-second waits for the first and copies its files, and the planted pump fault
-simulates again only the runs that hold the pump reference. By hand at tt
-the model bench took 391 CPU-seconds from an empty store and 34 s from a
-full one, the loop bench 16.5 CPU-minutes with its fit kept, and the model
-bench under the pump fault 38 s.
+Every bench simulates every run that it reads, and none keeps its runs for
+another.
 
 The clean-clone CI run of this landing (``bash .ci/run`` in a fresh clone at
 commit 7432c4f with ``/usr/bin/time``, eight cores, nothing else running)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pitvane import measure, memo, runs
+from pitvane import measure, runs
 from pitvane.runs import REF_HZ, mid_window
 
 BANDS       = 4
@@ -83,17 +83,7 @@ def header(environ):
 
 
 def simulate(deck, folder, name, environ):
-    """One ngspice run in folder, or the files of an identical run kept by the memo.
-
-    A run that fails or prints an error raises FitError. Returns the run's log.
-    """
-    try:
-        return memo.run(deck, folder, name, environ, run_once)
-    except memo.MemoError as error:
-        raise FitError(f"{name}: {error}") from None
-
-
-def run_once(deck, folder, name, environ):
+    """One ngspice run in folder; a run that fails or prints an error raises FitError."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = path.with_suffix(".log")

@@ -169,11 +169,6 @@ table from the last `signoff run` of each configuration) and
 `make tb/tuning_tt.svh` (the logic bench's tuning table, generated from the
 model's tt fit and committed).
 
-The model and loop benches keep their fit runs under `build/memo`, by a hash
-of what ngspice reads for a run, so a run that another bench or an
-earlier command has made is copied rather than simulated again. `make clean`
-empties it with the rest of `build/`.
-
 ## 6. Tree
 
 The table lists where each part of the design lives.
