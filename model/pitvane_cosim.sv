@@ -98,6 +98,23 @@ module pitvane_cosim #(
     end
 
     // ---------------------------------------------------------------------------
+    // Search verdicts
+    // ---------------------------------------------------------------------------
+
+    // One line each time a band search fills the table: the fail bit and the
+    // band of N = 20 down to 10, read by the model's start rows
+    integer verdicts;
+
+    initial verdicts = $fopen("search.txt", "w");
+
+    always @(posedge u_logic.u_sequencer.table_valid)
+        if (u_logic.u_sequencer.after_search) begin
+            #1;
+            $fdisplay(verdicts, "%0t %b %b", $time, u_logic.u_sequencer.fail_bits, u_logic.u_sequencer.table_bands);
+            $fflush(verdicts);
+        end
+
+    // ---------------------------------------------------------------------------
     // Outputs
     // ---------------------------------------------------------------------------
 

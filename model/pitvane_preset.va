@@ -18,8 +18,8 @@ module pitvane_preset(preset, vctrl, vbp, vdd, vss, c0, c1, c2, c3, c4, c5);
     parameter real vcentre = 0.5;
     parameter real vspan   = 0.2  from (0:inf);
     parameter real vdd0    = 1.2  from (0:inf);
-    parameter real a0 = 5.5, a1 = 0.0, a2 = 0.0, a3 = 0.0, a4 = 0.0, a5 = 0.0;
-    parameter real b0 = 5.5, b1 = 0.0, b2 = 0.0, b3 = 0.0, b4 = 0.0, b5 = 0.0;
+    parameter real a0 = 5.5, a1 = 0.0, a2 = 0.0, a3 = 0.0, a4 = 0.0, a5 = 0.0, a6 = 0.0, a7 = 0.0;
+    parameter real b0 = 5.5, b1 = 0.0, b2 = 0.0, b3 = 0.0, b4 = 0.0, b5 = 0.0, b6 = 0.0, b7 = 0.0;
 
     parameter real rbp  = 1e6   from (0:inf);
     parameter real roff = 1e12  from (0:inf);
@@ -39,7 +39,8 @@ module pitvane_preset(preset, vctrl, vbp, vdd, vss, c0, c1, c2, c3, c4, c5);
         // the switches' drive follows VDD
         u = (V(vctrl, vss) - (supply - vdd0) - vcentre) / vspan;
         uc = min(max(u, -1.0), 1.0);
-        r = exp((1 - share) * `FITTED(a0, a1, a2, a3, a4, a5, u, uc) + share * `FITTED(b0, b1, b2, b3, b4, b5, u, uc));
+        r = exp((1 - share) * `FITTED7(a0, a1, a2, a3, a4, a5, a6, a7, u, uc)
+              + share * `FITTED7(b0, b1, b2, b3, b4, b5, b6, b7, u, uc));
 
         I(vctrl, vss) <+ V(vctrl, vss) / roff + on * (V(vctrl, vss) - tap) / r;
         I(vbp, vss)   <+ on * (V(vbp, vss) - tap) / rbp;

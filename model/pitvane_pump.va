@@ -22,6 +22,11 @@ module pitvane_pump(up, dn, out, vctrl, vdd, en);
     parameter real s0 = -10.0, s1 = 0.0, s2 = 0.0, s3 = 0.0, s4 = 0.0, s5 = 0.0;
     parameter real k0 = -10.0, k1 = 0.0, k2 = 0.0, k3 = 0.0, k4 = 0.0, k5 = 0.0;
 
+    // Each half's current falls to zero at its own rail, as the transistor
+    // pump's does, so that a loop that cannot reach its target leaves VCTRL
+    // at a rail; the fit stops 0.3 V or more short of either, where this is 1
+    parameter real vrail = 0.05 from (0:inf);
+
     real u, uc, source, sink, on;
 
     analog begin
@@ -33,6 +38,6 @@ module pitvane_pump(up, dn, out, vctrl, vdd, en);
         on = V(en) > V(vdd) / 2 ? 1 : 0;
         if (low)
             on = 1 - on;
-        I(out) <+ on * (sink * V(up) - source * V(dn));
+        I(out) <+ on * (sink * V(up) * tanh(V(out) / vrail) - source * V(dn) * tanh(V(vdd, out) / vrail));
     end
 endmodule

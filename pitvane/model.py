@@ -53,8 +53,8 @@ def card(name, kind, values):
     return f".model {name} {kind}\n" + "\n".join(f"+ {row}" for row in rows)
 
 
-PRESET_CARD = ["t0", "t1", "t2", "t3", "vcentre", "vspan", "vdd0", *[f"a{k}" for k in range(6)],
-               *[f"b{k}" for k in range(6)], "rbp"]
+PRESET_CARD = ["t0", "t1", "t2", "t3", "vcentre", "vspan", "vdd0", *[f"a{k}" for k in range(8)],
+               *[f"b{k}" for k in range(8)], "rbp"]
 
 
 def preset_parameters(found):
@@ -383,7 +383,7 @@ LOCK_WAIT   = 8e-6      # preset, closing and four in-window counts of 64 cycles
 HOP_SWITCH  = 6.5e-6    # the row's 6 us and some cycles, so a miss still reads as a figure
 HOP_BAND    = 3e-6
 QUIET_TAIL  = 18e-6     # after the last hop, a relock and eight windows in lock for the flag count
-SEARCH_WAIT = 32e-6     # four 256-cycle counts, then the lock
+SEARCH_WAIT = 48e-6     # six 256-cycle counts, then the lock
 # FB's edges bound the step themselves, and the detector's events are
 # breakpoints, so the step is left to the integrators' own error control.
 # At 250 ps against 100 ps the hop and start figures at tt moved by under 2 %.
@@ -736,12 +736,26 @@ def monitor_rows(found, folder, notes):
     return figures
 
 
+def reachable(found):
+    """Whether any fitted band runs at N times the reference with VCTRL inside the lock span, for N = 10 to 20."""
+    low, high = found["window"]
+    span = (low + 0.05, high - 0.05)
+    reach = {}
+    for n in range(10, 21):
+        reach[n] = any(model_fit.band_frequency(found, band, span[1]) <= n * REF_HZ <= model_fit.band_frequency(found, band, span[0])
+                       for band in range(model_fit.BANDS))
+    return reach
+
+
 def start_rows(found, folder):
-    """Reset release to LOCK with the band search, at N = 20, and the output edges that pass TCLK_EN before LOCK.
+    """Reset release to LOCK with the band search, at N = 20, the output edges that pass TCLK_EN before LOCK,
+    and the N that the search fails although a band reaches them inside the lock span.
 
     Returns the figures and, when LOCK never came, a note; the gate is then counted to the end of the run.
     """
     result = logic_run(found, folder, [(200e-9, 20)], SEARCH_WAIT, "start", table_valid=False)
+    verdicts = model_measure.search_verdicts((Path(folder) / "start" / "search.txt").read_text())
+    wrong = model_measure.false_fails(verdicts, reachable(found))
 
     # LOCK and TCLK_EN rise together, so the count ends where LOCK crosses half supply, not at the
     # next sample of the waveform, which an output edge just after that crossing precedes
@@ -750,12 +764,15 @@ def start_rows(found, folder):
     end = locked[0] if locked.size else t[-1]
     _, edges = model_measure.edge_times(t, result["phase"], 20 * REF_HZ, RESET_LOW, end)
     figures = {"search_tclk_edges": model_measure.gated_edges(edges, t, result["tclk_en"], found["vdd"] / 2,
-                                                              RESET_LOW, end)}
+                                                              RESET_LOW, end),
+               "search_false_fails": len(wrong), "start_locked": int(locked.size > 0)}
+    notes = [f"the search fails N = {', '.join(map(str, wrong))}, which a band reaches inside the lock span"] if wrong else []
     if locked.size == 0:
         failed = " and CAL_FAIL set" if result["cal_fail"].any() else ""
-        return figures, f"no LOCK within {SEARCH_WAIT * 1e6:g} us of reset with the band search{failed}"
-    figures["start_us"] = (locked[0] - RESET_LOW) * 1e6
-    return figures, None
+        notes.append(f"no LOCK within {SEARCH_WAIT * 1e6:g} us of reset with the band search{failed}")
+    else:
+        figures["start_us"] = (locked[0] - RESET_LOW) * 1e6
+    return figures, "; ".join(notes) or None
 
 
 # ------------------------------------------------------------------------------

@@ -72,14 +72,14 @@ def main():
             failed.append(f"{name}: {error}")
         notes.append(f"{name} done at {time.monotonic() - began:.0f} s")
 
-    # A start that never locks is a result of the stretch row, not a failed run,
-    # so it leaves start_us unprinted and the row reads as not measured
+    # A start that never locks is a result, not a failed run: start_locked reads
+    # 0 and start_us is left unprinted
     try:
-        found_start, no_lock = progress.run("start", lambda: model.start_rows(found, folder))
+        found_start, missed = progress.run("start", lambda: model.start_rows(found, folder))
         figures.update(found_start)
-        if no_lock:
-            notes.append(f"start: {no_lock}")
-            print(f"model: {no_lock}", file=sys.stderr)
+        if missed:
+            notes.append(f"start: {missed}")
+            print(f"model: {missed}", file=sys.stderr)
     except (model.ModelError, measure.MeasureError) as error:
         failed.append(f"start: {error}")
 

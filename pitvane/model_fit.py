@@ -34,7 +34,7 @@ TAP_DEGREE         = 3
 TAP_RESIDUE        = 0.25e-3        # farthest tap from the cubic
 GAP                = 15e-3          # closest point to a tap in the resistance fit
 HELD_TOLERANCE     = 2e-3
-RESISTANCE_DEGREE  = 4
+RESISTANCE_DEGREE  = 7
 RESISTANCE_ERROR   = 0.03
 
 # Divider restart. At 500 MHz FB follows its own CLK edge within one period
@@ -497,6 +497,35 @@ def log_polynomial(x, y, centre, span, degree):
     return coefficients, float(np.max(np.abs(error)))
 
 
+def log_minimax(x, y, centre, span, degree, rounds=300):
+    """As log_polynomial, but the coefficients keep the largest error of ln(y) least (Lawson's reweighting).
+
+    Least squares leaves its largest error where a curve bends sharply, which a minimax fit spreads
+    over the whole range.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    keep = np.isfinite(y) & (y > 0)
+    if np.count_nonzero(keep) < degree + 2:
+        raise FitError(f"{np.count_nonzero(keep)} usable points for a fit of degree {degree}")
+    u = (x[keep] - centre) / span
+    basis, target = np.vander(u, degree + 1, increasing=True), np.log(y[keep])
+    weight = np.full(u.size, 1 / u.size)
+    best, least = None, np.inf
+    for _ in range(rounds):
+        root = np.sqrt(weight)
+        coefficients = np.linalg.lstsq(basis * root[:, None], target * root, rcond=None)[0]
+        residue = np.abs(basis @ coefficients - target)
+        if residue.max() < least:
+            best, least = coefficients, residue.max()
+
+        # an exact fit leaves only rounding to weigh by
+        if least < 1e-12:
+            break
+        weight = weight * residue / np.sum(weight * residue)
+    error = np.exp(basis @ best - target) - 1
+    return best, float(np.max(np.abs(error)))
+
+
 def evaluate(coefficients, centre, span, x):
     """The fitted value at x, with the tangent of ln(y) outside the fitted range, as the Verilog-A has it."""
     u = (np.asarray(x, float) - centre) / span
@@ -615,7 +644,9 @@ def fit_preset(dc, low, high, vdd):
     switches conduct less as VCTRL or the tap rises towards VDD, so ln R is fitted against VCTRL at
     both ends of the ladder (CURRENT_CODES), leaving out points within GAP of the tap, and the model
     takes it between them in proportion to the code. A straight Thevenin line would miss the held
-    voltage by tens of mV.
+    voltage by tens of mV. At the top code with slow devices and -40 C, the NMOS switches turn
+    off across the tap, and ln R bends there more sharply than a quartic follows (8 % by least
+    squares), so the fit is a minimax septic.
     """
     inside = (dc["vctrl"] >= low - 0.05) & (dc["vctrl"] <= high + 0.05)
     volts = dc["vctrl"][inside]
@@ -643,7 +674,7 @@ def fit_preset(dc, low, high, vdd):
         resistance = (volts[apart] - taps[code]) / current
         if np.any(resistance <= 0):
             raise FitError(f"the preset's current at code {code} flows against VCTRL's offset from its tap")
-        curves[code], error = log_polynomial(volts[apart], resistance, centre, span, RESISTANCE_DEGREE)
+        curves[code], error = log_minimax(volts[apart], resistance, centre, span, RESISTANCE_DEGREE)
         errors.append(error)
     if max(errors) > RESISTANCE_ERROR:
         raise FitError(f"the preset's resistance lies up to {max(errors) * 100:.1f} % off its fit")
@@ -657,8 +688,8 @@ def fit_preset(dc, low, high, vdd):
     return {"ratio": float(taps[MID_CODE] / vdd), "taps": [float(value) for value in taps], "tap_residue": residue,
             **{f"t{k}": float(value) for k, value in enumerate(shares)},
             "vcentre": centre, "vspan": span, "vdd0": vdd,
-            **{f"a{k}": float(value) for k, value in enumerate([*curves[CURRENT_CODES[0]], 0.0])},
-            **{f"b{k}": float(value) for k, value in enumerate([*curves[CURRENT_CODES[1]], 0.0])},
+            **{f"a{k}": float(value) for k, value in enumerate(curves[CURRENT_CODES[0]])},
+            **{f"b{k}": float(value) for k, value in enumerate(curves[CURRENT_CODES[1]])},
             "resistance_error": max(errors), "rbp": float(1 / slope)}
 
 

@@ -219,3 +219,26 @@ def restart_error(fb_rises, ref_rises, release, period):
     if following.size == 0 or references.size == 0:
         raise MeasureError(f"no FB or REF rise after the release edge at {release * 1e6:.4g} us")
     return float(following[0] - references[0])
+
+
+def search_verdicts(text):
+    """The last band search's fail bit for each N from 10 to 20, from the lines of search.txt.
+
+    Each line is the time, the eleven fail bits and the eleven two-bit bands, N = 20 first.
+    """
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError("no band search filled the table")
+    for fields in lines:
+        if (len(fields) != 3 or not fields[0].isdigit() or len(fields[1]) != 11 or len(fields[2]) != 22
+                or set(fields[1] + fields[2]) - {"0", "1"}):
+            raise MeasureError(f"a search line reads {' '.join(fields)!r}")
+    bits = lines[-1][1]
+    return {20 - k: bit == "1" for k, bit in enumerate(bits)}
+
+
+def false_fails(verdicts, reachable):
+    """N that the search fails although a band reaches its target inside the lock span."""
+    if set(verdicts) != set(reachable):
+        raise MeasureError("the search's verdicts and the reach cover different N")
+    return sorted(n for n in verdicts if verdicts[n] and reachable[n])

@@ -255,6 +255,27 @@ def test_fit_is_extended_by_its_tangent():
 def test_a_fit_with_too_few_points_fails():
     with pytest.raises(model_fit.FitError):
         model_fit.log_polynomial([0.1, 0.2, 0.3], [1.0, np.nan, 2.0], 0.2, 0.1, 2)
+    with pytest.raises(model_fit.FitError):
+        model_fit.log_minimax([0.1, 0.2, 0.3], [1.0, np.nan, 2.0], 0.2, 0.1, 2)
+
+
+def test_minimax_recovers_an_exponential():
+    x = np.linspace(0.2, 0.8, 13)
+    coefficients, error = model_fit.log_minimax(x, 3e8 * np.exp(2 * (x - 0.5) / 0.3), 0.5, 0.3, 2)
+    assert np.allclose(coefficients, [math.log(3e8), 2, 0], atol=1e-6)
+    assert error < 1e-6
+
+
+def test_minimax_levels_the_error_that_least_squares_leaves_at_a_bend():
+    # ln y = |u| by a constant: least squares sits near the mean of the points, which crowd
+    # near u = 0, while the minimax constant sits halfway, at 0.5
+    u = np.concatenate([np.linspace(-1, 1, 5), np.linspace(-0.1, 0.1, 20)])
+    y = np.exp(np.abs(u))
+    squares, _ = model_fit.log_polynomial(u, y, 0.0, 1.0, 0)
+    coefficients, error = model_fit.log_minimax(u, y, 0.0, 1.0, 0)
+    assert squares[0] < 0.2
+    assert coefficients[0] == pytest.approx(0.5, abs=1e-3)
+    assert error == pytest.approx(math.exp(0.5) - 1, rel=1e-3)
 
 
 PRESET_SWEEP = np.arange(0.2, 0.86, 0.01)
@@ -571,3 +592,44 @@ def test_prop_point_fails_when_the_ring_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(model_fit, "simulate", stopped)
     with pytest.raises(model_fit.FitError):
         model_fit.prop_point({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, tmp_path, 1.2, 3, 0.5, 0.52, 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Band search verdicts
+# ------------------------------------------------------------------------------
+
+BANDS_20_TO_10 = "11" * 4 + "10" * 4 + "01" * 3
+
+
+def test_search_verdicts_read_n20_first_from_the_last_search():
+    text = f"1000 00000000001 {BANDS_20_TO_10}\n2000 11000000000 {BANDS_20_TO_10}\n"
+    verdicts = model_measure.search_verdicts(text)
+    assert sorted(verdicts) == list(range(10, 21))
+    assert [n for n, failed in verdicts.items() if failed] == [20, 19]
+
+
+@pytest.mark.parametrize("text", ["", "1000 0000000001 " + BANDS_20_TO_10, "1000 0000000000x " + BANDS_20_TO_10,
+                                  "1000 00000000000", "later 00000000000 " + BANDS_20_TO_10])
+def test_a_missing_or_garbled_search_line_fails(text):
+    with pytest.raises(MeasureError):
+        model_measure.search_verdicts(text)
+
+
+def test_false_fails_are_failed_n_that_a_band_reaches():
+    verdicts = {n: n in (10, 19, 20) for n in range(10, 21)}
+    reachable = {n: n != 10 for n in range(10, 21)}
+    assert model_measure.false_fails(verdicts, reachable) == [19, 20]
+    assert model_measure.false_fails({n: False for n in range(10, 21)}, reachable) == []
+    with pytest.raises(MeasureError):
+        model_measure.false_fails(verdicts, {n: True for n in range(11, 21)})
+
+
+@pytest.mark.parametrize("bases, unreachable", [((200e6, 250e6, 300e6, 360e6), [20]),
+                                                ((2300e6, 2400e6, 2500e6, 2600e6), [10])])
+def test_reach_is_judged_inside_the_lock_span(monkeypatch, bases, unreachable):
+    # each band falls e-fold in 0.1 V from its base at 0.5 V: 2.72 times the base at the span's
+    # bottom (0.40 V) and 0.223 times at its top (0.65 V)
+    monkeypatch.setattr(model_fit, "band_frequency",
+                        lambda found, band, control: bases[band] * math.exp(-(control - 0.5) * 10))
+    reach = model.reachable({"window": [0.35, 0.70]})
+    assert [n for n, reached in reach.items() if not reached] == unreachable
