@@ -90,12 +90,13 @@ tile takes TCLK, never CLK.
 PRESET, HOLD and DRST are asserted at reset, so VCTRL sits at mid-window from
 power-up and the divider rests at the start of a count. A CTRL write with
 START runs the band search: four 256-cycle counts of FB at mid-window fill a
-band table for every N. The preset is released, HOLD falls, and LOCK is
-asserted after four in-window 64-cycle counts. TCLK_EN falls at the start of
-any search and rises only at LOCK, so no clock of a search (up to 2 GHz at
-N = 10) reaches the tile. A loss of lock, or a monitor window that counts no
-FB edge, starts a new search, and DRST pulses for one reference cycle at the
-start of every search.
+band table for every N, and two more find the reach of the lock span, the
+fastest band at code 0 and the slowest at code 63. The preset is released,
+HOLD falls, and LOCK is asserted after four in-window 64-cycle counts. TCLK_EN
+falls at the start of any search and rises only at LOCK, so no clock of a
+search (up to 2.8 GHz) reaches the tile. A loss of lock, or a monitor window
+that counts no FB edge, starts a new search, and DRST pulses for one reference
+cycle at the start of every search.
 
 Every hop taken from the table runs one sequence, inside one band or with a
 band change, and leaves TCLK_EN high. On the write's REF edge PRESET and HOLD
@@ -280,17 +281,24 @@ calibration of codes is not built yet.
 
 PREADY is always 1. PSLVERR is raised for an unmapped register, a write to a
 read-only one, N outside 10 to 20, and a START or RECAL while the last request
-is still crossing into the REF domain. CAL_FAIL is raised when the nearest
-band's mid-window count lies more than 35 % from the target, because the bands
-span about ±40 % of their mid-window frequency across the lock span at the
-slow corner. FREQ_FLAG is set by a 64-cycle window whose count lies more than
-2 from 64.
+is still crossing into the REF domain. CAL_FAIL is raised when no band
+reaches the target inside the lock span, that is when the target lies above
+the count of the fastest band at code 0 or below that of the slowest band at
+code 63. Neighbouring bands overlap by far more than their spacing across the
+span, so the outer bands' reach is the whole range. The fast end is counted
+with the divider at 20, which keeps FB near 140 MHz at the fast corner, and
+the slow end at 10, so each count resolves 0.4 % near the target that it
+judges. FREQ_FLAG is set by a 64-cycle window whose count lies more than 2
+from 64.
 
 3. Operating conditions
 =======================
 
-Every row is judged at three corners. The crossings of section 6 add four
-more, run once outside CI.
+Every row is judged at three corners. Five project rows are judged again at
+the slow corner at -40 C, where the slow devices' threshold is highest: the
+lock span, the divider's top and the oscillator's start on the oscillator
+bench, and the band search and the start from reset on the model. The
+crossings of section 6 add four more corners, run once outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -1335,21 +1343,23 @@ clean-clone run of section 10.
 5.9 Logic
 ---------
 
-The logic bench runs 26 cases in Icarus around a behavioural loop whose
-tuning table, ``tb/tuning_tt.svh``, is generated from the model's tt fit: start
-to lock at N = 10, 15 and 20, from a search and from a loaded table, targets
-that no band holds, a stuck oscillator, RECAL, reset in mid-search, targets on
-either side of a band boundary, REF stopping high, low and in a search, loss
-of lock, and APB writes and reads of every register. The hop cases run hops
-from the table within one band and to a faster and a slower band, each
-checking the edge of every change and that DRST is high for exactly the last
-reference cycle, back-to-back hops that fail on any LOL, FREQ_FLAG or fall of
-TCLK_EN (one written during a preset and one during the lock windows), REF
-stopped in each of the 18 cycles of a hop, FB stuck after a release and in
-lock, which must raise DRST and a search, and the code table read back and
-refilled with 32 by a search. The bench's own code table comes from a short
-run of its loop's tuning (``tb/tb_codes.sv``). A reset test fails on any
-unknown output, C, DRST and TRACK included. The table gives its figures
+The logic bench runs 29 cases in Icarus around a behavioural loop whose tuning
+table, ``tb/tuning_tt.svh``, is generated from the model's tt fit: start to
+lock at N = 10, 15 and 20, from a search and from a loaded table, targets that
+no band holds, targets 2 % beyond and 2.5 % inside the reach of either end of
+the lock span (at the fast end with the nearest band's mid-window 39 % below
+the target, as with slow devices at -40 C), a stuck oscillator, RECAL, reset
+in mid-search, targets on either side of a band boundary, REF stopping high,
+low and in a search, loss of lock, and APB writes and reads of every register.
+The hop cases run hops from the table within one band and to a faster and a
+slower band, each checking the edge of every change and that DRST is high for
+exactly the last reference cycle, back-to-back hops that fail on any LOL,
+FREQ_FLAG or fall of TCLK_EN (one written during a preset and one during the
+lock windows), REF stopped in each of the 18 cycles of a hop, FB stuck after a
+release and in lock, which must raise DRST and a search, and the code table
+read back and refilled with 32 by a search. The bench's own code table comes
+from a short run of its loop's tuning (``tb/tb_codes.sv``). A reset test fails
+on any unknown output, C, DRST and TRACK included. The table gives its figures
 (logic bench in the clean-clone CI run of section 10).
 
 .. list-table::
@@ -2050,6 +2060,16 @@ fast_hot_low and slow_bcs by about as much as at the slow corner, at the
 window's top, where the pump carries least (failure note "Pump mismatch at
 the window's top when hot").
 
+The model bench also runs at the slow corner at -40 C in CI, where the rows
+search_reach_cold and start_lock_cold judge the band search. There band 3
+counts 532.8 MHz at the code-32 tap, 47 % below 1.0 GHz, and still reaches
+it at 0.41 V, inside the lock span, so only a search that measures each
+end's reach keeps N = 17 to 20 (failure note "Band search failed reachable
+targets with slow devices at -40 C"). The same run misses bandwidth_n10 and
+bandwidth_n20 (5.65 and 5.05 MHz against 5), which are judged only at the
+three corners and stand on ``signoff/pending`` as a miss of the crossing, and
+the stretch row of hop overshoot (2.26 % against 2).
+
 7. Planted faults
 =================
 
@@ -2124,6 +2144,12 @@ part not yet built says so.
      - A tuning run of the oscillator bench stops on a time step too small at
        this point of the crossings. A cap on its step ran it by hand, and the
        cap waits for a rerun of the bench at every corner and crossing.
+   * - bandwidth_slow_cold
+     - 5.65 MHz at N = 10, 5.05 MHz at N = 20
+     - 5 MHz
+     - Found by the model bench at the slow corner at -40 C (section 6), not
+       yet attempted. Every N locks in band 3 there with damping of 1.92 to
+       2.66, and the zero lifts the -3 dB point past 5 MHz.
    * - preset_settle_slow_cold
      - unsettled at 420 ns from code 0 to 63; 336 ns from code 0 to 55
      - 320 ns

@@ -439,3 +439,35 @@ calibration are not built yet, so their rows and cases read "no".
        reads VCTRL after PRESET falls at both ends and the middle of the span.
      - preset bench row on the release step, 0.5 mV or less, every corner
      - no
+
+7. Findings in runs of the landed design
+========================================
+
+These faults were found in runs of the landed design. The table lists each
+with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 34
+     - A store of fit runs shared by the model, loop and fault benches copied
+       the files of a noise kick that ran beside another, and a fault's bench
+       read a waveform cut short.
+     - high
+     - No store. Every bench simulates every run that it reads.
+     - the clean-clone CI run
+     - yes
+   * - 35
+     - At slow and -40 C the search failed N = 18 to 20, which band 3 reaches
+       inside the lock span.
+     - high
+     - CAL_FAIL only beyond the reach counted at codes 0 and 63.
+     - rows search_reach and start_lock, at slow and -40 C too
+     - yes

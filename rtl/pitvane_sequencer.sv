@@ -13,11 +13,7 @@ module pitvane_sequencer #(
     parameter int          LOCK_TOL        = 1,      // counts from 64 for lock
     parameter int          FREQ_TOL        = 2,      // counts from 64 before lock is lost
     parameter int          LOCK_WINDOWS    = 4,
-    parameter int          TIMEOUT_WINDOWS = 16,
-    // The bands span 2:1 or more across the lock span, about +-40 % of their
-    // mid-window frequency at the slow corner, so a target 35 % from the nearest
-    // band's mid-window count still locks inside the span.
-    parameter int          CAL_LIMIT_PCT   = 35      // farthest the nearest band may lie from the target
+    parameter int          TIMEOUT_WINDOWS = 16
 ) (
     input  logic        clk,            // REF
     input  logic        rst_n,
@@ -53,7 +49,11 @@ module pitvane_sequencer #(
     output logic        table_valid
 );
 
-    localparam logic [5:0] MID_CODE = 6'd32;
+    // The ladder's codes 0 and 63 lie at the ends of the lock span, and
+    // frequency falls as the code rises
+    localparam logic [5:0] MID_CODE  = 6'd32;
+    localparam logic [5:0] FAST_CODE = 6'd0;
+    localparam logic [5:0] SLOW_CODE = 6'd63;
 
     // ---------------------------------------------------------------------------
     // States
@@ -78,9 +78,11 @@ module pitvane_sequencer #(
     logic [4:0]  divide;           // N on the divider
     logic [1:0]  next_band;
     logic [8:0]  timer;
-    logic [1:0]  search_band;
+    logic [2:0]  search_step;
     logic [11:0] search_start;
     logic [16:0] product [4];      // count times N of each band, mid-window
+    logic [16:0] reach_fast;       // count times N, fastest band at the fast end of the span
+    logic [16:0] reach_slow;       // count times N, slowest band at the slow end
     logic [3:0]  fill_index;
     logic [1:0]  fill_band;
     logic [16:0] best_distance;
@@ -135,14 +137,13 @@ module pitvane_sequencer #(
     assign fill_distance = (product[fill_band] > fill_target) ? product[fill_band] - fill_target
                                                               : fill_target - product[fill_band];
 
-    logic [24:0] fail_left, fail_right;
     logic        fill_fails;
     logic [16:0] fill_best;
 
+    // Neighbouring bands overlap by far more than their spacing inside the
+    // lock span, so an N fails only outside the reach of the outer bands.
     assign fill_best  = (fill_band == 2'd0 || fill_distance < best_distance) ? fill_distance : best_distance;
-    assign fail_left  = 25'(fill_best) * 25'd100;
-    assign fail_right = 25'(fill_target) * 25'(CAL_LIMIT_PCT);
-    assign fill_fails = (fail_left > fail_right);
+    assign fill_fails = (fill_target > reach_fast) || (fill_target < reach_slow);
 
     // ---------------------------------------------------------------------------
     // Sequencer
@@ -170,10 +171,12 @@ module pitvane_sequencer #(
             lol            <= 1'b0;
             cal_fail       <= 1'b0;
             timer          <= '0;
-            search_band    <= '0;
+            search_step    <= '0;
             search_start   <= '0;
             for (int k = 0; k < 4; k++)
                 product[k] <= '0;
+            reach_fast     <= '0;
+            reach_slow     <= '0;
             fill_index     <= '0;
             fill_band      <= '0;
             best_distance  <= '0;
@@ -252,20 +255,42 @@ module pitvane_sequencer #(
                         end
                     end
 
+                    // Every band at mid-window, then the fastest band at
+                    // FAST_CODE and the slowest at SLOW_CODE. The fast end is
+                    // counted at N = 20, which keeps FB inside its 5 ns clock,
+                    // and the slow end at N = 10; each then resolves 0.4 % at
+                    // the end of the range that it judges.
                     SEARCH_COUNT: begin
                         timer <= timer + 1'b1;
                         if (timer == 9'(SEARCH_CYCLES - 1)) begin
-                            timer                <= '0;
-                            product[search_band] <= 17'(search_total) * 17'(divide);
-                            if (search_band == 2'd3) begin
-                                fill_index <= '0;
-                                fill_band  <= '0;
-                                state      <= FILL;
-                            end else begin
-                                search_band <= search_band + 1'b1;
-                                band        <= search_band + 1'b1;
-                                state       <= SEARCH_SETTLE;
-                            end
+                            timer       <= '0;
+                            search_step <= search_step + 1'b1;
+                            state       <= SEARCH_SETTLE;
+                            case (search_step)
+                                3'd4: reach_fast <= 17'(search_total) * 17'(divide);
+                                3'd5: reach_slow <= 17'(search_total) * 17'(divide);
+                                default: product[search_step[1:0]] <= 17'(search_total) * 17'(divide);
+                            endcase
+                            case (search_step)
+                                3'd3: begin
+                                    band   <= 2'd3;
+                                    code   <= FAST_CODE;
+                                    divide <= 5'd20;
+                                end
+                                3'd4: begin
+                                    band   <= 2'd0;
+                                    code   <= SLOW_CODE;
+                                    divide <= 5'd10;
+                                end
+                                3'd5: begin
+                                    code       <= MID_CODE;
+                                    divide     <= target;
+                                    fill_index <= '0;
+                                    fill_band  <= '0;
+                                    state      <= FILL;
+                                end
+                                default: band <= search_step[1:0] + 1'b1;
+                            endcase
                         end
                     end
 
@@ -367,7 +392,7 @@ module pitvane_sequencer #(
         hold         <= 1'b1;
         drst         <= 1'b1;
         table_valid  <= 1'b0;
-        search_band  <= 2'd0;
+        search_step  <= '0;
         band         <= 2'd0;
         timer        <= '0;
         after_search <= 1'b1;

@@ -350,6 +350,14 @@ module tb_logic;
         end
     endtask
 
+    // Scale every band alike so that one band runs at mhz at the tap of a code
+    task automatic scale_tuning(input integer band, input integer code, input real mhz);
+        real factor;
+        factor = mhz / loop.tuning(band, loop.tap_volts(code));
+        for (int b = 0; b < 4; b++)
+            loop.band_scale[b] = factor;
+    endtask
+
     // ---------------------------------------------------------------------------
     // Steps
     // ---------------------------------------------------------------------------
@@ -943,7 +951,8 @@ module tb_logic;
 
         if (!TABLE_VALID) begin
             plan("start_n20 hop_band_change_searched recal start_n15 reset_mid_search start_n10");
-            plan("cal_fail_far cal_fail_edge cal_fail_stuck boundary_below boundary_above ref_stop_in_search");
+            plan("cal_fail_far cal_fail_edge cal_fail_slow_edge cal_fail_stuck reach_fast_edge reach_slow_edge");
+            plan("boundary_below boundary_above ref_stop_in_search");
 
             begin_case("start_n20");
             start_to_lock(20, 1'b1);
@@ -979,10 +988,17 @@ module tb_logic;
             set_mid_windows(0.0, 0.0, 0.0, 0.0);
             end_case();
 
-            // nearest band 38 % below the target, past the 35 % limit
+            // the fastest band tops out 2 % below the target at code 0
             begin_case("cal_fail_edge");
-            set_mid_windows(400.0, 480.0, 550.0, 620.0);
+            scale_tuning(3, 0, 980.0);
             expect_cal_fail(20);
+            set_mid_windows(0.0, 0.0, 0.0, 0.0);
+            end_case();
+
+            // the slowest band bottoms out 2 % above the target at code 63
+            begin_case("cal_fail_slow_edge");
+            scale_tuning(0, 63, 510.0);
+            expect_cal_fail(10);
             set_mid_windows(0.0, 0.0, 0.0, 0.0);
             end_case();
 
@@ -990,6 +1006,20 @@ module tb_logic;
             loop.stuck = 1'b1;
             expect_cal_fail(15);
             loop.stuck = 1'b0;
+            end_case();
+
+            // Reach 2.5 % past the target at the span's ends, with the nearest
+            // band's mid-window about 40 % away, as with slow devices at -40 C
+            begin_case("reach_fast_edge");
+            scale_tuning(3, 0, 1025.0);
+            start_to_lock(20, 1'b1);
+            set_mid_windows(0.0, 0.0, 0.0, 0.0);
+            end_case();
+
+            begin_case("reach_slow_edge");
+            scale_tuning(0, 63, 488.0);
+            start_to_lock(10, 1'b1);
+            set_mid_windows(0.0, 0.0, 0.0, 0.0);
             end_case();
 
             begin_case("boundary_below");

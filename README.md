@@ -146,9 +146,10 @@ list:
   a window; near a window's end a fault that the loop absorbs splits over two
   windows inside the tolerance at tt.
 - The crossing of slow devices and -40 C misses supply sensitivity
-  (0.161 %/% against 0.15 under the 10 MHz sine) and the preset's 320 ns
-  settling, and the oscillator bench stops on a time step at slow devices,
-  -40 C and fast passives.
+  (0.161 %/% against 0.15 under the 10 MHz sine), the preset's 320 ns
+  settling and the model's bandwidth (5.65 MHz against 5 at N = 10), and the
+  oscillator bench stops on a time step at slow devices, -40 C and fast
+  passives.
 - CI took 208.5 core-minutes of CPU against the 150 that a two-core machine
   can finish inside CI's 120 minutes, after three attempts.
 - The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
