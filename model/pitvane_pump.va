@@ -24,10 +24,26 @@ module pitvane_pump(up, dn, out, vctrl, vdd, en);
 
     // Each half's current falls to zero at its own rail, as the transistor
     // pump's does, so that a loop that cannot reach its target leaves VCTRL
-    // at a rail; the fit stops 0.3 V or more short of either, where this is 1
-    parameter real vrail = 0.05 from (0:inf);
+    // at a rail. The share is exactly 1 beyond vrail, with no slope, because
+    // a tanh within 1e-7 of 1 there stalled a hop run with d_cosim.
+    parameter real vrail = 0.1 from (0:inf);
 
     real u, uc, source, sink, on;
+
+    // 0 at the rail and 1 from vrail on, smooth to the second derivative
+    // there, and a steep line past the rail
+    analog function real share;
+        input x;
+        real x;
+        begin
+            if (x >= 1.0)
+                share = 1.0;
+            else if (x >= 0.0)
+                share = 1.0 - (1.0 - x) * (1.0 - x) * (1.0 - x);
+            else
+                share = 3.0 * x;
+        end
+    endfunction
 
     analog begin
         u = (V(vctrl) - (V(vdd) - vdd0) - vcentre) / vspan;
@@ -38,6 +54,6 @@ module pitvane_pump(up, dn, out, vctrl, vdd, en);
         on = V(en) > V(vdd) / 2 ? 1 : 0;
         if (low)
             on = 1 - on;
-        I(out) <+ on * (sink * V(up) * tanh(V(out) / vrail) - source * V(dn) * tanh(V(vdd, out) / vrail));
+        I(out) <+ on * (sink * V(up) * share(V(out) / vrail) - source * V(dn) * share(V(vdd, out) / vrail));
     end
 endmodule

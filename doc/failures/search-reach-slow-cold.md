@@ -39,6 +39,10 @@ Three things were met on the way.
 - With slow devices at -40 C the model's band-fault case forces band 0,
   which cannot reach 1 GHz there, and the loop drove VCTRL through 0 V until
   the time step collapsed, because the fitted pump kept its current past the
-  rail. The model's pump now loses its current within about 0.1 V of either
-  rail, as the transistor pump does, which changes nothing inside the
-  window.
+  rail. The pump's current was first scaled by tanh(V/50 mV) at each rail,
+  which is within 1e-7 of 1 inside the window, yet the hop run at the slow
+  corner then stalled at 1.87 us in a clean-clone CI run, and the model
+  bench timed out there. The share is now a cubic that reaches
+  exactly 1, with no slope, 0.1 V from either rail; the same hop deck then
+  wrote the same waveforms as the pump without it, and the band-fault case
+  at slow and -40 C leaves VCTRL at the rail and trips FREQ_FLAG.
