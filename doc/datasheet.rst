@@ -452,7 +452,7 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - met
    * - hop_in_band
      - Hop within one band, settled to 500 ppm, logic in the loop (model) (us)
-     - 1.005
+     - 1.165
      - 0.625
      - 0.925
      - ≤ 2
@@ -469,7 +469,7 @@ clean-clone CI run of section 10, which ran both configurations whole.
    * - hop_overshoot
      - Peak frequency above the higher target during a hop (model with logic) (%)
      - 0.8433
-     - 0.748
+     - 0.7413
      - 0.8273
      - ≤ 2 (stretch)
      - model
@@ -524,9 +524,9 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - met
    * - cold_start
      - Reset release to lock flag, band search included (model with logic) (us)
-     - 29.87
-     - 28.59
-     - 28.59
+     - 40.83
+     - 39.55
+     - 39.55
      - none (stretch)
      - model
      - recorded
@@ -596,7 +596,7 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - met
    * - logic_cases
      - Cases run by the self-checking logic bench
-     - 26
+     - 29
      - 
      - 
      - ≥ 8
@@ -612,7 +612,7 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - met
    * - logic_setup_slack
      - Worst setup slack, slow and fast corners, 5% derate (ns)
-     - 1.613
+     - 1.91
      - 
      - 
      - ≥ 0
@@ -620,7 +620,7 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - met
    * - logic_hold_slack
      - Worst hold slack, slow and fast corners, 5% derate (ns)
-     - 0.1166
+     - 0.1015
      - 
      - 
      - ≥ 0
@@ -682,6 +682,22 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - ≤ 0
      - model
      - met
+   * - search_reach
+     - N from 10 to 20 that the band search fails although a band of the fit reaches it inside the lock span (model with logic)
+     - 0
+     - 0
+     - 0
+     - ≤ 0
+     - model
+     - met
+   * - start_lock
+     - Start from reset at N = 20 through the band search reaches LOCK (model with logic)
+     - 1
+     - 1
+     - 1
+     - ≥ 1
+     - model
+     - met
    * - lock_span_cold
      - Least distance of any lock point inside the control window, slow process at -40 C (mV)
      - 
@@ -705,6 +721,22 @@ clean-clone CI run of section 10, which ran both configurations whole.
      - 
      - ≤ 1000
      - extracted
+     - met
+   * - search_reach_cold
+     - N from 10 to 20 that the band search fails although a band reaches it inside the lock span, slow process at -40 C
+     - 
+     - 0
+     - 
+     - ≤ 0
+     - model
+     - met
+   * - start_lock_cold
+     - Start from reset at N = 20 through the band search reaches LOCK, slow process at -40 C
+     - 
+     - 1
+     - 
+     - ≥ 1
+     - model
      - met
    * - preset_monotonic
      - Every one of the 63 steps of the preset ladder's tap voltage is positive
@@ -757,7 +789,7 @@ clean-clone CI run of section 10, which ran both configurations whole.
    * - hop_peak
      - Fastest reference cycle of TCLK in every hop, 18 to 19 among them, above the higher target (model with logic) (%)
      - 0.8433
-     - 0.748
+     - 0.7413
      - 0.8273
      - ≤ 5
      - model
@@ -818,8 +850,10 @@ of the hop sequence's landing (commit b486824), before the model's fit of the
 answer to VBP was read from one stepped run a point. The rows of section 4
 are those of section 10's run, in which the model's bandwidth at N = 20 rose
 up to 1.8 % and the hops moved by a reference cycle or two (hop_in_band
-1.005 / 0.625 / 0.925 us and hop_band_change 0.925 / 0.645 / 0.765 us at tt /
-slow / fast).
+1.165 / 0.625 / 0.925 us and hop_band_change 0.925 / 0.645 / 0.765 us at tt /
+slow / fast). The widest in-band hop at tt took eight reference cycles more
+there than with the preset's earlier least-squares fit (1.005 us), with the
+same landing, because its tail lies near the 500 ppm line.
 
 5.1 Oscillator and divider
 --------------------------
@@ -1390,7 +1424,7 @@ times the worst register paths again, so the derate is the one the timer
 used. The DRC count is the detailed router's last. Placement spreads the cells to a density of 0.50, and global routing keeps
 95 % of Metal2 for the landings on the cells' Metal1 pins, which halved the
 detailed router's work. The table gives the figures of the flow bench in the
-clean-clone CI run of section 10, which took 5.7 CPU-minutes.
+clean-clone CI run of section 10, which took 8.6 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1400,12 +1434,12 @@ clean-clone CI run of section 10, which took 5.7 CPU-minutes.
      - fast
      - Limit
    * - Worst setup slack (ns)
-     - 1.61
-     - 2.91
+     - 1.91
+     - 3.03
      - 0 or more
    * - Worst hold slack (ns)
-     - 0.254
-     - 0.117
+     - 0.220
+     - 0.101
      - 0 or more
    * - DRC violations and unrouted nets
      - 0
@@ -1416,31 +1450,31 @@ clean-clone CI run of section 10, which took 5.7 CPU-minutes.
      - 5.0
      - 5 or more
    * - Cell area, fill excluded (um²)
-     - 60,557
+     - 58,438
      -
      -
-   * - Cells, fill excluded (16,694 fill cells)
-     - 3,539
+   * - Cells, fill excluded (15,682 fill cells)
+     - 3,250
      -
      -
    * - Power at typical, 1.2 V and 25 C, FB at 200 MHz of a search (mW)
-     - 4.43
+     - 4.70
      -
      -
    * - Same, FB at 50 MHz in lock (mW)
-     - 3.76
+     - 4.02
      -
      -
 
 The worst setup path is the APB read, from PADDR through the read mux to
 PRDATA, which has 4 ns between its 3 ns input and output delays. Synthesis
-leaves 488 flip-flops and no latch. ``check_setup`` on the routed database of
+leaves 509 flip-flops and no latch. ``check_setup`` on the routed database of
 the logic before the hop sequence (run by hand) found no loop, no unclocked
 register and no unconstrained endpoint, and was not run again. The power is an
 estimate of OpenSTA at the typical Liberty corner, with every data input at
 0.1 toggles a clock period and PCLK running at 100 MHz throughout. With FB at
-the 200 MHz of a search it is 4.43 mW, and with FB at 50 MHz in lock 3.76 mW.
-The plan's 0.2 mW for the logic did not foresee 488 flip-flops, so the
+the 200 MHz of a search it is 4.70 mW, and with FB at 50 MHz in lock 4.02 mW.
+The plan's 0.2 mW for the logic did not foresee 509 flip-flops, so the
 logic is the second largest user of power after the ring and its bias.
 
 The clocks are these. PCLK is not known until the SoC is, so its frequency is
@@ -1555,11 +1589,11 @@ specification states power.
      - 4.01
      - 8.68
    * - Logic in lock, FB at 50 MHz, typical Liberty (mW, estimate)
-     - 3.76
+     - 4.02
      -
      -
    * - Total at tt (mW, limit 14)
-     - 8.07
+     - 8.33
      -
      -
 
@@ -2183,7 +2217,7 @@ part not yet built says so.
      - The preset bench does not yet read VCTRL after PRESET falls, and the
        model's hop leaves the step out.
    * - ci_cpu_budget
-     - 208.5 core-minutes in the clean-clone CI run
+     - 349 core-minutes in the clean-clone CI run
      - 150 core-minutes
      - Section 10.
 
@@ -2225,15 +2259,14 @@ Every bench simulates every run that it reads, and none keeps its runs for
 another.
 
 The clean-clone CI run of this landing (``bash .ci/run`` in a fresh clone at
-commit 7432c4f with ``/usr/bin/time``, eight cores, nothing else running)
-took 42.8 minutes of wall time and 208.5 core-minutes of CPU (user and system
+commit ce33c0c with ``/usr/bin/time``, eight cores, nothing else running)
+took 74.1 minutes of wall time and 349 core-minutes of CPU (user and system
 time of every process), with SIGNOFF OPEN for pitvane and SIGNOFF PASS for
 vco. The table gives each bench's share, as the sum of the wall time of its
 runs from the first to the last file that each run wrote (``make datasheet``
 writes it with ``scripts/run_time.py``). Each run is one simulation after
 another on one thread, except the model bench's fit, which runs two at once,
-so the table reads low for it, and the loop bench's fit, which mostly waits
-for the model bench's runs, so the table reads high for the loop. The vco
+so the table reads low for it. The vco
 configuration took 3.6 core-minutes in a run by hand.
 
 .. runtime-begin
@@ -2248,70 +2281,70 @@ configuration took 3.6 core-minutes in a run by hand.
      - fast
      - All (minutes)
    * - loop
-     - 25.2 (1)
-     - 23.6 (1)
-     - 31.1 (1)
-     - 79.9
+     - 36.7 (1)
+     - 34.4 (1)
+     - 47.8 (1)
+     - 118.9
    * - osc
-     - 10.1 (1)
-     - 18.3 (2)
-     - 11.3 (1)
-     - 39.7
+     - 17.1 (1)
+     - 27.1 (2)
+     - 18.3 (1)
+     - 62.6
    * - pfdcp
-     - 10.6 (11)
-     - 10.4 (11)
-     - 9.8 (11)
-     - 30.8
-   * - restart
-     - 4.9 (1)
-     - 5.0 (1)
-     - 5.3 (1)
-     - 15.3
+     - 15.5 (11)
+     - 15.2 (11)
+     - 15.1 (11)
+     - 45.8
    * - model
-     - 6.3 (1)
-     - 3.2 (1)
-     - 3.7 (1)
-     - 13.2
-   * - vcmp
-     - 3.0 (11)
-     - 3.2 (11)
-     - 3.1 (11)
-     - 9.3
-   * - flow
-     - 6.1 (1)
-     -
-     -
-     - 6.1
-   * - divider
-     - 1.2 (1)
-     - 1.2 (1)
-     - 1.2 (1)
-     - 3.6
-   * - divider under fault divider_program_bit
-     - 1.0 (1)
-     - 1.0 (1)
-     - 1.0 (1)
-     - 2.9
+     - 11.6 (1)
+     - 13.2 (2)
+     - 8.4 (1)
+     - 33.2
+   * - restart
+     - 7.3 (1)
+     - 7.0 (1)
+     - 7.8 (1)
+     - 22.1
    * - model under fault pump_mirror_double
-     - 1.0 (1)
-     - 0.9 (1)
-     - 0.9 (1)
-     - 2.8
+     - 9.1 (1)
+     - 5.2 (1)
+     - 5.1 (1)
+     - 19.5
+   * - vcmp
+     - 3.9 (11)
+     - 4.2 (11)
+     - 5.0 (11)
+     - 13.0
+   * - flow
+     - 9.0 (1)
+     -
+     -
+     - 9.0
+   * - divider under fault divider_program_bit
+     - 1.5 (1)
+     - 1.5 (1)
+     - 1.6 (1)
+     - 4.6
+   * - divider
+     - 1.6 (1)
+     - 1.5 (1)
+     - 1.5 (1)
+     - 4.6
    * - preset
-     - 0.5 (1)
-     - 0.5 (1)
-     - 0.4 (1)
-     - 1.4
+     - 0.7 (1)
+     - 0.6 (1)
+     - 0.6 (1)
+     - 2.0
    * - logic
-     - 0.5 (1)
+     - 1.2 (1)
      -
      -
-     - 0.5
+     - 1.2
    * - logic under fault tclk_en_synchronous
-     - 0.4 (1)
+     - 0.9 (1)
      -
      -
-     - 0.4
+     - 0.9
    * - bias
      - 0.1 (1)
      - 0.1 (1)
@@ -2321,15 +2354,18 @@ configuration took 3.6 core-minutes in a run by hand.
      -
      -
      -
-     - 206.2
+     - 337.8
 
 .. runtime-end
 
-208.5 core-minutes is over the 150 that leave a two-core machine inside CI's
+349 core-minutes is over the 150 that leave a two-core machine inside CI's
 120 minutes, and stands on the pending list as ci_cpu_budget after three
 attempts: the KLU solver (about 223 core-minutes), cheaper decks in every
-bench (234 on a slower day) and the store of fit runs (208.5). The failure
-note on the budget gives each attempt with its figures.
+bench (234 on a slower day) and a store of fit runs (208.5), which broke CI
+and was withdrawn, so that the model bench, the loop bench and the pump
+fault's copy fit their own blocks again. The model bench also runs at the
+slow corner at -40 C now. The failure note on the budget gives each attempt
+with its figures.
 
 What is left is mostly transistor simulation that every row reads. In the
 loop's transistor run 92 % of the CPU goes to device evaluation, at about

@@ -78,16 +78,17 @@ every figure with its run, the ports and the registers.
 | Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 9.6 | 12 | model estimate |
 | Supply jitter, 10 mV at 10 MHz (ps pp) | 18.3 | 50 | model |
 | Bandwidth and peaking, N = 10 and 20 (MHz, dB) | 4.68, 0.83 | 5, 1.5 | model |
-| Widest in-band hop to 500 ppm (us) | 1.00 | 2 | model with the logic |
+| Widest in-band hop to 500 ppm (us) | 1.17 | 2 | model with the logic |
 | Hop with a band change to 500 ppm (us) | 0.93 | 6 | model with the logic |
 | Fastest reference cycle of TCLK in a hop, above the higher target (%) | 0.84 | 5 | model with the logic |
 | Static phase error, worst mismatch sample (ps) | 33.1 | 60 | schematic |
 | Phase error in lock, transistor loop (ps) | 26.4 | 100 | extracted oscillator |
 | Model against transistors on a 1 ns step (%) | 23.0, missed at fast | 20 | model, extracted oscillator |
 | Divider restart from REF's edge, 500 MHz to 1.05 GHz (periods) | 0.79 | 1 | schematic |
-| Power at 1.0 GHz, tt, analog core and logic (mW) | 4.31 + 3.76 | 14 | extracted oscillator, flow estimate |
+| Power at 1.0 GHz, tt, analog core and logic (mW) | 4.31 + 4.02 | 14 | extracted oscillator, flow estimate |
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
-| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.61, 0.117 | 0, 0 | routed logic |
+| Targets that a band reaches in the lock span but the search fails, slow at -40 C included | 0 | 0 | model with the logic |
+| Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.91, 0.101 | 0, 0 | routed logic |
 
 ## 3. Getting started
 
@@ -118,7 +119,7 @@ at work.
 
    It installs what the tests use, builds the Verilog-A models, passes the
    measurement tests and runs `signoff run` on every configuration in
-   `signoff/`, which takes about an hour on two cores (datasheet, section 10).
+   `signoff/`, which took 74 minutes on eight cores (datasheet, section 10).
 
 Only a run whose last line is SIGNOFF PASS is signed off. Until every row of
 the specification is met, CI ends with SIGNOFF OPEN and prints the open items
@@ -150,8 +151,9 @@ list:
   settling and the model's bandwidth (5.65 MHz against 5 at N = 10), and the
   oscillator bench stops on a time step at slow devices, -40 C and fast
   passives.
-- CI took 208.5 core-minutes of CPU against the 150 that a two-core machine
-  can finish inside CI's 120 minutes, after three attempts.
+- CI took 349 core-minutes of CPU against the 150 that a two-core machine
+  can finish inside CI's 120 minutes, after three attempts, the last of
+  them (a store of fit runs, 208.5) withdrawn because it broke CI.
 - The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
   wider than the plan's targets across corners, N and bands, which no row
   judges.

@@ -8,7 +8,7 @@ clean clone with `/usr/bin/time` around `bash .ci/run` on eight cores.
 |---|---|---|
 | 1 | KLU in every transient but the oscillator bench and the noise decks | 198 core-minutes with the loop bench stopped at fast, about 223 whole |
 | 2 | cheaper decks in every bench and the logic flow on one thread | 234 core-minutes at 0bc6554, on a machine about 11 % slower that day |
-| 3 | identical fit runs simulated once (pitvane/memo.py) | 208.5 core-minutes at 7432c4f, 42.8 minutes of wall time |
+| 3 | identical fit runs simulated once (a store of runs, since withdrawn) | 208.5 core-minutes at 7432c4f, 42.8 minutes of wall time |
 
 ## Attempt 3
 
@@ -30,6 +30,27 @@ kept. With the store of that run, the loop bench read its fit in under a
 minute and took 16.5 CPU-minutes, and the model bench under the pump fault
 took 38 s and still missed bandwidth_n10 (11.8 MHz against 5). Every row
 of both benches read at tt as in the clean-clone run at 8bbf5c8.
+
+## Attempt 3 withdrawn
+
+The store broke CI. It took a run's files as whatever changed in its
+folder while the run went on, and the noise budget runs two kicks at once
+in one folder, so each kick's store also held its neighbour's waveform. A
+copy from the store rewrote a file that another bench was still reading: a
+clean-clone CI run of 233972a read kick_none.txt cut short under the
+planted pump fault and ended SIGNOFF FAIL. Benches that read each other's
+runs also break the rule that each bench stands alone, so the store was
+removed, and the model bench, the loop bench and the pump fault's copy fit
+their own blocks again.
+
+The clean-clone CI run of ce33c0c, with no store and with the model bench
+also at the slow corner at -40 C, took 349 core-minutes and 74.1 minutes of
+wall time on eight cores. With every bench fitting its own blocks and
+sharing the cores, the loop bench took 36.7, 34.4 and 47.8 minutes of wall
+time at tt, slow and fast, and an earlier clean-clone run timed it out at
+fast at 50 minutes, so its time-out rose to 80 minutes and the model
+bench's from 20 to 35. A two-core machine cannot finish that run inside
+CI's 120 minutes.
 
 ## What is left
 
