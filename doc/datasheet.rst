@@ -2095,7 +2095,8 @@ window's top, where the pump carries least (failure note "Pump mismatch at
 the window's top when hot").
 
 The model bench also runs at the slow corner at -40 C in CI, where the rows
-search_reach_cold and start_lock_cold judge the band search. There band 3
+search_reach_cold and start_lock_cold judge the band search (figures of this
+paragraph from the clean-clone CI run of section 10). There band 3
 counts 532.8 MHz at the code-32 tap, 47 % below 1.0 GHz, and still reaches
 it at 0.41 V, inside the lock span, so only a search that measures each
 end's reach keeps N = 17 to 20 (failure note "Band search failed reachable
@@ -2179,7 +2180,7 @@ part not yet built says so.
        this point of the crossings. A cap on its step ran it by hand, and the
        cap waits for a rerun of the bench at every corner and crossing.
    * - bandwidth_slow_cold
-     - 5.65 MHz at N = 10, 5.05 MHz at N = 20
+     - 5.65 MHz at N = 10, 5.05 MHz at N = 20 (model, section 10's run)
      - 5 MHz
      - Found by the model bench at the slow corner at -40 C (section 6), not
        yet attempted. Every N locks in band 3 there with damping of 1.92 to
