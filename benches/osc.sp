@@ -140,7 +140,7 @@ XBUF    outp outn clk vdd 0 d2s
 .if (full == 1)
 XFILTER vctrl vbp vdd filter
 XPRESET preset 0 0 0 0 0 0 vdd vctrl vbp tap vdd 0 preset
-XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
+XPUMPS  up upb dn dnb vctrl vbp vbn b0 b1 vdd 0 pumps
 .else
 XCPONLY vbp vdd cap_cmim w=32.6u l=32.6u
 CPUMPS  vbn 0 25f

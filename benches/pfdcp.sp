@@ -53,7 +53,7 @@ RSTEPB  stepb   0   1k
 
 * Frequency rises as VCTRL falls, so the detector's UP drives the sinking side.
 XPFD    ref fb hold up upb dn dnb vdd 0 pfd
-XPUMPS  up upb dn dnb vctrl vbp vbn 0 vdd 0 pumps
+XPUMPS  up upb dn dnb vctrl vbp vbn 0 0 vdd 0 pumps
 XFILTER vctrl vbp vdd filter
 XPRESET preset 0 0 0 0 0 0 vdd vctrl vbp tap vdd 0 preset
 XBIAS   vctrl vbp vbn vdd 0 biasgen

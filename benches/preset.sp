@@ -88,7 +88,7 @@ XWTAP   tap   0 cparasitic c=10f
 .if (loads == 1)
 XFILTER vctrl vbp vdd filter
 XBIAS   vctrl vbp vbn vdd 0 biasgen
-XPUMPS  up upb dn dnb vctrl vbp vbn 0 vdd 0 pumps
+XPUMPS  up upb dn dnb vctrl vbp vbn 0 0 vdd 0 pumps
 
 * idle pumps
 RUP     up    0   1k

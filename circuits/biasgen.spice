@@ -37,7 +37,8 @@ XMRB  REP   VCTRL VDD   VDD sg13_lv_pmos w=20u  l=0.26u ng=8  ; as XMRT
 
 * Its diode resistance is the loop filter resistor R. A smaller replica would
 * raise R further, but its narrow devices lift VBP some 40 mV above VCTRL, so
-* two proportional pumps supply the rest of the proportional gain.
+* the proportional pumps, 1.5 to 2.5 times the integrating current, supply
+* the rest of the proportional gain.
 
 * The diode is a series pair at the stage's 0.26 um length. It keeps R with
 * four times the gate area of a single diode and a quarter of its flicker

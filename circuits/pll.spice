@@ -19,7 +19,7 @@
 XPFD REF FB HOLD UP UPB DN DNB VDD VSS pfd
 
 * charge pumps
-XPUMPS UP UPB DN DNB VCTRL VBP VBN B1 VDD VSS pumps
+XPUMPS UP UPB DN DNB VCTRL VBP VBN B0 B1 VDD VSS pumps
 
 * filter and preset
 XFILTER VCTRL VBP VDD filter

@@ -78,9 +78,13 @@ the logic around it.
 Frequency rises as VCTRL falls, so the PFD's UP output drives the sinking side
 of every pump. One pump reference biases four pump outputs. The integrating
 output charges C1, and the proportional outputs inject into the VBP replica.
-The ring answers VBP alone with only 0.25 to 0.45 of its gain to VCTRL, so two
-proportional pumps run in every band and a third in bands 0 and 1, whose
-larger load would otherwise leave their damping near 0.7 at the fast corner.
+The ring answers VBP alone with only 0.27 to 0.39 of its gain to VCTRL in
+bands 0 to 2 and 0.39 to 0.57 in band 3, the most with slow devices at
+-40 C, so the proportional outputs carry five halves of the integrating
+current in bands 0 and 1, whose larger load would otherwise leave their
+damping near 0.7 at the fast corner, four in band 2 and three in band 3. A
+NAND of B0 and B1 turns the half-size second output off in band 3, and B1
+the third.
 The clamp on VBN engages below the control window (near VCTRL = 0.30 V). The
 tile takes TCLK, never CLK.
 
@@ -1051,27 +1055,31 @@ oscillator, clean-clone CI run).
      - 2, 3
      - 0, 1
    * - Crossover, N = 10 and 20 (MHz)
-     - 3.38, 2.81
-     - 2.32, 2.76
-     - 3.08, 3.50
+     - 2.86, 2.19
+     - 2.35, 2.14
+     - 2.60, 2.96
    * - Damping, N = 10 and 20
-     - 1.76, 1.55
-     - 1.54, 1.67
-     - 1.38, 1.32
+     - 1.46, 1.18
+     - 1.56, 1.27
+     - 1.15, 1.10
    * - Bandwidth, N = 10 and 20 (MHz)
-     - 4.67, 3.82
-     - 3.31, 3.83
-     - 4.09, 4.53
+     - 3.89, 2.96
+     - 3.35, 2.92
+     - 3.48, 3.88
    * - Peaking, N = 10 and 20 (dB)
-     - 0.53, 0.66
-     - 0.71, 0.56
-     - 0.81, 0.83
+     - 0.72, 1.03
+     - 0.69, 0.90
+     - 1.08, 1.11
 
 Over every N from 10 to 20 and every band that the search picks, damping
-spreads 1.21 to 1.93 and crossover 2.32 to 3.51 MHz, wider than the plan's 1.1
-to 1.35 and 3.0 MHz ± 10 %. Three retunes of the loop were run and none
-narrowed the spread within a band group (failure note "Loop damping spread
-over corners and bands").
+spreads 1.08 to 1.56 and crossover 2.06 to 2.96 MHz, against the plan's 1.1
+to 1.35 and 3.0 MHz ± 10 %. With slow devices at -40 C they are 1.44 to 2.00
+and 2.78 to 2.92 MHz (section 6). The proportional path takes three halves
+of the integrating current in band 3, because the ring answers VBP most
+there, and slow devices at -40 C lock every N in band 3 (failure note "Loop
+bandwidth over 5 MHz with slow devices at -40 C"). Three earlier
+retunes of the loop narrowed no spread within a band group (failure note
+"Loop damping spread over corners and bands").
 The model also fits the preset and the divider's restart. The taps of all
 64 codes come from the DC sweep of the ladder's nodes, and the pass path's
 resistance from codes 0 and 63. A short transient of the divider at 500 MHz
@@ -1103,26 +1111,27 @@ in it is an estimate.
      - Random jitter (ps rms)
      - Phase noise at 1 MHz (dBc/Hz)
    * - Bias generator
-     - 6.35
-     - -96.0
+     - 7.51
+     - -93.6
    * - Filter resistor (VBP replica)
-     - 5.98
-     - -96.6
+     - 7.18
+     - -94.1
    * - Ring devices
-     - 3.40
-     - -103.2
+     - 3.86
+     - -100.8
    * - Pumps
-     - 2.04
-     - -113.3
+     - 1.93
+     - -111.5
    * - PFD and divider
-     - 0.38
-     - -121.8
+     - 0.37
+     - -121.0
    * - Total
-     - 9.59
-     - -92.8
+     - 11.25
+     - -90.4
 
 The free-running ring reaches -94.3 dBc/Hz at 1 MHz and its impulse
-sensitivity has an rms of 0.62. The first budget, on the schematic, gave 12.6
+sensitivity has an rms of 0.62. The total misses the stretch row of 10 ps
+(section 9). The first budget, on the schematic, gave 12.6
 to 13.0 ps, most of it flicker noise of small replica devices, which grew
 (failure note "Replica flicker noise over the random-jitter row"). The
 reference is taken as ideal. Its phase noise reaches the output through the
@@ -2100,10 +2109,13 @@ paragraph from the clean-clone CI run of section 10). There band 3
 counts 532.8 MHz at the code-32 tap, 47 % below 1.0 GHz, and still reaches
 it at 0.41 V, inside the lock span, so only a search that measures each
 end's reach keeps N = 17 to 20 (failure note "Band search failed reachable
-targets with slow devices at -40 C"). The same run misses bandwidth_n10 and
-bandwidth_n20 (5.65 and 5.05 MHz against 5), which are judged only at the
-three corners and stand on ``signoff/pending`` as a miss of the crossing, and
-the stretch row of hop overshoot (2.26 % against 2).
+targets with slow devices at -40 C"). The rows bandwidth_n10_cold,
+bandwidth_n20_cold, peaking_n10_cold and peaking_n20_cold judge the loop
+there: every N locks in band 3, with 4.19 and 3.76 MHz of bandwidth at
+N = 10 and 20, 0.42 and 0.69 dB of peaking and damping of 1.44 to 2.00. Hop
+overshoot, a stretch row, reads 1.85 % there against 2. At tt at -40 C, which
+no row judges, a run of the model bench by hand gave 4.70 and 3.37 MHz and
+0.56 and 0.87 dB.
 
 7. Planted faults
 =================
@@ -2179,12 +2191,6 @@ part not yet built says so.
      - A tuning run of the oscillator bench stops on a time step too small at
        this point of the crossings. A cap on its step ran it by hand, and the
        cap waits for a rerun of the bench at every corner and crossing.
-   * - bandwidth_slow_cold
-     - 5.65 MHz at N = 10, 5.05 MHz at N = 20 (model, section 10's run)
-     - 5 MHz
-     - Found by the model bench at the slow corner at -40 C (section 6), not
-       yet attempted. Every N locks in band 3 there with damping of 1.92 to
-       2.66, and the zero lifts the -3 dB point past 5 MHz.
    * - preset_settle_slow_cold
      - unsettled at 420 ns from code 0 to 63; 336 ns from code 0 to 55
      - 320 ns
@@ -2222,9 +2228,15 @@ part not yet built says so.
      - 150 core-minutes
      - Section 10.
 
-One stretch row is missed and gates nothing. Pump mismatch reaches 2.51 %
+Two stretch rows are missed and gate nothing. Pump mismatch reaches 2.51 %
 nominal at slow (10.0 % in the worst mismatch sample at fast), at the top of
-the window where the pump carries least. Hop overshoot, a stretch row of
+the window where the pump carries least. Random jitter reads 11.25 ps at tt
+against the stretch row's 10 ps and the binding row's 12 ps. Band 3 takes
+three halves of the integrating current on VBP, which holds the bandwidth
+with slow devices at -40 C under 5 MHz, and tt locks N = 20 in the same band,
+where the crossover is then 2.19 MHz and the loop suppresses less of the bias
+generator's and the replica's noise. No band gate holds both figures (failure
+note "Loop bandwidth over 5 MHz with slow devices at -40 C"). Hop overshoot, a stretch row of
 2 %, is now met at every corner, since every hop takes its VCTRL from the
 preset. The loop's plan targets, damping of 1.1 to 1.35 and a crossover of
 3.0 MHz ± 10 %, are missed across corners, N and bands (section 5.4), which

@@ -471,3 +471,10 @@ with its fix.
      - CAL_FAIL only beyond the reach counted at codes 0 and 63.
      - rows search_reach and start_lock, at slow and -40 C too
      - yes
+   * - 36
+     - Slow devices at -40 C lock every N in band 3, whose ring answers VBP
+       most: 5.65 MHz bandwidth.
+     - high
+     - Band 3 takes three halves of the integrating current on VBP.
+     - bandwidth and peaking rows, slow at -40 C too
+     - yes

@@ -8,12 +8,15 @@
 // UP turns on the sinking half and DN the sourcing half, because frequency
 // rises as the control voltage falls. Both inputs are 0 to 1 V levels, or
 // phases in cycles in the linear loop. EN above VDD/2 turns the pump on, or
-// below it with low set.
+// below it with low set. SCALE sizes the instance against the fitted cell.
 module pitvane_pump(up, dn, out, vctrl, vdd, en);
     inout up, dn, out, vctrl, vdd, en;
     electrical up, dn, out, vctrl, vdd, en;
 
     parameter integer low = 0 from [0:1];
+
+    // current as a share of one fitted cell's, set on each instance
+    (* type="instance" *) parameter real scale = 1.0 from (0:inf);
 
     // ln of each half's current against the normalised control
     parameter real vcentre = 0.55;
@@ -54,6 +57,6 @@ module pitvane_pump(up, dn, out, vctrl, vdd, en);
         on = V(en) > V(vdd) / 2 ? 1 : 0;
         if (low)
             on = 1 - on;
-        I(out) <+ on * (sink * V(up) * share(V(out) / vrail) - source * V(dn) * share(V(vdd, out) / vrail));
+        I(out) <+ scale * on * (sink * V(up) * share(V(out) / vrail) - source * V(dn) * share(V(vdd, out) / vrail));
     end
 endmodule

@@ -40,7 +40,7 @@ XBIAS   vctrl vbp vbn vdd 0 biasgen
 {loads}
 XFILTER vctrl vbp vdd filter
 XPRESET preset 0 0 0 0 0 0 vdd vctrl vbp tap vdd 0 preset
-XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
+XPUMPS  up upb dn dnb vctrl vbp vbn b0 b1 vdd 0 pumps
 XWCTRL  vctrl 0 cparasitic c=15f
 XWVBP   vbp   0 cparasitic c=15f
 XWVBN   vbn   0 cparasitic c=15f

@@ -77,36 +77,68 @@ def cards(found, fnom):
     ])
 
 
-def proportional_gated(path=ROOT / "circuits" / "pumps.spice"):
-    """For each pump output on VBP in pumps.spice, whether its inputs pass the band gate (DN3 for DN).
+# Each gated input of a proportional output in pumps.spice, and the bands in which it passes
+GATES = {"dn": (0, 1, 2, 3), "dn2": (0, 1, 2), "dn3": (0, 1)}
 
-    Every output must take its bias from the block's one pumpref on VBN.
+
+def pump_outputs(path=ROOT / "circuits" / "pumps.spice"):
+    """Every pump output in pumps.spice as (node, input, halves): its output node, the DN input that its
+    sinking side takes (DN2 and DN3 pass band gates) and its current in halves of a two-half cell.
+
+    Every output must take its bias from the block's one pumpref on VBN, and the one on VCTRL must
+    take DN itself.
     """
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ModelError(f"cannot read the pump outputs: {error}") from error
+    text = re.sub(r";.*", "", text)
     references = re.findall(r"(?im)^x\S+\s+vbn\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+\s+\S+\s+pumpref\s*$", text)
-    outputs = re.findall(r"(?im)^x\S+\s+(\S+)\s+(?:\S+\s+){3}(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+\s+\S+\s+chargepump\s*$", text)
+    outputs = re.findall(r"(?im)^x\S+\s+(\S+)\s+(?:\S+\s+){3}(\S+)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+\S+\s+\S+"
+                         r"\s+chargepump((?:\s+\S+=\S+)*)\s*$", text)
     if len(references) != 1:
         raise ModelError(f"{path} holds {len(references)} pump references on VBN, expected one")
     bias = references[0].lower().split()
-    found = [first.lower() for first, out, nodes in outputs if out.lower() == "vbp"]
-    if (not found or any(node not in ("dn", "dn3") for node in found)
-            or any(nodes.lower().split() != bias for _, _, nodes in outputs)):
-        raise ModelError(f"the pump outputs on VBP in {path} take {found or 'no'} inputs, or another bias than {bias}")
-    return [node == "dn3" for node in found]
+    found = []
+    for first, out, nodes, parameters in outputs:
+        values = dict(item.lower().split("=", 1) for item in parameters.split())
+        try:
+            halves = int(values.pop("halves", "2"))
+        except ValueError as error:
+            raise ModelError(f"a pump output in {path} has halves={values.get('halves')}") from error
+        if values or halves < 1 or nodes.lower().split() != bias or first.lower() not in GATES:
+            raise ModelError(f"a pump output in {path} takes {first} with {parameters.strip() or 'no parameters'}"
+                             f" and bias {nodes}, not one of {', '.join(GATES)} and the bias {' '.join(bias)}")
+        found.append((out.lower(), first.lower(), halves))
+    integrating = [item for item in found if item[0] == "vctrl"]
+    if len(integrating) != 1 or integrating[0][1] != "dn" or not any(item[0] == "vbp" for item in found):
+        raise ModelError(f"{path} holds no one ungated output on VCTRL or none on VBP")
+    return found
 
 
-def proportional_count(band):
-    """Pumps that drive VBP in a band; the gated pump runs while B1 is low, in bands 0 and 1."""
-    return sum(not gated or band < 2 for gated in proportional_gated())
+def proportional_gated(path=ROOT / "circuits" / "pumps.spice"):
+    """For each pump output on VBP, its DN input and its current as a share of the integrating pump's."""
+    outputs = pump_outputs(path)
+    unit = next(halves for node, _, halves in outputs if node == "vctrl")
+    return [(first, halves / unit) for node, first, halves in outputs if node == "vbp"]
 
 
-def proportional_pumps(inputs):
-    """Model lines of the pumps on VBP; the gated pump is on while B1 is low."""
-    return "\n".join(f"Nprop{k} {inputs} vbp vctrl vdd " + ("b1 ppumplow" if gated else "vdd ppump")
-                     for k, gated in enumerate(proportional_gated(), 1))
+def proportional_count(band, path=ROOT / "circuits" / "pumps.spice"):
+    """Proportional current on VBP in a band, in integrating pumps."""
+    return sum(share for first, share in proportional_gated(path) if band in GATES[first])
+
+
+# The model's gate of each input: its enable node and whether the pump runs with it low
+ENABLES = {"dn": ("vdd", "ppump"), "dn2": ("b3n", "ppump"), "dn3": ("b1", "ppumplow")}
+
+
+def proportional_pumps(inputs, path=ROOT / "circuits" / "pumps.spice"):
+    """Model lines of the pumps on VBP, each with its share; B3N is low in band 3 alone, as the gate's NAND."""
+    lines = ["Bband3 b3n 0 v = v(vdd) - v(b0) * v(b1) / v(vdd)"]
+    for k, (first, share) in enumerate(proportional_gated(path), 1):
+        enable, kind = ENABLES[first]
+        lines.append(f"Nprop{k} {inputs} vbp vctrl vdd {enable} {kind} scale={share:g}")
+    return "\n".join(lines)
 
 
 def code_sources(vdd, band, n):
@@ -454,7 +486,7 @@ def logic_deck(found, writes, stop, waves, ref_gap=None, band_fault=None):
 
     With ref_gap as (start, end), REF has no rising edge from start to end and stays low. With
     band_fault set to a band, the oscillator alone runs in that band from LOCK's first rise
-    (band_force), while the pumps' gate keeps the logic's B1.
+    (band_force), while the pumps' gates keep the logic's B0 and B1.
     """
     vdd = found["vdd"]
     rises = FIRST_REF + REF_PERIOD * np.arange(int((stop - FIRST_REF) / REF_PERIOD) + 1)

@@ -212,7 +212,7 @@ def tuning_deck(environ, vdd, band, control, stop, step=TUNE_STEP, vbp=None):
     return "\n".join(lines)
 
 
-# The rising side reaches past the 50 mV that the three pumps lift VBP on the
+# The rising side reaches past the 50 mV that three pumps lifted VBP on the
 # loop bench's 1 ns step at fast. Rings at 10 and 30 mV either way gave the
 # model 26 % against the transistor step there, these 22 %.
 PROP_RINGS = {"m3": -3 * PROP_STEP, "m1": -PROP_STEP, "p2": 2 * PROP_STEP, "p6": 6 * PROP_STEP}

@@ -315,9 +315,9 @@ def pump_deck(environ, vdd, band, control, bias):
     """
     lines = [f"* Pitvane noise budget, pumps at VCTRL = {control:.5g} V",
              model_fit.header(environ),
-             f"VDD vdd 0 {vdd:g}", f"VBN vbn 0 {bias['vbn']:.6g} ac 1", f"VB1 b1 0 {vdd * (band >> 1):g}",
+             f"VDD vdd 0 {vdd:g}", f"VBN vbn 0 {bias['vbn']:.6g} ac 1", f"VB0 b0 0 {vdd * (band & 1):g}", f"VB1 b1 0 {vdd * (band >> 1):g}",
              f"VUP up 0 {vdd:g}", "VUPB upb 0 0", f"VDN dn 0 {vdd:g}", "VDNB dnb 0 0",
-             "XP up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps",
+             "XP up upb dn dnb vctrl vbp vbn b0 b1 vdd 0 pumps",
              f"VHC hc 0 {control:.6g}", f"RHC hc vctrl {HOLD_OHM:g} noisy=0",
              f"VHP hp 0 {bias['vbp']:.6g}", f"RHP hp vbp {HOLD_OHM:g} noisy=0",
              ".options sparse", ".control", "set num_threads=1"]

@@ -36,7 +36,7 @@ OUTPUTS = ["p3", "p2", "p1", "p0", "ext", "b1", "b0", "preset", "hold", "tclk_en
 MID_CODES = [32] * 11
 
 DETECTOR = """XPFD    ref fb hold up upb dn dnb vdd 0 pfd
-XPUMPS  up upb dn dnb vctrl vbp vbn b1 vdd 0 pumps
+XPUMPS  up upb dn dnb vctrl vbp vbn b0 b1 vdd 0 pumps
 XWUP    up    0 cparasitic c=3f
 XWUPB   upb   0 cparasitic c=3f
 XWDN    dn    0 cparasitic c=3f
@@ -46,7 +46,7 @@ XWDNB   dnb   0 cparasitic c=3f"""
 # 20 ns, so the probe keeps the pumps with their inputs at the detector's
 # reset levels, and the full run starts the detector's outputs there.
 RESET_OUTPUTS = ".ic v(up)=0 v(dn)=0 v(upb)={vdd:g} v(dnb)={vdd:g}"
-IDLE_DETECTOR = "XPUMPS  0 vdd 0 vdd vctrl vbp vbn b1 vdd 0 pumps"
+IDLE_DETECTOR = "XPUMPS  0 vdd 0 vdd vctrl vbp vbn b0 b1 vdd 0 pumps"
 
 
 def deck(environ, found, stop, waves, divided, idle=False):

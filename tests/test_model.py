@@ -468,19 +468,23 @@ def test_damping_takes_the_resistor_through_the_gain_to_vbp():
     assert model.damping({**point, "pumps": 2}, 20, 80e-12) == pytest.approx(1.2649, rel=1e-3)
 
 
-def test_vbp_takes_a_third_pump_in_bands_zero_and_one():
-    assert [model.proportional_count(band) for band in range(4)] == [3, 3, 2, 2]
+def test_vbp_takes_five_halves_in_bands_zero_and_one_four_in_band_two_and_three_in_band_three():
+    assert [model.proportional_count(band) for band in range(4)] == [2.5, 2.5, 2, 1.5]
     lines = model.proportional_pumps("up dn").splitlines()
-    assert sum(line.endswith("vdd ppump") for line in lines) == 2
-    assert sum(line.endswith("b1 ppumplow") for line in lines) == 1
+    assert lines[0].startswith("Bband3 b3n 0 ")
+    assert sorted(line.split(None, 1)[1] for line in lines[1:]) == [
+        "up dn vbp vctrl vdd b1 ppumplow scale=0.5", "up dn vbp vctrl vdd b3n ppump scale=0.5",
+        "up dn vbp vctrl vdd vdd ppump scale=1.5"]
 
 
-def test_gated_output_is_found_in_any_order():
-    assert model.proportional_gated(CASES / "pumps_gated_first.spice") == [True, False]
+def test_gated_outputs_are_found_in_any_order_with_their_shares():
+    assert model.proportional_gated(CASES / "pumps_gated_first.spice") == [("dn3", 1.0), ("dn", 1.0)]
+    assert model.proportional_gated(CASES / "pumps_band3_first.spice") == [("dn2", 0.5), ("dn", 1.5)]
+    assert [model.proportional_count(band, CASES / "pumps_band3_first.spice") for band in range(4)] == [2, 2, 2, 1.5]
 
 
 @pytest.mark.parametrize("name", ["pumps_full_copies.spice", "pumps_crossed_bias.spice", "pumps_sourcing_up.spice",
-                                  "no_such_pumps.spice"])
+                                  "pumps_garbled_halves.spice", "pumps_gated_integrator.spice", "no_such_pumps.spice"])
 def test_pumps_without_one_shared_reference_or_with_wrong_inputs_fail(name):
     with pytest.raises(model.ModelError):
         model.proportional_gated(CASES / name)
@@ -490,7 +494,8 @@ def test_fit_pumps_take_the_ports_of_their_cells():
     ports = {}
     for cell in ("pumpref", "chargepump", "biasgen"):
         text = (model.ROOT / "circuits" / f"{cell}.spice").read_text()
-        ports[cell] = len(re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text).group(1).split())
+        ports[cell] = len([port for port in re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text).group(1).split()
+                           if "=" not in port])
     deck = model_fit.dc_deck({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}, 1.2, np.array([0.2, 0.21]))
     lines = [line.split() for line in deck.splitlines() if line.split() and line.split()[-1] in ports]
     assert sum(line[-1] == "chargepump" for line in lines) == 2

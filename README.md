@@ -75,11 +75,11 @@ every figure with its run, the ports and the registers.
 |---|---|---|---|
 | Output range covered, fastest band top and slowest band bottom (MHz) | 1452, 164 | 1000, 500 | extracted oscillator |
 | Supply sensitivity of the oscillator with its bias (%/%) | 0.080 | 0.15 | extracted oscillator |
-| Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 9.6 | 12 | model estimate |
-| Supply jitter, 10 mV at 10 MHz (ps pp) | 18.3 | 50 | model |
-| Bandwidth and peaking, N = 10 and 20 (MHz, dB) | 4.68, 0.83 | 5, 1.5 | model |
-| Widest in-band hop to 500 ppm (us) | 1.17 | 2 | model with the logic |
-| Hop with a band change to 500 ppm (us) | 0.93 | 6 | model with the logic |
+| Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 11.3 | 12 | model estimate |
+| Supply jitter, 10 mV at 10 MHz (ps pp) | 17.7 | 50 | model |
+| Bandwidth and peaking, N = 10 and 20, slow at -40 C included (MHz, dB) | 4.19, 1.11 | 5, 1.5 | model |
+| Widest in-band hop to 500 ppm (us) | 1.19 | 2 | model with the logic |
+| Hop with a band change to 500 ppm (us) | 0.99 | 6 | model with the logic |
 | Fastest reference cycle of TCLK in a hop, above the higher target (%) | 0.84 | 5 | model with the logic |
 | Static phase error, worst mismatch sample (ps) | 33.1 | 60 | schematic |
 | Phase error in lock, transistor loop (ps) | 26.4 | 100 | extracted oscillator |
@@ -147,16 +147,18 @@ list:
   a window; near a window's end a fault that the loop absorbs splits over two
   windows inside the tolerance at tt.
 - The crossing of slow devices and -40 C misses supply sensitivity
-  (0.161 %/% against 0.15 under the 10 MHz sine), the preset's 320 ns
-  settling and the model's bandwidth (5.65 MHz against 5 at N = 10), and the
-  oscillator bench stops on a time step at slow devices, -40 C and fast
-  passives.
+  (0.161 %/% against 0.15 under the 10 MHz sine) and the preset's 320 ns
+  settling, and the oscillator bench stops on a time step at slow devices,
+  -40 C and fast passives.
 - CI took 349 core-minutes of CPU against the 150 that a two-core machine
   can finish inside CI's 120 minutes, after three attempts, the last of
   them (a store of fit runs, 208.5) withdrawn because it broke CI.
-- The loop's damping (1.21 to 1.93) and crossover (2.32 to 3.51 MHz) spread
-  wider than the plan's targets across corners, N and bands, which no row
-  judges.
+- The loop's damping (1.08 to 1.56) and crossover (2.06 to 2.96 MHz) miss
+  the plan's targets across corners, N and bands, which no row judges.
+- Random jitter at tt, 11.25 ps, misses the stretch row of 10 ps (the
+  binding row is 12 ps), because band 3's proportional path is cut to hold
+  the bandwidth under 5 MHz with slow devices at -40 C, and tt locks
+  N = 20 in the same band.
 
 ## 5. Other commands
 
