@@ -112,7 +112,11 @@ faster band, so the tile never sees a faster band on top of the old VCTRL.
 PRESET, DRST and HOLD then fall on one REF edge, and the divider's first FB
 edge comes N output periods later. The monitor restarts its window at HOLD's
 fall and judges only whole windows after it, so a hop by itself sets neither
-LOL nor FREQ_FLAG.
+LOL nor FREQ_FLAG. A band search sets every code to 32, so a hop after a
+search starts from mid-window, misses the hop rows and can pass a clock far
+above the target to the tile. Until calibration is built, hops meet their
+rows only with a CODE_TABLE made for the chip's own process, supply and
+temperature.
 
 A watchdog clocked by FB sets REF_FLAG after 8 FB cycles without a
 synchronised reference toggle. REF_FLAG ends any hop at once. It clears
@@ -281,7 +285,10 @@ The registers are these. PADDR is the register number.
 The tables of bands and codes load at reset from the logic's parameters
 BAND_TABLE and CODE_TABLE, and TABLE_VALID lets the first start skip the band
 search. A band search refills the bands and sets every code to 32, because the
-calibration of codes is not built yet.
+calibration of codes is not built yet, so a hop after a search starts from
+mid-window, misses the hop rows and can pass a clock far above the target to
+the tile. Until calibration is built, hops meet their rows only with a
+CODE_TABLE made for the chip's own process, supply and temperature.
 
 PREADY is always 1. PSLVERR is raised for an unmapped register, a write to a
 read-only one, N outside 10 to 20, and a START or RECAL while the last request
@@ -833,15 +840,13 @@ clean-clone CI run of section 10, which ran both configurations whole.
 
 .. rows-end
 
-The table was written by ``make datasheet`` from the values of
-``signoff run signoff/pitvane.toml --release`` and
-``signoff run signoff/vco.toml --release`` on the blocks as they stood before
-the preset ladder, the comparator and the divider restart were added (section
-9). It has not been written again since: it holds none of their rows, which
-sections 5.11 to 5.13 give from ``signoff sim`` runs, and the ladder and the
-restart moved some figures of other rows slightly (section 5.11 names the
-oscillator's start at tt, 85 to 90 ns). The clean-clone CI run prints every
-row at every corner.
+The table is written by ``make datasheet`` from the values of the clean-clone
+CI run of section 10. Three groups of its rows hold only as stated here:
+
+- hop_in_band, hop_band_change and hop_peak hold with the table loaded from CODE_TABLE at the corner it was fitted for; after a band search every code is 32, and hops fail these rows.
+- supply_jitter is from the model with the ring's static supply sensitivity; low for a 10 MHz sine, and TCLK adds the buffer's and gate's delay modulation.
+- bandwidth_n10, bandwidth_n20, peaking_n10 and peaking_n20 at fast are
+  (fast: from a model that misses its agreement with the transistors there, section 9).
 
 5. Results by block
 ===================
@@ -849,15 +854,8 @@ row at every corner.
 Where a table of this section says "clean-clone CI run" without naming
 section 10, it gives the run of the landing before the hop sequence, whose
 blocks other than the logic, the model's preset and restart and the divider
-are unchanged here. The tables of section 5.14 come from the clean-clone run
-of the hop sequence's landing (commit b486824), before the model's fit of the
-answer to VBP was read from one stepped run a point. The rows of section 4
-are those of section 10's run, in which the model's bandwidth at N = 20 rose
-up to 1.8 % and the hops moved by a reference cycle or two (hop_in_band
-1.165 / 0.625 / 0.925 us and hop_band_change 0.925 / 0.645 / 0.765 us at tt /
-slow / fast). The widest in-band hop at tt took eight reference cycles more
-there than with the preset's earlier least-squares fit (1.005 us), with the
-same landing, because its tail lies near the 500 ppm line.
+are unchanged here. Sections 5.4, 5.5, 5.6 and 5.14 give the clean-clone CI
+run of section 10, after the proportional path of band 3 was cut.
 
 5.1 Oscillator and divider
 --------------------------
@@ -1036,7 +1034,7 @@ d_cosim. Bandwidth and peaking are the worst of every band that the search can
 pick at that N.
 
 The table gives the model's fitted loop (model bench, fitted to the extracted
-oscillator, clean-clone CI run).
+oscillator, clean-clone CI run of section 10).
 
 .. list-table::
    :header-rows: 1
@@ -1100,8 +1098,8 @@ turned into phase noise and shaped by the fitted loop's own linear deck. The
 reference is taken as ideal.
 
 The table gives the estimate by source, integrated from 10 kHz to 25 MHz
-(model bench at tt, extracted oscillator, clean-clone CI run). Every figure
-in it is an estimate.
+(model bench at tt, extracted oscillator, clean-clone CI run of section 10).
+Every figure in it is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -1154,7 +1152,7 @@ then REF steps 1 ns late and the loop runs 26 cycles more. The model takes the
 same step from lock.
 
 The table adds the settling run's figures to the rows (loop bench, extracted
-oscillator, clean-clone CI run).
+oscillator, clean-clone CI run of section 10).
 
 .. list-table::
    :header-rows: 1
@@ -1824,7 +1822,8 @@ the top of the widest in-band pair, across that pair both ways, and from 18 to
 19. The rows are read on TCLK, cycle by cycle of the reference. The landing is
 the error at the release edge, before the loop acts, in codes of the ladder
 and in frequency, and the restart error is the first FB edge against its REF
-edge. The table gives each hop at tt (model bench at tt in the clean-clone CI run of commit b486824).
+edge. The table gives each hop at tt (model bench at tt, clean-clone CI run of
+section 10).
 
 .. list-table::
    :header-rows: 1
@@ -1840,14 +1839,14 @@ edge. The table gives each hop at tt (model bench at tt in the clean-clone CI ru
      - -0.45
      - +1.02
      - -0.57
-     - 0.925
+     - 0.985
      - +0.00
    * - 10 to 20
      - +0.01
      - -0.39
      - +0.08
-     - 0.565
-     - +0.10
+     - 0.545
+     - +0.08
    * - 20 to 18
      - +0.05
      - -0.10
@@ -1858,30 +1857,36 @@ edge. The table gives each hop at tt (model bench at tt in the clean-clone CI ru
      - -0.33
      - +0.76
      - -0.18
-     - 1.025
-     - -0.00
+     - 1.165
+     - +0.00
    * - 13 to 18
      - +0.05
      - -0.10
-     - -0.05
-     - 0.565
-     - +0.02
+     - -0.04
+     - 0.545
+     - +0.01
    * - 18 to 19
      - -0.39
      - +0.62
      - -0.01
-     - 0.985
+     - 1.105
      - +0.84
 
 At tt the widest in-band pair is N = 13 and 18 in band 2, and the slowest hop
 is 18 to 13, which lands 0.76 % off and then settles on the loop's slower
-pole. The rows at every corner are in section 4. The figure shows the widest
+pole. The rows at every corner are in section 4. These figures and rows hold
+with the table loaded from CODE_TABLE at the corner it was fitted for; after a band search every code is 32, and hops fail these rows. The figure shows the widest
 in-band hop at tt (``scripts/plot_hop.py`` on the same run, as
 ``make doc/hop_tt.png`` makes it).
 
 .. image:: hop_tt.png
 
-At slow the hops land -0.12 to +0.27 codes (-0.67 to +0.25 % of frequency) off, the first FB edge comes -0.84 to +0.77 ns from its REF edge, and the slowest hop, 20 to 10, takes 0.645 us to 500 ppm. At fast the hops land -0.43 to +0.28 codes (-0.65 to +0.83 % of frequency) off, the first FB edge comes -1.37 to -0.00 ns from its REF edge, and the slowest hop, 16 to 10, takes 0.925 us to 500 ppm (model bench in the clean-clone CI run of commit b486824).
+At slow the hops land -0.12 to +0.27 codes (-0.67 to +0.25 % of frequency)
+off, the first FB edge comes -0.84 to +0.75 ns from its REF edge, and the
+slowest hop, 14 to 20 in band 3, takes 0.725 us to 500 ppm. At fast the hops
+land -0.43 to +0.28 codes (-0.65 to +0.83 % of frequency) off, the first FB
+edge comes -1.37 to -0.00 ns from its REF edge, and the slowest hop, 16 to 10,
+takes 1.185 us to 500 ppm (model bench, clean-clone CI run of section 10).
 
 6. Crossings of the ranges
 ==========================
@@ -2237,8 +2242,8 @@ with slow devices at -40 C under 5 MHz, and tt locks N = 20 in the same band,
 where the crossover is then 2.19 MHz and the loop suppresses less of the bias
 generator's and the replica's noise. No band gate holds both figures (failure
 note "Loop bandwidth over 5 MHz with slow devices at -40 C"). Hop overshoot, a stretch row of
-2 %, is now met at every corner, since every hop takes its VCTRL from the
-preset. The loop's plan targets, damping of 1.1 to 1.35 and a crossover of
+2 %, is met at every corner with the table loaded from CODE_TABLE; after a
+band search it is missed. The loop's plan targets, damping of 1.1 to 1.35 and a crossover of
 3.0 MHz ± 10 %, are missed across corners, N and bands (section 5.4), which
 no row judges.
 

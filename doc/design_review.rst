@@ -478,3 +478,11 @@ with its fix.
      - Band 3 takes three halves of the integrating current on VBP.
      - bandwidth and peaking rows, slow at -40 C too
      - yes
+   * - 37
+     - Documents gave hop, supply-jitter and fast bandwidth figures without
+       their conditions: code 32 after a search, static supply sensitivity,
+       a model missing agreement.
+     - medium
+     - Each condition stands where its figure is given.
+     - README and datasheet
+     - yes

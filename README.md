@@ -76,11 +76,11 @@ every figure with its run, the ports and the registers.
 | Output range covered, fastest band top and slowest band bottom (MHz) | 1452, 164 | 1000, 500 | extracted oscillator |
 | Supply sensitivity of the oscillator with its bias (%/%) | 0.080 | 0.15 | extracted oscillator |
 | Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 11.3 | 12 | model estimate |
-| Supply jitter, 10 mV at 10 MHz (ps pp) | 17.7 | 50 | model |
-| Bandwidth and peaking, N = 10 and 20, slow at -40 C included (MHz, dB) | 4.19, 1.11 | 5, 1.5 | model |
-| Widest in-band hop to 500 ppm (us) | 1.19 | 2 | model with the logic |
-| Hop with a band change to 500 ppm (us) | 0.99 | 6 | model with the logic |
-| Fastest reference cycle of TCLK in a hop, above the higher target (%) | 0.84 | 5 | model with the logic |
+| Supply jitter, 10 mV at 10 MHz (ps pp) | 17.7 | 50 | model with the ring's static supply sensitivity; low for a 10 MHz sine, and TCLK adds the buffer's and gate's delay modulation |
+| Bandwidth and peaking, N = 10 and 20, slow at -40 C included (MHz, dB) | 4.19, 1.11 | 5, 1.5 | model (fast: from a model that misses its agreement with the transistors there, datasheet section 9) |
+| Widest in-band hop to 500 ppm (us) (1) | 1.19 | 2 | model with the logic |
+| Hop with a band change to 500 ppm (us) (1) | 0.99 | 6 | model with the logic |
+| Fastest reference cycle of TCLK in a hop, above the higher target (%) (1) | 0.84 | 5 | model with the logic |
 | Static phase error, worst mismatch sample (ps) | 33.1 | 60 | schematic |
 | Phase error in lock, transistor loop (ps) | 26.4 | 100 | extracted oscillator |
 | Model against transistors on a 1 ns step (%) | 23.0, missed at fast | 20 | model, extracted oscillator |
@@ -89,6 +89,8 @@ every figure with its run, the ports and the registers.
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
 | Targets that a band reaches in the lock span but the search fails, slow at -40 C included | 0 | 0 | model with the logic |
 | Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.91, 0.101 | 0, 0 | routed logic |
+
+(1) The three hop rows hold with the table loaded from CODE_TABLE at the corner it was fitted for; after a band search every code is 32, and hops fail these rows.
 
 ## 3. Getting started
 
