@@ -481,7 +481,7 @@ with its fix.
    * - 37
      - Documents gave hop, supply-jitter and fast bandwidth figures without
        their conditions: code 32 after a search, static supply sensitivity,
-       a model missing agreement.
+       a model's agreement at fast.
      - medium
      - Each condition stands where its figure is given.
      - README and datasheet

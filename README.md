@@ -77,15 +77,15 @@ every figure with its run, the ports and the registers.
 | Supply sensitivity of the oscillator with its bias (%/%) | 0.080 | 0.15 | extracted oscillator |
 | Random jitter, 10 kHz to 25 MHz at 1.0 GHz, tt (ps rms) | 11.3 | 12 | model estimate |
 | Supply jitter, 10 mV at 10 MHz (ps pp) | 17.7 | 50 | model with the ring's static supply sensitivity; low for a 10 MHz sine, and TCLK adds the buffer's and gate's delay modulation |
-| Bandwidth and peaking, N = 10 and 20, slow at -40 C included (MHz, dB) | 4.19, 1.11 | 5, 1.5 | model (fast: from a model that misses its agreement with the transistors there, datasheet section 9) |
+| Bandwidth and peaking, N = 10 and 20, slow at -40 C included (MHz, dB) | 4.19, 1.11 | 5, 1.5 | model (fast: from a model that agrees with the transistors within 11.4 % there, against 20 %) |
 | Widest in-band hop to 500 ppm (us) (1) | 1.19 | 2 | model with the logic |
 | Hop with a band change to 500 ppm (us) (1) | 0.99 | 6 | model with the logic |
 | Fastest reference cycle of TCLK in a hop, above the higher target (%) (1) | 0.84 | 5 | model with the logic |
-| Static phase error, worst mismatch sample (ps) | 33.1 | 60 | schematic |
-| Phase error in lock, transistor loop (ps) | 26.4 | 100 | extracted oscillator |
-| Model against transistors on a 1 ns step (%) | 23.0, missed at fast | 20 | model, extracted oscillator |
+| Static phase error, worst mismatch sample (ps) | 34.2 | 60 | schematic |
+| Phase error in lock, transistor loop (ps) | 23.8 | 100 | extracted oscillator |
+| Model against transistors on a 1 ns step (%) | 11.4 | 20 | model, extracted oscillator |
 | Divider restart from REF's edge, 500 MHz to 1.05 GHz (periods) | 0.79 | 1 | schematic |
-| Power at 1.0 GHz, tt, analog core and logic (mW) | 4.31 + 4.02 | 14 | extracted oscillator, flow estimate |
+| Power at 1.0 GHz, tt, analog core and logic (mW) | 4.30 + 4.02 | 14 | extracted oscillator, flow estimate |
 | Monitor flags in their cases, and false flags in lock | trip, 0 | trip, 0 | model with the logic |
 | Targets that a band reaches in the lock span but the search fails, slow at -40 C included | 0 | 0 | model with the logic |
 | Logic setup and hold slack, slow and fast, 5 % derate (ns) | 1.91, 0.101 | 0, 0 | routed logic |
@@ -121,7 +121,7 @@ at work.
 
    It installs what the tests use, builds the Verilog-A models, passes the
    measurement tests and runs `signoff run` on every configuration in
-   `signoff/`, which took 74 minutes on eight cores (datasheet, section 10).
+   `signoff/`, which took 101 minutes on eight cores (datasheet, section 10).
 
 Only a run whose last line is SIGNOFF PASS is signed off. Until every row of
 the specification is met, CI ends with SIGNOFF OPEN and prints the open items
@@ -137,9 +137,6 @@ every failed row on `signoff/pending`, and SIGNOFF PASS for
 its reason and best figure in section 9 of the datasheet and on the pending
 list:
 
-- model_agreement (loop bench): 23.0 % at fast against 20 %, where the 1 ns
-  step lifts VBP about 50 mV and the model takes back half as much of it in
-  the first cycle as the transistors.
 - The calibration of the preset codes, the lock-point tracking burst and the
   preset's release step are not built. The codes come from a parameter, and
   the model passes the codes that its own fit predicts.
@@ -152,8 +149,9 @@ list:
   (0.161 %/% against 0.15 under the 10 MHz sine) and the preset's 320 ns
   settling, and the oscillator bench stops on a time step at slow devices,
   -40 C and fast passives.
-- CI took 349 core-minutes of CPU against the 150 that a two-core machine
-  can finish inside CI's 120 minutes, after three attempts, the last of
+- CI took 420.5 core-minutes of CPU (349 in the run before, with nothing
+  beside it) against the 150 that a two-core machine can finish inside CI's
+  120 minutes, after three attempts, the last of
   them (a store of fit runs, 208.5) withdrawn because it broke CI.
 - The loop's damping (1.08 to 1.56) and crossover (2.06 to 2.96 MHz) miss
   the plan's targets across corners, N and bands, which no row judges.

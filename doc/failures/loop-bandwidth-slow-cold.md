@@ -39,3 +39,9 @@ the random-jitter estimate at tt rises from 9.6 to 11.3 ps against 12, which
 misses the stretch row of 10 ps. Slow devices at -40 C and tt at 27 C both
 lock N = 20 in band 3, so no band gate holds both figures. The widest
 in-band hop at fast takes 1.19 us instead of 0.93 us, against 2 us.
+
+In the clean-clone CI run of commit 15b4312 the loop bench's model agreed
+with the transistors on the 1 ns step within 7.9 % at tt, 6.2 % at slow and
+11.4 % at fast (23.0 % at fast before, with six halves on VBP in band 1),
+so model_agreement left the pending list. Its settling run's tail at tt grew
+from 540 to 806 ns, at slow it shrank from 730 to 454 ns.
