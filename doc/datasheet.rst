@@ -1244,7 +1244,9 @@ VCTRL to mid-window, picks the band whose mid-window frequency lies nearest
 settle before 20 measured cycles. It runs outside CI, because it takes 43
 to 60 minutes a corner.
 
-It ran once at each corner on the extracted oscillator of these blocks, tt
+It ran once at each corner on the extracted oscillator, with the pumps as
+they stood before band 3's proportional path was cut to three halves and
+bands 0 and 1 to five (section 5.4), and was not run again since; tt ran
 beside an earlier CI run and slow and fast two at a time beside the work on
 the logic's flow, one ngspice thread each. The last edge more than 100 ps off
 was read from each run's REF and FB edges by a short script, not in CI.
