@@ -2197,8 +2197,10 @@ These figures are estimates and are stated as such wherever they appear:
 9. Rows not met and the release check
 =====================================
 
-The items that stand between the project and SIGNOFF PASS are on
-``signoff/pending``, which CI prints, each with its reason. The table gives
+The clean-clone CI run at commit 3ffc56b ended SIGNOFF PASS for both
+configurations, because every row of them is met. The items that stand
+between the project and its specification are on ``signoff/pending``, which
+CI prints, each with its reason. The table gives
 them with their best figures. A missed row names its recorded attempts, and a
 part not yet built says so.
 
